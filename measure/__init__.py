@@ -1,0 +1,1 @@
+"""Waveform reading, tone extraction and figures for the sign-off benches."""
