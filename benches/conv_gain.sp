@@ -1,0 +1,39 @@
+* kokanee-quad conversion gain, RF 2.445 GHz to IF 5 MHz
+.include ../spice/km_mixer.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 20u
+rref vdd iref 1Meg
+
+* RF, 10 mV differential peak from 100 ohm
+vrfp srp 0 dc 0 sin(0 5m 2.445G)
+vrfn srn 0 dc 0 sin(0 -5m 2.445G)
+rsp srp rfp 50
+rsn srn rfn 50
+
+* LO, 400 mV differential peak through 50 ohm a side
+vlop slp 0 dc 0 sin(0 0.2 2.44G)
+vlon sln 0 dc 0 sin(0 -0.2 2.44G)
+rlp slp lop 50
+rln sln lon 50
+
+xdut vdd 0 iref rfp rfn lop lon ifp ifn km_mixer
+
+* IF load
+rif ifp ifn 10k
+cifp ifp 0 2p
+cifn ifn 0 2p
+
+.option method=gear reltol=1e-4
+
+.control
+op
+tran 10p 230n 0 10p
+let vrf = v(rfp,rfn)
+let vif = v(ifp,ifn)
+set wr_singlescale
+set wr_vecnames
+wrdata conv_gain.txt vrf vif
+.endc
+.end
