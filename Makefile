@@ -4,19 +4,26 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := km_bias km_gm km_quad km_lobuf
 NETLISTS := $(CELLS:%=build/%.spice)
+VARIANTS := build/km_quad_step.spice build/km_mixer_step.spice
 TYPICAL := conv_gain compression supply noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists budget typical test check clean
+.PHONY: all netlists budget typical offset-step test check clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(VARIANTS)
 
 # xschem needs a writable home folder, and memory undo so that parallel runs do not collide.
 build/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build $(HOME)/.xschem
-	XSCHEM_NETLIST_COMMAND
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build -N $*.spice $< > build/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/$*.xschem.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Bench-only variants with a DC step on the gate of M3
+$(VARIANTS) &: build/km_quad.spice spice/km_mixer.spice benches/step_variant.py
+	$(PYTHON) benches/step_variant.py
 
 budget: netlists
 	$(PYTHON) budget/budget.py
@@ -32,6 +39,10 @@ typical: netlists
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Known answer of the offset model, recorded in the design review
+offset-step: netlists
+	signoff sim signoff/kokanee.toml offset_step --corner tt
 
 # What CI runs: the tests, then every sign-off configuration whole.
 check: netlists test

@@ -1,0 +1,68 @@
+"""IF offset moved by a DC step on one switch gate, against drop x step / (pi V_LO)."""
+
+import argparse
+import math
+
+# Import post_gain first because it puts the project root on sys.path.
+from post_gain import add_common, guarded, report, run_folder
+from measure import tones, waves
+
+
+def offset_step(base, stepped, lo, start, periods, step, load_ohm, across_ohm):
+    """Return (shift_mv, expected_mv, drop_mv, vlo_mv) from a baseline and a stepped run.
+
+    V_LO is the peak of one gate's LO swing, half the differential gp-gn tone. The drop
+    is the mean DC drop of a load. The differential load is a load on each side with
+    half the resistor across, so the IF sees drop x across / (across + load) a side.
+    """
+    if not (lo > 0 and periods > 0 and load_ohm > 0 and across_ohm > 0 and step != 0):
+        raise ValueError("LO, periods, resistances and step must be positive and non-zero")
+    stop = start + periods / lo
+    shift = tones.dc(stepped["time"], stepped["vif"], start, stop) - tones.dc(
+        base["time"], base["vif"], start, stop)
+    vlo = abs(tones.tone(base["time"], base["vlo"], lo, start, stop)) / 2
+    drop = tones.dc(base["time"], base["drop"], start, stop)
+    share = (across_ohm / 2) / (across_ohm / 2 + load_ohm)
+    expected = -drop * share * step / (math.pi * vlo)
+    return 1e3 * shift, 1e3 * expected, 1e3 * drop, 1e3 * vlo
+
+
+def implied_capacitance(ratio, ratio_extra, extra):
+    """Source capacitance at which the excess over the hard-switching answer would vanish.
+
+    The excess grows linearly with the capacitance on cp/cn, so two runs that differ by
+    extra give its slope, and the design's own capacitance is excess / slope.
+    """
+    if ratio_extra == ratio:
+        raise ValueError("the extra capacitance did not move the shift")
+    return extra * (ratio - 1) / (ratio_extra - ratio)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--files", nargs=4, required=True,
+                        help="baseline, stepped, and the same two with extra cp/cn capacitance")
+    parser.add_argument("--lo", type=float, required=True, help="LO frequency (Hz)")
+    parser.add_argument("--periods", type=int, required=True, help="LO periods to average")
+    parser.add_argument("--step", type=float, required=True, help="gate step (V)")
+    parser.add_argument("--load", type=float, required=True, help="one load resistor (ohm)")
+    parser.add_argument("--across", type=float, required=True, help="IF load across the pins (ohm)")
+    parser.add_argument("--extra", type=float, required=True, help="extra capacitance a side (F)")
+    add_common(parser)
+    args = parser.parse_args()
+    folder = run_folder(args)
+    names = ["vif", "vlo", "drop"]
+    runs = [waves.read(folder / name, names) for name in args.files]
+    common = (args.lo, args.start, args.periods, args.step, args.load, args.across)
+    shift, expected, drop, vlo = offset_step(runs[0], runs[1], *common)
+    shift_extra, expected_extra, _, _ = offset_step(runs[2], runs[3], *common)
+    ratio = shift / expected
+    ratio_extra = shift_extra / expected_extra
+    report([("shift_mv", shift), ("expected_mv", expected), ("ratio", ratio),
+            ("ratio_extra", ratio_extra),
+            ("implied_cp_ff", 1e15 * implied_capacitance(ratio, ratio_extra, args.extra)),
+            ("drop_mv", drop), ("vlo_mv", vlo)])
+
+
+if __name__ == "__main__":
+    guarded(main)
