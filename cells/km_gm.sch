@@ -21,7 +21,7 @@ each device adds about 13 ohm of its own
 source resistance} -340 220 0 0 0.2 0.2 {}
 T {as XRS1} 260 220 0 0 0.2 0.2 {}
 T {150 fingers of 5 um copy the bias
-mirror for a 3.0 mA tail} -80 450 0 0 0.2 0.2 {}
+mirror for a 3.1 mA tail} -80 450 0 0 0.2 0.2 {}
 T {wire load estimate} 160 440 0 0 0.2 0.2 {}
 C {iopin.sym} -720 -440 0 1 {name=p1 lab=vss}
 C {ipin.sym} -700 -400 0 0 {name=p2 lab=rfp}
@@ -131,24 +131,18 @@ C {lab_pin.sym} 0 370 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -500 -310 0 0 {name=CW1
 m=1
 value=10f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} -500 -340 0 1 {name=l25 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -500 -280 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 500 -310 0 0 {name=CW2
 m=1
 value=10f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} 500 -340 0 1 {name=l27 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 500 -280 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 200 370 0 0 {name=CWT
 m=1
 value=20f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} 200 340 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 200 400 0 1 {name=l30 sig_type=std_logic lab=vss}

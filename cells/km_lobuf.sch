@@ -11,15 +11,15 @@ T {as XCIP} -540 -50 0 0 0.2 0.2 {}
 T {5.3 kohm bias from v_licm} -740 170 0 0 0.2 0.2 {}
 T {as XRIP} -540 170 0 0 0.2 0.2 {}
 T {wire load estimate} -440 -270 0 0 0.2 0.2 {}
-T {277 ohm sets the budget's LO
-swing at the res_bcs corner} -240 -270 0 0 0.2 0.2 {}
+T {276 ohm at tt (255 at res bcs)
+sets the budget's LO swing} -240 -270 0 0 0.2 0.2 {}
 T {as XRLOP} 160 -270 0 0 0.2 0.2 {}
 T {wire load estimate} 360 -270 0 0 0.2 0.2 {}
 T {CML pair, four 10 um fingers,
 1.72 mA a side at tt} -280 -40 0 0 0.2 0.2 {}
 T {as XM7} 120 -40 0 0 0.2 0.2 {}
 T {150 fingers of 5 um copy the bias
-mirror for a 3.0 mA tail} -80 180 0 0 0.2 0.2 {}
+mirror, 3.4 mA at tt} -80 180 0 0 0.2 0.2 {}
 T {2 pF output coupling
 to the quad gates} 460 -50 0 0 0.2 0.2 {}
 T {as XCOP} 660 -50 0 0 0.2 0.2 {}
@@ -177,32 +177,24 @@ C {lab_pin.sym} 700 130 0 1 {name=l32 sig_type=std_logic lab=v_locm}
 C {devices/capa.sym} -400 -340 0 0 {name=CWOP
 m=1
 value=15f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} -400 -370 0 1 {name=l33 sig_type=std_logic lab=op}
 C {lab_pin.sym} -400 -310 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 400 -340 0 0 {name=CWON
 m=1
 value=15f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} 400 -370 0 1 {name=l35 sig_type=std_logic lab=on}
 C {lab_pin.sym} 400 -310 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 500 320 0 0 {name=CWGP
 m=1
 value=20f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} 500 290 0 1 {name=l37 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 500 350 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 700 320 0 0 {name=CWGN
 m=1
 value=20f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} 700 290 0 1 {name=l39 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 700 350 0 1 {name=l40 sig_type=std_logic lab=vss}

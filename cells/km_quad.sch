@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Switching quad with bleed and loads} -700 -540 0 0 0.4 0.4 {}
-T {484 ohm, the budget's load drop
-(392 mV at 0.82 mA a side)} -240 -250 0 0 0.2 0.2 {}
+T {481 ohm at tt, the budget's load drop
+(392 mV at 0.81 mA a side)} -240 -250 0 0 0.2 0.2 {}
 T {as XRLP} 160 -250 0 0 0.2 0.2 {}
 T {1 pF IF filter} -40 -250 0 0 0.2 0.2 {}
 T {wire load estimate} -440 -250 0 0 0.2 0.2 {}
@@ -138,32 +138,24 @@ C {lab_pin.sym} 80 150 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/capa.sym} -400 -320 0 0 {name=CWIP
 m=1
 value=10f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} -400 -350 0 1 {name=l31 sig_type=std_logic lab=ifp}
 C {lab_pin.sym} -400 -290 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 400 -320 0 0 {name=CWIN
 m=1
 value=10f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} 400 -350 0 1 {name=l33 sig_type=std_logic lab=ifn}
 C {lab_pin.sym} 400 -290 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -140 150 0 0 {name=CWCP
 m=1
 value=15f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} -140 120 0 1 {name=l35 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -140 180 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 260 150 0 0 {name=CWCN
 m=1
 value=15f
-footprint=1206
-device="ceramic capacitor"
 }
 C {lab_pin.sym} 260 120 0 1 {name=l37 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 260 180 0 1 {name=l38 sig_type=std_logic lab=vss}

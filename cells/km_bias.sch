@@ -1,0 +1,343 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias mirror and replica levels} -760 -700 0 0 0.4 0.4 {}
+T {5.2 kohm, 108 mV of cascode lift.
+The mirror devices sit at 0.11 V
+Vds, near the 0.14 V of the tails} -660 -330 0 0 0.2 0.2 {}
+T {reference cascode} -660 -80 0 0 0.2 0.2 {}
+T {one 5 um finger, the unit of
+the 150-finger tails (20.7 uA)} -660 170 0 0 0.2 0.2 {}
+T {10.3 kohm, 26 MHz with XCFT} -640 420 0 0 0.2 0.2 {}
+T {0.6 pF nb_tail filter} -420 420 0 0 0.2 0.2 {}
+T {as XRFT} -640 670 0 0 0.2 0.2 {}
+T {0.6 pF nb_lo filter} -420 670 0 0 0.2 0.2 {}
+T {as XMC0} -440 -80 0 0 0.2 0.2 {}
+T {four units, 82 uA into XMPB} -440 170 0 0 0.2 0.2 {}
+T {one 3 um finger, a ninth of XMBP} -440 -330 0 0 0.2 0.2 {}
+T {as XMC0} -220 -80 0 0 0.2 0.2 {}
+T {one unit, 21.4 uA into XMPF} -220 170 0 0 0.2 0.2 {}
+T {PMOS unit, two 5 um fingers} -220 -330 0 0 0.2 0.2 {}
+T {four fingers, 41 uA} 0 -330 0 0 0.2 0.2 {}
+T {a tenth of a quad switch at
+half the side current,
+v_locm 0.84 V} 0 -80 0 0 0.2 0.2 {}
+T {6.7 kohm, 0.28 V under the
+switch replica (cp sits near
+0.31 V in the mixer)} 20 170 0 0 0.2 0.2 {}
+T {0.6 pF decoupling} 680 -80 0 0 0.2 0.2 {}
+T {nine fingers, 97 uA} 220 -330 0 0 0.2 0.2 {}
+T {one XM1 finger of 10 um at
+its 9.7 uA/um, v_rfcm 0.67 V} 220 -80 0 0 0.2 0.2 {}
+T {181 ohm rsil, XRS1 times 16} 240 170 0 0 0.2 0.2 {}
+T {1.4 kohm, 137 mV replica
+of the Gm tail Vds} 240 420 0 0 0.2 0.2 {}
+T {as XCDL} 680 170 0 0 0.2 0.2 {}
+T {eight fingers, 83 uA} 440 -330 0 0 0.2 0.2 {}
+T {a twentieth of XM7 (1.66 mA
+a side), v_licm 0.825 V} 440 -80 0 0 0.2 0.2 {}
+T {1.7 kohm, 138 mV replica
+of the LO tail Vds} 460 170 0 0 0.2 0.2 {}
+T {as XCDL} 680 420 0 0 0.2 0.2 {}
+C {iopin.sym} -720 -620 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -720 -590 0 1 {name=p2 lab=vss}
+C {ipin.sym} -700 -540 0 0 {name=p3 lab=iref}
+C {opin.sym} 900 -620 0 0 {name=p4 lab=nb_tail}
+C {opin.sym} 900 -590 0 0 {name=p5 lab=nb_lo}
+C {opin.sym} 900 -560 0 0 {name=p6 lab=pb_bleed}
+C {opin.sym} 900 -530 0 0 {name=p7 lab=v_rfcm}
+C {opin.sym} 900 -500 0 0 {name=p8 lab=v_licm}
+C {opin.sym} 900 -470 0 0 {name=p9 lab=v_locm}
+C {sg13g2_pr/rppd.sym} -600 -400 0 0 {name=RC
+w=0.5u
+l=10u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -600 -430 0 1 {name=l1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -600 -370 0 1 {name=l2 sig_type=std_logic lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -150 0 0 {name=MC0
+l=0.3u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -580 -180 0 1 {name=l3 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -620 -150 0 0 {name=l4 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -580 -120 0 1 {name=l5 sig_type=std_logic lab=x0}
+C {lab_pin.sym} -580 -150 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 100 0 0 {name=MB0
+l=0.3u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -580 70 0 1 {name=l7 sig_type=std_logic lab=x0}
+C {lab_pin.sym} -620 100 0 0 {name=l8 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -580 130 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -580 100 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -600 350 0 0 {name=RFT
+w=0.5u
+l=20u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -600 320 0 1 {name=l11 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -600 380 0 1 {name=l12 sig_type=std_logic lab=nb_tail}
+C {sg13g2_pr/cap_cmim.sym} -380 350 0 0 {name=CFT
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} -380 320 0 1 {name=l13 sig_type=std_logic lab=nb_tail}
+C {lab_pin.sym} -380 380 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -600 600 0 0 {name=RFL
+w=0.5u
+l=20u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -600 570 0 1 {name=l15 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -600 630 0 1 {name=l16 sig_type=std_logic lab=nb_lo}
+C {sg13g2_pr/cap_cmim.sym} -380 600 0 0 {name=CFL
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} -380 570 0 1 {name=l17 sig_type=std_logic lab=nb_lo}
+C {lab_pin.sym} -380 630 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -150 0 0 {name=MC1
+l=0.3u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -360 -180 0 1 {name=l19 sig_type=std_logic lab=pb_bleed}
+C {lab_pin.sym} -400 -150 0 0 {name=l20 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -360 -120 0 1 {name=l21 sig_type=std_logic lab=x1}
+C {lab_pin.sym} -360 -150 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 100 0 0 {name=MB1
+l=0.3u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -360 70 0 1 {name=l23 sig_type=std_logic lab=x1}
+C {lab_pin.sym} -400 100 0 0 {name=l24 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -360 130 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -360 100 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -400 0 0 {name=MPB
+l=0.3u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -360 -370 0 1 {name=l27 sig_type=std_logic lab=pb_bleed}
+C {lab_pin.sym} -400 -400 0 0 {name=l28 sig_type=std_logic lab=pb_bleed}
+C {lab_pin.sym} -360 -430 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -360 -400 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -150 0 0 {name=MC2
+l=0.3u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -140 -180 0 1 {name=l31 sig_type=std_logic lab=pf}
+C {lab_pin.sym} -180 -150 0 0 {name=l32 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -140 -120 0 1 {name=l33 sig_type=std_logic lab=x2}
+C {lab_pin.sym} -140 -150 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 100 0 0 {name=MB2
+l=0.3u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -140 70 0 1 {name=l35 sig_type=std_logic lab=x2}
+C {lab_pin.sym} -180 100 0 0 {name=l36 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -140 130 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -140 100 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -400 0 0 {name=MPF
+l=0.3u
+w=10u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -140 -370 0 1 {name=l39 sig_type=std_logic lab=pf}
+C {lab_pin.sym} -180 -400 0 0 {name=l40 sig_type=std_logic lab=pf}
+C {lab_pin.sym} -140 -430 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -140 -400 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -400 0 0 {name=MPL
+l=0.3u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 -370 0 1 {name=l43 sig_type=std_logic lab=v_locm}
+C {lab_pin.sym} 40 -400 0 0 {name=l44 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 80 -430 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -400 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -150 0 0 {name=MSR
+l=0.3u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 -180 0 1 {name=l47 sig_type=std_logic lab=v_locm}
+C {lab_pin.sym} 40 -150 0 0 {name=l48 sig_type=std_logic lab=v_locm}
+C {lab_pin.sym} 80 -120 0 1 {name=l49 sig_type=std_logic lab=sl}
+C {lab_pin.sym} 80 -150 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 60 100 0 0 {name=RSL
+w=0.5u
+l=13u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 60 70 0 1 {name=l51 sig_type=std_logic lab=sl}
+C {lab_pin.sym} 60 130 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 -150 0 0 {name=CDL
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -180 0 1 {name=l53 sig_type=std_logic lab=v_locm}
+C {lab_pin.sym} 720 -120 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -400 0 0 {name=MPR
+l=0.3u
+w=45u
+ng=9
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -370 0 1 {name=l55 sig_type=std_logic lab=v_rfcm}
+C {lab_pin.sym} 260 -400 0 0 {name=l56 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 300 -430 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 -400 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -150 0 0 {name=MGR
+l=0.13u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 300 -180 0 1 {name=l59 sig_type=std_logic lab=v_rfcm}
+C {lab_pin.sym} 260 -150 0 0 {name=l60 sig_type=std_logic lab=v_rfcm}
+C {lab_pin.sym} 300 -120 0 1 {name=l61 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 300 -150 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rsil.sym} 280 100 0 0 {name=RSR
+w=0.5u
+l=12.1u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 280 70 0 1 {name=l63 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 280 130 0 1 {name=l64 sig_type=std_logic lab=tr}
+C {sg13g2_pr/rppd.sym} 280 350 0 0 {name=RTR
+w=0.5u
+l=2.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 280 320 0 1 {name=l65 sig_type=std_logic lab=tr}
+C {lab_pin.sym} 280 380 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 100 0 0 {name=CDR
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 720 70 0 1 {name=l67 sig_type=std_logic lab=v_rfcm}
+C {lab_pin.sym} 720 130 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MPI
+l=0.3u
+w=40u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -370 0 1 {name=l69 sig_type=std_logic lab=v_licm}
+C {lab_pin.sym} 480 -400 0 0 {name=l70 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 520 -430 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -400 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=MCR
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -180 0 1 {name=l73 sig_type=std_logic lab=v_licm}
+C {lab_pin.sym} 480 -150 0 0 {name=l74 sig_type=std_logic lab=v_licm}
+C {lab_pin.sym} 520 -120 0 1 {name=l75 sig_type=std_logic lab=si}
+C {lab_pin.sym} 520 -150 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=RSI
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 500 70 0 1 {name=l77 sig_type=std_logic lab=si}
+C {lab_pin.sym} 500 130 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 350 0 0 {name=CDI
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 720 320 0 1 {name=l79 sig_type=std_logic lab=v_licm}
+C {lab_pin.sym} 720 380 0 1 {name=l80 sig_type=std_logic lab=vss}

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had only the specification
+and the plan. They worked concrete cases through it by hand; nothing was simulated. A second
+reading of the revised plan added three cases on the IIP2 yield. This table keeps each finding
+with its severity, what was done about it and the run or test that covers it. Figures come
+from the schematic unless a row says otherwise, and each names its run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The bleed clips the switch current before the pair compresses, so the onset
+       2 I_sw / gm_eff is near 80 mV at ff_cold and the 1 dB point could miss 100 mV.
+     - high
+     - Compression carries both causes. The bleed takes half of a 1.5 mA side at gm/Id
+       near 13. The budget prints the onset and the combined 1 dB point at ff_cold.
+     - compression at every corner in CI (FIGURES_COMPRESSION); make budget (BUDGET_COMPRESSION)
+   * - 2
+     - A step on the shared gate net gp moves both pairs, so DC feedthrough does not move
+       and the switch coefficient reads zero. The product term follows the sum of the pair
+       offsets.
+     - high
+     - Steps go on M3 alone, in a variant written from the netlist (benches/step_variant.py).
+       The model will write the product with Voff_A + Voff_B.
+     - make offset-step at tt (OFFSET_STEP). The IM2 fit test on synthetic phasors comes with
+       iip2_yield, which is not built yet.
+   * - 3
+     - The plan did not say how rows 2 and 3 reach extracted netlists or where DRC and LVS
+       are judged.
+     - high
+     - Layout keys in the models configuration once km_gm and km_quad are drawn, and one
+       analog configuration each with DRC, LVS and one row.
+     - Not built yet. Rows 2 and 3 stand on the schematic and are listed as open items.
+   * - 4
+     - Gain was referred to the Gm gates. A 1 pF Cc against the Gm input capacitance and the
+       cp/cn pole took typical gain to 7.2 to 8.4 dB.
+     - medium
+     - Gain is referred to the RF pins. Cc is 3 pF per side (cap_cmim 44.7 um square), the
+       Gm runs near gm/Id 13, and the gain line carries the divider.
+     - conv_gain_tt at tt in CI (FIGURES_GAIN_TT); make budget prints the divider
+   * - 5
+     - The headroom stack left out the RF dip and the IF swing and counted only from vss, so
+       the v_locm replica's PMOS feed sat in triode at ss_cold.
+     - medium
+     - The budget stacks from both rails with the dip, the swings and a vdd-side line for
+       every replica feed.
+     - conv_gain and compression at ss_cold in CI (FIGURES_SS_COLD); make budget. The
+       slow-cold crossing run of each block is listed as an open item.
+   * - 6
+     - Beta mismatch of the switches makes an offset that grows with current, which a gate
+       step cannot show, so the model would be optimistic.
+     - medium
+     - The model gets an s_beta term from a width step on M3 alone. Quad L is 0.30 um, and
+       this term takes part in choosing the quad size in the budget.
+     - iip2_yield and its model-against-transistor target, not built yet
+   * - 7
+     - The CML could not reach the needed V_LO at res bcs through a 1 pF coupling cap.
+     - low
+     - 3 mA CML into about 250 ohm, 2 pF output coupling (cap_cmim 36.5 um square). The
+       budget computes V_LO at res bcs.
+     - make budget (BUDGET_VLO); model_gain's LO-buffer run, not built yet
+   * - 8
+     - With both LO couplings AC, every frozen LO phase of a .noise run is balanced, so
+       the source term vanishes.
+     - medium, stretch row
+     - The noise is split: Gm side at 2.445 GHz into the quad's input impedance with the
+       folding factor, quad and loads at 5 MHz over 16 gate phases set by bench DC sources.
+     - noise at tt in CI (FIGURES_NOISE), an estimate from .noise
+   * - 9
+     - The CPU budget left out the fault reruns and undercounted compression and
+       iip2_yield.
+     - medium
+     - Four amplitudes in one compression deck, faults aimed at short benches, and a bench
+       over its budget is made cheaper before anything is added.
+     - CPU minutes of each bench as measured in CI (FIGURES_CPU)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Each IM2 coefficient is a change from a baseline, so a systematic IM2 (for example
+       +32 dBm from unequal wiring after layout) cancels and the yield prints the mismatch
+       terms alone.
+     - high
+     - iip2_yield will run its baseline at each corner with mismatch off and add that IM2
+       phasor to the model sum as a constant before drawing the samples.
+     - Not built yet. The rule is an open item (iip2_baseline_constant).
+   * - 2
+     - Extracted devices split into segments get independent mismatch draws, so beta
+       mismatch and the IF offset read smaller than the schematic's single devices, about
+       5 dB on IIP2.
+     - high
+     - Once the core is drawn, a second models configuration without layout keys keeps
+       conv_gain_tt and dc_offset gating on the schematic, and iip2_yield takes its sigmas
+       from unsplit schematic devices.
+     - Not built yet. The rule is an open item (schematic_gate_kept).
+   * - 3
+     - Single-device steps cannot separate the product coefficient c_prod from the
+       first-order Gm term.
+     - medium
+     - A run with a Gm gate and M3 stepped together, mismatch off, gives c_prod as the
+       combined change less the two single changes, divided by both steps.
+     - Not built yet. The rule is an open item (c_prod_combined_step).
