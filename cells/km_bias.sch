@@ -24,7 +24,7 @@ T {PMOS unit, two 5 um fingers} -220 -330 0 0 0.2 0.2 {}
 T {four fingers, 41 uA} 0 -330 0 0 0.2 0.2 {}
 T {a tenth of a quad switch at
 half the side current,
-v_locm 0.84 V} 0 -80 0 0 0.2 0.2 {}
+v_locm 0.80 V} 0 -80 0 0 0.2 0.2 {}
 T {6.7 kohm, 0.28 V under the
 switch replica (cp sits near
 0.31 V in the mixer)} 20 170 0 0 0.2 0.2 {}
@@ -211,8 +211,8 @@ C {lab_pin.sym} 40 -400 0 0 {name=l44 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 80 -430 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -400 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -150 0 0 {name=MSR
-l=0.3u
-w=2u
+l=0.18u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -11,8 +11,8 @@ T {as XCIP} -540 -50 0 0 0.2 0.2 {}
 T {5.3 kohm bias from v_licm} -740 170 0 0 0.2 0.2 {}
 T {as XRIP} -540 170 0 0 0.2 0.2 {}
 T {wire load estimate} -440 -270 0 0 0.2 0.2 {}
-T {276 ohm at tt (255 at res bcs)
-sets the budget's LO swing} -240 -270 0 0 0.2 0.2 {}
+T {225 ohm at tt (209 at res bcs), the
+shortest giving the budget's LO swing} -240 -270 0 0 0.2 0.2 {}
 T {as XRLOP} 160 -270 0 0 0.2 0.2 {}
 T {wire load estimate} 360 -270 0 0 0.2 0.2 {}
 T {CML pair, four 10 um fingers,
@@ -114,7 +114,7 @@ C {lab_pin.sym} 0 140 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 110 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -200 -340 0 0 {name=RLOP
 w=1u
-l=0.8u
+l=0.6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -125,7 +125,7 @@ C {lab_pin.sym} -200 -370 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -310 0 1 {name=l22 sig_type=std_logic lab=op}
 C {sg13g2_pr/rppd.sym} 200 -340 0 0 {name=RLON
 w=1u
-l=0.8u
+l=0.6u
 model=rppd
 body=vss
 spiceprefix=X

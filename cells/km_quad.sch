@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {Switching quad with bleed and loads} -700 -540 0 0 0.4 0.4 {}
-T {481 ohm at tt, the budget's load drop
-(392 mV at 0.81 mA a side)} -240 -250 0 0 0.2 0.2 {}
+T {406 ohm at tt, the budget's load drop
+(329 mV at 0.81 mA a side)} -240 -250 0 0 0.2 0.2 {}
 T {as XRLP} 160 -250 0 0 0.2 0.2 {}
 T {1 pF IF filter} -40 -250 0 0 0.2 0.2 {}
 T {wire load estimate} -440 -250 0 0 0.2 0.2 {}
 T {wire load estimate} 360 -250 0 0 0.2 0.2 {}
-T {L above minimum because the kit's
-2 nm sigma on L sets the beta mismatch.
-W for the 3 sigma offset with an
-overdrive below the LO swing} -400 -20 0 0 0.2 0.2 {}
+T {error budget's choice: least gate load
+with beta-term IIP2 of +51 dBm at both
+slow corners, switch offset within half
+the limit, sqrt(2) Vov inside V_LO} -400 -20 0 0 0.2 0.2 {}
 T {as XM3} -180 -20 0 0 0.2 0.2 {}
 T {as XM3} 20 -20 0 0 0.2 0.2 {}
 T {as XM3} 220 -20 0 0 0.2 0.2 {}
@@ -34,7 +34,7 @@ C {opin.sym} 560 -460 0 0 {name=p8 lab=ifp}
 C {opin.sym} 560 -430 0 0 {name=p9 lab=ifn}
 C {sg13g2_pr/rppd.sym} -200 -320 0 0 {name=RLP
 w=1u
-l=1.6u
+l=1.3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -45,7 +45,7 @@ C {lab_pin.sym} -200 -350 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -290 0 1 {name=l2 sig_type=std_logic lab=ifp}
 C {sg13g2_pr/rppd.sym} 200 -320 0 0 {name=RLN
 w=1u
-l=1.6u
+l=1.3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -64,9 +64,9 @@ spiceprefix=X
 C {lab_pin.sym} 0 -350 0 1 {name=l5 sig_type=std_logic lab=ifp}
 C {lab_pin.sym} 0 -290 0 1 {name=l6 sig_type=std_logic lab=ifn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -340 -90 0 0 {name=M3
-l=0.3u
-w=20u
-ng=2
+l=0.18u
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -76,9 +76,9 @@ C {lab_pin.sym} -360 -90 0 0 {name=l8 sig_type=std_logic lab=gp}
 C {lab_pin.sym} -320 -60 0 1 {name=l9 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -320 -90 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 -90 0 0 {name=M4
-l=0.3u
-w=20u
-ng=2
+l=0.18u
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -88,9 +88,9 @@ C {lab_pin.sym} -160 -90 0 0 {name=l12 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -120 -60 0 1 {name=l13 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -120 -90 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -90 0 0 {name=M5
-l=0.3u
-w=20u
-ng=2
+l=0.18u
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -100,9 +100,9 @@ C {lab_pin.sym} 40 -90 0 0 {name=l16 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 80 -60 0 1 {name=l17 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 80 -90 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -90 0 0 {name=M6
-l=0.3u
-w=20u
-ng=2
+l=0.18u
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
