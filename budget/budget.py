@@ -90,18 +90,18 @@ LO_LOAD_L = tuple(np.round(np.arange(0.5, 3.01, 0.1), 2))
 IF_LOAD_W = (1.0, 2.0, 3.0)
 IF_LOAD_L = {width: tuple(np.round(np.arange(0.5, 6.01, 0.1) * width, 2)) for width in IF_LOAD_W}
 
-# Figures measured on the schematic with signoff sim
+# Figures of this design on the schematic, from signoff run signoff/kokanee.toml
 MEASURED = {
-    "gain_db_tt": 9.13,
-    "ip1db_mv_tt": 145.6,
-    "ip1db_mv_ss_cold": "125 to 136",
-    "ip1db_mv_ff_cold": 170.0,
-    "offset_sigma_mv_ss_cold": 6.14,
-    "offset_3sigma_mv_ss_cold": 18.9,
-    "supply_ma_tt": 7.05,
-    "cp_tt": 0.311,
-    "ifp_tt": 0.808,
-    "v_locm_tt": 0.837,
+    "gain_db_tt": 8.89,
+    "ip1db_mv_tt": 163.9,
+    "ip1db_mv_ss_cold": 129.9,
+    "ip1db_mv_ff_cold": 151.5,
+    "offset_sigma_mv_ss_cold": 6.06,
+    "offset_3sigma_mv_ss_cold": 19.1,
+    "supply_ma_tt": 7.10,
+    "cp_tt": 0.308,
+    "ifp_tt": 0.871,
+    "v_locm_tt": 0.796,
     "v_rfcm_tt": 0.672,
 }
 

@@ -25,7 +25,7 @@ First review
      - high
      - Compression carries both causes. The bleed takes half of a 1.5 mA side at gm/Id
        near 13. The budget prints the onset and the combined 1 dB point at ff_cold.
-     - compression at every corner in CI (FIGURES_COMPRESSION); make budget (BUDGET_COMPRESSION)
+     - compression at every corner in CI: 129.9 mV worst, at ss_cold, 151.5 mV at ff_cold. make budget prints an onset near 88 mV and a 1 dB point of 137 mV at ff_cold
    * - 2
      - A step on the shared gate net gp moves both pairs, so DC feedthrough does not move
        and the switch coefficient reads zero. The product term follows the sum of the pair
@@ -33,7 +33,7 @@ First review
      - high
      - Steps go on M3 alone, in a variant written from the netlist (benches/step_variant.py).
        The model will write the product with Voff_A + Voff_B.
-     - make offset-step at tt (OFFSET_STEP). The IM2 fit test on synthetic phasors comes with
+     - make offset-step at tt, below. The IM2 fit test on synthetic phasors comes with
        iip2_yield, which is not built yet.
    * - 3
      - The plan did not say how rows 2 and 3 reach extracted netlists or where DRC and LVS
@@ -48,42 +48,44 @@ First review
      - medium
      - Gain is referred to the RF pins. Cc is 3 pF per side (cap_cmim 44.7 um square), the
        Gm runs near gm/Id 13, and the gain line carries the divider.
-     - conv_gain_tt at tt in CI (FIGURES_GAIN_TT); make budget prints the divider
+     - conv_gain_tt in CI: 8.89 dB at tt. make budget prints the Cc divider (0.98)
    * - 5
      - The headroom stack left out the RF dip and the IF swing and counted only from vss, so
        the v_locm replica's PMOS feed sat in triode at ss_cold.
      - medium
      - The budget stacks from both rails with the dip, the swings and a vdd-side line for
        every replica feed.
-     - conv_gain and compression at ss_cold in CI (FIGURES_SS_COLD); make budget. The
-       slow-cold crossing run of each block is listed as an open item.
+     - conv_gain and compression at ss_cold in CI: 10.20 dB and 129.9 mV. make budget prints
+       the stack, which at ss_cold still comes to -28 mV on the kit's Vdsat and is an open
+       item, as is the slow-cold crossing run of each block.
    * - 6
      - Beta mismatch of the switches makes an offset that grows with current, which a gate
        step cannot show, so the model would be optimistic.
      - medium
-     - The model gets an s_beta term from a width step on M3 alone. Quad L is 0.30 um, and
-       this term takes part in choosing the quad size in the budget.
+     - The model gets an s_beta term from a width step on M3 alone. The budget's quad rule
+       holds this term to +51 dBm at both slow corners. It found that L matters little here,
+       since a longer L also raises Id/gm, and chose 40 um by 0.18 um.
      - iip2_yield and its model-against-transistor target, not built yet
    * - 7
      - The CML could not reach the needed V_LO at res bcs through a 1 pF coupling cap.
      - low
      - 3 mA CML into about 250 ohm, 2 pF output coupling (cap_cmim 36.5 um square). The
        budget computes V_LO at res bcs.
-     - make budget (BUDGET_VLO); model_gain's LO-buffer run, not built yet
+     - make budget: 0.32 V per gate at res bcs (ff_cold). model_gain's LO-buffer run is not built yet
    * - 8
      - With both LO couplings AC, every frozen LO phase of a .noise run is balanced, so
        the source term vanishes.
      - medium, stretch row
      - The noise is split: Gm side at 2.445 GHz into the quad's input impedance with the
        folding factor, quad and loads at 5 MHz over 16 gate phases set by bench DC sources.
-     - noise at tt in CI (FIGURES_NOISE), an estimate from .noise
+     - noise at tt in CI: 5.84 dB, an estimate from .noise
    * - 9
      - The CPU budget left out the fault reruns and undercounted compression and
        iip2_yield.
      - medium
      - Four amplitudes in one compression deck, faults aimed at short benches, and a bench
        over its budget is made cheaper before anything is added.
-     - CPU minutes of each bench as measured in CI (FIGURES_CPU)
+     - CPU time of one CI run: 15.3 minutes in all, 2.5 minutes of wall time on 8 cores. Per run, conv_gain 0.3 minutes, compression 1.3, dc_offset 0.15 a sample, supply 0.2, noise 0.05
 
 Second review
 -------------
@@ -121,3 +123,21 @@ Second review
      - A run with a Gm gate and M3 stepped together, mismatch off, gives c_prod as the
        combined change less the two single changes, divided by both steps.
      - Not built yet. The rule is an open item (c_prod_combined_step).
+
+Known answer of the offset step
+-------------------------------
+
+Finding 2 asks for a step on one switch gate to move the IF offset by drop x step / (pi
+V_LO). ``make offset-step`` puts a 10 mV DC source in series with the gate of M3 alone (a
+variant written by benches/step_variant.py from the netlisted km_quad) and compares the
+change of the IF offset with that answer, the drop taken as the mean load drop and V_LO as
+half the gp-gn tone. At tt on the schematic the offset moved by -4.89 mV against -3.19 mV
+(drop 348 mV, V_LO 317 mV), a ratio of 1.53.
+
+The excess comes from the capacitance on the quad sources. With 300 fF more on cp and cn,
+a bench-only addition in the same run, the ratio grows to 2.16. Taken as linear in the
+capacitance, the excess points to 255 fF on each source node of the design, which is about
+what the Gm drains, the bleed drains and the switch sources put on cp. The hard-switching
+answer is therefore the limit of a quad with no source capacitance, and the real feedthrough
+is about 1.5 times larger. This is why the offset row is judged from a Monte Carlo of the
+whole mixer and the IM2 coefficients will be measured from steps rather than computed.

@@ -24,7 +24,45 @@ on the kit's mismatch sigmas (`make budget`).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/kokanee.toml` on the schematic netlists
+(junction areas from the kit's device models, estimated wire loads), at the corners of the
+specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 85 C, slow devices,
+worst-case passives), ff_cold and ff_hot (1.32 V, fast devices, best-case passives). Nothing is
+drawn or extracted yet, and the model is not built.
+
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Conversion gain at typical | at least 8 dB | 8.89 dB | tt | schematic |
+| Conversion gain at every corner | at least 5 dB | 7.45 dB worst (7.45 to 10.20) | ff_hot | schematic, extraction pending |
+| Input 1 dB compression | at least 100 mV | 129.9 mV worst (129.9 to 192.4) | ss_cold | schematic, extraction pending |
+| IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 19.1 mV (sigma 6.06 mV) | ss_cold | schematic |
+| IIP2, 5th percentile of the model Monte Carlo | at least +35 dBm | not measured yet | ss_cold, ss_hot | model |
+| Supply current | at most 10 mA | 7.10 mA | tt | schematic |
+| DSB noise figure (stretch), an estimate from .noise | at most 12 dB | 5.84 dB | tt | schematic |
+| Model gain against the transistors | within 0.5 dB | not measured yet | every corner | model |
+
+Conversion gain by corner is 8.89 dB at tt, 10.20 at ss_cold, 7.99 at ss_hot, 9.37 at ff_cold and
+7.45 at ff_hot. The 1 dB point is 163.9 mV at tt, 129.9 at ss_cold, 157.5 at ss_hot, 151.5 at
+ff_cold and 192.4 at ff_hot.
+
+## Sizing from the error budget
+
+`make budget` reads the kit's mismatch sigmas and sheet resistances from its model files,
+characterises single devices at tt, ss_cold, ss_hot and ff_cold, and prints the budget lines
+with the figures measured above beside them. It chooses the quad size, the LO load (and so
+the LO swing) and the IF load (and so the load drop), and a test holds the schematics to its
+choices. Its figures are estimates from single-device kit runs, not from the mixer.
+
+| Choice | Value | Rule |
+|---|---|---|
+| Quad M3 to M6 | 40 um / 0.18 um, 4 fingers | least gate capacitance with the beta-mismatch IIP2 at the 95th percentile at least +51 dBm at both slow corners (the stretch row plus 6 dB for the other terms), a switch share of the 3-sigma offset within half the limit, and sqrt(2) Vov inside V_LO |
+| LO load | rppd 1 um / 0.6 um (225 ohm at tt) | shortest that gives 0.30 V per gate at res bcs |
+| IF load | rppd 1 um / 1.3 um (406 ohm at tt) | narrowest width whose 3-sigma offset passes a 50-sample run, then the shortest length whose gain line reaches the gain row plus 1 dB |
+
+The budget's gain line reads 9.49 dB at tt, 0.6 dB above the simulated 8.89 dB. Its IF offset
+is 6.39 mV at 1 sigma, against 6.06 mV measured, and the loads carry almost all of it. Its
+headroom stack at ss_cold, built on the kit's Vdsat, comes to -28 mV against an aim of 20 mV
+while every bench at ss_cold meets its row. That stack is an open item.
 
 Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
