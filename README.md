@@ -81,6 +81,11 @@ Rows that are not met or not built yet are in signoff/pending, which CI prints.
 The cells are xschem schematics under cells/, netlisted into build/ by make. The mixer's top
 level, spice/km_mixer.spice, is SPICE written by hand. The benches under benches/ are plain
 ngspice decks with Python post scripts, and measure/ holds the tone extractor they share.
+The kit's device subcircuits work out source and drain areas and perimeters from w, l and ng
+when a netlist gives none, so the schematics are simulated with junction areas. The CW
+capacitors in each cell are wire-load estimates and go when the cell is drawn. Every replica
+bias is open-loop and the mirror is fed by the reference, so the mixer has no feedback loop
+to stabilise and no self-biased circuit to start.
 
     make typical    # the typical-corner benches, then their table
     make check      # the tests, then signoff run on every configuration (what CI runs)
