@@ -9,8 +9,8 @@ import numpy as np
 
 # Import post_gain first because it puts the project root on sys.path.
 from post_gain import guarded, report, run_folder
+from measure.waves import NUMBER_PATTERN as NUMBER
 
-NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 LINE = re.compile(rf"(\S.*?) = ({NUMBER})(?:,({NUMBER}))?")
 SWITCHES = {"xm3", "xm4", "xm5", "xm6"}
 BLEED = {"xmbp", "xmbn"}

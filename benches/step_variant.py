@@ -16,6 +16,9 @@ def quad_variant(text):
         if fields and fields[0].lower() == ".subckt" and fields[1] == "km_quad":
             line = line.replace("km_quad", "km_quad_step", 1)
         elif fields and fields[0].lower() == ".ends":
+            # Bench-only capacitance on the quad sources, zero unless the deck sets it
+            out.append("cstep_p cp vss {cextra}")
+            out.append("cstep_n cn vss {cextra}")
             line = ".ends km_quad_step"
         elif fields and fields[0].upper() == "XM3":
             if fields[2] != "gp":
@@ -24,10 +27,6 @@ def quad_variant(text):
             line = " ".join(fields)
             out.append("vstep gate_step gp dc {step}")
             found = True
-        if fields and fields[0].lower() == ".ends":
-            # Bench-only capacitance on the quad sources, zero unless the deck sets it
-            out.append("cstep_p cp vss {cextra}")
-            out.append("cstep_n cn vss {cextra}")
         out.append(line)
     if not found:
         raise ValueError("no XM3 in km_quad")

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-NUMBER = re.compile(r"[+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?")
+NUMBER_PATTERN = r"[+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?"
+NUMBER = re.compile(NUMBER_PATTERN)
 NON_FINITE = {"nan", "inf", "infinity"}
 
 
