@@ -8,7 +8,7 @@ VARIANTS := build/km_quad_step.spice build/km_mixer_step.spice
 TYPICAL := conv_gain compression supply noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists budget typical offset-step test check clean
+.PHONY: all netlists budget typical offset-step iip2-mc test check clean
 
 all: netlists
 
@@ -36,6 +36,15 @@ typical: netlists
 	@for bench in $(TYPICAL); do \
 	  tail -n +3 build/signoff/kokanee.sim.$$bench/spec/table.md; \
 	done
+
+# Transistor Monte Carlo of IIP2, outside CI. A run with other SAMPLES or
+# CORNERS prints only, and the full one writes doc/iip2_mc.rst.
+SAMPLES ?= 20
+CORNERS ?= ss_cold ss_hot
+JOBS ?= 2
+
+iip2-mc: netlists
+	$(PYTHON) benches/iip2_mc.py --samples $(SAMPLES) --corners $(CORNERS) --jobs $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -17,6 +17,16 @@ END = 231e-9
 
 COMPRESSION = [(20.0, 10.0), (60.0, 9.8), (100.0, 9.5), (150.0, 8.5)]
 
+# Polarity pair: tones at 30 and 35 MHz with a 10 MHz LO put the IF tones at
+# 20 and 25 MHz and the IM2 at 5 MHz, as in the bench.
+PAIR_TONES = (30e6, 35e6)
+PAIR_LO = 10e6
+PAIR_RF = 10e-3
+PAIR_FUNDAMENTAL = 25e-3
+PAIR_IM2 = (0.5e-3, math.radians(40.0))
+PAIR_ODD = (0.6e-3, math.radians(-70.0))
+PAIR_OFFSET = (1.8e-3, 2.2e-3)
+
 
 def grid(seed, end=END):
     """Non-uniform time steps of 0.2 to 0.6 ns from 0 to end."""
@@ -57,6 +67,27 @@ def mixer(seed, rf_mv, gain_db, end=END):
     return {"time": time, "vrf": vrf, "vif": vif}
 
 
+def pair_run(seed, polarity, end=END, reversed_tones=(True, True)):
+    """One run of a polarity pair: odd tones, an odd leakage, an even IM2 and offset.
+
+    The leakage is a 5 MHz tone plus a decaying 20 MHz tone, both odd in the RF,
+    so the even part of the pair holds the IM2 alone.
+    """
+    time = grid(seed, end)
+    vrf = np.zeros_like(time)
+    vif = np.zeros_like(time)
+    for number, (freq, phase) in enumerate(zip(PAIR_TONES, (0.3, -0.8))):
+        sign = polarity if reversed_tones[number] else 1
+        vrf += sign * cosine(time, PAIR_RF, freq, phase)
+        vif += sign * cosine(time, PAIR_FUNDAMENTAL, abs(freq - PAIR_LO), 1.2 * phase)
+    im2 = PAIR_TONES[1] - PAIR_TONES[0]
+    vif += cosine(time, PAIR_IM2[0], im2, PAIR_IM2[1])
+    vif += polarity * cosine(time, PAIR_ODD[0], im2, PAIR_ODD[1])
+    vif += polarity * 5e-3 * np.exp(-time / 20e-9) * np.cos(2 * math.pi * 20e6 * time)
+    vif += PAIR_OFFSET[0] if polarity > 0 else PAIR_OFFSET[1]
+    return {"time": time, "vrf": vrf, "vif": vif}
+
+
 def main():
     # post scripts
     write("gain.txt", mixer(1, 10.0, 20 * math.log10(2)))
@@ -67,6 +98,12 @@ def main():
     time = grid(3)
     vif = -1.5e-3 + cosine(time, 30e-3, LO, 0.4) + cosine(time, 5e-3, 2 * LO, 1.3)
     write("offset.txt", {"time": time, "vif": vif})
+
+    write("pair_pos.txt", pair_run(21, 1))
+    write("pair_neg.txt", pair_run(22, -1))
+    write("pair_neg_short.txt", pair_run(23, -1, end=200e-9))
+    write("pair_neg_long.txt", pair_run(24, -1, end=240e-9))
+    write("pair_neg_half.txt", pair_run(25, -1, reversed_tones=(True, False)))
 
     # reader faults
     good = " time            vrf             vif            \n"

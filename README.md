@@ -92,6 +92,8 @@ to stabilise and no self-biased circuit to start.
 
 Other targets: `make netlists`, `make budget` (the error budget and its size choices) and
 `make offset-step` (the known answer of the offset model, recorded in doc/design_review.rst).
+`make iip2-mc` runs the transistor Monte Carlo of IIP2 (20 seeds at ss_cold and ss_hot, about
+30 CPU minutes) into doc/iip2_mc.rst, and `make iip2-mc SAMPLES=2 CORNERS=ss_cold` only prints.
 
 ## Tools
 
