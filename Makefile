@@ -8,7 +8,7 @@ VARIANTS := build/km_quad_step.spice build/km_mixer_step.spice
 TYPICAL := conv_gain compression supply noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists budget typical offset-step test check clean
+.PHONY: all netlists budget typical offset-step crossings test check clean
 
 all: netlists
 
@@ -40,9 +40,13 @@ typical: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Known answer of the offset model, recorded in the design review
+# Known answer of the offset model at three corners, recorded in doc/offset_step.rst
 offset-step: netlists
-	signoff sim signoff/kokanee.toml offset_step --corner tt
+	$(PYTHON) benches/offset_step_record.py --corners tt,ss_cold,ff_cold --jobs 2
+
+# Shortest bench of each block at the crossings no sign-off corner has, recorded in doc/crossings.rst
+crossings: netlists
+	$(PYTHON) benches/crossings.py --jobs 2
 
 # What CI runs: the tests, then every sign-off configuration whole.
 check: netlists test

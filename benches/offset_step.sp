@@ -28,6 +28,13 @@ cifn ifn 0 2p
 
 .option method=gear reltol=1e-4
 
+* The mean current of one load is half the four switch currents, because the IF resistor's
+* current leaves one side and enters the other. The post takes the load resistance from it.
+* The switch currents are saved here and not in .control, because reset drops a save
+* command, and let then reads a single operating-point value in place of the waveform.
+.save all @n.xdut.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]
++ @n.xdut.xquad.xm5.nsg13_lv_nmos[ids] @n.xdut.xquad.xm6.nsg13_lv_nmos[ids]
+
 * The two runs with extra source capacitance show how much of the shift the cp/cn
 * capacitance adds to the hard-switching answer.
 .control
@@ -43,7 +50,9 @@ tran 10p 130n 0 10p
 let vif = v(ifp,ifn)
 let vlo = v(xdut.gp,xdut.gn)
 let drop = v(vdd) - (v(ifp) + v(ifn)) / 2
-wrdata offset_step_0.txt vif vlo drop
+let iload = (@n.xdut.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]
++ + @n.xdut.xquad.xm5.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm6.nsg13_lv_nmos[ids]) / 2
+wrdata offset_step_0.txt vif vlo drop iload
 destroy all
 
 * 10 mV on the gate of M3
@@ -55,7 +64,9 @@ tran 10p 130n 0 10p
 let vif = v(ifp,ifn)
 let vlo = v(xdut.gp,xdut.gn)
 let drop = v(vdd) - (v(ifp) + v(ifn)) / 2
-wrdata offset_step_1.txt vif vlo drop
+let iload = (@n.xdut.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]
++ + @n.xdut.xquad.xm5.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm6.nsg13_lv_nmos[ids]) / 2
+wrdata offset_step_1.txt vif vlo drop iload
 destroy all
 
 * baseline, 300 fF more on cp and cn
@@ -67,7 +78,9 @@ tran 10p 130n 0 10p
 let vif = v(ifp,ifn)
 let vlo = v(xdut.gp,xdut.gn)
 let drop = v(vdd) - (v(ifp) + v(ifn)) / 2
-wrdata offset_step_2.txt vif vlo drop
+let iload = (@n.xdut.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]
++ + @n.xdut.xquad.xm5.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm6.nsg13_lv_nmos[ids]) / 2
+wrdata offset_step_2.txt vif vlo drop iload
 destroy all
 
 * 10 mV on M3, 300 fF more on cp and cn
@@ -79,6 +92,8 @@ tran 10p 130n 0 10p
 let vif = v(ifp,ifn)
 let vlo = v(xdut.gp,xdut.gn)
 let drop = v(vdd) - (v(ifp) + v(ifn)) / 2
-wrdata offset_step_3.txt vif vlo drop
+let iload = (@n.xdut.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]
++ + @n.xdut.xquad.xm5.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm6.nsg13_lv_nmos[ids]) / 2
+wrdata offset_step_3.txt vif vlo drop iload
 .endc
 .end

@@ -57,6 +57,25 @@ def mixer(seed, rf_mv, gain_db, end=END):
     return {"time": time, "vrf": vrf, "vif": vif}
 
 
+def step_run(seed, vif, load_ohm, columns=("vif", "vlo", "drop", "iload")):
+    """Offset-step run: IF offset with LO ripple, 300 mV LO a gate, 400 mV load drop."""
+    time = grid(seed)
+    drop = 0.4
+    wave = {"time": time,
+            "vif": vif + cosine(time, 20e-3, LO, 0.7),
+            "vlo": cosine(time, 0.6, LO, 0.2),
+            "drop": drop + cosine(time, 5e-3, 2 * LO, 1.1),
+            "iload": drop / load_ohm + cosine(time, 0.1e-3, 2 * LO, 0.5)}
+    return {"time": time, **{name: wave[name] for name in columns}}
+
+
+def write_logs(folder, logs):
+    """A run folder with the named logs, for the crossings reader."""
+    (HERE / folder).mkdir(exist_ok=True)
+    for name, text in logs.items():
+        write_text(f"{folder}/{name}", text)
+
+
 def main():
     # post scripts
     write("gain.txt", mixer(1, 10.0, 20 * math.log10(2)))
@@ -67,6 +86,23 @@ def main():
     time = grid(3)
     vif = -1.5e-3 + cosine(time, 30e-3, LO, 0.4) + cosine(time, 5e-3, 2 * LO, 1.3)
     write("offset.txt", {"time": time, "vif": vif})
+
+    # offset step: a 400 ohm load, shifts of -3 mV and -5 mV
+    write("step_base.txt", step_run(4, 1e-3, 400.0))
+    write("step_stepped.txt", step_run(5, -2e-3, 400.0))
+    write("step_base_extra.txt", step_run(6, 1e-3, 400.0))
+    write("step_stepped_extra.txt", step_run(7, -4e-3, 400.0))
+    write("step_no_iload.txt", step_run(8, 1e-3, 400.0, columns=("vif", "vlo", "drop")))
+
+    # run logs: figures among ngspice chatter, a measure line, and a clash between the logs
+    run_log = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+               "tail_ua = 3.1196511872e+03\n"
+               "v_cp = 3.0762957426e-01\n"
+               "idd_avg             =  -7.211981e-03 from=  2.000000e-09 to=  5.287636e-09\n"
+               "No. of Data Rows : 14327\n")
+    write_logs("logs_good", {"run.log": run_log, "post.log": "vlo_mv = 320.39\nidd_ma = 7.2117\n"})
+    write_logs("logs_clash", {"run.log": run_log, "post.log": "tail_ua = 3000\n"})
+    write_logs("logs_no_run", {"post.log": "vlo_mv = 320.39\n"})
 
     # reader faults
     good = " time            vrf             vif            \n"

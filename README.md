@@ -90,8 +90,18 @@ to stabilise and no self-biased circuit to start.
     make typical    # the typical-corner benches, then their table
     make check      # the tests, then signoff run on every configuration (what CI runs)
 
-Other targets: `make netlists`, `make budget` (the error budget and its size choices) and
-`make offset-step` (the known answer of the offset model, recorded in doc/design_review.rst).
+Other targets: `make netlists`, `make budget` (the error budget and its size choices),
+`make offset-step` (the known answer of the offset model at tt, ss_cold and ff_cold, written
+to doc/offset_step.rst) and `make crossings`.
+
+The specification's ranges allow corners that CI never runs, such as slow devices with
+best-case passives at 85 C and 1.08 V. `make crossings` runs conv_gain, compression, a nominal
+dc_offset and the op_point bench at four of them, from benches/crossings.toml, and writes the
+figures beside their limits to doc/crossings.rst. The op_point bench prints each block's
+currents, replica levels, V_LO and the Vds and Vdsat of the tail, a Gm device and a switch,
+and it runs at the sign-off corners too (`signoff sim signoff/kokanee.toml op_point --corner
+tt`). The crossings configuration is kept under benches/ because `make check` runs every
+configuration under signoff/.
 
 ## Tools
 
