@@ -11,10 +11,8 @@ Vds, near the 0.14 V of the tails} -660 -330 0 0 0.2 0.2 {}
 T {reference cascode} -660 -80 0 0 0.2 0.2 {}
 T {one 5 um finger, the unit of
 the 150-finger tails (20.7 uA)} -660 170 0 0 0.2 0.2 {}
-T {10.3 kohm, 26 MHz with XCFT} -640 420 0 0 0.2 0.2 {}
-T {0.6 pF nb_tail filter} -420 420 0 0 0.2 0.2 {}
-T {as XRFT} -640 670 0 0 0.2 0.2 {}
-T {0.6 pF nb_lo filter} -420 670 0 0 0.2 0.2 {}
+T {0.6 pF RF decoupling} -420 420 0 0 0.2 0.2 {}
+T {as XCFT} -420 670 0 0 0.2 0.2 {}
 T {as XMC0} -440 -80 0 0 0.2 0.2 {}
 T {four units, 82 uA into XMPB} -440 170 0 0 0.2 0.2 {}
 T {one 3 um finger, a ninth of XMBP} -440 -330 0 0 0.2 0.2 {}
@@ -42,6 +40,21 @@ a side), v_licm 0.825 V} 440 -80 0 0 0.2 0.2 {}
 T {1.7 kohm, 138 mV replica
 of the LO tail Vds} 460 170 0 0 0.2 0.2 {}
 T {as XCDL} 680 420 0 0 0.2 0.2 {}
+T {28 fingers, 300 uA, a tenth
+of the Gm tail} -660 830 0 0 0.2 0.2 {}
+T {340 ohm, lifts xt to the
+Gm tail Vds (0.11 V)} -540 1000 0 0 0.2 0.2 {}
+T {cascode diode of 15 units: a
+low impedance at baseband keeps
+the tail gate quiet at the IM2
+frequency} -540 1220 0 0 0.2 0.2 {}
+T {as XMPT, a tenth of the
+LO tail} -220 830 0 0 0.2 0.2 {}
+T {440 ohm, lifts xu to the
+LO tail Vds (0.15 V)} -100 1000 0 0 0.2 0.2 {}
+T {as XMCT and XMBT, its own
+branch so the LO tail does
+not stir nb} -100 1220 0 0 0.2 0.2 {}
 C {iopin.sym} -720 -620 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -720 -590 0 1 {name=p2 lab=vss}
 C {ipin.sym} -700 -540 0 0 {name=p3 lab=iref}
@@ -86,17 +99,6 @@ C {lab_pin.sym} -580 70 0 1 {name=l7 sig_type=std_logic lab=x0}
 C {lab_pin.sym} -620 100 0 0 {name=l8 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -580 130 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 100 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -600 350 0 0 {name=RFT
-w=0.5u
-l=20u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} -600 320 0 1 {name=l11 sig_type=std_logic lab=nb}
-C {lab_pin.sym} -600 380 0 1 {name=l12 sig_type=std_logic lab=nb_tail}
 C {sg13g2_pr/cap_cmim.sym} -380 350 0 0 {name=CFT
 model=cap_cmim
 w=20u
@@ -106,17 +108,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} -380 320 0 1 {name=l13 sig_type=std_logic lab=nb_tail}
 C {lab_pin.sym} -380 380 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -600 600 0 0 {name=RFL
-w=0.5u
-l=20u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} -600 570 0 1 {name=l15 sig_type=std_logic lab=nb}
-C {lab_pin.sym} -600 630 0 1 {name=l16 sig_type=std_logic lab=nb_lo}
 C {sg13g2_pr/cap_cmim.sym} -380 600 0 0 {name=CFL
 model=cap_cmim
 w=20u
@@ -341,3 +332,97 @@ spiceprefix=X
 }
 C {lab_pin.sym} 720 320 0 1 {name=l79 sig_type=std_logic lab=v_licm}
 C {lab_pin.sym} 720 380 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 900 0 0 {name=MPT
+l=0.3u
+w=140u
+ng=28
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -580 930 0 1 {name=l81 sig_type=std_logic lab=tt}
+C {lab_pin.sym} -620 900 0 0 {name=l82 sig_type=std_logic lab=pf}
+C {lab_pin.sym} -580 870 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 900 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} -580 1030 0 0 {name=RCT
+w=2u
+l=2.6u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -580 1000 0 1 {name=l85 sig_type=std_logic lab=tt}
+C {lab_pin.sym} -580 1060 0 1 {name=l86 sig_type=std_logic lab=nb_tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 1180 0 0 {name=MCT
+l=0.3u
+w=75u
+ng=15
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -580 1150 0 1 {name=l87 sig_type=std_logic lab=nb_tail}
+C {lab_pin.sym} -620 1180 0 0 {name=l88 sig_type=std_logic lab=tt}
+C {lab_pin.sym} -580 1210 0 1 {name=l89 sig_type=std_logic lab=xt}
+C {lab_pin.sym} -580 1180 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 1330 0 0 {name=MBT
+l=0.3u
+w=75u
+ng=15
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -580 1300 0 1 {name=l91 sig_type=std_logic lab=xt}
+C {lab_pin.sym} -620 1330 0 0 {name=l92 sig_type=std_logic lab=nb_tail}
+C {lab_pin.sym} -580 1360 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -580 1330 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 900 0 0 {name=MPU
+l=0.3u
+w=140u
+ng=28
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -140 930 0 1 {name=l95 sig_type=std_logic lab=tu}
+C {lab_pin.sym} -180 900 0 0 {name=l96 sig_type=std_logic lab=pf}
+C {lab_pin.sym} -140 870 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -140 900 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} -140 1030 0 0 {name=RCU
+w=2u
+l=3.4u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -140 1000 0 1 {name=l99 sig_type=std_logic lab=tu}
+C {lab_pin.sym} -140 1060 0 1 {name=l100 sig_type=std_logic lab=nb_lo}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 1180 0 0 {name=MCU
+l=0.3u
+w=75u
+ng=15
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -140 1150 0 1 {name=l101 sig_type=std_logic lab=nb_lo}
+C {lab_pin.sym} -180 1180 0 0 {name=l102 sig_type=std_logic lab=tu}
+C {lab_pin.sym} -140 1210 0 1 {name=l103 sig_type=std_logic lab=xu}
+C {lab_pin.sym} -140 1180 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 1330 0 0 {name=MBU
+l=0.3u
+w=75u
+ng=15
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -140 1300 0 1 {name=l105 sig_type=std_logic lab=xu}
+C {lab_pin.sym} -180 1330 0 0 {name=l106 sig_type=std_logic lab=nb_lo}
+C {lab_pin.sym} -140 1360 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -140 1330 0 1 {name=l108 sig_type=std_logic lab=vss}

@@ -33,8 +33,8 @@ C {ipin.sym} -640 -260 0 0 {name=p7 lab=pb_bleed}
 C {opin.sym} 560 -460 0 0 {name=p8 lab=ifp}
 C {opin.sym} 560 -430 0 0 {name=p9 lab=ifn}
 C {sg13g2_pr/rppd.sym} -200 -320 0 0 {name=RLP
-w=1u
-l=1.3u
+w=4u
+l=6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -44,8 +44,8 @@ m=1
 C {lab_pin.sym} -200 -350 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -290 0 1 {name=l2 sig_type=std_logic lab=ifp}
 C {sg13g2_pr/rppd.sym} 200 -320 0 0 {name=RLN
-w=1u
-l=1.3u
+w=4u
+l=6u
 model=rppd
 body=vss
 spiceprefix=X
