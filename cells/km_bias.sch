@@ -203,7 +203,7 @@ C {lab_pin.sym} 80 -430 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -400 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -150 0 0 {name=MSR
 l=0.18u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos

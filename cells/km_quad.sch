@@ -65,8 +65,8 @@ C {lab_pin.sym} 0 -350 0 1 {name=l5 sig_type=std_logic lab=ifp}
 C {lab_pin.sym} 0 -290 0 1 {name=l6 sig_type=std_logic lab=ifn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -340 -90 0 0 {name=M3
 l=0.18u
-w=40u
-ng=4
+w=60u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -77,8 +77,8 @@ C {lab_pin.sym} -320 -60 0 1 {name=l9 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -320 -90 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 -90 0 0 {name=M4
 l=0.18u
-w=40u
-ng=4
+w=60u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -89,8 +89,8 @@ C {lab_pin.sym} -120 -60 0 1 {name=l13 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -120 -90 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -90 0 0 {name=M5
 l=0.18u
-w=40u
-ng=4
+w=60u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -101,8 +101,8 @@ C {lab_pin.sym} 80 -60 0 1 {name=l17 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 80 -90 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -90 0 0 {name=M6
 l=0.18u
-w=40u
-ng=4
+w=60u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
