@@ -1,17 +1,25 @@
 #!/usr/bin/env python3
-"""kokanee-quad operating point and error budget, from the kit's sigmas and single-device runs."""
+"""kokanee-quad error budget, from the kit's sigmas, single-device runs and short mixer runs."""
 
 import math
+import re
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import kit  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
+for folder in (ROOT, ROOT / "benches", ROOT / "budget"):
+    sys.path.insert(0, str(folder))
+import kit  # noqa: E402
+import mixer  # noqa: E402
+from measure import figures  # noqa: E402
+
 SCRATCH = ROOT / "build" / "budget"
+MC_RECORD = ROOT / "doc" / "iip2_mc.rst"
+JOBS = 4
 
 CORNERS = {
     "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", vdd=1.2, temp=27),
@@ -27,9 +35,8 @@ BLEED = 0.75e-3
 SWITCH = GM_SIDE - BLEED
 LO_TAIL = 3.0e-3
 REFERENCE = 20e-6
-BIAS_BRANCHES = (20e-6, 80e-6, 20e-6, 40e-6, 90e-6, 80e-6)
 
-# Fixed parts of the first cut (um, fingers)
+# Fixed parts (um, fingers)
 GM_DEVICE = dict(w=160, l=0.13, ng=16)
 DEGENERATION = ("rsil", 2, 2)
 TAIL_DEVICE = dict(w=750, l=0.3, ng=150)
@@ -45,17 +52,27 @@ WIRE_LO_OUT = 15e-15
 WIRE_QUAD_GATE = 20e-15
 IF_ACROSS = 10e3
 
-# Replica feeds: branch node, PMOS feed (w, l, ng) and its current
-REPLICAS = (("v_locm", (20, 0.3, 4), 40e-6),
-            ("v_rfcm", (45, 0.3, 9), 90e-6),
-            ("v_licm", (40, 0.3, 8), 80e-6),
-            ("cp (bleed)", (27, 0.3, 9), BLEED))
-
 # Node levels the devices are characterised at, from the typical operating point
 LEVEL_CP = 0.31
 LEVEL_TAIL = 0.11
 LEVEL_LS = 0.16
 LEVEL_LO_OUT = 0.72
+LEVEL_SR = 0.15
+LEVEL_SI = 0.13
+LEVEL_XT = 0.12
+LEVEL_GATE = 0.47
+
+# Bias branches of km_bias: NMOS (w, l, ng, source, drain), PMOS (w, l, ng, source-drain),
+# resistors (kind, w, l) and the branch currents from the 20 uA reference. The v_locm replica is
+# a tenth of a switch, so its level is read off the quad's own curve.
+BIAS_NMOS = {"rfcm_diode": (10, 0.13, 1, LEVEL_SR, 0.73), "licm_diode": (2, 0.13, 1, LEVEL_SI, 0.87),
+             "gate_diode": (75, 0.3, 15, 0.0, LEVEL_XT), "gate_cascode": (75, 0.3, 15, LEVEL_XT, LEVEL_GATE)}
+BIAS_PMOS = {"pf_diode": (10, 0.3, 2, 0.55), "bleed_diode": (3, 0.3, 1, 0.87), "locm_feed": (20, 0.3, 4, 0.25),
+             "rfcm_feed": (45, 0.3, 9, 0.25), "licm_feed": (40, 0.3, 8, 0.25), "gate_feed": (140, 0.3, 28, 0.5)}
+BIAS_RESISTORS = {"RSL": ("rppd", 0.5, 13.0), "RSR": ("rsil", 0.5, 12.1), "RTR": ("rppd", 0.5, 2.5),
+                  "RSI": ("rppd", 0.5, 3.0), "RCT": ("rppd", 2.0, 2.6), "RCU": ("rppd", 2.0, 3.4)}
+BIAS_CURRENT = {"pf": 20e-6, "bleed": 80e-6, "locm": 40e-6, "rfcm": 90e-6, "licm": 80e-6, "gate": 280e-6}
+REPLICA_SCALE = 10
 
 # We hold the switches at Vds 0.4 V, as at the slow cold operating point (ifp less cp). At 0.1 V
 # they sit in triode, since their Vdsat is near 0.2 V, and gm/Id falls by a third.
@@ -70,41 +87,45 @@ OFFSET_LIMIT = 25e-3
 OFFSET_SAMPLES = 50
 IIP2_STRETCH_DBM = 45.0
 IIP2_OTHER_TERMS_DB = 6.0
+ROOT_SUM_AIM_DBM = IIP2_STRETCH_DBM + IIP2_OTHER_TERMS_DB
+PATH_AIM_DBM = ROOT_SUM_AIM_DBM + 3.0
 LO_SWING_MIN = 0.30
 WINDOW_MIN = 20e-3
+LEVEL_TOLERANCE = 20e-3
 GAIN_AIM = 10 ** ((8.0 + 1.0) / 20)
 COMPRESSION_MIN = 125e-3
 MARGIN = 0.02
 FEED_MARGIN = 0.05
 P95 = 1.959964
 
-# The plan's first cut, where the choice rules start: quad W and L, LO load L, IF load W and L (um)
-FIRST_CUT = (20, 0.30, 0.8, 1.0, 1.6)
+# The IF offset shift of a step on one switch over the hard-switching answer drop x step /
+# (pi V_LO), from make offset-step on the first-cut quad: 1.51 at tt, 1.50 at ss_cold and 1.60 at
+# ff_cold. The excess comes from the capacitance on the quad sources.
+OFFSET_STEP_RATIO = 1.5
+
+# k_os against the cp level at ss_cold, forced-offset pairs on the first cut (V, uV/mV)
+K_OS_TREND = ((0.35, 5.3), (0.28, 1.9), (0.20, 0.6))
+
+# Compression on the schematic at ss_cold, where the Gm tail enters triode at the peak
+COMPRESSION_SS_COLD_MV = 130.3
+COMPRESSION_RUN = "signoff sim signoff/kokanee.toml compression --corner ss_cold, quad 60/0.18"
 
 # Candidates
 QUAD_L = (0.13, 0.15, 0.18, 0.20, 0.22, 0.25, 0.28, 0.30, 0.33, 0.36, 0.40, 0.45, 0.50)
-QUAD_W = (10, 12, 14, 16, 18, 20, 22, 24, 28, 32, 36, 40)
+QUAD_W = (10, 12, 14, 16, 18, 20, 22, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60, 64, 72, 80)
 ROLL_OFF_W = 20
 ROLL_OFF_STEP = 0.005
 LO_LOAD_L = tuple(np.round(np.arange(0.5, 3.01, 0.1), 2))
-IF_LOAD_W = (1.0, 2.0, 3.0)
-IF_LOAD_L = {width: tuple(np.round(np.arange(0.5, 6.01, 0.1) * width, 2)) for width in IF_LOAD_W}
+IF_LOAD_W = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0)
+IF_LOAD_SQUARES = tuple(np.round(np.arange(0.8, 2.51, 0.05), 2))
 
-# Figures of this design on the schematic, from signoff run signoff/kokanee.toml
-MEASURED = {
+# Figures of the first cut (quad 40/0.18, IF load 1/1.3) from signoff run signoff/kokanee.toml
+FIRST_CUT = {
     "gain_db_tt": 8.89,
     "ip1db_mv_tt": 163.9,
     "ip1db_mv_ss_cold": 129.9,
     "ip1db_mv_ff_cold": 151.5,
-    "offset_sigma_mv_ss_cold": 6.06,
-    "offset_3sigma_mv_ss_cold": 19.1,
-    "supply_ma_tt": 7.10,
-    "cp_tt": 0.308,
-    "ifp_tt": 0.871,
-    "v_locm_tt": 0.796,
-    "v_rfcm_tt": 0.672,
 }
-
 
 # Mismatch
 
@@ -132,9 +153,13 @@ def if_share(r_load, across=IF_ACROSS):
     return across / (across + 2 * r_load)
 
 
-def feedthrough_offset(drop, sigma_voff, v_lo, share):
-    """IF offset sigma from the two pairs' offset difference, V_LO per gate (2 V_LO across a pair)."""
-    return share * drop * math.sqrt(2) * sigma_voff / (math.pi * v_lo)
+def feedthrough_offset(drop, sigma_voff, v_lo, share, ratio=1.0):
+    """IF offset sigma from the two pairs' offset difference, V_LO per gate (2 V_LO across a pair).
+
+    ratio is the measured shift over the hard-switching answer. share equals R_eff / R_L, so
+    share x drop is the switch current times R_eff.
+    """
+    return share * drop * math.sqrt(2) * sigma_voff * ratio / (math.pi * v_lo)
 
 
 def load_offset(drop, sigma_resistor, share):
@@ -171,10 +196,6 @@ def iip2_amplitude(eta, v_lo, i_sw, gm_eff, divider, dk, curvature=1.0):
     return 2 * side / (gm_eff * divider)
 
 
-def dbm(amplitude, resistance=100.0):
-    return 10 * math.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
-
-
 def dk_percentile(drive, beta_device, quantile=P95):
     """|dk| that 95% of samples stay below: delta_A - delta_B has sigma 2 sigma(beta)."""
     return quantile * drive * 2 * beta_device
@@ -187,6 +208,32 @@ def curvature(curve, i_sw):
     second = 2 * np.polyfit(currents - i_sw, product, 2)[0]
     square_law = (3 / 4) * (i_sw / 2) / curve.gm_at(i_sw / 2) / i_sw
     return second / square_law
+
+
+# IIP2 from the IF offset
+#
+# The seeds' IM2 lies on one axis and follows -k_os times their IF offset, so at the 95th
+# percentile the IM2 is 1.96 sigma(V_os) k_os, a half-normal magnitude.
+
+def offset_im2(k_os, sigma_offset, quantile=P95):
+    return quantile * k_os * sigma_offset
+
+
+def iip2_from_im2(amplitude, fundamental_out, im2_out):
+    """IIP2 (dBm, 100 ohm) from the per-tone input, its IF fundamental and an IM2 at the IF."""
+    return figures.iip2_dbm(amplitude, im2_out, fundamental_out)
+
+
+def root_sum_iip2(*levels_dbm):
+    """IIP2 of IM2 terms that add as a root sum, each given by its own IIP2."""
+    if not levels_dbm:
+        raise ValueError("no IIP2 terms to combine")
+    return -10 * math.log10(sum(10 ** (-level / 10) for level in levels_dbm))
+
+
+def common_mode_im2(k_cm, amplitude, r_eff, imbalance):
+    """IF IM2 of the transconductor's common-mode IM2 current through a relative imbalance."""
+    return k_cm * amplitude ** 2 * r_eff * imbalance
 
 
 # Large signal from a single-device curve
@@ -292,13 +339,15 @@ def resistor_name(kind, w, l):
     return f"{kind}{int(round(w * 10))}x{int(round(l * 100))}"
 
 
-def corner_devices(vdd):
+def corner_devices(vdd, drawn):
+    quad_w, quad_l, lo_l, if_w, if_l = drawn
+    quads = {(w, l) for l in QUAD_L for w in QUAD_W} | {(quad_w, quad_l)}
     nmos = []
-    for l in QUAD_L:
-        for w in QUAD_W:
-            nmos.append(dict(name=quad_name(w, l), model="sg13_lv_nmos", w=w, l=l, ng=max(2, math.ceil(w / 10)),
-                             source=LEVEL_CP, drain=LEVEL_CP + SWITCH_VDS, degeneration=None,
-                             vars=("vth", "vdss", "cgg", "gmb", "css")))
+    for w, l in sorted(quads):
+        nmos.append(dict(name=quad_name(w, l), model="sg13_lv_nmos", w=w, l=l, ng=max(2, math.ceil(w / 10)),
+                         source=LEVEL_CP, drain=LEVEL_CP + SWITCH_VDS, degeneration=None,
+                         vars=("vth", "vdss", "cgg", "gmb", "css")))
+    for l in sorted({l for _, l in quads}):
         for step in (-ROLL_OFF_STEP, ROLL_OFF_STEP):
             nmos.append(dict(name=quad_name(ROLL_OFF_W, l + step), model="sg13_lv_nmos", w=ROLL_OFF_W, l=l + step,
                              ng=2, source=LEVEL_CP, drain=LEVEL_CP + SWITCH_VDS, degeneration=None, vars=("vth",)))
@@ -308,19 +357,24 @@ def corner_devices(vdd):
                      degeneration=None, vars=("vdss",)))
     nmos.append(dict(name="cml", model="sg13_lv_nmos", **CML_DEVICE, source=LEVEL_LS, drain=LEVEL_LO_OUT,
                      degeneration=None, vars=kit.NMOS_VARS))
+    for name, (w, l, ng, source, drain) in BIAS_NMOS.items():
+        nmos.append(dict(name=name, model="sg13_lv_nmos", w=w, l=l, ng=ng, source=source, drain=drain,
+                         degeneration=None, vars=("vdss",)))
+
     pmos = [dict(name="bleed", **BLEED_DEVICE, vsd=vdd - LEVEL_CP, vars=("vdss", "cdd", "gds"))]
-    for index, (_, (w, l, ng), _) in enumerate(REPLICAS[:-1]):
-        pmos.append(dict(name=f"feed{index}", w=w, l=l, ng=ng, vsd=0.25, vars=("vdss",)))
-    resistors = [dict(name=resistor_name("rsil", *DEGENERATION[1:]), kind="rsil", w=DEGENERATION[1], l=DEGENERATION[2]),
-                 dict(name=resistor_name("rppd", *BIAS_RESISTOR), kind="rppd", w=BIAS_RESISTOR[0], l=BIAS_RESISTOR[1])]
-    lengths = {(1.0, l) for l in LO_LOAD_L}
-    lengths |= {(w, l) for w in IF_LOAD_W for l in IF_LOAD_L[w]}
-    resistors += [dict(name=resistor_name("rppd", w, l), kind="rppd", w=w, l=l) for w, l in sorted(lengths)]
+    for name, (w, l, ng, vsd) in BIAS_PMOS.items():
+        pmos.append(dict(name=name, w=w, l=l, ng=ng, vsd=vsd, vars=("vdss",)))
+
+    resistors = {(DEGENERATION[0], *DEGENERATION[1:]), ("rppd", *BIAS_RESISTOR), *BIAS_RESISTORS.values(),
+                 ("rppd", 1.0, lo_l), ("rppd", if_w, if_l)}
+    resistors |= {("rppd", 1.0, l) for l in LO_LOAD_L}
+    resistors |= {("rppd", w, round(w * squares, 2)) for w in IF_LOAD_W for squares in IF_LOAD_SQUARES}
+    resistors = [dict(name=resistor_name(kind, w, l), kind=kind, w=w, l=l) for kind, w, l in sorted(resistors)]
     return nmos, pmos, resistors
 
 
 class Corner(dict):
-    """Simulated curves and resistances of one corner."""
+    """Simulated curves and resistances of one corner, and the mixer runs made there."""
 
     def curve(self, name):
         return self["curves"][name]
@@ -329,9 +383,9 @@ class Corner(dict):
         return self["resistors"][resistor_name(kind, w, l)]
 
 
-def simulate_corner(name, settings, models, densities):
+def simulate_corner(name, settings, models, densities, drawn):
     corner = Corner(settings, name=name)
-    nmos, pmos, resistors = corner_devices(settings["vdd"])
+    nmos, pmos, resistors = corner_devices(settings["vdd"], drawn)
     text, chunks = kit.deck_text(corner, models, nmos, pmos, resistors, (0.0, 1.8, 0.002))
     gate, table = kit.run_deck(SCRATCH / name, text, chunks)
 
@@ -355,6 +409,57 @@ def simulate_corner(name, settings, models, densities):
         corner["resistors"][resistor["name"]] = 0.1 / float(np.mean(current))
     corner["cmim"] = densities[settings["cap"].split("_")[1]]
     return corner
+
+
+# Kit and mixer runs, at most JOBS at once, each in its own folder
+
+def run_parallel(tasks):
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in tasks.items()}
+    return {key: future.result() for key, future in futures.items()}
+
+
+def simulate(kitdata, models, densities, drawn):
+    settings = {name: dict(values, name=name) for name, values in CORNERS.items()}
+    tasks = {}
+    for name, values in CORNERS.items():
+        tasks[("kit", name)] = (simulate_corner, (name, values, models, densities, drawn))
+        tasks[("op", name)] = (mixer.operating_point, (SCRATCH / f"op_{name}", settings[name], models))
+    for name in SLOW:
+        tasks[("forced", name)] = (mixer.forced_offset, (SCRATCH / f"forced_{name}", settings[name], models))
+    tasks[("gain", "tt")] = (mixer.conversion_gain, (SCRATCH / "gain_tt", settings["tt"], models))
+    done = run_parallel(tasks)
+
+    corners = {name: done[("kit", name)] for name in CORNERS}
+    for name, corner in corners.items():
+        corner["op"] = done[("op", name)]
+        if name in SLOW:
+            corner["forced"] = done[("forced", name)]
+        # The kit's LO line is scaled to the simulated V_LO at the drawn sizes, because the
+        # offset-step ratio was measured against the simulated V_LO.
+        corner["lo_model"] = Design(corner, kitdata, *drawn).v_lo
+        corner["lo_scale"] = corner["op"]["v_lo"] / corner["lo_model"]
+
+        # The gain line likewise, where a mixer run gives the gain
+        measured = (done[("gain", name)] if name == "tt" else
+                    corner["forced"]["gain_db"] if name in SLOW else None)
+        if measured is not None:
+            corner["gain_run_db"] = measured
+            corner["gain_model_db"] = 20 * math.log10(Design(corner, kitdata, *drawn).gain)
+            corner["gain_scale"] = 10 ** ((measured - corner["gain_model_db"]) / 20)
+
+    # The quad's input is a follower from v_locm: a source behind 1 / (gm + gmb) of a switch
+    # at I_sw, set so that cp sits where the mixer puts it.
+    tasks = {}
+    for name in SLOW:
+        corner, op = corners[name], corners[name]["op"]
+        resistance = 1 / Design(corner, kitdata, *drawn).g_cp
+        level = (op["cp"] + op["cn"]) / 2 + 2 * op["switch_ids"] * resistance
+        tasks[name] = (mixer.common_mode, (SCRATCH / f"common_{name}", settings[name], models, level, resistance))
+        corner["quad_input"] = (level, resistance)
+    for name, result in run_parallel(tasks).items():
+        corners[name]["common"] = result
+    return corners
 
 
 # Budget of one design point
@@ -397,10 +502,11 @@ class Design:
         self.share = if_share(self.r_if)
         self.r_eff = 1 / (1 / self.r_if + 2 / IF_ACROSS)
 
-        # LO drive
+        # LO drive, the kit's line scaled to the simulation at the drawn sizes
         self.c_gate = 2 * self.cgg + WIRE_QUAD_GATE
-        self.v_lo, self.cml_swing, self.lo_divider, self.cml_drive = lo_amplitude(
+        self.v_lo_model, self.cml_swing, self.lo_divider, self.cml_drive = lo_amplitude(
             corner, corner.curve("cml"), self.r_lo, self.c_gate, self.r_bias)
+        self.v_lo = self.v_lo_model * corner.get("lo_scale", 1.0)
         self.eta = switching_efficiency(switch, SWITCH, self.v_lo)
 
         # RF coupling and the cp pole
@@ -418,7 +524,8 @@ class Design:
                        + corner.curve("bleed").at("gds", BLEED))
         self.d_pole = abs(self.g_cp / (self.g_cp + self.g_lost + 1j * w * self.c_cp))
         self.divider = self.d_cc * self.d_pole
-        self.gain = (2 / math.pi) * self.eta * self.divider * self.gm_eff * self.r_eff
+        self.gain_model = (2 / math.pi) * self.eta * self.divider * self.gm_eff * self.r_eff
+        self.gain = self.gain_model * corner.get("gain_scale", 1.0)
 
         self.onset = 2 * SWITCH / self.gm_eff / self.d_cc
 
@@ -426,47 +533,56 @@ class Design:
         nmos = kitdata["nmos"]
         self.vt_area, self.vt_length = pair_vt_sigma(nmos["vt_v_um"], quad_w, quad_l,
                                                      self.roll_off, nmos["l_m"])
+        self.pair_vt = root_sum(self.vt_area, self.vt_length)
         self.beta_device = device_beta_sigma(nmos["beta_um"], quad_w, quad_l, nmos["w_m"], nmos["l_m"])
         self.sigma_voff, self.beta_term = switch_offset_sigma(self.vt_area, self.vt_length,
                                                               self.beta_device, self.drive)
-        self.feedthrough = feedthrough_offset(self.drop, self.sigma_voff, self.v_lo, self.share)
-        body, _ = (kit.resistor_sigma(kitdata["rppd_geometry"], kitdata["rppd_mismatch"], if_w, if_l)
-                   if kitdata["rppd_mismatch"] else (0.0, 0.0))
-        ends = kit.end_resistance(kitdata["rppd_geometry"], if_w)
-        self.body_share = max(0.0, 1 - ends / self.r_if)
-        self.sigma_load = body * self.body_share
-        self.load_term = load_offset(self.drop, self.sigma_load, self.share)
-        self.offset = root_sum(self.feedthrough, self.load_term)
         self.gain_loss = gain_loss_from_offset(self.sigma_voff, self.v_lo)
+        self.sigma_load, self.body_share = load_sigma(kitdata, if_w, if_l, self.r_if)
 
-        # IIP2
+        # IF offset, 1 sigma: the two pairs' VT difference and the loads' mismatch
+        self.switch_path = feedthrough_offset(self.drop, self.pair_vt, self.v_lo, self.share, OFFSET_STEP_RATIO)
+        self.load_path = load_offset(self.drop, self.sigma_load, self.share)
+        self.offset = root_sum(self.switch_path, self.load_path)
+
+        # IIP2 through the offset, at the drawn quad's k_os and tones
+        forced = corner.get("forced")
+        if forced:
+            tones = (forced["a"], forced["fundamental"])
+            self.switch_path_iip2 = iip2_from_im2(*tones, offset_im2(forced["k_os"], self.switch_path))
+            self.load_path_iip2 = iip2_from_im2(*tones, offset_im2(forced["k_os"], self.load_path))
+            self.offset_iip2 = root_sum_iip2(self.switch_path_iip2, self.load_path_iip2)
+
+        # IIP2 of the Gm's common-mode IM2 current through the load and switch imbalances
+        common = corner.get("common")
+        if forced and common:
+            imbalance_load = P95 * math.sqrt(2) * self.sigma_load
+            imbalance_switch = P95 * math.sqrt(2) * self.pair_vt * OFFSET_STEP_RATIO / (math.pi * self.v_lo)
+            self.common_load_iip2 = iip2_from_im2(*tones, common_mode_im2(
+                common["k_cm"], forced["a"], self.r_eff, imbalance_load))
+            self.common_switch_iip2 = iip2_from_im2(*tones, common_mode_im2(
+                common["k_cm"], forced["a"], self.r_eff, imbalance_switch))
+
+        # IIP2 of the switches' beta mismatch
         self.curvature = curvature(switch, SWITCH)
         self.dk = dk_percentile(self.drive, self.beta_device)
         amplitude = iip2_amplitude(self.eta, self.v_lo, SWITCH, self.gm_eff, self.d_cc, self.dk, self.curvature)
-        self.iip2_dbm = dbm(amplitude)
-        self.iip2_square_law_dbm = dbm(iip2_amplitude(self.eta, self.v_lo, SWITCH, self.gm_eff, self.d_cc, self.dk))
+        self.iip2_dbm = figures.dbm_100(amplitude)
+        self.iip2_square_law_dbm = figures.dbm_100(
+            iip2_amplitude(self.eta, self.v_lo, SWITCH, self.gm_eff, self.d_cc, self.dk))
 
-        # headroom
+        # headroom at the RF peak
         tail = corner.curve("tail")
         peak = GM_SIDE + SWITCH
-        self.tail_vds = tail.at("vdss", 2 * GM_SIDE)
+        self.tail_vdsat = tail.at("vdss", 2 * GM_SIDE)
         self.rsil_drop = peak * self.r_rsil
         self.gm_vdsat = gm.at("vdss", peak)
         self.cp_dip = switch.gate_at(SWITCH) - switch.gate_at(half)
-        self.cp_low = self.tail_vds + self.rsil_drop + self.gm_vdsat + self.cp_dip + MARGIN
+        self.cp_low = self.tail_vdsat + self.rsil_drop + self.gm_vdsat + self.cp_dip + MARGIN
         self.quad_vds = switch.at("vdss", SWITCH)
 
-        # replica feeds
-        self.feeds = []
-        nodes = {"v_locm": self.v_locm, "v_rfcm": self.v_rfcm,
-                 "v_licm": corner.curve("cml").gate_at(LO_TAIL / 2), "cp (bleed)": LEVEL_CP}
-        for index, (node, _, current) in enumerate(REPLICAS):
-            feed = corner.curve("bleed" if node.startswith("cp") else f"feed{index}")
-            room = corner["vdd"] - nodes[node]
-            need = feed.at("vdss", current) + FEED_MARGIN
-            self.feeds.append((node, nodes[node], room, need))
-
-        self.supply = 2 * GM_SIDE + LO_TAIL + REFERENCE + sum(BIAS_BRANCHES)
+        self.supply = (2 * GM_SIDE + LO_TAIL + REFERENCE + sum(BIAS_CURRENT.values())
+                       + BIAS_CURRENT["gate"])
 
     @property
     def ip1db(self):
@@ -491,82 +607,227 @@ class Design:
 ONE_DB = {}
 
 
+def load_sigma(kitdata, w, l, resistance):
+    """Relative sigma of one rppd load as the kit draws it, and the share of R its body carries."""
+    if not kitdata["rppd_mismatch"]:
+        return 0.0, 1.0
+    body, _ = kit.resistor_sigma(kitdata["rppd_geometry"], kitdata["rppd_mismatch"], w, l)
+    share = max(0.0, 1 - kit.end_resistance(kitdata["rppd_geometry"], w) / resistance)
+    return body * share, share
+
+
+# Headroom at the slow cold corner, built from both rails
+
+class Stack:
+    """Node levels of every branch from the kit runs, and the room each device has."""
+
+    def __init__(self, design):
+        corner = design.corner
+        vdd = corner["vdd"]
+        curve = corner.curve
+        switch = design.switch
+
+        def resistor(name):
+            return corner.resistance(*BIAS_RESISTORS[name])
+
+        def rise(name, current, source):
+            return curve(name).gate_at(current) - source
+
+        current = BIAS_CURRENT
+        sl = current["locm"] * resistor("RSL")
+        v_locm = sl + switch.gate_at(REPLICA_SCALE * current["locm"]) - LEVEL_CP
+        cp = v_locm - (switch.gate_at(SWITCH / 2) - LEVEL_CP)
+        tr = current["rfcm"] * resistor("RTR")
+        sr = tr + current["rfcm"] * resistor("RSR")
+        v_rfcm = sr + rise("rfcm_diode", current["rfcm"], LEVEL_SR)
+        tail = v_rfcm - rise("gm", GM_SIDE, LEVEL_TAIL)
+        s1 = tail + GM_SIDE * design.r_rsil
+        ifp = vdd - design.drop
+        si = current["licm"] * resistor("RSI")
+        v_licm = si + rise("licm_diode", current["licm"], LEVEL_SI)
+        ls = v_licm - rise("cml", LO_TAIL / 2, LEVEL_LS)
+        pf = vdd - curve("pf_diode").gate_at(current["pf"])
+        pb_bleed = vdd - curve("bleed_diode").gate_at(current["bleed"])
+        gate = curve("gate_diode").gate_at(current["gate"])
+        cascode = rise("gate_cascode", current["gate"], LEVEL_XT)
+        tt = gate + current["gate"] * resistor("RCT")
+        tu = gate + current["gate"] * resistor("RCU")
+        xt, xu = tt - cascode, tu - cascode
+
+        # group, node, budget level, operating-point name
+        self.levels = [
+            ("signal path", "tail", tail), ("signal path", "s1", s1), ("signal path", "cp", cp),
+            ("signal path", "ifp", ifp),
+            ("v_locm replica", "sl", sl), ("v_locm replica", "v_locm", v_locm),
+            ("v_rfcm replica", "tr", tr), ("v_rfcm replica", "sr", sr), ("v_rfcm replica", "v_rfcm", v_rfcm),
+            ("v_licm replica", "si", si), ("v_licm replica", "v_licm", v_licm), ("LO buffer", "ls", ls),
+            ("bleed", "pb_bleed", pb_bleed), ("PMOS reference", "pf", pf),
+            ("Gm tail gate", "nb_tail", gate), ("Gm tail gate", "tt", tt), ("Gm tail gate", "xt", xt),
+            ("LO tail gate", "nb_lo", gate), ("LO tail gate", "tu", tu), ("LO tail gate", "xu", xu),
+        ]
+        level = {node: value for _, node, value in self.levels}
+
+        # device, room from the budget's levels, room in the run as (high, low) nodes, what it needs
+        feed = FEED_MARGIN
+        self.rooms = [
+            ("Gm tail XMT, Vds", tail, ("tail", None), design.tail_vdsat),
+            ("Gm pair XM1, Vds", cp - s1, ("cp", "s1"), curve("gm").at("vdss", GM_SIDE)),
+            ("switch XM3, Vds", ifp - cp, ("ifp", "cp"), design.quad_vds),
+            ("bleed XMBP, Vsd", vdd - cp, (None, "cp"), curve("bleed").at("vdss", BLEED)),
+            ("LO tail XMTL, Vds", ls, ("ls", None), curve("tail").at("vdss", LO_TAIL)),
+            ("v_locm feed XMPL, Vsd", vdd - v_locm, (None, "v_locm"),
+             curve("locm_feed").at("vdss", current["locm"]) + feed),
+            ("v_rfcm feed XMPR, Vsd", vdd - v_rfcm, (None, "v_rfcm"),
+             curve("rfcm_feed").at("vdss", current["rfcm"]) + feed),
+            ("v_licm feed XMPI, Vsd", vdd - v_licm, (None, "v_licm"),
+             curve("licm_feed").at("vdss", current["licm"]) + feed),
+            ("Gm gate feed XMPT, Vsd", vdd - tt, (None, "tt"), curve("gate_feed").at("vdss", current["gate"]) + feed),
+            ("LO gate feed XMPU, Vsd", vdd - tu, (None, "tu"), curve("gate_feed").at("vdss", current["gate"]) + feed),
+            ("Gm gate diode XMBT, Vds", xt, ("xt", None), curve("gate_diode").at("vdss", current["gate"])),
+            ("Gm gate cascode XMCT, Vds", gate - xt, ("nb_tail", "xt"),
+             curve("gate_cascode").at("vdss", current["gate"])),
+            ("LO gate diode XMBU, Vds", xu, ("xu", None), curve("gate_diode").at("vdss", current["gate"])),
+            ("LO gate cascode XMCU, Vds", gate - xu, ("nb_lo", "xu"),
+             curve("gate_cascode").at("vdss", current["gate"])),
+        ]
+        self.level = level
+        self.vdd = vdd
+        self.resistance = resistor
+
+    def simulated_room(self, op, nodes):
+        high, low = nodes
+        return (op[high] if high else self.vdd) - (op[low] if low else 0.0)
+
+
 # Choices
 
-def quad_passes(designs):
-    """The quad rule's three tests on the designs of one candidate at every corner."""
-    slow = designs["ss_cold"]
-    iip2 = worst({name: designs[name].iip2_dbm for name in SLOW})[1]
-    return (iip2 >= IIP2_STRETCH_DBM + IIP2_OTHER_TERMS_DB
-            and 3 * slow.feedthrough <= OFFSET_LIMIT / 2
-            and math.sqrt(2) * slow.vov <= slow.v_lo)
+def quad_candidates(corners, kitdata, lo_l, if_w, if_l):
+    """Every quad candidate's worst beta term and switch path, its 3 sigma share and its Vov test."""
+    rows = []
+    for l in QUAD_L:
+        for w in QUAD_W:
+            designs = {name: Design(corners[name], kitdata, w, l, lo_l, if_w, if_l) for name in SLOW}
+            cold = designs["ss_cold"]
+            rows.append(dict(w=w, l=l,
+                             beta=worst({name: designs[name].iip2_dbm for name in SLOW})[1],
+                             switch=worst({name: designs[name].switch_path_iip2 for name in SLOW})[1],
+                             share=max(3 * designs[name].switch_path for name in SLOW),
+                             fits=math.sqrt(2) * cold.vov <= cold.v_lo))
+    return rows
 
 
-def choose(corners, kitdata, start):
-    quad_w, quad_l, lo_l, if_w, if_l = start
+def quad_rule(rows):
+    return [row for row in rows if row["beta"] >= PATH_AIM_DBM and row["switch"] >= PATH_AIM_DBM
+            and row["share"] <= OFFSET_LIMIT / 2 and row["fits"]]
+
+
+def if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
+    """For each width, the squares whose scaled typical gain line lands nearest the aim, by area."""
+    candidates = []
+    for width in IF_LOAD_W:
+        gains = [(abs(20 * math.log10(Design(corners["tt"], kitdata, quad_w, quad_l, lo_l, width,
+                                             round(width * squares, 2)).gain / GAIN_AIM)), squares)
+                 for squares in IF_LOAD_SQUARES]
+        squares = min(gains)[1]
+        length = round(width * squares, 2)
+        candidates.append((width * length, width, length))
+    return sorted(candidates)
+
+
+def choose(corners, kitdata, drawn):
+    """The sizes the rules settle on, and notes where a rule has no candidate."""
+    quad_w, quad_l, lo_l, if_w, if_l = drawn
     for _ in range(5):
         before = (quad_w, quad_l, lo_l, if_w, if_l)
+        notes = []
 
-        # Quad: the least gate capacitance whose beta-term IIP2 at the 95th percentile reaches the
-        # stretch row plus 6 dB for the other terms at both slow corners, whose 3 sigma share of
-        # the IF offset is half the limit at most, and whose sqrt(2) Vov fits inside V_LO.
-        passing = []
-        for l in QUAD_L:
-            for w in QUAD_W:
-                designs = {name: Design(corners[name], kitdata, w, l, lo_l, if_w, if_l)
-                           for name in ("ss_cold", "ss_hot")}
-                if quad_passes(designs):
-                    passing.append((Design(corners["tt"], kitdata, w, l, lo_l, if_w, if_l).cgg, l, w))
-        if not passing:
-            raise kit.KitError("no quad candidate meets the quad rule")
-        _, quad_l, quad_w = min(passing)
+        # Quad: the least gate capacitance whose beta term and switch offset path each reach
+        # +54 dBm at the 95th percentile at both slow corners, whose 3 sigma share of the IF
+        # offset is half the limit at most, and whose sqrt(2) Vov fits inside V_LO. With no such
+        # candidate the drawn quad is held, because k_os is measured on it alone.
+        rows = quad_candidates(corners, kitdata, lo_l, if_w, if_l)
+        passing = quad_rule(rows)
+        if passing:
+            _, quad_l, quad_w = min((Design(corners["tt"], kitdata, row["w"], row["l"], lo_l, if_w, if_l).cgg,
+                                     row["l"], row["w"]) for row in passing)
+        else:
+            beta = max(rows, key=lambda row: row["beta"])
+            switch = max(rows, key=lambda row: row["switch"])
+            notes.append(f"no quad candidate meets the rule: the beta term reaches {beta['beta']:.2f} dBm at most "
+                         f"({beta['w']:g}/{beta['l']:g} um) and the switch path {switch['switch']:.2f} dBm "
+                         f"({switch['w']:g}/{switch['l']:g} um), so the drawn quad is held")
+            quad_w, quad_l = drawn[:2]
 
         # LO load: the shortest w=1u rppd that gives 0.30 V per gate at res bcs, because a longer
-        # one only lowers the CML output level and its pole.
+        # one only lowers the CML output level and its pole. The aim was set on the kit's LO
+        # line, and it is kept there.
         lo_l = next((l for l in LO_LOAD_L
-                     if Design(corners["ff_cold"], kitdata, quad_w, quad_l, l, if_w, if_l).v_lo >= LO_SWING_MIN), None)
+                     if Design(corners["ff_cold"], kitdata, quad_w, quad_l, l, if_w, if_l).v_lo_model >= LO_SWING_MIN),
+                    None)
         if lo_l is None:
             raise kit.KitError("no LO load reaches the LO swing at res bcs")
 
-        # IF load: at the narrowest width whose 3 sigma offset passes a 50-sample run at 95%, the
-        # shortest rppd whose typical gain line reaches the gain row plus 1 dB. Every ohm past that
-        # costs headroom and offset in proportion, and the window is printed as a check.
-        chosen = None
+        # IF load: the squares that put the gain line nearest the gain row plus 1 dB at tt, at the
+        # least area whose load path keeps the root sum of both offset paths at +51 dBm at both
+        # slow corners and whose 3 sigma offset passes a 50-sample run. With none, the drawn load
+        # is held.
         limit = offset_limit_for_samples(OFFSET_LIMIT, OFFSET_SAMPLES)
-        for width in IF_LOAD_W:
-            length = next((l for l in IF_LOAD_L[width]
-                           if Design(corners["tt"], kitdata, quad_w, quad_l, lo_l, width, l).gain >= GAIN_AIM), None)
-            if length is None:
-                continue
-            if 3 * Design(corners["ss_cold"], kitdata, quad_w, quad_l, lo_l, width, length).offset <= limit:
+        chosen = None
+        for _, width, length in if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
+            designs = {name: Design(corners[name], kitdata, quad_w, quad_l, lo_l, width, length) for name in SLOW}
+            if (worst({name: designs[name].offset_iip2 for name in SLOW})[1] >= ROOT_SUM_AIM_DBM
+                    and max(3 * designs[name].offset for name in SLOW) <= limit):
                 chosen = (width, length)
                 break
         if chosen is None:
-            raise kit.KitError("no IF load meets the gain and the offset")
+            notes.append("no IF load candidate meets the rule, so the drawn IF load is held")
+            chosen = drawn[3:]
         if_w, if_l = chosen
         if (quad_w, quad_l, lo_l, if_w, if_l) == before:
-            return before
+            return before, notes
     raise kit.KitError("choices do not settle")
+
+
+# Transistor Monte Carlo record
+
+def monte_carlo_record(path=MC_RECORD):
+    """5th percentile and half-normal IIP2 (dBm) by slow corner, or None where never run."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    text = path.read_text()
+    found = {}
+    for name in SLOW:
+        rows = re.findall(rf"^\s*\* - {name}\n\s*- .*\n\s*- .*\n\s*- (\S+)\n\s*- (\S+)\n", text, re.M)
+        if len(rows) != 1:
+            raise kit.KitError(f"{path.name}: expected one estimate row for {name}, found {len(rows)}")
+        try:
+            found[name] = tuple(None if cell == "failed" else float(cell) for cell in rows[0])
+        except ValueError:
+            raise kit.KitError(f"{path.name}: unreadable estimate for {name}: {rows[0]}") from None
+    return found
 
 
 # Report
 
-def line(label, value, unit, corner="", measured=None, note=""):
-    text = f"{label:<44} {value:>9.4g} {unit:<4} {corner:<8}"
-    if measured is not None:
-        text += f" measured {measured}"
+def line(label, value, unit, corner="", beside=None, note=""):
+    text = f"{label:<46} {value:>9.4g} {unit:<6} {corner:<8}"
+    if beside is not None:
+        text += f" {beside}"
     if note:
         text += f"  ({note})"
     print(text.rstrip())
 
 
-def report(kitdata, corners, design_point):
+def report(kitdata, corners, design_point, drawn, record):
     at = {name: Design(corners[name], kitdata, *design_point) for name in CORNERS}
-    tt, slow, fast = at["tt"], at["ss_cold"], at["ff_cold"]
+    tt, cold, fast = at["tt"], at["ss_cold"], at["ff_cold"]
     nmos, pmos = kitdata["nmos"], kitdata["pmos"]
     quad_w, quad_l, lo_l, if_w, if_l = design_point
 
     print(f"budget of quad {quad_w:g}/{quad_l:g} um, LO load rppd 1/{lo_l:g} um, IF load rppd {if_w:g}/{if_l:g} um")
+    print(f"mixer runs on the drawn quad {drawn[0]:g}/{drawn[1]:g} um, LO load 1/{drawn[2]:g} um, "
+          f"IF load {drawn[3]:g}/{drawn[4]:g} um (schematic netlists in build/)")
     print()
     print("kit sigmas")
     for device, sigmas in (("sg13_lv_nmos", nmos), ("sg13_lv_pmos", pmos)):
@@ -578,6 +839,29 @@ def report(kitdata, corners, design_point):
         local = ("none in the kit, none used" if not mismatch else
                  f"rsh {mismatch['rsh']:g} % um, w {mismatch['w']:g} um^1.5, l {mismatch['l']:g} um^1.5")
         print(f"  {kind}: {sheets} ohm/sq at bcs/typ/wcs, local {local}")
+    print()
+
+    print("mixer runs (schematic, matched, build/budget)")
+    for name in CORNERS:
+        corner = corners[name]
+        line("V_LO per gate, operating-point run", corner["op"]["v_lo"], "V", name,
+             f"kit line {corner['lo_model']:.3f} V", f"kit line scaled by {corner['lo_scale']:.3f}")
+    for name in SLOW:
+        forced = corners[name]["forced"]
+        line("forced IF offset, 10 uA from ifn to ifp", forced["offset"] * 1e3, "mV", name)
+        line("  even IM2 at the IF", abs(forced["im2"]) * 1e6, "uV", name,
+             note=f"odd part {abs(forced['odd']) * 1e6:.2f} uV")
+        line("  per-tone input A at the RF pins", forced["a"] * 1e3, "mV", name,
+             note=f"gain {forced['gain_db']:.2f} dB, IF fundamental {forced['fundamental'] * 1e3:.1f} mV")
+        line("k_os, IM2 per IF offset", forced["k_os"] * 1e3, "uV/mV", name)
+    for name in SLOW:
+        common, (level, resistance) = corners[name]["common"], corners[name]["quad_input"]
+        op = corners[name]["op"]
+        line("common-mode IM2 current a side, km_gm bench", abs(common["even"]) * 1e6, "uA", name,
+             note=f"odd part {abs(common['odd']) * 1e9:.2f} nA, A {common['a'] * 1e3:.2f} mV")
+        line("  quad input: 1/(gm + gmb) of a switch at I_sw", resistance, "ohm", name,
+             note=f"source {level:.3f} V, cp {common['cp_level']:.4f} V against {op['cp']:.4f} V in the mixer")
+        line("k_cm, common-mode IM2 current per A^2", common["k_cm"] * 1e3, "mA/V^2", name)
     print()
 
     print("operating point")
@@ -593,86 +877,220 @@ def report(kitdata, corners, design_point):
     line("Gm gm_eff with rsil", fast.gm_eff * 1e3, "mS", "ff_cold")
     line("rsil 2/2 um", tt.r_rsil, "ohm", "tt")
     line("IF load", tt.r_if, "ohm", "tt")
-    line("IF load", slow.r_if, "ohm", "ss_cold")
-    line("v_locm", tt.v_locm, "V", "tt", MEASURED["v_locm_tt"], "cp at 0.31 V")
-    line("v_rfcm", tt.v_rfcm, "V", "tt", MEASURED["v_rfcm_tt"], "tail at 0.11 V")
-    line("ifp, vdd less the drop", tt.corner["vdd"] - tt.drop, "V", "tt", MEASURED["ifp_tt"])
+    line("IF load", cold.r_if, "ohm", "ss_cold")
     print()
 
-    print("error budget")
-    line("sigma(Voff) switch pair", slow.sigma_voff * 1e3, "mV", "ss_cold")
-    line("  VT area term", slow.vt_area * 1e3, "mV", "ss_cold")
-    line("  VT from sigma L through roll-off", slow.vt_length * 1e3, "mV", "ss_cold")
-    line("  beta term, Id/gm x sigma(dbeta/beta)", slow.beta_term * 1e3, "mV", "ss_cold",
-         note=f"sigma(dbeta/beta) per device {slow.beta_device * 100:.3f} %")
-    line("V_LO per gate", slow.v_lo, "V", "ss_cold")
-    line("load drop", slow.drop, "V", "ss_cold")
-    line("IF share with 10 k across", slow.share, "", "ss_cold")
-    line("DC feedthrough at the IF, 1 sigma", slow.feedthrough * 1e3, "mV", "ss_cold")
-    line("IF load sigma(R)/R, one resistor", slow.sigma_load * 100, "%", "ss_cold",
-         note=f"body {slow.body_share * 100:.0f} % of R, ends carry no mismatch")
-    line("load mismatch at the IF, 1 sigma", slow.load_term * 1e3, "mV", "ss_cold")
-    line("IF offset, 1 sigma, root sum", slow.offset * 1e3, "mV", "ss_cold", MEASURED["offset_sigma_mv_ss_cold"])
-    line("IF offset, 3 sigma", 3 * slow.offset * 1e3, "mV", "ss_cold", MEASURED["offset_3sigma_mv_ss_cold"],
-         f"limit 25, {offset_limit_for_samples(OFFSET_LIMIT, OFFSET_SAMPLES) * 1e3:.1f} for a 50-sample run")
-    line("gain loss from offset", slow.gain_loss * 100, "%", "ss_cold")
-    print()
-
-    print("IIP2, switch beta mismatch, 95th percentile")
+    print("IF offset, 1 sigma")
     for name in SLOW:
         d = at[name]
-        line("dk = Id/gm x d(dbeta/beta)", d.dk * 1e3, "mV", name)
-        line("eta", d.eta, "", name)
-        line("curvature of I h(I) against square law", d.curvature, "", name)
-        line("A_IIP2 beta term", d.iip2_dbm, "dBm", name, note=f"square law {d.iip2_square_law_dbm:.1f} dBm")
+        line("sigma(Voff) of a pair, VT terms", d.pair_vt * 1e3, "mV", name,
+             note=f"area {d.vt_area * 1e3:.3f} mV, roll-off {d.vt_length * 1e3:.3f} mV")
+        line("  sigma of the VT difference of the pairs", math.sqrt(2) * d.pair_vt * 1e3, "mV", name)
+        line("  beta term, its own IIP2 line below", d.beta_term * 1e3, "mV", name,
+             note=f"sigma(dbeta/beta) per device {d.beta_device * 100:.3f} %")
+        line("V_LO per gate, kit line scaled", d.v_lo, "V", name)
+        line("load drop", d.drop, "V", name)
+        line("IF share with 10 k across, R_eff / R_L", d.share, "", name)
+        line("switch path, drop x sigma x ratio / (pi V_LO)", d.switch_path * 1e3, "mV", name,
+             note=f"offset-step ratio {OFFSET_STEP_RATIO:g} from make offset-step")
+        line("IF load sigma(R)/R, one resistor", d.sigma_load * 100, "%", name,
+             note=f"body {d.body_share * 100:.0f} % of R, ends carry no mismatch")
+        line("load path, drop x sqrt(2) sigma(R)/R", d.load_path * 1e3, "mV", name)
+        line("IF offset, root sum", d.offset * 1e3, "mV", name)
+    limit = offset_limit_for_samples(OFFSET_LIMIT, OFFSET_SAMPLES)
+    line("IF offset, 3 sigma", 3 * cold.offset * 1e3, "mV", "ss_cold",
+         note=f"limit 25, {limit * 1e3:.1f} for a 50-sample run")
+    line("gain loss from offset", cold.gain_loss * 100, "%", "ss_cold")
+    print()
+
+    print("IIP2 at the 95th percentile (IM2 = 1.96 sigma, half-normal), from k_os and sigma(V_os)")
+    for name in SLOW:
+        d = at[name]
+        if record is None:
+            beside = "transistor Monte Carlo: not run yet"
+        else:
+            p5, half = record[name]
+            beside = (f"transistor Monte Carlo 5th percentile {p5:.2f}, half-normal {half:.2f}"
+                      if p5 is not None and half is not None else "transistor Monte Carlo failed here")
+        line("switch offset path", d.switch_path_iip2, "dBm", name)
+        line("load offset path", d.load_path_iip2, "dBm", name)
+        line("offset paths, root sum", d.offset_iip2, "dBm", name, beside)
+    print(f"  k_os is measured on the drawn quad and held for every candidate, as are the tones.")
+    for name in SLOW:
+        d = at[name]
+        line("common-mode load path, k_cm A^2 R_eff dR/R", d.common_load_iip2, "dBm", name)
+        line("common-mode switch path", d.common_switch_iip2, "dBm", name,
+             note="k_cm A^2 R_eff dV ratio / (pi V_LO)")
+    gap = min(min(at[name].common_load_iip2, at[name].common_switch_iip2) - at[name].offset_iip2 for name in SLOW)
+    print(f"  The common-mode paths sit {gap:.1f} dB or more above the offset paths, so the bias network no")
+    print("  longer sets the IIP2.")
+    for name in SLOW:
+        d = at[name]
+        line("switch beta term", d.iip2_dbm, "dBm", name,
+             note=f"dk {d.dk * 1e3:.2f} mV, eta {d.eta:.3f}, curvature {d.curvature:.3f}, "
+                  f"square law {d.iip2_square_law_dbm:.1f} dBm")
+    print("  The product of Gm and switch mismatch needs a mismatched Gm, so it is left to the transistor")
+    print("  Monte Carlo.")
+    for name in SLOW:
+        d = at[name]
+        total = root_sum_iip2(d.offset_iip2, d.iip2_dbm, d.common_load_iip2, d.common_switch_iip2)
+        line("every term above, root sum", total, "dBm", name)
+    if record is None:
+        print("  doc/iip2_mc.rst is not there yet, so the transistor Monte Carlo is not run yet (make iip2-mc).")
     print()
 
     print("compression")
-    for name, measured in (("tt", MEASURED["ip1db_mv_tt"]), ("ss_cold", MEASURED["ip1db_mv_ss_cold"]),
-                           ("ff_cold", MEASURED["ip1db_mv_ff_cold"])):
+    for name in ("tt", "ss_cold", "ff_cold"):
         d = at[name]
         line("onset 2 I_sw / gm_eff at the pins", d.onset * 1e3, "mV", name)
-        line("1 dB point, clip and pair", d.ip1db * 1e3, "mV", name, measured,
-             "row 125 at ff_cold" if name == "ff_cold" else "")
+        line("1 dB point, clip and pair", d.ip1db * 1e3, "mV", name,
+             f"first cut {FIRST_CUT[f'ip1db_mv_{name}']}", "row 125 at ff_cold" if name == "ff_cold" else "")
     print()
 
     print("gain")
-    for name in ("tt", "ss_cold", "ff_cold"):
-        d = at[name]
-        line("gain (2/pi) eta d gm_eff R_eff", 20 * math.log10(d.gain), "dB", name,
-             MEASURED["gain_db_tt"] if name == "tt" else None,
-             f"eta {d.eta:.3f}, Cc divider {d.d_cc:.3f}, cp split {d.d_pole:.3f} with {d.g_lost * 1e3:.2f} mS lost "
-             f"against {d.g_cp * 1e3:.2f} mS, R_eff {d.r_eff:.0f} ohm, "
-             f"Gm input {d.c_in * 1e15:.0f} fF")
+    for name in CORNERS:
+        d, corner = at[name], corners[name]
+        run = (f"mixer run {corner['gain_run_db']:.2f}, kit line {corner['gain_model_db']:.2f} at the drawn sizes"
+               if "gain_run_db" in corner else "no mixer run, kit line unscaled")
+        line("gain (2/pi) eta d gm_eff R_eff, scaled", 20 * math.log10(d.gain), "dB", name, run,
+             f"eta {d.eta:.3f}, Cc divider {d.d_cc:.3f}, cp split {d.d_pole:.3f}, R_eff {d.r_eff:.0f} ohm")
     print()
 
     print("LO drive")
     for name in ("ff_cold", "tt", "ss_cold"):
         d = at[name]
-        line("V_LO per quad gate", d.v_lo, "V", name,
-             note=f"CML input {d.cml_drive * 1e3:.0f} mV, output {d.cml_swing * 1e3:.0f} mV, "
-                  f"coupling divider {d.lo_divider:.3f}, gate load {d.c_gate * 1e15:.0f} fF, LO load {d.r_lo:.0f} ohm")
-    line("sqrt(2) Vov against V_LO", math.sqrt(2) * slow.vov, "V", "ss_cold")
+        line("V_LO per quad gate, kit line scaled", d.v_lo, "V", name,
+             note=f"kit line {d.v_lo_model:.3f} V, CML output {d.cml_swing * 1e3:.0f} mV, "
+                  f"gate load {d.c_gate * 1e15:.0f} fF, LO load {d.r_lo:.0f} ohm")
+    line("sqrt(2) Vov against V_LO", math.sqrt(2) * cold.vov, "V", "ss_cold")
     print()
 
-    print("headroom at ss_cold")
-    line("tail Vdsat", slow.tail_vds, "V", "ss_cold")
-    line("rsil drop at the RF peak", slow.rsil_drop, "V", "ss_cold")
-    line("Gm Vdsat at the RF peak", slow.gm_vdsat, "V", "ss_cold")
-    line("cp dip at the RF peak", slow.cp_dip, "V", "ss_cold")
-    line("margin", MARGIN, "V", "ss_cold")
-    line("cp lowest", slow.cp_low, "V", "ss_cold")
-    line("vdd less the drop", slow.corner["vdd"] - slow.drop, "V", "ss_cold")
-    line("IF swing at compression, a side", slow.if_swing, "V", "ss_cold")
-    line("quad Vds, switch Vdsat at I_sw", slow.quad_vds, "V", "ss_cold")
-    line("cp highest", slow.cp_high, "V", "ss_cold")
-    line("window", slow.window * 1e3, "mV", "ss_cold",
-         note=f"{'holds' if slow.window >= WINDOW_MIN else 'SHORT'} against 20 mV, cp {MEASURED['cp_tt']} V at tt")
-    for node, level, room, need in slow.feeds:
-        line(f"feed of {node}: vdd less node, Vdsat + 50 mV", room, "V", "ss_cold",
-             note=f"needs {need:.3f} V, node {level:.3f} V, {'holds' if room >= need else 'SHORT'}")
+    report_headroom(cold, corners["ss_cold"]["op"], design_point == drawn)
+
+    op = corners["tt"]["op"]
+    line("supply current", tt.supply * 1e3, "mA", "tt", f"operating-point run {op['idd'] * 1e3:.2f}",
+         "nominal branch currents")
     print()
-    line("supply current", tt.supply * 1e3, "mA", "tt", MEASURED["supply_ma_tt"], "nominal branch currents")
+
+
+def report_headroom(design, op, drawn):
+    stack = Stack(design)
+    print("headroom at ss_cold, kit levels against the operating-point run")
+    if not drawn:
+        print("  The run is of the drawn sizes, not of the choices, so the levels compare loosely.")
+    off = []
+    group = None
+    for name, node, level in stack.levels:
+        if name != group:
+            print(f"  {name}")
+            group = name
+        difference = level - op[node]
+        flag = "" if abs(difference) <= LEVEL_TOLERANCE else "  OFF"
+        print(f"    {node:<10} kit {level:7.3f} V   run {op[node]:7.3f} V   {difference * 1e3:+6.1f} mV{flag}")
+        if flag:
+            off.append(node)
+    if off:
+        print(f"  Off by more than 20 mV: {', '.join(off)}.")
+        causes = level_causes(stack, op)
+        for node in off:
+            print(f"    {node}: {causes.get(node, 'no cause known, to be looked at')}")
+    print("  room of each device: kit levels, run levels, need (kit Vdsat, feeds plus 50 mV)")
+    for label, room, nodes, need in stack.rooms:
+        simulated = stack.simulated_room(op, nodes)
+        state = "holds" if min(room, simulated) >= need else (
+            "SHORT on the kit levels, holds in the run" if simulated >= need else "SHORT")
+        print(f"    {label:<28} {room:7.3f} V  run {simulated:7.3f} V  need {need:6.3f} V  {state}")
+    print(f"    tail, gm and switch Vdsat in the run: {op['tail_vdsat']:.3f}, {op['gm_vdsat']:.3f}, "
+          f"{op['switch_vdsat']:.3f} V")
+    print("  The Gm tail sits at the edge of saturation by choice (see the tail operating point), and XMBT")
+    print("  copies its Vds, so the gate mirror tracks the tail in the same region.")
+    print("  window at the RF peak")
+    line("tail Vdsat", design.tail_vdsat, "V", "ss_cold")
+    line("rsil drop at the RF peak", design.rsil_drop, "V", "ss_cold")
+    line("Gm Vdsat at the RF peak", design.gm_vdsat, "V", "ss_cold")
+    line("cp dip at the RF peak", design.cp_dip, "V", "ss_cold")
+    line("margin", MARGIN, "V", "ss_cold")
+    line("cp lowest", design.cp_low, "V", "ss_cold")
+    line("vdd less the drop", design.corner["vdd"] - design.drop, "V", "ss_cold")
+    line("IF swing at compression, a side", design.if_swing, "V", "ss_cold")
+    line("quad Vds, switch Vdsat at I_sw", design.quad_vds, "V", "ss_cold")
+    line("cp highest", design.cp_high, "V", "ss_cold")
+    line("window", design.window * 1e3, "mV", "ss_cold",
+         note=f"{'holds' if design.window >= WINDOW_MIN else 'SHORT'} against 20 mV, cp {op['cp']:.3f} V in the run")
+    line("cp in the run against cp lowest", (op["cp"] - design.cp_low) * 1e3, "mV", "ss_cold")
+    if design.window < WINDOW_MIN or op["cp"] < design.cp_low:
+        line("cp lowest with the Gm tail in triode at the peak", design.cp_low - design.tail_vdsat, "V", "ss_cold")
+        print(f"  cp sits under the window, so the Gm tail XMT is allowed into triode at the compression peak.")
+        print(f"  The compression row reads {COMPRESSION_SS_COLD_MV:g} mV at ss_cold on the schematic against its "
+              "limit of 100 mV")
+        print(f"  ({COMPRESSION_RUN}), which shows it is enough.")
+    print()
+
+
+def level_causes(stack, op):
+    """Why a level of the run stands off the kit's, from the run's own branch currents."""
+    vdd = stack.vdd
+    corner_r = stack.resistance
+    locm = op["sl"] / corner_r("RSL")
+    licm = op["si"] / corner_r("RSI")
+    pair = 2 * op["switch_ids"]
+    feed = (f"XMPL carries {locm * 1e6:.1f} uA, not {BIAS_CURRENT['locm'] * 1e6:.0f}, at Vsd "
+            f"{vdd - op['v_locm']:.3f} V against {vdd - op['pf']:.3f} V on XMPF")
+    licm_feed = (f"XMPI carries {licm * 1e6:.1f} uA, not {BIAS_CURRENT['licm'] * 1e6:.0f}, at Vsd "
+                 f"{vdd - op['v_licm']:.3f} V near its Vdsat, against {vdd - op['pf']:.3f} V on XMPF")
+    return {
+        "ifp": (f"the run's tail XMT, in triode, carries {op['tail_ids'] * 1e3:.2f} mA, so each pair carries "
+                f"{pair * 1e3:.3f} mA, not {SWITCH * 1e3:.2f}, and the drop is that much less"),
+        "sl": feed, "v_locm": feed,
+        "si": licm_feed, "v_licm": licm_feed, "ls": f"ls follows v_licm; {licm_feed}",
+    }
+
+
+def tail_choice(corners):
+    op = corners["ss_cold"]["op"]
+    print("tail operating point")
+    print(f"  cp is held at the first-cut level by XRSL {BIAS_RESISTORS['RSL'][2]:g} um: {op['cp']:.3f} V at ss_cold, "
+          f"tail Vds {op['tail']:.3f} V against its Vdsat {op['tail_vdsat']:.3f} V,")
+    print(f"  quad Vds {op['ifp'] - op['cp']:.3f} V. Headroom goes to the quad first, because k_os falls "
+          "steeply as the quad's Vds grows:")
+    trend = ", ".join(f"{uv_per_mv:g} uV/mV at cp {level:.2f} V" for level, uv_per_mv in K_OS_TREND)
+    print(f"  {trend} (first cut, ss_cold). Near 0.20 V the Gm pair")
+    print("  enters triode and the gain falls 0.7 dB, so cp stays at the first-cut level and the tail at the")
+    print(f"  edge of saturation. This design reads k_os {corners['ss_cold']['forced']['k_os'] * 1e3:.2f} uV/mV "
+          "at ss_cold.")
+    print()
+
+
+def report_choices(corners, kitdata, choices, notes):
+    quad_w, quad_l, lo_l, if_w, if_l = choices
+    at = {name: Design(corners[name], kitdata, *choices) for name in CORNERS}
+    print("choices")
+    print(f"  quad M3 to M6: {quad_w:g} um / {quad_l:g} um, {max(2, math.ceil(quad_w / 10))} fingers, replica XMSR "
+          f"{quad_w / REPLICA_SCALE:g} um / {quad_l:g} um")
+    print(f"    the least gate capacitance whose beta term and switch offset path each reach +{PATH_AIM_DBM:g} dBm "
+          "at the 95th percentile")
+    print("    at both slow corners, whose 3 sigma switch share of the IF offset is half the limit at most, and")
+    print("    whose sqrt(2) Vov fits inside V_LO")
+    for name in SLOW:
+        d = at[name]
+        print(f"    {name}: beta term {d.iip2_dbm:.2f} dBm, switch path {d.switch_path_iip2:.2f} dBm, "
+              f"3 sigma share {3 * d.switch_path * 1e3:.2f} mV, sqrt(2) Vov {math.sqrt(2) * d.vov:.3f} V "
+              f"against V_LO {d.v_lo:.3f} V")
+    print(f"  LO load RLOP, RLON: rppd 1 um / {lo_l:g} um, {at['tt'].r_lo:.0f} ohm at tt")
+    print(f"    the shortest that gives {LO_SWING_MIN:.2f} V per gate at res bcs on the kit's LO line: "
+          f"{at['ff_cold'].v_lo_model:.3f} V at ff_cold, {at['ff_cold'].v_lo:.3f} V in the run")
+    print(f"  IF load RLP, RLN: rppd {if_w:g} um / {if_l:g} um, {if_l / if_w:.2f} squares, {at['tt'].r_if:.0f} ohm at tt")
+    print("    the squares that put the scaled gain line nearest the gain row plus 1 dB at tt, at the least area")
+    print(f"    whose load path keeps the root sum of both offset paths at +{ROOT_SUM_AIM_DBM:g} dBm at both slow corners")
+    for area, width, length in if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
+        designs = {name: Design(corners[name], kitdata, quad_w, quad_l, lo_l, width, length) for name in CORNERS}
+        sums = ", ".join(f"{name} {designs[name].offset_iip2:.2f}" for name in SLOW)
+        mark = "  chosen" if (width, length) == (if_w, if_l) else ""
+        print(f"    {width:g} / {length:g} um, {area:.1f} um^2: gain {20 * math.log10(designs['tt'].gain):.2f} dB "
+              f"at tt, root sum {sums} dBm{mark}")
+    print("  k_os is taken at the drawn quad and does not move with the candidates.")
+    for note in notes:
+        print(f"  Note: {note}.")
     print()
 
 
@@ -687,14 +1105,25 @@ def read_kit():
     return models, kitdata
 
 
+CHOICES = ("quad_w_um", "quad_l_um", "lo_load_l_um", "if_load_w_um", "if_load_l_um")
+
+
 def main():
     models, kitdata = read_kit()
     densities = kit.cmim_density(models)
-    corners = {name: simulate_corner(name, settings, models, densities) for name, settings in CORNERS.items()}
-    choices = choose(corners, kitdata, FIRST_CUT)
-    report(kitdata, corners, choices)
-    for name, value in zip(("quad_w_um", "quad_l_um", "lo_load_l_um", "if_load_w_um", "if_load_l_um"), choices):
+    record = monte_carlo_record()
+    drawn = mixer.drawn_sizes()
+    corners = simulate(kitdata, models, densities, drawn)
+    choices, notes = choose(corners, kitdata, drawn)
+    report(kitdata, corners, choices, drawn, record)
+    report_choices(corners, kitdata, choices, notes)
+    tail_choice(corners)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time of the kit and mixer runs: {(usage.ru_utime + usage.ru_stime) / 60:.2f} minutes")
+    print()
+    for name, value in zip(CHOICES, choices):
         print(f"choice {name} {value:g}")
+    print(f"choice cp_resistor_l_um {BIAS_RESISTORS['RSL'][2]:g}")
 
 
 if __name__ == "__main__":

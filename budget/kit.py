@@ -240,25 +240,33 @@ def deck_text(corner, models, nmos, pmos, resistors, sweep):
     return "\n".join(lines) + "\n", chunks
 
 
-def run_deck(folder, text, chunks):
-    """Runs one deck in its own folder and returns its sweep and vectors by name."""
+def run_ngspice(folder, name, text, outputs=()):
+    """Runs one deck, single-threaded, in its own folder and returns what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     osdi = kit_root() / "ngspice" / "osdi"
-    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
-        if not (osdi / f"{name}.osdi").is_file():
-            raise KitError(f"missing {osdi / name}.osdi")
+    for model in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        if not (osdi / f"{model}.osdi").is_file():
+            raise KitError(f"missing {osdi / model}.osdi")
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
-    (folder / "devices.sp").write_text(text)
-    for stale in folder.glob("devices*.txt"):
-        stale.unlink()
-    result = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "devices.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.sp").write_text(text)
+    for pattern in outputs:
+        for stale in folder.glob(pattern):
+            stale.unlink()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    printed = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(printed)
     if result.returncode != 0:
-        raise KitError(f"ngspice failed in {folder} (exit {result.returncode}), see devices.log")
-    for line in (result.stdout + result.stderr).splitlines():
+        raise KitError(f"ngspice failed in {folder} (exit {result.returncode}), see {name}.log")
+    for line in printed.splitlines():
         if re.search(r"^\s*(error|fatal)\b|\berror:|not available|no such vector|singular matrix|timestep too small", line, re.I):
             raise KitError(f"ngspice in {folder}: {line.strip()}")
+    return printed
+
+
+def run_deck(folder, text, chunks):
+    """Runs one device deck and returns its sweep and vectors by name."""
+    run_ngspice(folder, "devices", text, ("devices*.txt",))
     sweep, table = None, {}
     for index, chunk in enumerate(chunks):
         scale, columns = read_table(folder / f"devices{index}.txt", chunk)

@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT / "budget"))
 
 import budget  # noqa: E402
 import kit  # noqa: E402
+import mixer  # noqa: E402
+from measure import figures  # noqa: E402
 
 
 # Schematic attributes
@@ -48,10 +50,12 @@ DRAWN = {
     "lo_load_l_um": ("km_lobuf.sch", ("RLOP", "RLON"), "l"),
     "if_load_w_um": ("km_quad.sch", ("RLP", "RLN"), "w"),
     "if_load_l_um": ("km_quad.sch", ("RLP", "RLN"), "l"),
+    "cp_resistor_l_um": ("km_bias.sch", ("RSL",), "l"),
 }
 
 
-# The script runs the kit decks of four corners, which takes about half a minute.
+# The script runs the kit decks of four corners and nine short mixer transients, four at a
+# time, which takes about two minutes.
 @pytest.fixture(scope="module")
 def run():
     result = subprocess.run([sys.executable, "budget/budget.py"], cwd=ROOT, capture_output=True, text=True)
@@ -60,17 +64,38 @@ def run():
 
 
 def test_budget_prints_its_lines(run):
-    for label in ("sigma(Voff) switch pair", "IF offset, 3 sigma", "A_IIP2 beta term", "1 dB point",
-                  "gain (2/pi)", "V_LO per quad gate", "window", "feed of v_locm", "supply current"):
+    for label in ("k_cm, common-mode IM2 current per A^2", "k_os, IM2 per IF offset", "switch path, drop x",
+                  "load path, drop x", "switch offset path", "load offset path", "offset paths, root sum",
+                  "common-mode load path", "common-mode switch path", "switch beta term", "left to the transistor",
+                  "IF offset, 3 sigma", "1 dB point", "gain (2/pi)", "V_LO per quad gate", "window",
+                  "v_locm feed XMPL", "Gm gate cascode XMCT", "supply current", "tail operating point",
+                  "CPU time of the kit and mixer runs"):
         assert label in run
     assert "nan" not in run.lower()
 
 
+def chosen(run):
+    return {name: float(value) for name, value in re.findall(r"^choice (\S+) (\S+)$", run, re.M)}
+
+
 @pytest.mark.parametrize("name", sorted(DRAWN))
 def test_choice_matches_schematic(run, name):
-    choices = dict(re.findall(r"^choice (\S+) (\S+)$", run, re.M))
+    choices = chosen(run)
     assert set(choices) == set(DRAWN)
-    assert float(choices[name]) == pytest.approx(drawn(*DRAWN[name]), abs=1e-6)
+    assert choices[name] == pytest.approx(drawn(*DRAWN[name]), abs=1e-6)
+
+
+def test_switch_replica_is_a_tenth_of_the_quad(run):
+    choices = chosen(run)
+    assert drawn("km_bias.sch", ("MSR",), "w") == pytest.approx(choices["quad_w_um"] / 10, abs=1e-6)
+    assert drawn("km_bias.sch", ("MSR",), "l") == pytest.approx(choices["quad_l_um"], abs=1e-6)
+
+
+def test_every_stacked_level_is_in_the_run_or_explained(run):
+    block = run.split("headroom at ss_cold")[1].split("room of each device")[0]
+    off = re.findall(r"^\s+(\S+)\s+kit .* OFF$", block, re.M)
+    for node in off:
+        assert re.search(rf"^\s+{re.escape(node)}: (?!no cause)", block, re.M), node
 
 
 # Formulas, by hand
@@ -94,6 +119,7 @@ def test_switch_offset_sigma():
 
 def test_feedthrough_and_load_offsets():
     assert budget.feedthrough_offset(0.4, 2e-3, 0.3, 1.0) == pytest.approx(1.2004e-3, rel=1e-4)
+    assert budget.feedthrough_offset(0.4, 2e-3, 0.3, 1.0, 1.5) == pytest.approx(1.8006e-3, rel=1e-4)
     assert budget.load_offset(0.4, 0.01, 1.0) == pytest.approx(5.657e-3, rel=1e-3)
     assert budget.if_share(500) == pytest.approx(10 / 11, rel=1e-9)
     assert budget.root_sum(3e-3, 4e-3) == pytest.approx(5e-3)
@@ -107,8 +133,7 @@ def test_gain_loss_and_sample_limit():
 def test_iip2_amplitude_and_dbm():
     amplitude = budget.iip2_amplitude(1.0, 0.3, 0.75e-3, 0.013, 1.0, 2e-3)
     assert amplitude == pytest.approx(184.6, rel=1e-3)
-    assert budget.dbm(amplitude) == pytest.approx(52.3, abs=0.05)
-    assert budget.dbm(1.0) == pytest.approx(6.9897, abs=1e-3)
+    assert figures.dbm_100(amplitude) == pytest.approx(52.3, abs=0.05)
     assert budget.dk_percentile(0.1, 0.01) == pytest.approx(3.92e-3, rel=1e-3)
 
 
@@ -118,6 +143,125 @@ def test_resistor_sigma():
     assert body == pytest.approx(0.015480, rel=1e-3)
     assert squares == pytest.approx(1.6 / 1.012, rel=1e-9)
     assert kit.end_resistance(geometry, 1.0) == pytest.approx(70.0)
+
+
+# IIP2 from the IF offset and from the common-mode current
+
+def test_percentile_factor_is_the_half_normal_95th():
+    assert math.erf(budget.P95 / math.sqrt(2)) == pytest.approx(0.95, abs=1e-7)
+
+
+def test_offset_im2_and_its_iip2():
+    # 1 uV of IM2 per mV of offset, 5.102 mV sigma: 10 uV at the 95th percentile
+    im2 = budget.offset_im2(1e-3, 5.102e-3)
+    assert im2 == pytest.approx(1.0e-5, rel=1e-3)
+    # 20 mV tones with 50 mV at the IF over 10 uV of IM2: the intercept is 100 V, +46.99 dBm
+    assert budget.iip2_from_im2(0.02, 0.05, 1e-5) == pytest.approx(46.9897, abs=1e-3)
+    assert budget.iip2_from_im2(0.02, 0.05, 2e-5) == pytest.approx(46.9897 - 6.0206, abs=1e-3)
+
+
+def test_root_sum_of_iip2_terms_in_both_orders():
+    assert budget.root_sum_iip2(54.0, 54.0) == pytest.approx(50.9897, abs=1e-3)
+    assert budget.root_sum_iip2(50.0, 60.0) == pytest.approx(49.5861, abs=1e-3)
+    assert budget.root_sum_iip2(60.0, 50.0) == pytest.approx(49.5861, abs=1e-3)
+    assert budget.root_sum_iip2(52.0) == pytest.approx(52.0)
+    with pytest.raises(ValueError):
+        budget.root_sum_iip2()
+
+
+def test_common_mode_im2():
+    # 0.6 mA/V^2 at 20 mV is 0.24 uA, through 400 ohm and a 1 % imbalance: 0.96 uV
+    assert budget.common_mode_im2(0.6e-3, 0.02, 400.0, 0.01) == pytest.approx(0.96e-6, rel=1e-9)
+
+
+def test_load_sigma_takes_the_body_share():
+    kitdata = {"rppd_geometry": {"width_offset_m": 0.006e-6, "xw_um": 0.006, "rzspec_ohm_m": 35e-6},
+               "rppd_mismatch": {"rsh": 1.5, "w": 0.01, "l": 0.01}}
+    sigma, share = budget.load_sigma(kitdata, 1.0, 1.6, 700.0)
+    assert share == pytest.approx(0.9)
+    assert sigma == pytest.approx(0.015480 * 0.9, rel=1e-3)
+    assert budget.load_sigma({**kitdata, "rppd_mismatch": None}, 1.0, 1.6, 700.0) == (0.0, 1.0)
+
+
+# Polarity pair of the common-mode bench, on scaled frequencies
+
+PAIR_TONES = (30e6, 35e6)
+
+
+def common_mode_run(polarity, seed, amplitude=10e-3, even=(0.5e-6, 0.4), odd=(0.3e-6, -1.2)):
+    """Input tones of one polarity and a common-mode current: an even IM2, an odd 5 MHz leakage
+    and odd leakage of the tones themselves."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2e-9, 0.6e-9, size=1300)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < 231e-9], 231e-9)
+    vrf = np.zeros_like(time)
+    icm = np.zeros_like(time)
+    for frequency, phase in zip(PAIR_TONES, (0.3, -0.8)):
+        vrf += polarity * amplitude * np.cos(2 * np.pi * frequency * time + phase)
+        icm += polarity * 2e-6 * np.cos(2 * np.pi * frequency * time + phase + 0.5)
+    difference = PAIR_TONES[1] - PAIR_TONES[0]
+    icm += even[0] * np.cos(2 * np.pi * difference * time + even[1])
+    icm += polarity * odd[0] * np.cos(2 * np.pi * difference * time + odd[1])
+    icm += 0.75e-3
+    return {"time": time, "vrf": vrf, "icm": icm}
+
+
+def test_even_part_of_a_pair():
+    assert mixer.even_odd(3 + 1j, 1 - 1j) == (2 + 0j, 1 + 1j)
+
+
+def test_common_mode_pair_keeps_the_even_part():
+    result = mixer.common_mode_pair(common_mode_run(1, 1), common_mode_run(-1, 2), PAIR_TONES)
+    assert result["a"] == pytest.approx(10e-3, rel=1e-3)
+    assert abs(result["even"]) == pytest.approx(0.5e-6, rel=2e-3)
+    assert abs(result["odd"]) == pytest.approx(0.3e-6, rel=5e-3)
+    assert result["k_cm"] == pytest.approx(0.5e-6 / 1e-4, rel=3e-3)
+
+
+def test_common_mode_pair_needs_reversed_tones():
+    with pytest.raises(mixer.RunError, match="not reversed"):
+        mixer.common_mode_pair(common_mode_run(1, 1), common_mode_run(1, 2), PAIR_TONES)
+
+
+def test_common_mode_output_missing_or_garbled(tmp_path):
+    with pytest.raises(mixer.RunError):
+        mixer.read_common_mode(tmp_path)
+    shutil.copy(CASES / "bad_garbled.txt", tmp_path / "kcm_pos.txt")
+    shutil.copy(CASES / "bad_garbled.txt", tmp_path / "kcm_neg.txt")
+    with pytest.raises(mixer.RunError):
+        mixer.read_common_mode(tmp_path)
+
+
+def test_forced_offset_output_missing(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        mixer.forced_offset_pair(tmp_path)
+
+
+def test_printed_values_one_each():
+    text = "cp = 2.886517e-01\nifp = 7.740561e-01\n"
+    assert mixer.printed_values(text, ["cp", "ifp"]) == {"cp": 0.2886517, "ifp": 0.7740561}
+    with pytest.raises(mixer.RunError, match="tail"):
+        mixer.printed_values(text, ["cp", "tail"])
+    with pytest.raises(mixer.RunError, match="cp"):
+        mixer.printed_values(text + "cp = 0.3\n", ["cp"])
+    with pytest.raises(mixer.RunError, match="cp"):
+        mixer.printed_values("cp = 2.88#517e-01\n", ["cp"])
+
+
+def test_monte_carlo_record(tmp_path):
+    assert budget.monte_carlo_record(tmp_path / "iip2_mc.rst") is None
+    rows = "".join(f"   * - {name}\n     - ss devices\n     - 20 of 20\n     - {p5}\n     - {half}\n     - 80.10\n"
+                   for name, p5, half in (("ss_cold", "52.40", "51.90"), ("ss_hot", "49.50", "failed")))
+    record = tmp_path / "iip2_mc.rst"
+    record.write_text(".. list-table::\n   :header-rows: 1\n\n" + rows)
+    assert budget.monte_carlo_record(record) == {"ss_cold": (52.4, 51.9), "ss_hot": (49.5, None)}
+    record.write_text(".. list-table::\n\n" + rows.replace("52.40", "52,40"))
+    with pytest.raises(kit.KitError, match="ss_cold"):
+        budget.monte_carlo_record(record)
+    record.write_text(rows.split("   * - ss_hot")[0])
+    with pytest.raises(kit.KitError, match="ss_hot"):
+        budget.monte_carlo_record(record)
 
 
 # Large signal on a square-law device

@@ -48,21 +48,53 @@ ff_cold and 192.4 at ff_hot.
 ## Sizing from the error budget
 
 `make budget` reads the kit's mismatch sigmas and sheet resistances from its model files,
-characterises single devices at tt, ss_cold, ss_hot and ff_cold, and prints the budget lines
-with the figures measured above beside them. It chooses the quad size, the LO load (and so
-the LO swing) and the IF load (and so the load drop), and a test holds the schematics to its
-choices. Its figures are estimates from single-device kit runs, not from the mixer.
+characterises single devices at tt, ss_cold, ss_hot and ff_cold, and runs a few short
+matched simulations of the drawn schematics: an operating point with V_LO at each of those
+corners, conv_gain at tt, a forced-offset iip2_pair (10 uA from ifn to ifp) at both slow
+corners, and a common-mode bench of km_gm with km_bias into the quad's input impedance at
+both slow corners. The kit's LO and gain lines are scaled to these runs at the drawn sizes.
+It then chooses the quad, the LO load and the IF load, and a test holds the schematics to
+its choices. The runs take about 4 CPU minutes, four at a time.
+
+The IIP2 under mismatch is built from what the transistor runs showed. Most of the IM2 is
+k_os times the IF DC offset, so each offset path (the two pairs' VT difference, and the
+loads' mismatch) becomes an IIP2 line with the IM2 at 1.96 sigma. The switch path carries
+the offset-step ratio of 1.5 measured by `make offset-step`. The transconductor's
+common-mode IM2 current k_cm, through the load and switch imbalances, and the switches'
+beta term are separate lines. The product of Gm and switch mismatch is left to the
+transistor Monte Carlo. k_os is measured on the drawn quad and held for every candidate.
 
 | Choice | Value | Rule |
 |---|---|---|
-| Quad M3 to M6 | 40 um / 0.18 um, 4 fingers | least gate capacitance with the beta-mismatch IIP2 at the 95th percentile at least +51 dBm at both slow corners (the stretch row plus 6 dB for the other terms), a switch share of the 3-sigma offset within half the limit, and sqrt(2) Vov inside V_LO |
-| LO load | rppd 1 um / 0.6 um (225 ohm at tt) | shortest that gives 0.30 V per gate at res bcs |
-| IF load | rppd 1 um / 1.3 um (406 ohm at tt) | narrowest width whose 3-sigma offset passes a 50-sample run, then the shortest length whose gain line reaches the gain row plus 1 dB |
+| Quad M3 to M6 | 60 um / 0.18 um, 6 fingers (XMSR 6 um / 0.18 um) | least gate capacitance whose beta term and switch offset path each reach +54 dBm at the 95th percentile at both slow corners, whose 3-sigma switch share of the offset is within half the limit, and whose sqrt(2) Vov fits inside V_LO. No candidate meets it, so the drawn quad is held |
+| LO load | rppd 1 um / 0.6 um (224 ohm at tt) | shortest that gives 0.30 V per gate at res bcs on the kit's LO line |
+| IF load | rppd 4 um / 6 um, 1.5 squares (406 ohm at tt) | the squares that put the scaled gain line nearest the gain row plus 1 dB at tt, at the least area whose load path keeps the root sum of both offset paths at +51 dBm or more at both slow corners |
+| cp level | XRSL 13 um, cp 0.289 V at ss_cold | held at the first-cut level, because k_os falls steeply as the quad's Vds grows and a lower cp puts the Gm pair in triode |
 
-The budget's gain line reads 9.49 dB at tt, 0.6 dB above the simulated 8.89 dB. Its IF offset
-is 6.39 mV at 1 sigma, against 6.06 mV measured, and the loads carry almost all of it. Its
-headroom stack at ss_cold, built on the kit's Vdsat, comes to -28 mV against an aim of 20 mV
-while every bench at ss_cold meets its row. That stack is an open item.
+The budget's IIP2 lines at the slow corners are given below (`make budget`, from kit runs
+and schematic mixer runs, 95th percentile). The transistor Monte Carlo (`make iip2-mc`) has
+not been run on this drawing yet.
+
+| Line | ss_cold | ss_hot |
+|---|---|---|
+| k_os, from the forced-offset pair | 0.69 uV/mV | 0.94 uV/mV |
+| k_cm, from the km_gm bench | 0.61 mA/V^2 | 0.34 mA/V^2 |
+| Switch offset path (sigma 2.01 and 2.49 mV) | +59.1 dBm | +52.8 dBm |
+| Load offset path (sigma 1.38 and 1.40 mV) | +62.4 dBm | +57.8 dBm |
+| Offset paths, root sum | +57.4 dBm | +51.6 dBm |
+| Common-mode load and switch paths | +70.0 and +66.7 dBm | +73.0 and +68.0 dBm |
+| Switch beta term | +51.2 dBm | +51.0 dBm |
+| Every line, root sum | +50.1 dBm | +48.2 dBm |
+
+The beta term reaches +52.6 dBm at most over the candidates, so the quad rule has no answer
+and the drawn quad is held. The simulated V_LO is 0.29 V at ss_cold, about 19 % under the
+kit's LO line, and the gain line reads 0.75 dB above the conv_gain run at tt before it is
+scaled. The headroom stack at ss_cold is printed beside the operating-point run, and every
+level agrees within 20 mV except ifp, v_locm, v_licm and ls, where the run's branch currents
+are 7 to 10 % under nominal (the printout gives each cause). Its window at the RF peak is
++29 mV on the kit's Vdsat, but cp sits 93 mV under it, so the Gm tail is allowed into triode
+at the compression peak. The compression row at ss_cold reads 130.3 mV on the schematic
+against its limit of 100 mV.
 
 Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
