@@ -51,11 +51,11 @@ test:
 
 # Known answer of the offset model at three corners, recorded in doc/offset_step.rst
 offset-step: netlists
-	$(PYTHON) benches/offset_step_record.py --corners tt,ss_cold,ff_cold --jobs 2
+	$(PYTHON) benches/offset_step_record.py --corners tt,ss_cold,ff_cold --jobs $(JOBS)
 
 # Shortest bench of each block at the crossings no sign-off corner has, recorded in doc/crossings.rst
 crossings: netlists
-	$(PYTHON) benches/crossings.py --jobs 2
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 # What CI runs: the tests, then every sign-off configuration whole.
 check: netlists test

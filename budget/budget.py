@@ -88,7 +88,10 @@ OFFSET_SAMPLES = 50
 IIP2_STRETCH_DBM = 45.0
 IIP2_OTHER_TERMS_DB = 6.0
 ROOT_SUM_AIM_DBM = IIP2_STRETCH_DBM + IIP2_OTHER_TERMS_DB
-PATH_AIM_DBM = ROOT_SUM_AIM_DBM + 3.0
+# The product of Gm and switch mismatch is not in the budget, so the quad is held 3 dB above the
+# stretch row and the transistor Monte Carlo checks the rest.
+TOTAL_AIM_DBM = IIP2_STRETCH_DBM + 3.0
+REDRAW_MARGIN_DB = 0.5
 LO_SWING_MIN = 0.30
 WINDOW_MIN = 20e-3
 LEVEL_TOLERANCE = 20e-3
@@ -570,6 +573,9 @@ class Design:
         self.iip2_dbm = figures.dbm_100(amplitude)
         self.iip2_square_law_dbm = figures.dbm_100(
             iip2_amplitude(self.eta, self.v_lo, SWITCH, self.gm_eff, self.d_cc, self.dk))
+        if forced and common:
+            self.total_iip2 = root_sum_iip2(self.offset_iip2, self.iip2_dbm, self.common_load_iip2,
+                                            self.common_switch_iip2)
 
         # headroom at the RF peak
         tail = corner.curve("tail")
@@ -701,23 +707,24 @@ class Stack:
 
 # Choices
 
-def quad_candidates(corners, kitdata, lo_l, if_w, if_l):
-    """Every quad candidate's worst beta term and switch path, its 3 sigma share and its Vov test."""
+def quad_candidates(corners, kitdata, length, lo_l, if_w, if_l):
+    """Every quad width's worst IIP2 terms, its 3 sigma share and its Vov test, at one length."""
     rows = []
-    for l in QUAD_L:
+    for l in (length,):
         for w in QUAD_W:
             designs = {name: Design(corners[name], kitdata, w, l, lo_l, if_w, if_l) for name in SLOW}
             cold = designs["ss_cold"]
             rows.append(dict(w=w, l=l,
                              beta=worst({name: designs[name].iip2_dbm for name in SLOW})[1],
                              switch=worst({name: designs[name].switch_path_iip2 for name in SLOW})[1],
+                             total=worst({name: designs[name].total_iip2 for name in SLOW})[1],
                              share=max(3 * designs[name].switch_path for name in SLOW),
                              fits=math.sqrt(2) * cold.vov <= cold.v_lo))
     return rows
 
 
-def quad_rule(rows):
-    return [row for row in rows if row["beta"] >= PATH_AIM_DBM and row["switch"] >= PATH_AIM_DBM
+def quad_rule(rows, drawn_w):
+    return [row for row in rows if row["total"] >= TOTAL_AIM_DBM + (REDRAW_MARGIN_DB if row["w"] < drawn_w else 0)
             and row["share"] <= OFFSET_LIMIT / 2 and row["fits"]]
 
 
@@ -741,21 +748,23 @@ def choose(corners, kitdata, drawn):
         before = (quad_w, quad_l, lo_l, if_w, if_l)
         notes = []
 
-        # Quad: the least gate capacitance whose beta term and switch offset path each reach
-        # +54 dBm at the 95th percentile at both slow corners, whose 3 sigma share of the IF
+        # Quad: the least gate capacitance whose every term, root sum, reaches the stretch row
+        # plus 3 dB at the 95th percentile at both slow corners, whose 3 sigma share of the IF
         # offset is half the limit at most, and whose sqrt(2) Vov fits inside V_LO. With no such
-        # candidate the drawn quad is held, because k_os is measured on it alone.
-        rows = quad_candidates(corners, kitdata, lo_l, if_w, if_l)
-        passing = quad_rule(rows)
+        # candidate the drawn quad is held, because k_os is measured on it alone. Only the width is
+        # searched, at the drawn length, since k_os moves strongly with the switch length (it
+        # doubled when the quad was redrawn at 48/0.2 um). A narrower quad replaces the drawn one
+        # only with 0.5 dB to spare, because k_os is measured again on every drawn quad and moved
+        # about that much between 56 and 60 um, which made the choice cycle.
+        rows = quad_candidates(corners, kitdata, drawn[1], lo_l, if_w, if_l)
+        passing = quad_rule(rows, drawn[0])
         if passing:
             _, quad_l, quad_w = min((Design(corners["tt"], kitdata, row["w"], row["l"], lo_l, if_w, if_l).cgg,
                                      row["l"], row["w"]) for row in passing)
         else:
-            beta = max(rows, key=lambda row: row["beta"])
-            switch = max(rows, key=lambda row: row["switch"])
-            notes.append(f"no quad candidate meets the rule: the beta term reaches {beta['beta']:.2f} dBm at most "
-                         f"({beta['w']:g}/{beta['l']:g} um) and the switch path {switch['switch']:.2f} dBm "
-                         f"({switch['w']:g}/{switch['l']:g} um), so the drawn quad is held")
+            best = max(rows, key=lambda row: row["total"])
+            notes.append(f"no quad candidate meets the rule: every term, root sum, reaches {best['total']:.2f} dBm "
+                         f"at most ({best['w']:g}/{best['l']:g} um), so the drawn quad is held")
             quad_w, quad_l = drawn[:2]
 
         # LO load: the shortest w=1u rppd that gives 0.30 V per gate at res bcs, because a longer
@@ -933,8 +942,7 @@ def report(kitdata, corners, design_point, drawn, record):
     print("  Monte Carlo.")
     for name in SLOW:
         d = at[name]
-        total = root_sum_iip2(d.offset_iip2, d.iip2_dbm, d.common_load_iip2, d.common_switch_iip2)
-        line("every term above, root sum", total, "dBm", name)
+        line("every term above, root sum", d.total_iip2, "dBm", name)
     if record is None:
         print("  doc/iip2_mc.rst is not there yet, so the transistor Monte Carlo is not run yet (make iip2-mc).")
     print()
@@ -1067,13 +1075,16 @@ def report_choices(corners, kitdata, choices, notes):
     print("choices")
     print(f"  quad M3 to M6: {quad_w:g} um / {quad_l:g} um, {max(2, math.ceil(quad_w / 10))} fingers, replica XMSR "
           f"{quad_w / REPLICA_SCALE:g} um / {quad_l:g} um")
-    print(f"    the least gate capacitance whose beta term and switch offset path each reach +{PATH_AIM_DBM:g} dBm "
-          "at the 95th percentile")
-    print("    at both slow corners, whose 3 sigma switch share of the IF offset is half the limit at most, and")
-    print("    whose sqrt(2) Vov fits inside V_LO")
+    print(f"    the least gate capacitance whose every term, root sum, reaches +{TOTAL_AIM_DBM:g} dBm at the 95th "
+          "percentile at both")
+    print("    slow corners (the stretch row plus 3 dB for the product term), whose 3 sigma switch share of the IF")
+    print("    offset is half the limit at most, and whose sqrt(2) Vov fits inside V_LO")
+    print(f"    (a narrower quad than the drawn one must clear the aim by {REDRAW_MARGIN_DB:g} dB, since k_os is measured")
+    print("    on the drawn quad alone)")
     for name in SLOW:
         d = at[name]
-        print(f"    {name}: beta term {d.iip2_dbm:.2f} dBm, switch path {d.switch_path_iip2:.2f} dBm, "
+        print(f"    {name}: every term {d.total_iip2:.2f} dBm, beta term {d.iip2_dbm:.2f} dBm, "
+              f"switch path {d.switch_path_iip2:.2f} dBm, "
               f"3 sigma share {3 * d.switch_path * 1e3:.2f} mV, sqrt(2) Vov {math.sqrt(2) * d.vov:.3f} V "
               f"against V_LO {d.v_lo:.3f} V")
     print(f"  LO load RLOP, RLON: rppd 1 um / {lo_l:g} um, {at['tt'].r_lo:.0f} ohm at tt")

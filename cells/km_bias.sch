@@ -40,8 +40,8 @@ a side), v_licm 0.825 V} 440 -80 0 0 0.2 0.2 {}
 T {1.7 kohm, 138 mV replica
 of the LO tail Vds} 460 170 0 0 0.2 0.2 {}
 T {as XCDL} 680 420 0 0 0.2 0.2 {}
-T {28 fingers, 300 uA, a tenth
-of the Gm tail} -660 830 0 0 0.2 0.2 {}
+T {28 fingers, 280 uA, near a
+tenth of the Gm tail} -660 830 0 0 0.2 0.2 {}
 T {340 ohm, lifts xt to the
 Gm tail Vds (0.11 V)} -540 1000 0 0 0.2 0.2 {}
 T {cascode diode of 15 units: a

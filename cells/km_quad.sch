@@ -12,9 +12,10 @@ T {1 pF IF filter} -40 -250 0 0 0.2 0.2 {}
 T {wire load estimate} -440 -250 0 0 0.2 0.2 {}
 T {wire load estimate} 360 -250 0 0 0.2 0.2 {}
 T {error budget's choice: least gate load
-with beta-term IIP2 of +51 dBm at both
-slow corners, switch offset within half
-the limit, sqrt(2) Vov inside V_LO} -400 -20 0 0 0.2 0.2 {}
+whose IIP2 terms, root sum, reach +48 dBm
+at the 95th percentile at both slow
+corners, switch offset within half the
+limit, sqrt(2) Vov inside V_LO} -400 -20 0 0 0.2 0.2 {}
 T {as XM3} -180 -20 0 0 0.2 0.2 {}
 T {as XM3} 20 -20 0 0 0.2 0.2 {}
 T {as XM3} 220 -20 0 0 0.2 0.2 {}
