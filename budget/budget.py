@@ -102,9 +102,10 @@ FEED_MARGIN = 0.05
 P95 = 1.959964
 
 # The IF offset shift of a step on one switch over the hard-switching answer drop x step /
-# (pi V_LO), from make offset-step on the first-cut quad: 1.51 at tt, 1.50 at ss_cold and 1.60 at
-# ff_cold. The excess comes from the capacitance on the quad sources.
-OFFSET_STEP_RATIO = 1.5
+# (pi V_LO), from make offset-step on the drawn quad: 1.50 at tt, 1.59 at ss_cold and 1.54 at
+# ff_cold. The excess comes from the capacitance on the quad sources, and the slow corners take
+# the ss_cold figure.
+OFFSET_STEP_RATIO = 1.59
 
 # k_os against the cp level at ss_cold, forced-offset pairs on the first cut (V, uV/mV)
 K_OS_TREND = ((0.35, 5.3), (0.28, 1.9), (0.20, 0.6))
