@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work began, by reviewers who had only the specification
 and the plan. They worked concrete cases through it by hand; nothing was simulated. A second
-reading of the revised plan added three cases on the IIP2 yield. This table keeps each finding
-with its severity, what was done about it and the run or test that covers it. Figures come
-from the schematic unless a row says otherwise, and each names its run.
+reading of the revised plan added three cases on the IIP2 yield, and the first cut was then
+run and read as netlists and operating points. These tables keep each finding with its
+severity, what was done about it and the run or test that covers it. Figures come from the
+schematic unless a row says otherwise, and each names its run. The first two tables quote the
+first cut, the third quotes the circuit as it stands.
 
 First review
 ------------
@@ -124,20 +126,111 @@ Second review
        combined change less the two single changes, divided by both steps.
      - Not built yet. The rule is an open item (c_prod_combined_step).
 
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - IIP2 under mismatch missed row 5 on transistors: twelve seeds at ss_cold gave +27.9 to
+       +56.9 dBm, about +31 dBm at the 5th percentile. The review put it down to a tail in
+       triode and 1 um by 1.3 um loads.
+     - high
+     - The common-mode IM2 came from the bias network. Both tail gates hung on the mirror node
+       through 10.3 kohm filters and carried 168 and 254 uV of 5 MHz, and the Gm tail turned
+       that into 5 uA of common-mode current. Each tail gate now has a 280 uA cascode diode of
+       its own, which took the common-mode current into the quad from 2.06 to 0.21 uA a side
+       (failure note "IM2 through the tail gate"). The loads are rppd 4 um by 6 um and the quad
+       60 um by 0.18 um, both the budget's choices.
+     - make iip2-mc, 20 seeds a corner: 5th percentile +51.1 dBm at ss_cold (half-normal
+       +50.7) and +50.3 dBm at ss_hot (+48.6). The budget's root sum of every line reads +50.0
+       and +48.0 dBm
+   * - R2
+     - One run's 5 MHz bin holds odd leakage from the settling of the IF tones and reads a false
+       +32 dBm on a matched mixer.
+     - high
+     - IM2 is the even part of an RF polarity pair run in one ngspice session
+       (benches/iip2_pair.sp, measure/im2.py), which refuses unequal windows, tones or spans, a
+       missing partner, a truncated run and tones that are not reversed.
+     - tests/test_im2.py on synthetic pairs with odd leakage. The matched runs of make iip2-mc
+       read +79.1 dBm at ss_cold (odd part 11.0 uV) and +70.0 dBm at ss_hot
+   * - R3
+     - Headroom went to the quad while the tail and the Gm pair sat below their Vdsat.
+     - medium
+     - Not followed. Raising cp to 0.35 V at ss_cold left the common-mode IM2 where it was and
+       raised the IM2 per mV of IF offset from 1.9 to 5.3 uV, because the quad's output-side
+       third-order term acts on the offset (failure note "Raising cp cost IIP2"). cp stays at the
+       first-cut level, and the Gm tail is allowed into triode at the compression peak.
+     - make budget prints the stack against the operating-point run and names the tail.
+       Compression in CI: 130.3 mV at ss_cold. The stack's level agreement is an open item
+       (headroom_window)
+   * - R4
+     - The bias copies sat at Vds 0.11 V, so the LO tail carried 3.4 mA against 3.0 mA.
+     - low
+     - Each tail gate's new cascode diode is lifted to its tail's Vds (xt 0.116 V against the
+       Gm tail's 0.109 V, xu 0.141 V against the LO tail's 0.162 V at ss_cold).
+     - op_point at tt: Gm tail 3.09 mA, LO tail 3.27 mA. make crossings records both tails at
+       every crossing
+   * - R5
+     - Slow devices with best-case passives at 85 C and 1.08 V give less gain than any CI
+       corner.
+     - medium
+     - Kept as a crossing. It meets the row with 1.8 dB to spare.
+     - make crossings: 6.82 dB there. The extracted run waits for the layout
+   * - R6
+     - A saturated tail needs cp near 0.41 V, which would put v_locm's PMOS feed in triode.
+     - high
+     - cp is not raised (R3), so the feed keeps its room.
+     - make budget: XMPL has 0.261 V of Vsd in the run against 0.192 V needed
+   * - R7
+     - The load area alone cannot reach the budget's aim, since the switch path stays near
+       +45 dBm.
+     - medium
+     - The budget sizes the quad against the root sum of every line and the loads against the
+       root sum of both offset paths.
+     - make budget: offset paths +57.1 and +51.2 dBm, beta term +51.2 and +51.0 dBm at ss_cold
+       and ss_hot
+   * - R8
+     - The model's IM2 coefficients were to come from whole-mixer variants, not from blocks.
+     - medium
+     - k_cm now comes from km_gm with km_bias into the quad's input impedance. The other
+       coefficients come with the model.
+     - make budget: k_cm 0.61 and 0.34 mA/V^2 at ss_cold and ss_hot. The model is not built
+       yet
+   * - R9
+     - An extracted netlist with one device a finger would run about 8 times slower.
+     - medium
+     - The layout will draw matched devices as a few multi-finger segments.
+     - Not drawn yet (layout_km_gm, layout_km_quad)
+   * - R10
+     - Beta mismatch counted twice, R_eff / R_L missing on the load term, two rppd sigmas.
+     - low
+     - The beta term is its own line and the offset paths take VT alone, both paths carry the
+       IF share, and one rppd sigma read from the kit serves every line (0.32 % a resistor for
+       4 um by 6 um).
+     - tests/test_budget.py
+
 Known answer of the offset step
 -------------------------------
 
 Finding 2 asks for a step on one switch gate to move the IF offset by drop x step / (pi
 V_LO). ``make offset-step`` puts a 10 mV DC source in series with the gate of M3 alone (a
 variant written by benches/step_variant.py from the netlisted km_quad) and compares the
-change of the IF offset with that answer, the drop taken as the mean load drop and V_LO as
-half the gp-gn tone. At tt on the schematic the offset moved by -4.89 mV against -3.19 mV
-(drop 348 mV, V_LO 317 mV), a ratio of 1.53.
+change of the IF offset with that answer, the drop taken as the mean load drop, the load as
+the drop over the load current of the same run, and V_LO as half the gp-gn tone. On the
+schematic with the 60 um quad the ratio is 1.50 at tt, 1.59 at ss_cold and 1.54 at ff_cold.
 
 The excess comes from the capacitance on the quad sources. With 300 fF more on cp and cn,
-a bench-only addition in the same run, the ratio grows to 2.16. Taken as linear in the
-capacitance, the excess points to 255 fF on each source node of the design, which is about
-what the Gm drains, the bleed drains and the switch sources put on cp. The hard-switching
-answer is therefore the limit of a quad with no source capacitance, and the real feedthrough
-is about 1.5 times larger. This is why the offset row is judged from a Monte Carlo of the
-whole mixer and the IM2 coefficients will be measured from steps rather than computed.
+a bench-only addition in the same run, the ratio grows to 2.12 at tt. Taken as linear in the
+capacitance, the excess points to 216 to 254 fF on each source node, which is about what the
+Gm drains, the bleed drains and the switch sources put on cp. The hard-switching answer is
+therefore the limit of a quad with no source capacitance, and the real feedthrough is about
+1.5 times larger. The budget's switch path carries the ss_cold ratio. The first cut's record
+of 1.53 at tt took the load as a fixed 483 ohm (failure note "Offset step with a fixed load").

@@ -24,26 +24,39 @@ on the kit's mismatch sigmas (`make budget`).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kokanee.toml` on the schematic netlists
+Every row figure below comes from `signoff run signoff/kokanee.toml` on the schematic netlists
 (junction areas from the kit's device models, estimated wire loads), at the corners of the
 specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 85 C, slow devices,
 worst-case passives), ff_cold and ff_hot (1.32 V, fast devices, best-case passives). Nothing is
-drawn or extracted yet, and the model is not built.
+drawn or extracted yet, and the model is not built, so the IIP2 row of the specification, which
+is judged on the model, has no figure. The transistor Monte Carlo of IIP2 (`make iip2-mc`)
+stands beside it as a recorded figure of the schematic.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Conversion gain at typical | at least 8 dB | 8.89 dB | tt | schematic |
-| Conversion gain at every corner | at least 5 dB | 7.45 dB worst (7.45 to 10.20) | ff_hot | schematic, extraction pending |
-| Input 1 dB compression | at least 100 mV | 129.9 mV worst (129.9 to 192.4) | ss_cold | schematic, extraction pending |
-| IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 19.1 mV (sigma 6.06 mV) | ss_cold | schematic |
+| Conversion gain at typical | at least 8 dB | 8.98 dB | tt | schematic |
+| Conversion gain at every corner | at least 5 dB | 7.75 dB worst (7.75 to 10.13) | ff_hot | schematic, extraction pending |
+| Input 1 dB compression | at least 100 mV | 130.3 mV worst (130.3 to 194.7) | ss_cold | schematic, extraction pending |
+| IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 6.70 mV (sigma 2.18 mV) | ss_cold | schematic |
 | IIP2, 5th percentile of the model Monte Carlo | at least +35 dBm | not measured yet | ss_cold, ss_hot | model |
-| Supply current | at most 10 mA | 7.10 mA | tt | schematic |
-| DSB noise figure (stretch), an estimate from .noise | at most 12 dB | 5.84 dB | tt | schematic |
+| IIP2, transistor Monte Carlo of 20 seeds a corner, recorded by `make iip2-mc` | (judged on the model) | +51.1 dBm (half-normal +50.7) at ss_cold, +50.3 dBm (half-normal +48.6) at ss_hot | ss_cold, ss_hot | schematic |
+| Supply current | at most 10 mA | 7.47 mA | tt | schematic |
+| DSB noise figure (stretch), an estimate from .noise | at most 12 dB | 5.67 dB | tt | schematic |
 | Model gain against the transistors | within 0.5 dB | not measured yet | every corner | model |
 
-Conversion gain by corner is 8.89 dB at tt, 10.20 at ss_cold, 7.99 at ss_hot, 9.37 at ff_cold and
-7.45 at ff_hot. The 1 dB point is 163.9 mV at tt, 129.9 at ss_cold, 157.5 at ss_hot, 151.5 at
-ff_cold and 192.4 at ff_hot.
+Conversion gain by corner is 8.98 dB at tt, 10.13 at ss_cold, 8.20 at ss_hot, 9.47 at ff_cold and
+7.75 at ff_hot. The 1 dB point is 160.7 mV at tt, 130.3 at ss_cold, 158.0 at ss_hot, 152.0 at
+ff_cold and 194.7 at ff_hot. The matched runs of `make iip2-mc` read +79.1 dBm at ss_cold and
++70.0 dBm at ss_hot, which is the floor of the method. `make crossings` meets every row at the
+four crossings that no sign-off corner has, with 6.82 dB of gain as the worst case (slow
+devices with best-case passives at 85 C and 1.08 V).
+
+The IM2 that is left has three sources of similar weight in the worst seeds. The first is the
+IF DC offset acting on the quad's output-side third-order term, about 0.7 to 0.9 uV of IM2 per
+mV of offset at 18.8 mV tones. The others are the switches' beta mismatch and the product of
+Gm and switch mismatch. The first cut's common-mode IM2 came from the bias network, whose tail
+gates were high-impedance nodes at baseband, so each tail gate now has a cascode diode of its
+own.
 
 ## Sizing from the error budget
 
@@ -59,42 +72,43 @@ its choices. The runs take about 4 CPU minutes, four at a time.
 The IIP2 under mismatch is built from what the transistor runs showed. Most of the IM2 is
 k_os times the IF DC offset, so each offset path (the two pairs' VT difference, and the
 loads' mismatch) becomes an IIP2 line with the IM2 at 1.96 sigma. The switch path carries
-the offset-step ratio of 1.5 measured by `make offset-step`. The transconductor's
+the offset-step ratio of 1.59 that `make offset-step` measured at ss_cold. The transconductor's
 common-mode IM2 current k_cm, through the load and switch imbalances, and the switches'
 beta term are separate lines. The product of Gm and switch mismatch is left to the
 transistor Monte Carlo. k_os is measured on the drawn quad and held for every candidate.
 
 | Choice | Value | Rule |
 |---|---|---|
-| Quad M3 to M6 | 60 um / 0.18 um, 6 fingers (XMSR 6 um / 0.18 um) | least gate capacitance whose beta term and switch offset path each reach +54 dBm at the 95th percentile at both slow corners, whose 3-sigma switch share of the offset is within half the limit, and whose sqrt(2) Vov fits inside V_LO. No candidate meets it, so the drawn quad is held |
+| Quad M3 to M6 | 60 um / 0.18 um, 6 fingers (XMSR 6 um / 0.18 um) | least gate capacitance, at the drawn length, whose IIP2 terms together reach +48 dBm at the 95th percentile at both slow corners (the stretch row plus 3 dB for the product term), whose 3-sigma switch share of the offset is within half the limit, and whose sqrt(2) Vov fits inside V_LO. A narrower quad than the drawn one must clear the aim by 0.5 dB |
 | LO load | rppd 1 um / 0.6 um (224 ohm at tt) | shortest that gives 0.30 V per gate at res bcs on the kit's LO line |
 | IF load | rppd 4 um / 6 um, 1.5 squares (406 ohm at tt) | the squares that put the scaled gain line nearest the gain row plus 1 dB at tt, at the least area whose load path keeps the root sum of both offset paths at +51 dBm or more at both slow corners |
 | cp level | XRSL 13 um, cp 0.289 V at ss_cold | held at the first-cut level, because k_os falls steeply as the quad's Vds grows and a lower cp puts the Gm pair in triode |
 
 The budget's IIP2 lines at the slow corners are given below (`make budget`, from kit runs
-and schematic mixer runs, 95th percentile). The transistor Monte Carlo (`make iip2-mc`) has
-not been run on this drawing yet.
+and schematic mixer runs, 95th percentile), beside the transistor Monte Carlo of `make
+iip2-mc`. The root sum of every line lies within 0.7 dB of the Monte Carlo's half-normal
+estimate at both corners. The two offset paths alone read 6 dB high at ss_cold, where the
+beta term sets the figure.
 
 | Line | ss_cold | ss_hot |
 |---|---|---|
 | k_os, from the forced-offset pair | 0.69 uV/mV | 0.94 uV/mV |
 | k_cm, from the km_gm bench | 0.61 mA/V^2 | 0.34 mA/V^2 |
-| Switch offset path (sigma 2.01 and 2.49 mV) | +59.1 dBm | +52.8 dBm |
-| Load offset path (sigma 1.38 and 1.40 mV) | +62.4 dBm | +57.8 dBm |
-| Offset paths, root sum | +57.4 dBm | +51.6 dBm |
-| Common-mode load and switch paths | +70.0 and +66.7 dBm | +73.0 and +68.0 dBm |
+| Switch offset path | +58.6 dBm | +52.3 dBm |
+| Load offset path | +62.4 dBm | +57.8 dBm |
+| Offset paths, root sum | +57.1 dBm | +51.2 dBm |
+| Common-mode load and switch paths | +70.0 and +66.2 dBm | +73.0 and +67.5 dBm |
 | Switch beta term | +51.2 dBm | +51.0 dBm |
-| Every line, root sum | +50.1 dBm | +48.2 dBm |
+| Every line, root sum | +50.0 dBm | +48.0 dBm |
+| Transistor Monte Carlo, 5th percentile (half-normal) | +51.1 (+50.7) dBm | +50.3 (+48.6) dBm |
 
-The beta term reaches +52.6 dBm at most over the candidates, so the quad rule has no answer
-and the drawn quad is held. The simulated V_LO is 0.29 V at ss_cold, about 19 % under the
-kit's LO line, and the gain line reads 0.75 dB above the conv_gain run at tt before it is
-scaled. The headroom stack at ss_cold is printed beside the operating-point run, and every
-level agrees within 20 mV except ifp, v_locm, v_licm and ls, where the run's branch currents
-are 7 to 10 % under nominal (the printout gives each cause). Its window at the RF peak is
-+29 mV on the kit's Vdsat, but cp sits 93 mV under it, so the Gm tail is allowed into triode
-at the compression peak. The compression row at ss_cold reads 130.3 mV on the schematic
-against its limit of 100 mV.
+The simulated V_LO is 0.29 V at ss_cold, about 19 % under the kit's LO line, and the gain line
+reads 0.75 dB above the conv_gain run at tt before it is scaled. The headroom stack at ss_cold
+is printed beside the operating-point run, and every level agrees within 20 mV except ifp,
+v_locm, v_licm and ls, where the run's branch currents are 7 to 10 % under nominal (the
+printout gives each cause). Its window at the RF peak is +29 mV on the kit's Vdsat, but cp sits
+93 mV under it, so the Gm tail is allowed into triode at the compression peak. The compression
+row at ss_cold reads 130.3 mV on the schematic against its limit of 100 mV.
 
 Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
