@@ -22,7 +22,7 @@ T {PMOS unit, two 5 um fingers} -220 -330 0 0 0.2 0.2 {}
 T {four fingers, 41 uA} 0 -330 0 0 0.2 0.2 {}
 T {a tenth of a quad switch at
 half the side current,
-v_locm 0.80 V} 0 -80 0 0 0.2 0.2 {}
+v_locm 0.76 V at tt} 0 -80 0 0 0.2 0.2 {}
 T {6.7 kohm, 0.28 V under the
 switch replica (cp sits near
 0.31 V in the mixer)} 20 170 0 0 0.2 0.2 {}

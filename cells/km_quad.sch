@@ -6,7 +6,7 @@ S {}
 E {}
 T {Switching quad with bleed and loads} -700 -540 0 0 0.4 0.4 {}
 T {406 ohm at tt, the budget's load drop
-(329 mV at 0.81 mA a side)} -240 -250 0 0 0.2 0.2 {}
+(340 mV at 0.84 mA a side at tt)} -240 -250 0 0 0.2 0.2 {}
 T {as XRLP} 160 -250 0 0 0.2 0.2 {}
 T {1 pF IF filter} -40 -250 0 0 0.2 0.2 {}
 T {wire load estimate} -440 -250 0 0 0.2 0.2 {}
