@@ -22,6 +22,11 @@ def add_tones(parser):
     parser.add_argument("--window", type=float, required=True, help="window length (s)")
 
 
+def add_periods(parser):
+    parser.add_argument("--lo", type=float, required=True, help="LO frequency (Hz)")
+    parser.add_argument("--periods", type=int, required=True, help="LO periods to average")
+
+
 def run_folder(args):
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:

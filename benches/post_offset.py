@@ -3,15 +3,14 @@
 import argparse
 
 # Import post_gain first because it puts the project root on sys.path.
-from post_gain import add_common, guarded, report, run_folder
+from post_gain import add_common, add_periods, guarded, report, run_folder
 from measure import tones, waves
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", required=True, help="wrdata file with time vif")
-    parser.add_argument("--lo", type=float, required=True, help="LO frequency (Hz)")
-    parser.add_argument("--periods", type=int, required=True, help="LO periods to average")
+    add_periods(parser)
     add_common(parser)
     args = parser.parse_args()
 

@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 # Import post_gain first because it puts the project root on sys.path.
-from post_gain import add_common, guarded, report, run_folder
+from post_gain import add_common, add_periods, guarded, report, run_folder
 from measure import tones, waves
 
 
@@ -51,8 +51,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--files", nargs=4, required=True,
                         help="baseline, stepped, and the same two with extra cp/cn capacitance")
-    parser.add_argument("--lo", type=float, required=True, help="LO frequency (Hz)")
-    parser.add_argument("--periods", type=int, required=True, help="LO periods to average")
+    add_periods(parser)
     parser.add_argument("--step", type=float, required=True, help="gate step (V)")
     parser.add_argument("--across", type=float, required=True, help="IF load across the pins (ohm)")
     parser.add_argument("--extra", type=float, required=True, help="extra capacitance a side (F)")

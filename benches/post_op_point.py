@@ -3,7 +3,7 @@
 import argparse
 
 # Import post_gain first because it puts the project root on sys.path.
-from post_gain import add_common, guarded, report, run_folder
+from post_gain import add_common, add_periods, guarded, report, run_folder
 from measure import tones, waves
 
 
@@ -20,8 +20,7 @@ def lo_figures(wave, lo, start, periods):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", required=True, help="wrdata file with time vlo idd")
-    parser.add_argument("--lo", type=float, required=True, help="LO frequency (Hz)")
-    parser.add_argument("--periods", type=int, required=True, help="LO periods in the window")
+    add_periods(parser)
     add_common(parser)
     args = parser.parse_args()
 
