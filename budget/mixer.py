@@ -7,6 +7,7 @@ import numpy as np
 
 import kit
 from measure import im2, tones, waves
+from measure.im2 import even_odd
 from post_gain import measure_gain
 from post_op_point import lo_figures
 
@@ -173,23 +174,16 @@ def printed_values(text, names):
     return values
 
 
-def even_odd(drawn, reversed_):
-    """Even and odd parts of a phasor over an RF polarity pair."""
-    return (drawn + reversed_) / 2, (drawn - reversed_) / 2
-
-
 def common_mode_pair(drawn, reversed_, frequencies=TONES, start=START, window=WINDOW):
     """k_cm (A/V^2) from the common-mode current of a polarity pair, with its parts."""
+    setup = dict(tones=tuple(frequencies), lo=LO, start=start, window=window)
+    runs = im2.Run(drawn, **setup), im2.Run(reversed_, **setup)
+    try:
+        im2.checked_pair(*runs)
+        amplitudes = im2.input_amplitudes(*runs)
+    except im2.PairError as error:
+        raise RunError(str(error)) from None
     stop = start + window
-    amplitudes = []
-    for frequency in frequencies:
-        first = tones.tone(drawn["time"], drawn["vrf"], frequency, start, stop)
-        second = tones.tone(reversed_["time"], reversed_["vrf"], frequency, start, stop)
-        if abs(first) == 0:
-            raise RunError(f"no input tone at {frequency:.9g} Hz")
-        if abs(first + second) > im2.REVERSAL_TOLERANCE * abs(first):
-            raise RunError(f"RF tones are not reversed at {frequency:.9g} Hz")
-        amplitudes.append(abs(first))
     difference = abs(frequencies[1] - frequencies[0])
     even, odd = even_odd(tones.tone(drawn["time"], drawn["icm"], difference, start, stop),
                          tones.tone(reversed_["time"], reversed_["icm"], difference, start, stop))

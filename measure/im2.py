@@ -94,13 +94,20 @@ def _tone(run, signal, freq):
     return tones.tone(run.wave["time"], run.wave[signal], freq, run.start, stop)
 
 
-def measure_pair(drawn, reversed_):
-    """Even and odd IM2 phasors, IIP2, gain, input tone and IF offset of a polarity pair."""
+def even_odd(drawn, reversed_):
+    """Even and odd parts of a phasor over an RF polarity pair."""
+    return (drawn + reversed_) / 2, (drawn - reversed_) / 2
+
+
+def checked_pair(drawn, reversed_):
+    """Refuse a pair that is truncated, mismatched or missing a partner."""
     _check_run("drawn", drawn)
     _check_run("reversed", reversed_)
     _check_match(drawn, reversed_)
 
-    # input tones, and their reversal
+
+def input_amplitudes(drawn, reversed_):
+    """Per-tone input peaks of the drawn run, once the reversed run is shown to be its negative."""
     inputs = []
     for freq in drawn.tones:
         tone_drawn = _tone(drawn, "vrf", freq)
@@ -112,16 +119,20 @@ def measure_pair(drawn, reversed_):
                             f"{_polar(tone_drawn)} and the reversed run {_polar(tone_reversed)}, "
                             f"which must be its negative within {REVERSAL_TOLERANCE:.1%}")
         inputs.append(abs(tone_drawn))
+    return inputs
+
+
+def measure_pair(drawn, reversed_):
+    """Even and odd IM2 phasors, IIP2, gain, input tone and IF offset of a polarity pair."""
+    checked_pair(drawn, reversed_)
+    inputs = input_amplitudes(drawn, reversed_)
 
     # IF fundamentals of the drawn run
     fundamentals = [abs(_tone(drawn, "vif", abs(freq - drawn.lo))) for freq in drawn.tones]
 
     # IM2: even part of the pair, the odd part is settling leakage
     im2_freq = abs(drawn.tones[1] - drawn.tones[0])
-    im2_drawn = _tone(drawn, "vif", im2_freq)
-    im2_reversed = _tone(reversed_, "vif", im2_freq)
-    even = (im2_drawn + im2_reversed) / 2
-    odd = (im2_drawn - im2_reversed) / 2
+    even, odd = even_odd(_tone(drawn, "vif", im2_freq), _tone(reversed_, "vif", im2_freq))
 
     rf_vpk = float(np.mean(inputs))
     fundamental = float(np.mean(fundamentals))
