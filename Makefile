@@ -4,15 +4,20 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := km_bias km_gm km_quad km_lobuf
 NETLISTS := $(CELLS:%=build/%.spice)
+WIRED := build/wired/km_gm.spice build/wired/km_quad.spice
 VARIANTS := build/km_quad_step.spice build/km_mixer_step.spice
 TYPICAL := conv_gain compression supply noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := km_gm km_quad
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists budget typical offset-step iip2-mc crossings test check clean
+.PHONY: all netlists layout budget typical offset-step iip2-mc crossings test check clean
 
 all: netlists
 
-netlists: $(NETLISTS) $(VARIANTS)
+netlists: $(NETLISTS) $(WIRED) $(VARIANTS)
 
 # xschem needs a writable home folder, and memory undo so that parallel runs do not collide.
 build/%.spice: cells/%.sch cells/%.sym
@@ -21,9 +26,24 @@ build/%.spice: cells/%.sch cells/%.sym
 	  -o $(CURDIR)/build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/$*.xschem.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# The drawn cells' schematics with their estimated wire loads, for the schematic configuration
+$(WIRED) &: build/km_gm.spice build/km_quad.spice benches/wired_variant.py
+	$(PYTHON) benches/wired_variant.py
+
 # Bench-only variants with a DC step on the gate of M3
-$(VARIANTS) &: build/km_quad.spice spice/km_mixer.spice benches/step_variant.py
+$(VARIANTS) &: build/wired/km_quad.spice spice/km_mixer.spice benches/step_variant.py
 	$(PYTHON) benches/step_variant.py
+
+# Drawn cells: Magic writes each in a folder of its own, since it saves the
+# kit's device cells beside it, and its rppd cells then get their EXTBlock.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	  > ../$*.magic.log 2>&1 < /dev/null || { cat ../$*.magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*.magic.log; echo "Magic wrote no $*.gds"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/$*/$*.gds $@
 
 budget: netlists
 	$(PYTHON) budget/budget.py

@@ -1,4 +1,8 @@
-"""Write the quad and mixer variants for the offset-step bench into build/."""
+"""Write the quad and mixer variants for the offset-step bench into build/.
+
+The quad variant starts from the schematic with its estimated wire loads
+(build/wired/km_quad.spice), as the schematic configuration simulates it.
+"""
 
 import re
 import sys
@@ -43,7 +47,7 @@ def mixer_variant(text):
 
 def main():
     build = ROOT / "build"
-    quad = (build / "km_quad.spice").read_text()
+    quad = (build / "wired" / "km_quad.spice").read_text()
     mixer = (ROOT / "spice" / "km_mixer.spice").read_text()
     (build / "km_quad_step.spice").write_text(quad_variant(quad))
     (build / "km_mixer_step.spice").write_text(mixer_variant(mixer))

@@ -19,6 +19,7 @@ PAIR_BENCH = ROOT / "benches" / "iip2_pair.sp"
 GAIN_BENCH = ROOT / "benches" / "conv_gain.sp"
 OP_BENCH = ROOT / "benches" / "op_point.sp"
 MIXER = ROOT / "spice" / "km_mixer.spice"
+WIRED = ("km_gm", "km_quad")
 MIXER_INCLUDE = ".include ../spice/km_mixer.spice"
 
 TONES = (2.460e9, 2.465e9)
@@ -75,7 +76,8 @@ def header(title, corner, models, cells=CELLS):
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
     for cell in cells:
-        netlist = BUILD / f"{cell}.spice"
+        # drawn cells: the schematic with its estimated wire loads
+        netlist = BUILD / "wired" / f"{cell}.spice" if cell in WIRED else BUILD / f"{cell}.spice"
         if not netlist.is_file():
             raise RunError(f"no {netlist}, run make netlists")
         lines.append(f".include {netlist}")

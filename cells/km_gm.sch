@@ -5,13 +5,11 @@ V {}
 S {}
 E {}
 T {RF transconductor} -760 -520 0 0 0.4 0.4 {}
-T {wire load estimate} -540 -240 0 0 0.2 0.2 {}
 T {3 pF per side, small loss against
 the Gm input capacitance} -340 -240 0 0 0.2 0.2 {}
 T {5.3 kohm gate bias from v_rfcm} -140 -240 0 0 0.2 0.2 {}
 T {as XRB1} 60 -240 0 0 0.2 0.2 {}
 T {as XCC1} 260 -240 0 0 0.2 0.2 {}
-T {wire load estimate} 460 -240 0 0 0.2 0.2 {}
 T {16 fingers of 10 um because the kit's
 models go wrong above 10 um a finger.
 1.56 mA a side at tt} -380 10 0 0 0.2 0.2 {}
@@ -22,7 +20,6 @@ source resistance} -340 220 0 0 0.2 0.2 {}
 T {as XRS1} 260 220 0 0 0.2 0.2 {}
 T {150 fingers of 5 um copy the bias
 mirror for a 3.1 mA tail} -80 450 0 0 0.2 0.2 {}
-T {wire load estimate} 160 440 0 0 0.2 0.2 {}
 C {iopin.sym} -720 -440 0 1 {name=p1 lab=vss}
 C {ipin.sym} -700 -400 0 0 {name=p2 lab=rfp}
 C {ipin.sym} -700 -370 0 0 {name=p3 lab=rfn}
@@ -128,21 +125,3 @@ C {lab_pin.sym} 0 340 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -40 370 0 0 {name=l22 sig_type=std_logic lab=nb_tail}
 C {lab_pin.sym} 0 400 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 370 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -500 -310 0 0 {name=CW1
-m=1
-value=10f
-}
-C {lab_pin.sym} -500 -340 0 1 {name=l25 sig_type=std_logic lab=g1}
-C {lab_pin.sym} -500 -280 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 500 -310 0 0 {name=CW2
-m=1
-value=10f
-}
-C {lab_pin.sym} 500 -340 0 1 {name=l27 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 500 -280 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 200 370 0 0 {name=CWT
-m=1
-value=20f
-}
-C {lab_pin.sym} 200 340 0 1 {name=l29 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 200 400 0 1 {name=l30 sig_type=std_logic lab=vss}

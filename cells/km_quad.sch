@@ -9,8 +9,6 @@ T {406 ohm at tt, the budget's load drop
 (340 mV at 0.84 mA a side at tt)} -240 -250 0 0 0.2 0.2 {}
 T {as XRLP} 160 -250 0 0 0.2 0.2 {}
 T {1 pF IF filter} -40 -250 0 0 0.2 0.2 {}
-T {wire load estimate} -440 -250 0 0 0.2 0.2 {}
-T {wire load estimate} 360 -250 0 0 0.2 0.2 {}
 T {error budget's choice: least gate load
 whose IIP2 terms, root sum, reach +48 dBm
 at the 95th percentile at both slow
@@ -21,9 +19,7 @@ T {as XM3} 20 -20 0 0 0.2 0.2 {}
 T {as XM3} 220 -20 0 0 0.2 0.2 {}
 T {bleeds 0.75 mA a side (0.72 mA planned),
 nine 3 um fingers matched to XMPB} -400 220 0 0 0.2 0.2 {}
-T {wire load estimate} -140 220 0 0 0.2 0.2 {}
 T {as XMBP} 20 220 0 0 0.2 0.2 {}
-T {wire load estimate} 260 220 0 0 0.2 0.2 {}
 C {iopin.sym} -660 -460 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -660 -430 0 1 {name=p2 lab=vss}
 C {ipin.sym} -640 -380 0 0 {name=p3 lab=gp}
@@ -136,27 +132,3 @@ C {lab_pin.sym} 80 180 0 1 {name=l27 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 40 150 0 0 {name=l28 sig_type=std_logic lab=pb_bleed}
 C {lab_pin.sym} 80 120 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 150 0 1 {name=l30 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} -400 -320 0 0 {name=CWIP
-m=1
-value=10f
-}
-C {lab_pin.sym} -400 -350 0 1 {name=l31 sig_type=std_logic lab=ifp}
-C {lab_pin.sym} -400 -290 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 -320 0 0 {name=CWIN
-m=1
-value=10f
-}
-C {lab_pin.sym} 400 -350 0 1 {name=l33 sig_type=std_logic lab=ifn}
-C {lab_pin.sym} 400 -290 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -140 150 0 0 {name=CWCP
-m=1
-value=15f
-}
-C {lab_pin.sym} -140 120 0 1 {name=l35 sig_type=std_logic lab=cp}
-C {lab_pin.sym} -140 180 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 260 150 0 0 {name=CWCN
-m=1
-value=15f
-}
-C {lab_pin.sym} 260 120 0 1 {name=l37 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 260 180 0 1 {name=l38 sig_type=std_logic lab=vss}
