@@ -7,13 +7,13 @@ NETLISTS := $(CELLS:%=build/%.spice)
 WIRED := build/wired/km_gm.spice build/wired/km_quad.spice
 VARIANTS := build/km_quad_step.spice build/km_mixer_step.spice
 TYPICAL := conv_gain compression supply noise
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 DRAWN := km_gm km_quad
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout budget typical offset-step iip2-mc crossings test check clean
+.PHONY: all netlists layout budget typical offset-step iip2-mc iip2-extracted crossings crossings-extracted test check clean
 
 all: netlists
 
@@ -44,6 +44,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	  > ../$*.magic.log 2>&1 < /dev/null || { cat ../$*.magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*.magic.log; echo "Magic wrote no $*.gds"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/$*/$*.gds $@
+	$(PYTHON) layout/rules.py build/layout/$*/$*.shapes | tee build/layout/$*.rules.txt
 
 budget: netlists
 	$(PYTHON) budget/budget.py
@@ -66,6 +67,10 @@ JOBS ?= 2
 iip2-mc: netlists
 	$(PYTHON) benches/iip2_mc.py --samples $(SAMPLES) --corners $(CORNERS) --jobs $(JOBS)
 
+# The matched run alone on the extracted netlists, recorded in doc/iip2_matched_extracted.rst
+iip2-extracted: netlists layout
+	$(PYTHON) benches/iip2_mc.py --extracted --corners $(CORNERS) --jobs $(JOBS)
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -77,8 +82,12 @@ offset-step: netlists
 crossings: netlists
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
+# The same on the extracted netlists, recorded in doc/crossings_extracted.rst
+crossings-extracted: netlists layout
+	$(PYTHON) benches/crossings.py --extracted --jobs $(JOBS)
+
 # What CI runs: the tests, then every sign-off configuration whole.
-check: netlists test
+check: netlists layout test
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done

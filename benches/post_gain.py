@@ -37,14 +37,20 @@ def run_folder(args):
     return folder
 
 
-def measure_gain(path, rf, lo, start, window):
-    """Return (gain_db, rf_mv, if_mv) for one conversion-gain waveform."""
+def conversion_phasors(path, names, rf, lo, start, window):
+    """The RF tone of the first column and the IF tone of the second over one window."""
     if rf == lo:
         raise ValueError("RF and LO frequencies are equal, no IF tone")
-    wave = waves.read(path, ["vrf", "vif"])
+    wave = waves.read(path, list(names))
     stop = start + window
-    rf_phasor = tones.tone(wave["time"], wave["vrf"], rf, start, stop)
-    if_phasor = tones.tone(wave["time"], wave["vif"], abs(rf - lo), start, stop)
+    rf_phasor = tones.tone(wave["time"], wave[names[0]], rf, start, stop)
+    if_phasor = tones.tone(wave["time"], wave[names[1]], abs(rf - lo), start, stop)
+    return rf_phasor, if_phasor
+
+
+def measure_gain(path, rf, lo, start, window):
+    """Return (gain_db, rf_mv, if_mv) for one conversion-gain waveform."""
+    rf_phasor, if_phasor = conversion_phasors(path, ("vrf", "vif"), rf, lo, start, window)
     return figures.gain_db(rf_phasor, if_phasor), 1e3 * abs(rf_phasor), 1e3 * abs(if_phasor)
 
 

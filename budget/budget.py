@@ -96,6 +96,7 @@ LO_SWING_MIN = 0.30
 WINDOW_MIN = 20e-3
 LEVEL_TOLERANCE = 20e-3
 GAIN_AIM = 10 ** ((8.0 + 1.0) / 20)
+GAIN_ROW_DB = 5.0
 COMPRESSION_MIN = 125e-3
 MARGIN = 0.02
 FEED_MARGIN = 0.05
@@ -533,6 +534,12 @@ class Design:
 
         self.onset = 2 * SWITCH / self.gm_eff / self.d_cc
 
+        # The blocks alone, as the gm_block and quad_block benches drive them: the Gm's
+        # differential current into the quad per volt at the RF pins, and the quad's IF
+        # voltage per ampere of that current with the least LO the buffer is sized for.
+        self.gm_block = self.gm_eff * self.divider
+        self.z_block = (2 / math.pi) * switching_efficiency(switch, SWITCH, LO_SWING_MIN) * self.r_eff
+
         # mismatch
         nmos = kitdata["nmos"]
         self.vt_area, self.vt_length = pair_vt_sigma(nmos["vt_v_um"], quad_w, quad_l,
@@ -621,6 +628,14 @@ def load_sigma(kitdata, w, l, resistance):
     body, _ = kit.resistor_sigma(kitdata["rppd_geometry"], kitdata["rppd_mismatch"], w, l)
     share = max(0.0, 1 - kit.end_resistance(kitdata["rppd_geometry"], w) / resistance)
     return body * share, share
+
+
+def block_limits(designs):
+    """Least Gm and quad figures: each block may spend half of the gain row's margin at its lowest corner."""
+    margin_db = min(20 * math.log10(d.gain) for d in designs.values()) - GAIN_ROW_DB
+    share = 10 ** (-margin_db / 40)
+    return (min(d.gm_block for d in designs.values()) * share,
+            min(d.z_block for d in designs.values()) * share, margin_db)
 
 
 # Headroom at the slow cold corner, built from both rails
@@ -963,6 +978,17 @@ def report(kitdata, corners, design_point, drawn, record):
                if "gain_run_db" in corner else "no mixer run, kit line unscaled")
         line("gain (2/pi) eta d gm_eff R_eff, scaled", 20 * math.log10(d.gain), "dB", name, run,
              f"eta {d.eta:.3f}, Cc divider {d.d_cc:.3f}, cp split {d.d_pole:.3f}, R_eff {d.r_eff:.0f} ohm")
+    print()
+
+    print("blocks alone (model, at the chosen sizes)")
+    for name in CORNERS:
+        d = at[name]
+        line("Gm into the quad's input, gm_block", d.gm_block * 1e3, "mS", name)
+        line("quad, IF volts per RF ampere, quad_block", d.z_block, "ohm", name)
+    gm_min, z_min, margin_db = block_limits(at)
+    print(f"  The gain row's margin at the lowest corner is {margin_db:.2f} dB; each block takes half of it.")
+    print(f"limit gm_block_ms {gm_min * 1e3:.2f}")
+    print(f"limit quad_block_ohm {z_min:.1f}")
     print()
 
     print("LO drive")

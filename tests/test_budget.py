@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -83,6 +84,15 @@ def test_choice_matches_schematic(run, name):
     choices = chosen(run)
     assert set(choices) == set(DRAWN)
     assert choices[name] == pytest.approx(drawn(*DRAWN[name]), abs=1e-6)
+
+
+@pytest.mark.parametrize("config, row, printed", [("km_gm", "gm_block", "gm_block_ms"),
+                                                  ("km_quad", "quad_block", "quad_block_ohm")])
+def test_block_rows_take_the_budget_limits(run, config, row, printed):
+    limits = dict(re.findall(r"^limit (\S+) (\S+)$", run, re.M))
+    with open(ROOT / "signoff" / f"{config}.toml", "rb") as source:
+        rows = {spec["name"]: spec for spec in tomllib.load(source)["spec"]}
+    assert rows[row]["min"] == pytest.approx(float(limits[printed]), abs=1e-9)
 
 
 def test_switch_replica_is_a_tenth_of_the_quad(run):
@@ -323,6 +333,21 @@ def test_iip2_formula_against_a_time_domain_quad():
 
 
 # Worst of
+
+class Block:
+    def __init__(self, gain_db, gm, z):
+        self.gain, self.gm_block, self.z_block = 10 ** (gain_db / 20), gm, z
+
+
+def test_block_limits_split_the_gain_margin():
+    # lowest gain 7 dB: 2 dB of margin, 1 dB to each block from its own lowest corner
+    for order in (1, -1):
+        designs = dict(list({"a": Block(9.0, 12e-3, 200.0), "b": Block(7.0, 14e-3, 250.0)}.items())[::order])
+        gm, z, margin = budget.block_limits(designs)
+        assert margin == pytest.approx(2.0)
+        assert gm == pytest.approx(12e-3 * 10 ** (-1 / 20))
+        assert z == pytest.approx(200.0 * 10 ** (-1 / 20))
+
 
 def test_worst_picks_least_in_both_orders():
     assert budget.worst({"ss_cold": 49.0, "ss_hot": 51.0}) == ("ss_cold", 49.0)

@@ -56,3 +56,17 @@ def test_failure_is_kept_as_a_result(tmp_path):
     result = iip2_mc.result("4", tmp_path / "absent", 0)
     assert result.figures is None
     assert result.reason == "no run folder absent"
+
+
+def test_schematic_matched_reads_the_record(tmp_path):
+    record = tmp_path / "record.rst"
+    rows = [["ss_cold", "ss devices", "20 of 20", "51.05", "50.69", "79.12"],
+            ["ss_hot", "ss devices", "20 of 20", "50.32", "48.60", "69.99"]]
+    record.write_text("\n".join(iip2_mc.list_table(["Corner", "a", "b", "c", "d", "e"], rows)) + "\n")
+    assert iip2_mc.schematic_matched("ss_cold", record) == pytest.approx(79.12)
+    assert iip2_mc.schematic_matched("ss_hot", record) == pytest.approx(69.99)
+
+
+def test_schematic_matched_missing_record_fails(tmp_path):
+    with pytest.raises(ValueError):
+        iip2_mc.schematic_matched("ss_cold", tmp_path / "none.rst")

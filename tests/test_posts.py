@@ -103,3 +103,17 @@ def test_offset_past_end_fails():
     result = run("post_offset.py", *args, "--dir", str(CASES))
     assert result.returncode != 0
     assert "not inside" in result.stderr
+
+
+# quad block
+
+def test_quad_block():
+    figures = figures_of(run("post_quad_block.py", "--file", "quad_block.txt", *TONES, "--dir", str(CASES)))
+    assert figures["z_ohm"] == pytest.approx(300.0, rel=1e-3)
+    assert figures["irf_ua"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_quad_block_wrong_columns_fail():
+    result = run("post_quad_block.py", "--file", "gain.txt", *TONES, "--dir", str(CASES))
+    assert result.returncode != 0
+    assert "irf" in result.stderr

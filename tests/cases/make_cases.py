@@ -100,6 +100,12 @@ def step_run(seed, vif, load_ohm, columns=("vif", "vlo", "drop", "iload")):
     return {"time": time, **{name: wave[name] for name in columns}}
 
 
+def quad_run(seed, irf_ua, z_ohm):
+    """Quad-block run: an RF current in, its IF tone out across the load."""
+    wave = mixer(seed, irf_ua * 1e-3, 20 * math.log10(z_ohm))
+    return {"time": wave["time"], "irf": wave["vrf"], "vif": wave["vif"]}
+
+
 def write_logs(folder, logs):
     """A run folder with the named logs, for the crossings reader."""
     (HERE / folder).mkdir(exist_ok=True)
@@ -123,6 +129,12 @@ def main():
     write("pair_neg_short.txt", pair_run(23, -1, end=200e-9))
     write("pair_neg_long.txt", pair_run(24, -1, end=240e-9))
     write("pair_neg_half.txt", pair_run(25, -1, reversed_tones=(True, False)))
+
+    # quad block: 100 uA in, 300 ohm
+    write("quad_block.txt", quad_run(31, 100.0, 300.0))
+
+    # layout shapes with a line of four fields
+    write_text("layout_short_line.shapes", "cell 0 0 10 10\ntie 0 0 1 1\nnplus 2 2 3\n")
 
     # offset step: a 400 ohm load, shifts of -3 mV and -5 mV
     write("step_base.txt", step_run(4, 1e-3, 400.0))
