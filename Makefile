@@ -10,10 +10,12 @@ TYPICAL := conv_gain compression supply noise
 CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 DRAWN := km_gm km_quad
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
+PICTURES := $(DRAWN:%=doc/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout budget typical offset-step iip2-mc iip2-extracted crossings crossings-extracted test check clean
+.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc iip2-extracted crossings crossings-extracted test check clean
 
 all: netlists
 
@@ -46,6 +48,21 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/$*/$*.gds $@
 	$(PYTHON) layout/rules.py build/layout/$*/$*.shapes | tee build/layout/$*.rules.txt
 
+# signoff's extraction (capacitance only) with the parallel fingers merged, for the
+# extracted configuration
+extract: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/%.spice layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	@mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# Layout pictures for the documents, committed
+pictures: $(PICTURES)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py $< $@
+
 budget: netlists
 	$(PYTHON) budget/budget.py
 
@@ -68,7 +85,7 @@ iip2-mc: netlists
 	$(PYTHON) benches/iip2_mc.py --samples $(SAMPLES) --corners $(CORNERS) --jobs $(JOBS)
 
 # The matched run alone on the extracted netlists, recorded in doc/iip2_matched_extracted.rst
-iip2-extracted: netlists layout
+iip2-extracted: netlists extract
 	$(PYTHON) benches/iip2_mc.py --extracted --corners $(CORNERS) --jobs $(JOBS)
 
 test:
@@ -83,11 +100,11 @@ crossings: netlists
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 # The same on the extracted netlists, recorded in doc/crossings_extracted.rst
-crossings-extracted: netlists layout
+crossings-extracted: netlists extract
 	$(PYTHON) benches/crossings.py --extracted --jobs $(JOBS)
 
 # What CI runs: the tests, then every sign-off configuration whole.
-check: netlists layout test
+check: netlists layout extract test
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done
