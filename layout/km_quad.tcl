@@ -1,0 +1,264 @@
+source [file dirname [file normalize [info script]]]/common.tcl
+load km_quad
+
+# Cell's own procs
+
+# Via area over a rectangle, not recorded: Magic fills it with cuts
+proc cut {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Metal from level `from` up to level `to` (1 is Metal1) over one area, with the vias between
+proc stack {from to x1 y1 x2 y2} {
+    set layers {metal1 metal2 metal3 metal4 metal5}
+    set cuts {via1 via2 via3 via4}
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $layers [expr {$level - 1}]] $x1 $y1 $x2 $y2
+        cut [lindex $cuts [expr {$level - 1}]] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+    rect [lindex $layers [expr {$to - 1}]] $x1 $y1 $x2 $y2
+}
+
+proc via2_across {x1 x2 span} {
+    cut via2 [expr {$x1 + 0.1}] [expr {[lindex $span 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $span 1] - 0.1}]
+}
+
+proc well_tap {x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint nsc
+    box [expr {$x1 - 0.07}]um [expr {$y1 - 0.07}]um [expr {$x2 + 0.07}]um [expr {$y2 + 0.07}]um
+    paint nsd
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Every wire below is placed from the device's box, so a generator that
+# draws another size must stop the script.
+proc place {gencell name x1 y1 width height args} {
+    set box [device $gencell $name $x1 $y1 {*}$args]
+    set size [list [expr {[lindex $box 2] - [lindex $box 0]}] [expr {[lindex $box 3] - [lindex $box 1]}]]
+    if {abs([lindex $size 0] - $width) > 0.001 || abs([lindex $size 1] - $height) > 0.001} {
+        error "$name is $size um, expected $width x $height"
+    }
+}
+
+# Cell outline
+set left -14.5
+set right 14.5
+set bottom -20.5
+
+# Switching quad
+#
+# Each switch is two segments of three 10 um fingers. The rows read
+# M3 M4 M5 M6 over M6 M5 M4 M3, so all four devices share one centroid, and
+# the image about x = 0 swaps M3 with M6 and M4 with M5 (ifp with ifn, cp
+# with cn). The right half takes drain and source columns in the other
+# order, so that every device also has one segment of each orientation.
+
+set row_y 6.9
+set seg_x {-3.87 -1.29 1.29 3.87}
+set dummy_x 6.17
+set finger_pitch 0.56
+
+set quad_top {m3 m4 m5 m6}
+set quad_bottom {m6 m5 m4 m3}
+array set drain {m3 ifp m4 ifn m5 ifp m6 ifn}
+array set source {m3 cp m4 cp m5 cn m6 cn}
+
+# bus tracks over a row, from its outer edge inwards
+set track_offsets {{2.75 4.75} {0.25 2.25} {-2.25 -0.25} {-4.75 -2.75}}
+set top_tracks {ifp ifn cp cn}
+set bottom_tracks {ifn ifp cn cp}
+
+proc track {row net} {
+    global row_y track_offsets top_tracks bottom_tracks
+    if {$row > 0} {
+        set offsets [lindex $track_offsets [lsearch $top_tracks $net]]
+        return [list [expr {$row_y + [lindex $offsets 0]}] [expr {$row_y + [lindex $offsets 1]}]]
+    }
+    set offsets [lindex $track_offsets [lsearch $bottom_tracks $net]]
+    return [list [expr {-$row_y - [lindex $offsets 1]}] [expr {-$row_y - [lindex $offsets 0]}]]
+}
+
+foreach row {1 -1} devices [list $quad_top $quad_bottom] suffix {a b} {
+    set y [expr {$row * $row_y}]
+
+    # switch segments
+    foreach x $seg_x device $devices position {0 1 2 3} {
+        place sg13_lv_nmos x${device}_$suffix [expr {$x - 0.99}] [expr {$y - 5.37}] 1.98 10.74 \
+            w 10 l 0.18 nf 3 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
+        nplus_area [expr {$x - 0.99}] [expr {$y - 5.0}] [expr {$x + 0.99}] [expr {$y + 5.0}]
+        for {set column 0} {$column < 4} {incr column} {
+            set column_x [expr {$x + ($column - 1.5) * $finger_pitch}]
+            if {($column + ($position > 1)) % 2 == 0} {
+                set bus [track $row $drain($device)]
+            } else {
+                set bus [track $row $source($device)]
+            }
+            cut via1 [expr {$column_x - 0.13}] [expr {[lindex $bus 0] + 0.1}] \
+                [expr {$column_x + 0.13}] [expr {[lindex $bus 1] - 0.1}]
+        }
+    }
+
+    # dummies, every terminal on a Metal1 plate out to the tie ring
+    foreach side {-1 1} name {l r} {
+        set x [expr {$side * $dummy_x}]
+        place sg13_lv_nmos xdq${name}_$suffix [expr {$x - 0.71}] [expr {$y - 5.37}] 1.42 10.74 \
+            w 10 l 0.18 nf 2 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
+        nplus_area [expr {$x - 0.71}] [expr {$y - 5.0}] [expr {$x + 0.71}] [expr {$y + 5.0}]
+        if {$side < 0} {
+            rect metal1 -7.76 [expr {$y - 5.3}] [expr {$x + 0.71}] [expr {$y + 5.3}]
+        } else {
+            rect metal1 [expr {$x - 0.71}] [expr {$y - 5.3}] 7.76 [expr {$y + 5.3}]
+        }
+    }
+
+    # drain and source buses
+    foreach net {ifp ifn cp cn} {
+        set bus [track $row $net]
+        rect metal2 -12.2 [lindex $bus 0] 12.2 [lindex $bus 1]
+    }
+}
+
+# Quad gates
+#
+# The two segments in one column always share a gate net, so one Metal1
+# strap between the rows takes both inner gate contacts to the bus. gp has
+# the outer columns and gn the inner ones, and both buses cross the whole
+# cell, so they see the same length and the same crossings.
+
+rect metal2 $left 0.25 $right 1.05
+rect metal2 $left -1.05 $right -0.25
+foreach x $seg_x net {gp gn gn gp} {
+    rect metal1 [expr {$x - 0.3}] -1.76 [expr {$x + 0.3}] 1.76
+    if {$net eq "gp"} {
+        cut via1 [expr {$x - 0.2}] 0.35 [expr {$x + 0.2}] 0.95
+    } else {
+        cut via1 [expr {$x - 0.2}] -0.95 [expr {$x + 0.2}] -0.35
+    }
+}
+
+# Tie ring
+tie -7.76 12.6 7.76 12.96
+tie -7.76 -12.96 7.76 -12.6
+tie -7.76 -12.6 -7.4 12.6
+tie 7.4 -12.6 7.76 12.6
+rect metal1 $left -0.3 -7.4 0.3
+rect metal1 7.4 -0.3 $right 0.3
+
+# Bleed pair
+#
+# MBP and MBN alternate over six segments of three 3 um fingers, so the
+# image about x = 0 swaps them. Sources rise to the vdd rail and well tap
+# above the row, and the gates meet on one Metal1 line below it.
+
+set bleed_x {-7.35 -4.41 -1.47 1.47 4.41 7.35}
+set bleed_devices {mbp mbn mbp mbn mbp mbn}
+array set bleed_drain {mbp cp mbn cn}
+set bleed_y -17.325
+set bleed_bus(cp) {-17.1 -15.9}
+set bleed_bus(cn) {-18.6 -17.4}
+set rail {-15.5 -14.44}
+
+box -11.6um -19.7um 11.6um -14.0um
+paint nwell
+well_tap -11.0 -14.84 11.0 -14.48
+stack 1 2 $left [lindex $rail 0] $right [lindex $rail 1]
+
+foreach x $bleed_x device $bleed_devices position {0 1 2 3 4 5} {
+    place sg13_lv_pmos x${device}_$position [expr {$x - 1.48}] [expr {$bleed_y - 1.775}] 2.96 3.68 \
+        w 3 l 0.3 nf 3 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 0
+    for {set column 0} {$column < 4} {incr column} {
+        set column_x [expr {$x + ($column - 1.5) * 0.68}]
+        if {($column + $position) % 2 == 0} {
+            set bus $bleed_bus($bleed_drain($device))
+            cut via1 [expr {$column_x - 0.13}] [expr {[lindex $bus 0] + 0.1}] \
+                [expr {$column_x + 0.13}] [expr {[lindex $bus 1] - 0.1}]
+        } else {
+            rect metal1 [expr {$column_x - 0.13}] [expr {$bleed_y + 1.525}] \
+                [expr {$column_x + 0.13}] [lindex $rail 0]
+        }
+    }
+}
+foreach net {cp cn} {
+    rect metal2 -9.6 [lindex $bleed_bus($net) 0] 9.6 [lindex $bleed_bus($net) 1]
+}
+rect metal1 -8.37 [expr {$bleed_y - 2.205}] 8.37 [expr {$bleed_y - 1.545}]
+rect metal1 -0.5 $bottom 0.5 [expr {$bleed_y - 2.205}]
+
+# dummies, gate, source and drain on the rail
+foreach side {-1 1} name {l r} {
+    set x [expr {$side * 9.95}]
+    place sg13_lv_pmos xdb$name [expr {$x - 1.14}] [expr {$bleed_y - 1.775}] 2.28 3.68 \
+        w 3 l 0.3 nf 2 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 0
+    rect metal1 [expr {$x - 0.83}] [expr {$bleed_y - 1.705}] [expr {$x + 0.83}] [lindex $rail 0]
+}
+
+# Loads
+#
+# Each load is two 2 um by 6 um segments in parallel, in the order
+# P N P N between dummies shorted to vdd.
+
+set load_y 20.0
+foreach x {-7.5 -4.5 -1.5 1.5 4.5 7.5} name {xrdl xrlp_a xrln_a xrlp_b xrln_b xrdr} {
+    place rppd $name [expr {$x - 1.0}] [expr {$load_y - 3.43}] 2.0 6.86 w 2 l 6 guard 0 bar 0
+}
+rect metal2 $left [expr {$load_y + 3.055}] $right [expr {$load_y + 4.5}]
+foreach x {-7.5 7.5} {
+    rect metal1 [expr {$x - 1.0}] [expr {$load_y - 3.385}] [expr {$x + 1.0}] [expr {$load_y + 3.385}]
+}
+
+# ifp and ifn collectors
+rect metal2 -12.2 15.1 2.1 16.1
+rect metal2 -2.1 13.7 12.2 14.7
+foreach x {-4.5 1.5} {
+    rect metal1 [expr {$x - 0.6}] 15.1 [expr {$x + 0.6}] 16.8
+    cut via1 [expr {$x - 0.5}] 15.2 [expr {$x + 0.5}] 16.0
+}
+foreach x {-1.5 4.5} {
+    rect metal1 [expr {$x - 0.6}] 13.7 [expr {$x + 0.6}] 16.8
+    cut via1 [expr {$x - 0.5}] 13.8 [expr {$x + 0.5}] 14.6
+}
+
+# IF capacitor
+place cap_cmim xcif -13.5 26.6 27.0 27.0 w 25.8 l 25.8 guard 0
+
+# Side lines on Metal3, ifp and cp on the left, ifn and cn on the right
+rect metal3 -9.6 $bottom -7.6 6.65
+rect metal3 7.6 $bottom 9.6 6.65
+foreach span [list [track 1 cp] [track -1 cp] $bleed_bus(cp)] { via2_across -9.6 -7.6 $span }
+foreach span [list [track 1 cn] [track -1 cn] $bleed_bus(cn)] { via2_across 7.6 9.6 $span }
+
+rect metal3 -12.2 -11.65 -10.2 25.9
+rect metal3 10.2 -11.65 12.2 29.0
+foreach span [list [track 1 ifp] [track -1 ifp] {15.1 16.1}] { via2_across -12.2 -10.2 $span }
+foreach span [list [track 1 ifn] [track -1 ifn] {13.7 14.7}] { via2_across 10.2 12.2 $span }
+
+# ifp rises outside the bottom plate to the top plate on TopMetal1, ifn drops onto the bottom plate
+stack 3 5 -12.2 23.9 -10.2 25.9
+cut via5 -11.85 24.25 -10.55 25.55
+rect metal6 -12.2 23.9 -10.2 34.0
+stack 3 5 10.2 27.0 12.2 29.0
+
+# vdd on Metal4 at both edges, from the bleed rail to the load bus
+foreach x1 [list $left [expr {$right - 1.8}]] {
+    set x2 [expr {$x1 + 1.8}]
+    stack 1 4 $x1 [lindex $rail 0] $x2 [lindex $rail 1]
+    stack 2 4 $x1 [expr {$load_y + 3.055}] $x2 [expr {$load_y + 4.5}]
+    rect metal4 $x1 [lindex $rail 0] $x2 [expr {$load_y + 4.5}]
+}
+
+# Ports
+pin vdd metal4 $left [lindex $rail 0] [expr {$left + 1.8}] [lindex $rail 1]
+pin vss metal1 $left -0.3 [expr {$left + 1.0}] 0.3
+pin gp metal2 $left 0.25 [expr {$left + 1.0}] 1.05
+pin gn metal2 [expr {$right - 1.0}] -1.05 $right -0.25
+pin cp metal3 -9.6 $bottom -7.6 [expr {$bottom + 1.0}]
+pin cn metal3 7.6 $bottom 9.6 [expr {$bottom + 1.0}]
+pin pb_bleed metal1 -0.5 $bottom 0.5 [expr {$bottom + 0.6}]
+pin ifp metal3 -12.2 18.0 -10.2 19.0
+pin ifn metal3 10.2 18.0 12.2 19.0
+
+write_shapes km_quad
+gds write km_quad.gds
+quit -noprompt
