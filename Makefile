@@ -46,7 +46,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	  > ../$*.magic.log 2>&1 < /dev/null || { cat ../$*.magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*.magic.log; echo "Magic wrote no $*.gds"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/$*/$*.gds $@
-	$(PYTHON) layout/rules.py build/layout/$*/$*.shapes | tee build/layout/$*.rules.txt
+	$(PYTHON) layout/rules.py build/layout/$*/$*.shapes > build/layout/$*.rules.txt && cat build/layout/$*.rules.txt
 
 # signoff's extraction (capacitance only) with the parallel fingers merged, for the
 # extracted configuration
