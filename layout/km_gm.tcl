@@ -68,7 +68,9 @@ proc tie_row {y} {
 }
 
 # Tail: three rows of 50 fingers, 750 um in all
-# Each row's drain strap (tail) sits low and its source strap (vss) high.
+# Three rows of 34 um fill the core between the caps, where five of 30
+# fingers would make it wider. Each row's drain strap (tail) sits low and
+# its source strap (vss) high.
 # The gate heads between two rows share one Metal1 strap, so the rows
 # are joined to nb_tail through their own poly.
 set rows {1.6 8.0 14.4}
