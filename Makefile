@@ -55,7 +55,7 @@ extract: $(MERGED)
 build/merged/%.spice: build/layout/%.gds build/%.spice layout/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	@mkdir -p build/merged
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ build/$*.spice
 
 # Layout pictures for the documents, committed
 pictures: $(PICTURES)

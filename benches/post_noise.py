@@ -126,9 +126,10 @@ def grouped(path, label, power):
             raise NoiseError(f"{path}: block {label}: unexpected noise source {device} "
                              f"gives {100 * value / total:.3g}% of the output")
         groups[name] = groups.get(name, 0.0) + value
+    # a drawn resistor may be parallel segments, named NAME, NAME_2, ...
     for name, (top, inners) in RESISTORS.items():
         groups[name] = sum(value for device, value in power.items()
-                           if place(device)[0] == top and place(device)[1] in inners)
+                           if place(device)[0] == top and re.sub(r"_\d+$", "", place(device)[1]) in inners)
     return groups
 
 

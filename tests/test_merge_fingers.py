@@ -67,3 +67,41 @@ def test_order_of_fingers_does_not_matter():
 def test_bad_netlists_fail(text):
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge(text)
+
+
+SCHEMATIC = """.subckt cell vss d s g h
+XM1 d g s vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+XM2 s h d vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+XRL d s vss rppd w=4u l=6u m=1 b=0
+.ends
+"""
+
+
+def test_devices_take_schematic_names():
+    text = merge_fingers.merge(FINGERS.replace("X5 d s vss rppd w=4e-06 l=6e-06",
+                                               "X5 d s vss rppd w=2e-06 l=6e-06\nX6 s d vss rppd w=2e-06 l=6e-06"))
+    named = devices(merge_fingers.rename(text, SCHEMATIC))
+    assert set(named) == {"XM1", "XM2", "XRL", "XRL_2"}
+    assert named["XM1"][1:5] == ["s", "g", "d", "vss"]
+    assert named["XRL_2"][1:3] == ["s", "d"]
+
+
+def test_schematic_device_with_no_match_fails():
+    schematic = SCHEMATIC.replace("XM2 s h d", "XM2 s h vss")
+    with pytest.raises(merge_fingers.NetlistError, match="XM2"):
+        merge_fingers.rename(merge_fingers.merge(FINGERS), schematic)
+
+
+def test_two_transistors_on_one_schematic_device_fail():
+    text = FINGERS.replace("X4 d h s", "X4 d g s").replace("w=5u", "w=4u")
+    text = text.replace("X4 d g s vss sg13_lv_nmos ad=1.0p pd=5u as=2.0p ps=6u w=4u l=0.13u pre_layout=0",
+                        "X4 d g s vss sg13_lv_nmos ad=1.0p pd=5u as=2.0p ps=6u w=4u l=0.13u pre_layout=1")
+    schematic = SCHEMATIC.replace("XM2 s h d vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1\n", "")
+    with pytest.raises(merge_fingers.NetlistError, match="two extracted devices"):
+        merge_fingers.rename(merge_fingers.merge(text), schematic)
+
+
+def test_schematic_devices_on_the_same_nets_fail():
+    schematic = SCHEMATIC.replace("XM2 s h d", "XM2 s g d")
+    with pytest.raises(merge_fingers.NetlistError, match="share"):
+        merge_fingers.rename(merge_fingers.merge(FINGERS), schematic)

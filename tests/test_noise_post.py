@@ -67,3 +67,17 @@ def test_no_run_folder_fails():
     result = run("post_noise.py")
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_resistor_segments_count_with_their_device():
+    import sys
+    from test_posts import ROOT
+    sys.path.insert(0, str(ROOT / "benches"))
+    import post_noise
+
+    power = {"n.xquad.xrlp.rppd": 1.0, "n.xquad.xrlp_2.rppd": 3.0, "n.xquad.xrlpx.rppd": 5.0,
+             "n.xgm.xrs1.rsil": 7.0}
+    groups = post_noise.grouped("case", "block", power)
+    assert groups["rppd_load"] == pytest.approx(4.0)
+    assert groups["rsil"] == pytest.approx(7.0)
+    assert groups["load"] == pytest.approx(9.0)

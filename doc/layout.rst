@@ -1,0 +1,129 @@
+Layout of the core
+==================
+
+The transconductor (km_gm) and the switching quad with its loads (km_quad) are drawn, each
+by a short Magic Tcl script (layout/km_gm.tcl, layout/km_quad.tcl) that places the kit's
+own device generators and wires them with straight shapes. `make layout` runs Magic on each
+script in a folder of its own under build/layout/, adds the EXTBlock layer that Magic leaves
+out of its rppd cells (layout/extblock.py), and prints the rule figures below
+(layout/rules.py). The bias block and the LO buffer are not drawn yet and are simulated as
+schematics in every configuration.
+
+km_gm
+-----
+
+.. image:: km_gm_layout.png
+   :width: 100%
+
+The two 3 pF coupling caps sit left and right of a core column, so every path on the rfp
+side is the mirror image of the rfn side. In the core, from the top:
+
+- the two gate-bias rppd with v_rfcm strapped across their tops, and the outputs cp and cn
+  leaving at the top edge;
+- the pair as four segments of 8 fingers of 10 um in the order M1 M2 M2 M1, with a
+  2-finger dummy at each end whose gate, drain and source are on vss. The Metal2 straps are
+  stacked cn, s2, s1, cp from the bottom and every Metal3 vertical crosses all four, so the
+  two sides see the same crossings;
+- the two rsil side by side, with a dummy on each side that has both ends on vss;
+- the tail as three rows of 50 fingers of 5 um, its drain straps joined to the rsil ends by
+  two 2 um Metal3 verticals, and nb_tail and vss leaving at the bottom edge.
+
+Three substrate tie rows and a vss line at each core edge keep every N+ area near a tie.
+
+km_quad
+-------
+
+.. image:: km_quad_layout.png
+   :height: 600px
+
+Each switch is two segments of three 10 um fingers. The two rows read M3 M4 M5 M6 over
+M6 M5 M4 M3, so all four switches share one centroid, and the image about the vertical
+centre line swaps M3 with M6 and M4 with M5 (ifp with ifn, cp with cn). The right half
+takes its drain and source columns in the other order, so that every switch has one
+segment of each orientation. Each row ends in 2-finger dummies tied to vss, and a tie ring
+closes round the quad. The gp and gn buses run across the whole cell between the rows,
+with equal length and crossings: the extracted gate loads are 15.17 fF and 14.98 fF.
+
+Above the quad the two loads are each two 2 um by 6 um rppd segments in parallel, in the
+order P N P N between dummy resistors shorted to vdd, and LVS matches each pair to the
+schematic's 4 um by 6 um. The 25.8 um IF cap sits at the top with ifp on its top plate.
+Below the quad, the bleed devices MBP and MBN alternate over six segments of three 3 um
+fingers in one NWell tied to vdd, with dummies on vdd at both ends.
+
+ifp and ifn (and cp and cn) both have to cross the centre line, so their lines sit on
+different tracks of equal length and the cell is not an exact mirror there. The IF cap's
+bottom plate, on ifn, adds about 5 fF to ifn against ifp in the extraction (52.5 and 57.9 fF).
+
+Figures
+-------
+
+Area, tie distance and spacing come from `make layout` (layout/rules.py on the shapes that
+each script drew). DRC, LVS and the wiring capacitance come from
+``signoff run signoff/km_gm.toml`` and ``signoff run signoff/km_quad.toml``, which run the
+kit's KLayout DRC deck, Magic's extraction with netgen, and Magic's capacitance extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - km_gm
+     - km_quad
+     - Rule
+   * - Size
+     - 134.6 um x 52.6 um
+     - 29.0 um x 74.1 um
+     -
+   * - Area
+     - 7080 um2
+     - 2149 um2
+     -
+   * - Largest distance of N+ outside a well to a substrate tie
+     - 10.77 um
+     - 7.10 um
+     - at most 20 um (LU.b)
+   * - Least spacing beside Metal1 wider than 0.3 um
+     - 0.33 um (run 3.83 um)
+     - 0.37 um (run 1.00 um)
+     - at least 0.22 um
+   * - Least spacing beside Metal2 to Metal5 wider than 0.39 um, run above 1 um
+     - 0.30 um (run 34.3 um)
+     - 0.30 um (run 19.2 um)
+     - at least 0.24 um
+   * - Metal2 to Metal5 wider than 10 um over 10 um; TopMetal2 wider than 5 um over 50 um
+     - none drawn
+     - none drawn
+     - 0.6 um; 5 um
+   * - DRC, kit deck
+     - no violation
+     - no violation
+     -
+   * - LVS
+     - 9 devices and 7 ports match
+     - 9 devices and 9 ports match
+     -
+   * - Wiring capacitance, extracted
+     - 353.5 fF
+     - 185.9 fF
+     -
+   * - Extracted fingers, merged devices
+     - 186 fingers, 4 transistors
+     - 54 fingers, 8 transistors
+     -
+
+Sign-off DRC runs the kit's deck and remains the judge of both rules; the figures above are
+the scripts' own account of them, on the shapes that each script drew (not on the kit
+generators' own shapes). The deck's density rules and antenna rules are not run on a
+block, and the current density of the lines is not checked by any deck. The quad's
+0.26 um Metal1 columns carry up to about 0.25 mA each on average.
+
+Extraction
+----------
+
+Magic extracts every gate finger as a device of its own (186 in km_gm against 3 in the
+schematic), which would make each mixer run several times slower. `make extract` takes
+signoff's extraction (capacitance only), merges the fingers of each device into one
+instance with ng set to the finger count and the summed junction areas, names each
+device after the schematic instance on the same nets, and keeps every wiring capacitor
+(layout/merge_fingers.py). signoff then checks that this netlist matches the schematic and
+holds Magic's capacitance before any row simulates it. A merged device draws one mismatch
+sample, as the schematic's does.
