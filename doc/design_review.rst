@@ -43,7 +43,10 @@ First review
      - high
      - Layout keys in the models configuration once km_gm and km_quad are drawn, and one
        analog configuration each with DRC, LVS and one row.
-     - Not built yet. Rows 2 and 3 stand on the schematic and are listed as open items.
+     - signoff/kokanee.toml simulates km_gm and km_quad as extracted (capacitance only):
+       conv_gain 7.62 dB worst at ff_hot and ip1db 126.0 mV worst at ss_cold. DRC and LVS in
+       signoff/km_gm.toml and signoff/km_quad.toml, clean. The bias block and the LO buffer
+       are not drawn yet
    * - 4
      - Gain was referred to the Gm gates. A 1 pF Cc against the Gm input capacitance and the
        cp/cn pole took typical gain to 7.2 to 8.4 dB.
@@ -117,7 +120,10 @@ Second review
      - Once the core is drawn, a second models configuration without layout keys keeps
        conv_gain_tt and dc_offset gating on the schematic, and iip2_yield takes its sigmas
        from unsplit schematic devices.
-     - Not built yet. The rule is an open item (schematic_gate_kept).
+     - signoff/kokanee_schematic.toml gates conv_gain_tt (8.98 dB) and dc_offset (6.70 mV at
+       3 sigma) on the schematic in CI. The merged extraction draws one mismatch sample a
+       device, as the schematic does (9.03 mV at 3 sigma). The sigma rule for iip2_yield
+       stays an open item (schematic_gate_kept)
    * - 3
      - Single-device steps cannot separate the product coefficient c_prod from the
        first-order Gm term.
@@ -183,7 +189,8 @@ Review of the first cut
        corner.
      - medium
      - Kept as a crossing. It meets the row with 1.8 dB to spare.
-     - make crossings: 6.82 dB there. The extracted run waits for the layout
+     - make crossings: 6.82 dB there on the schematic. make crossings-extracted: 6.63 dB with
+       the core extracted
    * - R6
      - A saturated tail needs cp near 0.41 V, which would put v_locm's PMOS feed in triode.
      - high
@@ -207,8 +214,13 @@ Review of the first cut
    * - R9
      - An extracted netlist with one device a finger would run about 8 times slower.
      - medium
-     - The layout will draw matched devices as a few multi-finger segments.
-     - Not drawn yet (layout_km_gm, layout_km_quad)
+     - Matched devices are drawn as a few multi-finger segments. Magic still extracts one
+       device a finger (186 in km_gm), so make extract merges each device's fingers into one
+       instance with ng and the summed junction areas, and signoff checks that netlist
+       against the schematic and Magic's capacitance.
+     - signoff sim on the extracted core, one run each: conv_gain 0.49 CPU minutes at tt,
+       compression 2.29 at ss_cold, dc_offset 0.32 a sample, supply 0.31, noise 0.10, about
+       as on the schematic (0.54, 2.3, 0.27, 0.27 and 0.08)
    * - R10
      - Beta mismatch counted twice, R_eff / R_L missing on the load term, two rppd sigmas.
      - low

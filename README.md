@@ -24,32 +24,46 @@ on the kit's mismatch sigmas (`make budget`).
 
 ## Results
 
-Every row figure below comes from `signoff run signoff/kokanee.toml` on the schematic netlists
-(junction areas from the kit's device models, estimated wire loads), at the corners of the
-specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and 85 C, slow devices,
-worst-case passives), ff_cold and ff_hot (1.32 V, fast devices, best-case passives). Nothing is
-drawn or extracted yet, and the model is not built, so the IIP2 row of the specification, which
-is judged on the model, has no figure. The transistor Monte Carlo of IIP2 (`make iip2-mc`)
-stands beside it as a recorded figure of the schematic.
+km_gm and km_quad are drawn (doc/layout.rst), and every row of `signoff run
+signoff/kokanee.toml` simulates them as extracted from their layouts (capacitance only), with
+the bias block and the LO buffer still schematics. signoff's table calls such runs "met on the
+schematic" because not every cell has a layout. Rows 1 and 4 of the specification ask for the
+schematic, so `signoff run signoff/kokanee_schematic.toml` keeps conv_gain_tt and dc_offset
+gating on the schematic netlists (junction areas from the kit's device models, estimated wire
+loads). The corners are those of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot
+(1.08 V, -20 and 85 C, slow devices, worst-case passives), ff_cold and ff_hot (1.32 V, fast
+devices, best-case passives). The model is not built yet, so the IIP2 row of the
+specification, which is judged on the model, has no figure, and the transistor Monte Carlo
+of IIP2 (`make iip2-mc`) stands beside it as a recorded figure of the schematic.
 
-| Row | Limit | Result | Where | Source |
+| Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
-| Conversion gain at typical | at least 8 dB | 8.98 dB | tt | schematic |
-| Conversion gain at every corner | at least 5 dB | 7.75 dB worst (7.75 to 10.13) | ff_hot | schematic, extraction pending |
-| Input 1 dB compression | at least 100 mV | 130.3 mV worst (130.3 to 194.7) | ss_cold | schematic, extraction pending |
-| IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 6.70 mV (sigma 2.18 mV) | ss_cold | schematic |
+| Conversion gain at typical | at least 8 dB | 8.98 dB | tt | schematic (kokanee_schematic) |
+| | | 8.81 dB | tt | core extracted (kokanee) |
+| Conversion gain at every corner | at least 5 dB | 7.62 dB worst (7.62 to 9.94) | ff_hot | core extracted |
+| Input 1 dB compression | at least 100 mV | 126.0 mV worst (126.0 to 187.8) | ss_cold | core extracted |
+| IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 6.70 mV (mean 0.16, sigma 2.18 mV) | ss_cold | schematic (kokanee_schematic) |
+| | | 9.03 mV (mean -1.10, sigma 2.64 mV) | ss_cold | core extracted |
 | IIP2, 5th percentile of the model Monte Carlo | at least +35 dBm | not measured yet | ss_cold, ss_hot | model |
 | IIP2, transistor Monte Carlo of 20 seeds a corner, recorded by `make iip2-mc` | (judged on the model) | +51.1 dBm (half-normal +50.7) at ss_cold, +50.3 dBm (half-normal +48.6) at ss_hot | ss_cold, ss_hot | schematic |
-| Supply current | at most 10 mA | 7.47 mA | tt | schematic |
-| DSB noise figure (stretch), an estimate from .noise | at most 12 dB | 5.67 dB | tt | schematic |
+| Supply current | at most 10 mA | 7.47 mA | tt | core extracted |
+| DSB noise figure (stretch), an estimate from .noise | at most 12 dB | 5.60 dB | tt | core extracted |
 | Model gain against the transistors | within 0.5 dB | not measured yet | every corner | model |
 
-Conversion gain by corner is 8.98 dB at tt, 10.13 at ss_cold, 8.20 at ss_hot, 9.47 at ff_cold and
-7.75 at ff_hot. The 1 dB point is 160.7 mV at tt, 130.3 at ss_cold, 158.0 at ss_hot, 152.0 at
-ff_cold and 194.7 at ff_hot. The matched runs of `make iip2-mc` read +79.1 dBm at ss_cold and
-+70.0 dBm at ss_hot, which is the floor of the method. `make crossings` meets every row at the
-four crossings that no sign-off corner has, with 6.82 dB of gain as the worst case (slow
-devices with best-case passives at 85 C and 1.08 V).
+With the core extracted, the conversion gain is 8.81 dB at tt, 9.94 at ss_cold, 7.96 at
+ss_hot, 9.35 at ff_cold and 7.62 at ff_hot, and the 1 dB point is 151.9 mV at tt, 126.0 at
+ss_cold, 151.3 at ss_hot, 143.0 at ff_cold and 187.8 at ff_hot. On the schematic they were
+0.1 to 0.2 dB and 4 to 9 mV higher. `make crossings` meets every row at the four crossings
+that no sign-off corner has, on the schematic (doc/crossings.rst, 6.82 dB of gain at worst)
+and with the core extracted (doc/crossings_extracted.rst, 6.63 dB at worst, both with slow
+devices and best-case passives at 85 C and 1.08 V).
+
+The matched runs of `make iip2-mc` read +79.1 dBm at ss_cold and +70.0 dBm at ss_hot on the
+schematic, which is the floor of the method. With the core extracted the matched mixer reads
++64.6 and +57.9 dBm (`make iip2-extracted`, doc/iip2_matched_extracted.rst), above the +55 dBm
+that the wiring may cost. Its IF offset is -1.0 and -0.8 mV there, and the IF cap's bottom
+plate loads ifn with about 5 fF more than ifp, so the wiring adds a systematic IM2 of 1.5 and
+2.5 uV that the model's constant term will carry.
 
 The IM2 that is left has three sources of similar weight in the worst seeds. The first is the
 IF DC offset acting on the quad's output-side third-order term, about 0.7 to 0.9 uV of IM2 per
@@ -128,8 +142,10 @@ The cells are xschem schematics under cells/, netlisted into build/ by make. The
 level, spice/km_mixer.spice, is SPICE written by hand. The benches under benches/ are plain
 ngspice decks with Python post scripts, and measure/ holds the tone extractor they share.
 The kit's device subcircuits work out source and drain areas and perimeters from w, l and ng
-when a netlist gives none, so the schematics are simulated with junction areas. The CW
-capacitors in each cell are wire-load estimates and go when the cell is drawn. Every replica
+when a netlist gives none, so the schematics are simulated with junction areas. The drawn
+cells' schematics carry no wire loads, since LVS compares them with the layout; make writes
+variants with the first cut's estimates put back (build/wired/, benches/wired_variant.py),
+which the schematic configuration, the budget and the offset-step bench simulate. Every replica
 bias is open-loop and the mirror is fed by the reference, so the mixer has no feedback loop
 to stabilise and no self-biased circuit to start.
 
@@ -138,7 +154,22 @@ to stabilise and no self-biased circuit to start.
 
 Other targets: `make netlists`, `make budget` (the error budget and its size choices),
 `make offset-step` (the known answer of the offset model at tt, ss_cold and ff_cold, written
-to doc/offset_step.rst), `make iip2-mc` and `make crossings`.
+to doc/offset_step.rst), `make iip2-mc`, `make crossings`, and for the drawn core `make layout`,
+`make extract`, `make pictures`, `make crossings-extracted` and `make iip2-extracted`.
+
+## Layout
+
+km_gm and km_quad are drawn by the Magic Tcl scripts under layout/ with the kit's device
+generators, common-centroid with dummies (doc/layout.rst, with the area, the substrate-tie
+distance and the wide-line spacings of each). `make layout` writes build/layout/CELL.gds,
+which is never committed, and `make extract` takes signoff's extraction with the fingers of
+each device merged into one instance. signoff/km_gm.toml and signoff/km_quad.toml judge
+each cell alone: DRC in the kit's deck, LVS, and one row whose bench drives that block from
+bench sources (the Gm's transconductance into the quad's input, the quad's IF volts per
+ampere of RF current), with limits from the budget.
+
+![km_gm](doc/km_gm_layout.png)
+![km_quad](doc/km_quad_layout.png)
 
 `make iip2-mc` runs the transistor Monte Carlo of IIP2 (20 seeds at ss_cold and ss_hot, about
 30 CPU minutes) into doc/iip2_mc.rst, and `make iip2-mc SAMPLES=2 CORNERS=ss_cold` only prints.
@@ -154,8 +185,12 @@ configuration under signoff/.
 
 ## Tools
 
-The project needs ngspice 45, xschem, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy
-and pytest, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff
+The project needs ngspice 45, xschem, Magic 8.3 with the kit's Magic setup, a Python with
+the klayout module (PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy and
+pytest, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff
 run` judges every figure against the specification's limits at its corners, and its last line
 is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still
-failing is on the pending list.
+failing is on the pending list. `make check` runs it on every configuration under signoff/:
+kokanee.toml (every row, core extracted), kokanee_schematic.toml (rows 1 and 4 on the
+schematic, with a planted fault that swaps the quad's gates), and km_gm.toml and km_quad.toml
+(DRC, LVS and each block's own row, with a planted layout fault in the quad).
