@@ -103,7 +103,7 @@ kit's KLayout DRC deck, Magic's extraction with netgen, and Magic's capacitance 
      -
    * - Wiring capacitance, extracted
      - 353.5 fF
-     - 185.9 fF
+     - 188.2 fF
      -
    * - Extracted fingers, merged devices
      - 186 fingers, 4 transistors
