@@ -36,8 +36,8 @@ $(WIRED) &: build/km_gm.spice build/km_quad.spice benches/wired_variant.py
 $(VARIANTS) &: build/wired/km_quad.spice spice/km_mixer.spice benches/step_variant.py
 	$(PYTHON) benches/step_variant.py
 
-# Drawn cells: Magic writes each in a folder of its own, since it saves the
-# kit's device cells beside it, and its rppd cells then get their EXTBlock.
+# Drawn cells: Magic runs each script in a folder of its own, which keeps the
+# cell's GDS and shapes file apart, and its rppd cells then get their EXTBlock.
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py

@@ -57,13 +57,14 @@ def merge(text):
         raise NetlistError("no .subckt in the netlist")
     groups = {}
     order = []
-    for index, line in enumerate(lines):
+    for line in lines:
         device = parse_device(line)
         if device is None:
             order.append(line)
             continue
         name, (drain, gate, source, bulk), model, parameters = device
-        key = (model, gate, bulk, parameters["l"], frozenset((drain, source)),
+        # fingers of one width only, since the model takes w / ng as the finger width
+        key = (model, gate, bulk, parameters["l"], parameters["w"], frozenset((drain, source)),
                tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED)))
         if key not in groups:
             groups[key] = dict(name=name, nets=(drain, gate, source, bulk), model=model,
@@ -100,9 +101,7 @@ def merge(text):
 
 def signature(fields):
     """Model and nets of an instance line, with the nets that may swap taken as a set."""
-    name, nets = fields[0], fields[1:-1]
-    model = next((field for field in fields[1:] if "=" not in field and not field.startswith("x")
-                  and field in MOS_MODELS + PASSIVES), None)
+    model = next((field for field in fields[1:] if field in MOS_MODELS + PASSIVES), None)
     if model is None:
         return None
     nets = fields[1:fields.index(model)]

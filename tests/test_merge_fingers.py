@@ -105,3 +105,11 @@ def test_schematic_devices_on_the_same_nets_fail():
     schematic = SCHEMATIC.replace("XM2 s h d", "XM2 s g d")
     with pytest.raises(merge_fingers.NetlistError, match="share"):
         merge_fingers.rename(merge_fingers.merge(FINGERS), schematic)
+
+
+def test_fingers_of_other_widths_stay_apart():
+    text = FINGERS.replace("X3 d g s vss sg13_lv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u",
+                           "X3 d g s vss sg13_lv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=3u")
+    merged = devices(merge_fingers.merge(text))
+    assert parameters(merged["X0"])["ng"] == "3"
+    assert parameters(merged["X3"])["w"] == "3u"
