@@ -1,7 +1,6 @@
 """Transistor Monte Carlo of IIP2 from RF polarity pairs at the slow corners (make iip2-mc)."""
 
 import argparse
-import re
 import resource
 import subprocess
 import sys
@@ -282,10 +281,10 @@ def write_doc(corners, samples, cpu_minutes):
 def schematic_matched(name, path=DOC):
     """The matched schematic run's IIP2 at one corner, from the Monte Carlo record."""
     text = path.read_text() if path.is_file() else ""
-    rows = re.findall(rf"^\s*\* - {name}\n(?:\s*- .*\n){{4}}\s*- (\S+)\n", text, re.M)
-    if len(rows) != 1:
-        raise ValueError(f"{path.name}: expected one estimate row for {name}, found {len(rows)}")
-    return float(rows[0])
+    matched = im2.record_estimates(text, [name])[name][2]
+    if matched is None:
+        raise ValueError(f"{path.name}: the matched run at {name} failed")
+    return matched
 
 
 def write_extracted_doc(corners, cpu_minutes):

@@ -2,7 +2,6 @@
 """kokanee-quad error budget, from the kit's sigmas, single-device runs and short mixer runs."""
 
 import math
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +14,7 @@ for folder in (ROOT, ROOT / "benches", ROOT / "budget"):
     sys.path.insert(0, str(folder))
 import kit  # noqa: E402
 import mixer  # noqa: E402
-from measure import figures  # noqa: E402
+from measure import figures, im2  # noqa: E402
 
 SCRATCH = ROOT / "build" / "budget"
 MC_RECORD = ROOT / "doc" / "iip2_mc.rst"
@@ -820,17 +819,11 @@ def monte_carlo_record(path=MC_RECORD):
     path = Path(path)
     if not path.is_file():
         return None
-    text = path.read_text()
-    found = {}
-    for name in SLOW:
-        rows = re.findall(rf"^\s*\* - {name}\n\s*- .*\n\s*- .*\n\s*- (\S+)\n\s*- (\S+)\n", text, re.M)
-        if len(rows) != 1:
-            raise kit.KitError(f"{path.name}: expected one estimate row for {name}, found {len(rows)}")
-        try:
-            found[name] = tuple(None if cell == "failed" else float(cell) for cell in rows[0])
-        except ValueError:
-            raise kit.KitError(f"{path.name}: unreadable estimate for {name}: {rows[0]}") from None
-    return found
+    try:
+        estimates = im2.record_estimates(path.read_text(), SLOW)
+    except ValueError as error:
+        raise kit.KitError(f"{path.name}: {error}") from None
+    return {name: values[:2] for name, values in estimates.items()}
 
 
 # Report

@@ -1,6 +1,7 @@
 """Second-order intermodulation from an RF polarity pair, and its Monte Carlo statistics."""
 
 import cmath
+import re
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -188,3 +189,19 @@ def half_normal_iip2(im2_vpk, rf_vpk, fundamental_vpk):
     return figures.iip2_dbm(float(np.mean(_measured(lists[1], "input tone"))),
                             HALF_NORMAL_95 * rms,
                             float(np.mean(_measured(lists[2], "IF fundamental"))))
+
+
+def record_estimates(text, names):
+    """5th percentile, half-normal and matched IIP2 (dBm) by corner from the Monte Carlo
+    record's estimate table, None where a cell reads 'failed'."""
+    found = {}
+    for name in names:
+        rows = re.findall(rf"^\s*\* - {name}\n\s*- .*\n\s*- .*\n\s*- (\S+)\n\s*- (\S+)\n\s*- (\S+)\n",
+                          text, re.M)
+        if len(rows) != 1:
+            raise ValueError(f"expected one estimate row for {name}, found {len(rows)}")
+        try:
+            found[name] = tuple(None if cell == "failed" else float(cell) for cell in rows[0])
+        except ValueError:
+            raise ValueError(f"unreadable estimate for {name}: {rows[0]}") from None
+    return found

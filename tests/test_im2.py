@@ -169,3 +169,12 @@ def test_post_refuses(reversed_, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert result.stdout == ""
+
+
+def test_record_estimates_reads_all_three_columns():
+    text = ("   * - ss_cold\n     - ss devices\n     - 20 of 20\n     - 51.05\n     - failed\n     - 79.12\n")
+    assert im2.record_estimates(text, ["ss_cold"]) == {"ss_cold": (51.05, None, 79.12)}
+    with pytest.raises(ValueError, match="ss_hot"):
+        im2.record_estimates(text, ["ss_cold", "ss_hot"])
+    with pytest.raises(ValueError, match="ss_cold"):
+        im2.record_estimates(text.replace("79.12", "79,12"), ["ss_cold"])
