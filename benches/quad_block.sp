@@ -17,7 +17,8 @@ rlp lgp gp 150
 rln lgn gn 150
 
 * RF current: the Gm's 1.5 mA a side with 50 uA peak of RF, behind the Gm's
-* output at 2.445 GHz (690 ohm and 146 fF at tt, from the gm_block bench). The
+* output at 2.445 GHz (690 ohm and 146 fF at tt, measured once on the gm_block
+* circuit with the RF sources idle and a test current into cp). The
 * resistor is AC-coupled, since the Gm's output resistance at DC is far higher.
 ip sp 0 dc 1.5m sin(1.5m 50u 2.445G)
 in sn 0 dc 1.5m sin(1.5m -50u 2.445G)
