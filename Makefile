@@ -91,9 +91,9 @@ iip2-extracted: netlists extract
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Known answer of the offset model at three corners, recorded in doc/offset_step.rst
+# Known answer of the offset model at every corner, recorded in doc/offset_step.rst
 offset-step: netlists
-	$(PYTHON) benches/offset_step_record.py --corners tt,ss_cold,ff_cold --jobs $(JOBS)
+	$(PYTHON) benches/offset_step_record.py --corners tt,ss_cold,ss_hot,ff_cold,ff_hot --jobs $(JOBS)
 
 # Shortest bench of each block at the crossings no sign-off corner has, recorded in doc/crossings.rst
 crossings: netlists
