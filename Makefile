@@ -103,6 +103,11 @@ crossings: netlists
 crossings-extracted: netlists extract
 	$(PYTHON) benches/crossings.py --extracted --jobs $(JOBS)
 
+# Datasheet curves from the sign-off runs and the IIP2 records, committed as PNGs
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) doc/plots.py
+
 # What CI runs: the tests, then every sign-off configuration whole.
 check: netlists layout extract test
 	@for config in $(CONFIGS); do \
