@@ -5,7 +5,7 @@ import sys
 
 from crossings import ROOT, CrossingsError, figure, read_figures, run_signoff, table
 
-CONFIG = "signoff/kokanee_schematic.toml"
+CONFIG = "benches/schematic.toml"
 OUT = "build/offset_step"
 RECORD = "doc/offset_step.rst"
 
