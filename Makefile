@@ -15,7 +15,7 @@ PICTURES := $(DRAWN:%=doc/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc iip2-extracted crossings crossings-extracted test check clean
+.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc iip2-extracted crossings crossings-extracted test model-tb check clean
 
 all: netlists
 
@@ -91,6 +91,14 @@ iip2-extracted: netlists extract
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The model's testbenches end with $$fatal on a failed check, so vvp exits non-zero.
+model-tb:
+	@mkdir -p build/tb
+	iverilog -g2012 -I tests/cases -o build/tb/km_mixer_tb.vvp model/km_mixer.sv tb/km_mixer_tb.sv
+	vvp -n build/tb/km_mixer_tb.vvp +km_mixer_params=tests/cases/km_mixer_sample.params
+	iverilog -g2012 -I tests/cases -o build/tb/km_mixer_reset_tb.vvp model/km_mixer.sv tb/km_mixer_reset_tb.sv
+	vvp -n build/tb/km_mixer_reset_tb.vvp +km_mixer_params=tests/cases/km_mixer_matched.params
+
 # Known answer of the offset model at every corner, recorded in doc/offset_step.rst
 offset-step: netlists
 	$(PYTHON) benches/offset_step_record.py --corners tt,ss_cold,ss_hot,ff_cold,ff_hot --jobs $(JOBS)
@@ -109,7 +117,7 @@ datasheet-plots:
 	$(PYTHON) doc/plots.py
 
 # What CI runs: the tests, then every sign-off configuration whole.
-check: netlists layout extract test
+check: netlists layout extract test model-tb
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done

@@ -1,0 +1,1 @@
+"""Real-number model of km_mixer and its Icarus runner."""

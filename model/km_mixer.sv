@@ -1,0 +1,243 @@
+// Real-number model of km_mixer for system and yield simulations.
+// The Gm turns the RF voltage into a current with a third-order term and a clip, and a
+// square-law switch pair commutates it at the LO rate, scaled by the gain loss from switch offset.
+// The switches' DC feedthrough and the IM2 of the mismatch sample are added before a one-pole
+// IF network, and the model steps every 1 ps from its present inputs.
+
+module km_mixer (
+  input  real rfp,
+  input  real rfn,
+  input  real lop,
+  input  real lon,
+  output real ifp,
+  output real ifn
+);
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  localparam real STEP_S = 1e-12;
+  localparam real PI = 3.14159265358979323846;
+  localparam int KEYS = 28;
+
+  // parameter file keys
+  string names [0:KEYS-1] = '{
+    "gm_s", "a3_per_v2", "i_sw_a", "lo_gain", "v_lo_v", "v_sw_v", "r_eff_ohm", "f_if_hz",
+    "k_src", "vcm_if_v",
+    "c0_re", "c0_im", "c_r_re", "c_r_im", "c_vt_re", "c_vt_im", "c_beta_re", "c_beta_im",
+    "c_gm_re", "c_gm_im", "c_prod_re", "c_prod_im",
+    "dr_rel", "dvt_v", "dbeta_rel", "vos_gm_v", "voff_a_v", "voff_b_v"
+  };
+  real values [0:KEYS-1];
+  bit  seen [0:KEYS-1];
+
+  real gm_s, a3_per_v2, i_sw_a, lo_gain, v_lo_v, v_sw_v, r_eff_ohm, f_if_hz, k_src, vcm_if_v;
+  real dr_rel, dvt_v, dbeta_rel, vos_gm_v, voff_a_v, voff_b_v;
+
+  // derived at time 0
+  real i_clip, g_loss, i_ft, c_mag, alpha;
+
+  // IF state
+  real v_if;
+
+  function automatic bit finite(real value);
+    return value == value && value - value == 0.0;
+  endfunction
+
+  function automatic bit is_digit(byte character);
+    return character >= "0" && character <= "9";
+  endfunction
+
+  // Icarus' %f takes "." as 0 and stops quietly at junk, so every value is
+  // matched against [+-]digits[.digits][e[+-]digits] before it is converted.
+  function automatic bit is_number(string text);
+    int position = 0;
+    int digits = 0;
+
+    if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+    while (position < text.len() && is_digit(text[position])) begin
+      position++;
+      digits++;
+    end
+    if (position < text.len() && text[position] == ".") begin
+      position++;
+      while (position < text.len() && is_digit(text[position])) begin
+        position++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 0;
+
+    if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
+      position++;
+      digits = 0;
+      if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+      while (position < text.len() && is_digit(text[position])) begin
+        position++;
+        digits++;
+      end
+      if (digits == 0) return 0;
+    end
+    return position == text.len();
+  endfunction
+
+  function automatic int key_index(string key);
+    for (int index = 0; index < KEYS; index++)
+      if (names[index] == key) return index;
+    return -1;
+  endfunction
+
+  function automatic real value_of(string key);
+    return values[key_index(key)];
+  endfunction
+
+  task automatic read_parameters();
+    string path, line, key, text, rest;
+    string missing;
+    int file, count, number, index;
+    real value;
+
+    if (!$value$plusargs("km_mixer_params=%s", path))
+      $fatal(1, "km_mixer: no parameter file, give +km_mixer_params=FILE");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "km_mixer: cannot open parameter file %s", path);
+
+    number = 0;
+    while ($fgets(line, file)) begin
+      number++;
+      count = $sscanf(line, "%s %s %s", key, text, rest);
+      if (count <= 0 || key[0] == "#") continue;
+
+      if (count != 2 || !is_number(text)) begin
+        if (line.len() > 0 && line[line.len() - 1] == "\n") line = line.substr(0, line.len() - 2);
+        $fatal(1, "km_mixer: %s:%0d: expected 'name value', found '%s'", path, number, line);
+      end
+      index = key_index(key);
+      if (index < 0)
+        $fatal(1, "km_mixer: %s:%0d: unknown key '%s'", path, number, key);
+      if (seen[index])
+        $fatal(1, "km_mixer: %s:%0d: key '%s' given twice", path, number, key);
+      void'($sscanf(text, "%f", value));
+      if (!finite(value))
+        $fatal(1, "km_mixer: %s:%0d: value of '%s' is out of range", path, number, key);
+      values[index] = value;
+      seen[index] = 1;
+    end
+    $fclose(file);
+
+    missing = "";
+    for (index = 0; index < KEYS; index++)
+      if (!seen[index]) missing = {missing, " ", names[index]};
+    if (missing != "")
+      $fatal(1, "km_mixer: %s lacks keys:%s", path, missing);
+  endtask
+
+  task automatic check_positive(string key);
+    if (!(value_of(key) > 0.0))
+      $fatal(1, "km_mixer: %s must be positive, got %g", key, value_of(key));
+  endtask
+
+  function automatic real complex_magnitude(real re, real im);
+    return $sqrt(re * re + im * im);
+  endfunction
+
+  task automatic check_finite(string name, real value);
+    if (!finite(value))
+      $fatal(1, "km_mixer: %s is %g at %0t", name, value, $realtime);
+  endtask
+
+  task automatic derive();
+    real c_re, c_im;
+
+    check_positive("gm_s");
+    check_positive("i_sw_a");
+    check_positive("lo_gain");
+    check_positive("v_lo_v");
+    check_positive("v_sw_v");
+    check_positive("r_eff_ohm");
+    check_positive("f_if_hz");
+
+    gm_s = value_of("gm_s");
+    a3_per_v2 = value_of("a3_per_v2");
+    i_sw_a = value_of("i_sw_a");
+    lo_gain = value_of("lo_gain");
+    v_lo_v = value_of("v_lo_v");
+    v_sw_v = value_of("v_sw_v");
+    r_eff_ohm = value_of("r_eff_ohm");
+    f_if_hz = value_of("f_if_hz");
+    k_src = value_of("k_src");
+    vcm_if_v = value_of("vcm_if_v");
+    dr_rel = value_of("dr_rel");
+    dvt_v = value_of("dvt_v");
+    dbeta_rel = value_of("dbeta_rel");
+    vos_gm_v = value_of("vos_gm_v");
+    voff_a_v = value_of("voff_a_v");
+    voff_b_v = value_of("voff_b_v");
+
+    // One side's switch current reaches zero when the differential Gm current is 2 i_sw_a.
+    i_clip = 2.0 * i_sw_a;
+
+    // Gain loss from switch offset (Wang and Wong, Effects of Mismatch on CMOS
+    // Double-Balanced Mixers, Section III.B, Eq. 20). Each pair's fundamental scales by
+    // cos(asin(Voff / V_LO)) with V_LO the differential gate peak, which the paper expands
+    // to second order with its single-ended amplitude. The mixer takes the mean of both pairs.
+    g_loss = ($cos($asin(voff_a_v / v_lo_v)) + $cos($asin(voff_b_v / v_lo_v))) / 2.0;
+    check_finite("g_loss (is an offset beyond v_lo_v?)", g_loss);
+
+    // DC feedthrough, Eq. 17 of the same section with I_source = 2 i_sw_a
+    i_ft = -k_src * i_sw_a * (2.0 / PI) * (voff_a_v - voff_b_v) / v_lo_v;
+    check_finite("i_ft", i_ft);
+
+    // IM2 coefficient of the sample, summed as phasors
+    c_re = value_of("c0_re") + value_of("c_r_re") * dr_rel + value_of("c_vt_re") * dvt_v
+         + value_of("c_beta_re") * dbeta_rel + value_of("c_gm_re") * vos_gm_v
+         + value_of("c_prod_re") * vos_gm_v * (voff_a_v + voff_b_v);
+    c_im = value_of("c0_im") + value_of("c_r_im") * dr_rel + value_of("c_vt_im") * dvt_v
+         + value_of("c_beta_im") * dbeta_rel + value_of("c_gm_im") * vos_gm_v
+         + value_of("c_prod_im") * vos_gm_v * (voff_a_v + voff_b_v);
+    c_mag = complex_magnitude(c_re, c_im);
+    check_finite("|c|", c_mag);
+
+    alpha = 1.0 - $exp(-STEP_S * 2.0 * PI * f_if_hz);
+  endtask
+
+  task automatic step();
+    real v_rf, i_d, x, s, i_if, v_in;
+
+    // Gm with its third-order term and clip. The cubic turns back past
+    // v_rf = 1 / sqrt(3 a3_per_v2) and the clip hides that only until it falls under
+    // 2 i_sw_a again (about 360 mV peak with the tt values), so larger RF peaks are outside the model.
+    v_rf = rfp - rfn;
+    i_d = gm_s * v_rf * (1.0 - a3_per_v2 * v_rf * v_rf);
+    if (i_d > i_clip) i_d = i_clip;
+    else if (i_d < -i_clip) i_d = -i_clip;
+
+    // square-law commutation
+    x = lo_gain * (lop - lon) / v_sw_v;
+    if (x >= 1.0) s = 1.0;
+    else if (x <= -1.0) s = -1.0;
+    else s = x * $sqrt(2.0 - x * x);
+
+    i_if = g_loss * i_d * s + i_ft;
+    v_in = -r_eff_ohm * i_if + c_mag * v_rf * v_rf;
+
+    // one-pole IF network, exact for an input held over the step
+    v_if = v_if + (v_in - v_if) * alpha;
+    if (!finite(v_in) || !finite(v_if))
+      $fatal(1, "km_mixer: IF voltage is not finite at %0t (drive %g, output %g)", $realtime, v_in, v_if);
+    ifp = vcm_if_v + v_if / 2.0;
+    ifn = vcm_if_v - v_if / 2.0;
+  endtask
+
+  initial begin
+    read_parameters();
+    derive();
+    v_if = 0.0;
+    ifp = vcm_if_v;
+    ifn = vcm_if_v;
+    forever begin
+      #1;
+      step();
+    end
+  end
+endmodule
