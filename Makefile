@@ -15,7 +15,7 @@ PICTURES := $(DRAWN:%=doc/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc iip2-extracted crossings crossings-extracted test model-tb check clean
+.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc iip2-extracted crossings crossings-extracted model-check test model-tb check clean
 
 all: netlists
 
@@ -87,6 +87,10 @@ iip2-mc: netlists
 # The matched run alone on the extracted netlists, recorded in doc/iip2_matched_extracted.rst
 iip2-extracted: netlists extract
 	$(PYTHON) benches/iip2_mc.py --extracted --corners $(CORNERS) --jobs $(JOBS)
+
+# The model's IIP2 against each seed of make iip2-mc, recorded in doc/model_check.rst
+model-check: netlists
+	$(PYTHON) benches/model_check.py --jobs $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

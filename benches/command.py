@@ -1,0 +1,130 @@
+"""ngspice runs inside a command bench: decks built on signoff's header and netlist."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.waves import NUMBER_PATTERN  # noqa: E402
+
+# Lines of an ngspice log that void its results
+ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                    r"no such vector|unable to open|undefined parameter|"
+                    r"too (few|many) parameters for subcircuit|could not find|"
+                    r"is not a valid .* line", re.I | re.M)
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER_PATTERN}|nan|-?inf)\s*$", re.M | re.I)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise RunError("SIGNOFF_DIR is not set to a folder: run this through signoff")
+    for name in ("header.spice", "cells.spice"):
+        if not (Path(folder) / name).is_file():
+            raise RunError(f"no {name} in {folder}")
+    return Path(folder)
+
+
+def corner():
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise RunError("SIGNOFF_CORNER is not set")
+    return name
+
+
+def transients(runs, lets, vectors, tran="tran 10p 230n 0 10p"):
+    """Control lines for a series of transients, each (file, parameters) from an operating point."""
+    lines = []
+    for file, parameters in runs:
+        lines += [f"alterparam {key} = {value:.9g}" for key, value in parameters.items()]
+        lines += ["reset", "op", tran, *lets, f"wrdata {file} {' '.join(vectors)}", "destroy all"]
+    return lines
+
+
+def deck(folder, source, name, params=None, netlist="cells.spice", mixer=False, control=()):
+    """Write FOLDER/NAME.sp from a deck in benches/ on signoff's header and cell netlist.
+
+    The bench deck's own include of the mixer's top level is replaced by a copy in the run
+    folder, so that it sits beside the netlist it is simulated with. Lines in control go at
+    the end of the deck's .control section.
+    """
+    lines = (ROOT / "benches" / source).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    body = [line for line in body if not re.match(r"(?i)\.include\s+\S*km_mixer\w*\.spice", line)]
+    head = [title, ".include header.spice", f".include {netlist}"]
+    if mixer:
+        shutil.copy(ROOT / "spice" / "km_mixer.spice", folder / "km_mixer.spice")
+        head.append(".include km_mixer.spice")
+
+    # Parameters go after the deck's own defaults, because the last .param wins.
+    tail = [f".param {key}={value:.12g}" for key, value in (params or {}).items()]
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    cut = ends[0] if ends else len(body)
+    body = head + body[:cut] + tail + body[cut:]
+    if control:
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
+        if len(ends) != 1:
+            raise RunError(f"{source} needs one .endc for its runs")
+        body = body[:ends[0]] + list(control) + body[ends[0]:]
+    text = "\n".join(body) + "\n"
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def ngspice(folder, path, minutes=20):
+    """Run one deck in batch mode; return its log text, or raise on any sign of failure."""
+    log = folder / f"{path.stem}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{path.name} ran longer than {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode:
+        raise RunError(f"{path.name}: ngspice exited {done.returncode}; see {log.name}")
+    found = ERRORS.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+        raise RunError(f"{path.name}: {line.strip()}; see {log.name}")
+    return text
+
+
+def values(text, names):
+    """The last value printed under each name; a missing or non-finite one raises."""
+    found = {}
+    for name, number in VALUE.findall(text):
+        found[name.lower()] = float(number)
+    out = {}
+    for name in names:
+        if name.lower() not in found:
+            raise RunError(f"ngspice printed no {name}")
+        value = found[name.lower()]
+        if value != value or value in (float("inf"), float("-inf")):
+            raise RunError(f"{name} is {value}")
+        out[name] = value
+    return out
+
+
+def report(lines):
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+
+
+def guarded(main):
+    """Run main(); print any failure to stderr and exit non-zero, as signoff requires."""
+    try:
+        main()
+    except (RunError, ValueError, OSError) as error:
+        print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,302 @@
+"""IIP2 yield of the model: kit sigmas from copies, IM2 coefficients from blocks, Monte Carlo."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import command  # noqa: E402
+import im2_variant  # noqa: E402
+from command import ROOT, RunError  # noqa: E402
+from measure import im2, tones, waves, yield_fit  # noqa: E402
+from model_gain import gm_block  # noqa: E402
+from post_offset_step import offset_step  # noqa: E402
+
+TONES = (2.460e9, 2.465e9)
+LO_HZ = 2.44e9
+IM2_HZ = 5e6
+START = 30e-9
+WINDOW = 200e-9
+COPIES = 40
+MODEL_SAMPLES = 2000
+OFFSET_RECORD = ROOT / "doc" / "offset_step.rst"
+IF_OHM = 10e3
+# The ratio is recorded on the schematic with its estimated wire loads, and the drawn quad's
+# sources carry more capacitance, so the extracted netlist reads up to about a tenth higher.
+KNOWN_ANSWER_TOLERANCE = 0.15
+
+# Steps, each small enough to stay linear and large enough to stand above the solver's noise
+GATE_STEP = 10e-3
+GM_STEP = 5e-3
+WIDTH_STEP = 0.02
+LOAD_STEP = 0.02
+CM_PEAK = 20e-6
+# Each tone a side, near what the Gm gives for 18.8 mV at the pins
+TONE_PEAK = 120e-6
+
+# Switch copies: drain and gate held, current drawn out of the source at two levels
+SWITCH_DRAIN = 0.9
+SWITCH_GATE = 0.9
+LOAD_VOLTS = 0.34
+
+
+# sigmas from independent copies
+
+def device(netlist, cell, name):
+    """w, l (and ng) of one unsplit device of a schematic netlist."""
+    lines = netlist.splitlines()
+    head = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
+    if len(head) != 1:
+        raise RunError(f"no single .subckt {cell} in the schematic netlist")
+    for line in lines[head[0]:]:
+        fields = line.split()
+        if fields[:1] == [".ends"]:
+            break
+        if fields[:1] == [name]:
+            sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+            return {key: sizes[key] for key in ("w", "l", "ng") if key in sizes}
+    raise RunError(f"no {name} in {cell}")
+
+
+def copies_deck(switch, gm, degeneration, load, switch_current):
+    """A regular netlist of COPIES pairs of each matched device, typed out here."""
+    low, high = switch_current / 4, switch_current
+    lines = ["* kokanee-quad matched pairs as independent unsplit copies, written by benches/iip2_yield.py",
+             ".include header.spice",
+             f".param isw={low:.6g}",
+             f"vdd vdd 0 {{vdd}}",
+             f"vdsw dsw 0 {SWITCH_DRAIN}",
+             f"vgsw gsw 0 {SWITCH_GATE}",
+             f"vrl rtop 0 {LOAD_VOLTS}"]
+    mos = "w={w} l={l} ng={ng}"
+    lets_switch, lets_rest = [], []
+    for k in range(1, COPIES + 1):
+        for side in "ab":
+            lines.append(f"xs{side}{k} dsw gsw ss{side}{k} 0 sg13_lv_nmos " + mos.format(**switch))
+            lines.append(f"is{side}{k} ss{side}{k} 0 {{isw}}")
+            lines.append(f"ig{side}{k} vdd g{side}{k} {gm['current']:.6g}")
+            lines.append(f"xg{side}{k} g{side}{k} g{side}{k} sg{side}{k} 0 sg13_lv_nmos "
+                         + mos.format(**gm))
+            lines.append(f"xd{side}{k} sg{side}{k} 0 0 rsil w={degeneration['w']} l={degeneration['l']}")
+            lines.append(f"vr{side}{k} rtop r{side}{k} 0")
+            lines.append(f"xr{side}{k} r{side}{k} 0 0 rppd w={load['w']} l={load['l']}")
+            lets_switch.append(f"let vgs_{side}_{k} = {SWITCH_GATE} - v(ss{side}{k})")
+            lets_rest.append(f"let gm_{side}_{k} = v(g{side}{k})")
+            lets_rest.append(f"let rl_{side}_{k} = {LOAD_VOLTS} / i(vr{side}{k})")
+    # the nominal switch for the overdrive
+    lines.append("xsn dsw gsw ssn 0 sg13_lv_nmos " + mos.format(**switch) + " mm_ok=0")
+    lines.append("isn ssn 0 {isw}")
+    lets_switch.append(f"let vgs_nom = {SWITCH_GATE} - v(ssn)")
+
+    def printed(lets, rename=lambda name: name):
+        out = []
+        for let in lets:
+            name = let.split()[1]
+            out += [let.replace(f"let {name}", f"let {rename(name)}"), f"print {rename(name)}"]
+        return out
+
+    lines += [".option method=gear reltol=1e-4", ".control", "op"]
+    lines += printed(lets_switch, lambda name: name.replace("vgs_", "sw_lo_").replace("sw_lo_nom", "nom_lo"))
+    lines += printed(lets_rest)
+    lines += [f"alterparam isw = {high:.6g}", "reset", "op"]
+    lines += printed(lets_switch, lambda name: name.replace("vgs_", "sw_hi_").replace("sw_hi_nom", "nom_hi"))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sigmas(folder, switch_current, gm_current):
+    schematic = {cell: (ROOT / "build" / f"{cell}.spice").read_text() for cell in ("km_quad", "km_gm")}
+    switch = device(schematic["km_quad"], "km_quad", "XM3")
+    load = device(schematic["km_quad"], "km_quad", "XRLP")
+    gm = device(schematic["km_gm"], "km_gm", "XM1")
+    degeneration = device(schematic["km_gm"], "km_gm", "XRS1")
+    switch.setdefault("ng", "1")
+    gm.setdefault("ng", "1")
+    gm["current"] = gm_current
+    path = folder / "copies.sp"
+    path.write_text(copies_deck(switch, gm, degeneration, load, switch_current))
+    text = command.ngspice(folder, path)
+
+    names = [f"{kind}_{side}_{k}" for kind in ("sw_lo", "sw_hi", "gm", "rl")
+             for side in "ab" for k in range(1, COPIES + 1)]
+    found = command.values(text, names + ["nom_lo", "nom_hi"])
+    # square law: the overdrive doubles from a quarter of the current to all of it
+    vov_lo = found["nom_hi"] - found["nom_lo"]
+    values = dict(found)
+    values["vov_lo"], values["vov_hi"] = vov_lo, 2 * vov_lo
+    result = yield_fit.sigmas(values, count=COPIES)
+    # At balance each switch carries half the side's current, half of where vov_hi was taken.
+    result["vov_v"] = math.sqrt(2) * vov_lo
+    return result, {"vov_lo": vov_lo, "vov_hi": 2 * vov_lo}
+
+
+# IM2 coefficients
+
+def pair_files(stem):
+    return f"{stem}_pos.txt", f"{stem}_neg.txt"
+
+
+def polarity_runs(stem, parameters):
+    pos, neg = pair_files(stem)
+    return [(pos, parameters | {"polarity": 1}), (neg, parameters | {"polarity": -1})]
+
+
+def phasor_pair(folder, stem, vector, frequency):
+    waves_ = [waves.read(folder / name, [vector]) for name in pair_files(stem)]
+    return [tones.tone(wave["time"], wave[vector], frequency, START, START + WINDOW) for wave in waves_]
+
+
+def gm_coefficients(folder, netlist):
+    """Common-mode IM2 current drawn out of the quad per A^2, and the Gm's gm at the tones."""
+    lets = ["let vrf = v(rfp,rfn)", "let icm = -(i(vmp) + i(vmn)) / 2", "let idiff = -(i(vmp) - i(vmn))"]
+    control = command.transients(polarity_runs("gm_tones", {}), lets, ["vrf", "icm", "idiff"])
+    command.ngspice(folder, command.deck(folder, "im2_gm.sp", "im2_gm", netlist=netlist, control=control))
+    pos, neg = (waves.read(folder / name, ["vrf", "icm", "idiff"]) for name in pair_files("gm_tones"))
+    level = np.mean([abs(tones.tone(pos["time"], pos["vrf"], f, START, START + WINDOW)) for f in TONES])
+    gm = np.mean([abs(tones.tone(pos["time"], pos["idiff"], f, START, START + WINDOW))
+                  for f in TONES]) / level
+    current = [tones.tone(w["time"], w["icm"], IM2_HZ, START, START + WINDOW) for w in (pos, neg)]
+    even, _ = im2.even_odd(*current)
+    return even / level**2, gm, level
+
+
+def quad_coefficients(folder, netlist, gm, load_ohm):
+    """Conversion of common-mode current by a load or a gate step, the IM2 that the quad makes of
+    the RF current itself with a width, gate or load step, and the quad's gain."""
+    base = {"side": gm["side_a"], "ro": gm["ro_ohm"], "co": gm["co_f"], "step3": 0.0,
+            "wscale3": 1.0, "rstep": 1e-3}
+    cm = base | {"icm": CM_PEAK, "itone": 0.0}
+    two = base | {"icm": 0.0, "itone": TONE_PEAK}
+    runs = (polarity_runs("cm_base", cm) + polarity_runs("cm_load", cm | {"rstep": LOAD_STEP * load_ohm})
+            + polarity_runs("cm_gate", cm | {"step3": GATE_STEP}) + polarity_runs("tone_base", two)
+            + polarity_runs("tone_width", two | {"wscale3": 1 + WIDTH_STEP})
+            + polarity_runs("tone_gate", two | {"step3": GATE_STEP})
+            + polarity_runs("tone_load", two | {"rstep": LOAD_STEP * load_ohm}))
+    lets = ["let vif = v(ifp,ifn)", "let icm = (i(vmp) + i(vmn)) / 2", "let irf = (i(vmp) - i(vmn)) / 2"]
+    control = command.transients(runs, lets, ["vif", "icm", "irf"])
+    command.ngspice(folder, command.deck(folder, "im2_quad.sp", "im2_quad", netlist=netlist,
+                                         control=control))
+
+    # common-mode injection: the odd part over the injection's polarity is the response
+    drawn = yield_fit.odd_part(*phasor_pair(folder, "cm_base", "icm", IM2_HZ))
+    response = {stem: yield_fit.odd_part(*phasor_pair(folder, stem, "vif", IM2_HZ))
+                for stem in ("cm_base", "cm_load", "cm_gate")}
+    s_r = yield_fit.coefficient(response["cm_base"], response["cm_load"], LOAD_STEP, drawn)
+    s_vt = yield_fit.coefficient(response["cm_base"], response["cm_gate"], GATE_STEP, drawn)
+
+    # two tones drawn out of the sources: the RF current a side stands for gm A / 2
+    pos = waves.read(folder / "tone_base_pos.txt", ["vif", "irf"])
+    side_tone = np.mean([abs(tones.tone(pos["time"], pos["irf"], f, START, START + WINDOW)) for f in TONES])
+    equivalent = 2 * side_tone / gm["gm_s"]
+    im2_of = {stem: yield_fit.even_part(*phasor_pair(folder, f"tone_{stem}", "vif", IM2_HZ))
+              for stem in ("base", "width", "gate", "load")}
+    drive = equivalent**2
+    direct = {"c_beta": yield_fit.coefficient(im2_of["base"], im2_of["width"], WIDTH_STEP, drive),
+              "c_vt": yield_fit.coefficient(im2_of["base"], im2_of["gate"], GATE_STEP, drive),
+              "c_r": yield_fit.coefficient(im2_of["base"], im2_of["load"], LOAD_STEP, drive)}
+    if_tone = np.mean([abs(tones.tone(pos["time"], pos["vif"], abs(f - LO_HZ), START, START + WINDOW))
+                       for f in TONES])
+    return s_r, s_vt, direct, if_tone / (2 * side_tone)
+
+
+def mixer_steps(folder, netlist):
+    """Whole mixer with mismatch off: baseline, M3, Gm gate and both stepped, polarity pairs."""
+    steps = {"base": {"step3": 0.0, "stepgm": 0.0}, "m3": {"step3": GATE_STEP, "stepgm": 0.0},
+             "gm": {"step3": 0.0, "stepgm": GM_STEP}, "both": {"step3": GATE_STEP, "stepgm": GM_STEP}}
+    runs = [run for stem, parameters in steps.items() for run in polarity_runs(f"mixer_{stem}", parameters)]
+    lets = ["let vrf = v(rfp,rfn)", "let vif = v(ifp,ifn)", "let vlo = v(xdut.gp,xdut.gn)",
+            "let drop = v(vdd) - (v(ifp) + v(ifn)) / 2",
+            "let iload = (@n.xdut.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]"
+            " + @n.xdut.xquad.xm5.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm6.nsg13_lv_nmos[ids]) / 2"]
+    vectors = ["vrf", "vif", "vlo", "drop", "iload"]
+    control = command.transients(runs, lets, vectors)
+    command.ngspice(folder, command.deck(folder, "im2_mixer.sp", "im2_mixer", netlist=netlist,
+                                         mixer=True, control=control), minutes=30)
+    pairs = {}
+    for stem in steps:
+        drawn, reversed_ = (im2.Run(waves.read(folder / name, vectors), TONES, LO_HZ, START, WINDOW)
+                            for name in pair_files(f"mixer_{stem}"))
+        pairs[stem] = im2.measure_pair(drawn, reversed_)
+    base = waves.read(folder / "mixer_base_pos.txt", vectors)
+    stepped = waves.read(folder / "mixer_m3_pos.txt", vectors)
+    periods = int(round(WINDOW * LO_HZ))
+    shift, expected, _, _, load_ohm = offset_step(base, stepped, LO_HZ, START, periods, GATE_STEP, IF_OHM)
+    return pairs, shift, expected, load_ohm
+
+
+def write_model(path, coefficients, figures, gain):
+    """The model's IM2 coefficients, sigmas, currents and gain at this corner, for make model-check."""
+    lines = ["# IM2 part of the model, written by benches/iip2_yield.py", f"gain {gain:.9g}"]
+    lines += [f"{key} {value.real:.9g} {value.imag:.9g}" for key, value in coefficients.items()]
+    lines += [f"{key} {value:.9g}" for key, value in figures.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    folder = command.run_folder()
+    corner = command.corner()
+    seed = os.environ.get("SIGNOFF_SEED")
+    if not seed:
+        raise RunError("no SIGNOFF_SEED: the row must give samples, so that the kit's mismatch models load")
+    ratios = yield_fit.recorded_ratios(OFFSET_RECORD.read_text())
+    if corner not in ratios:
+        raise RunError(f"{OFFSET_RECORD.name} has no offset-step ratio at {corner}")
+
+    # every kit device matched, with the bench-only steps
+    netlist = "cells_im2.spice"
+    (folder / netlist).write_text(im2_variant.variant((folder / "cells.spice").read_text()))
+
+    gm = gm_block(folder, netlist)
+    k_cm, gm_tones, level = gm_coefficients(folder, netlist)
+    pairs, shift, expected, load_ohm = mixer_steps(folder, netlist)
+    s_r, s_vt, direct, z_conv = quad_coefficients(folder, netlist, gm, load_ohm)
+
+    # known answer of the M3 step, with the ratio recorded at this corner
+    ratio = shift / expected
+    yield_fit.check_known_answer(shift, expected, ratios[corner], tolerance=KNOWN_ANSWER_TOLERANCE)
+
+    area = pairs["base"].rf_vpk ** 2
+    coefficients = {
+        "c0": pairs["base"].im2 / area,
+        "c_r": k_cm * s_r + direct["c_r"],
+        "c_vt": k_cm * s_vt + direct["c_vt"],
+        "c_beta": direct["c_beta"],
+        "c_gm": yield_fit.coefficient(pairs["base"].im2, pairs["gm"].im2, GM_STEP, area),
+        "c_prod": yield_fit.product_coefficient(pairs["base"].im2, pairs["m3"].im2, pairs["gm"].im2,
+                                                pairs["both"].im2, GATE_STEP, GM_STEP) / area,
+    }
+    gain = gm["gm_s"] * z_conv
+    c_vt_mixer = yield_fit.coefficient(pairs["base"].im2, pairs["m3"].im2, GATE_STEP, area)
+    # Half the side's current goes to the bleed, the rest through the switches.
+    deviations, overdrives = sigmas(folder, gm["side_a"] / 2, gm["side_a"])
+    p5, samples = yield_fit.yield_p5(coefficients, deviations, gain, seed=int(seed), count=MODEL_SAMPLES)
+    yield_fit.write_samples(folder / "iip2_samples.txt", samples)
+    write_model(folder / "im2_model.txt", coefficients, deviations | overdrives | {
+        "side_a": gm["side_a"], "switch_a": gm["side_a"] / 2}, gain)
+
+    command.report([
+        ("iip2_p5_dbm", p5),
+        ("iip2_matched_dbm", yield_fit.iip2_dbm(gain, np.array([coefficients["c0"]]))[0]),
+        ("gain_model_db", 20 * math.log10(gain)),
+        ("gain_mixer_db", pairs["base"].gain_db),
+        ("offset_step_ratio", ratio),
+        ("offset_step_recorded", ratios[corner]),
+        *[(f"{name}_abs", abs(value)) for name, value in coefficients.items()],
+        *[(f"{name}_deg", math.degrees(np.angle(value))) for name, value in coefficients.items()],
+        ("sigma_vt_pair_mv", 1e3 * deviations["sigma_vt_pair"]),
+        ("sigma_beta_pair_pct", 100 * deviations["sigma_beta_pair"]),
+        ("sigma_gm_pair_mv", 1e3 * deviations["sigma_gm_pair"]),
+        ("sigma_r_pair_pct", 100 * deviations["sigma_r_pair"]),
+        ("c_vt_mixer_abs", abs(c_vt_mixer)),
+        ("c_vt_mixer_deg", math.degrees(np.angle(c_vt_mixer))),
+        ("k_cm_ma_per_v2", 1e3 * abs(k_cm)),
+        ("gm_tones_ms", 1e3 * gm_tones),
+    ])
+
+
+if __name__ == "__main__":
+    command.guarded(main)

@@ -1,0 +1,42 @@
+* kokanee-quad two-tone IM2 of the whole mixer with mismatch off, with steps on M3 and M1
+.include ../spice/km_mixer.spice
+.param polarity=1
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 20u
+rref vdd iref 1Meg
+
+* Two tones of 20 mV differential peak each at the sources, from 100 ohm
+vrfp1 srp mp 0 sin(0 {polarity*10m} 2.460G)
+vrfp2 mp 0 0 sin(0 {polarity*10m} 2.465G)
+vrfn1 srn mn 0 sin(0 {-polarity*10m} 2.460G)
+vrfn2 mn 0 0 sin(0 {-polarity*10m} 2.465G)
+rsp srp rfp 50
+rsn srn rfn 50
+
+* LO, 400 mV differential peak through 50 ohm a side
+vlop slp 0 dc 0 sin(0 0.2 2.44G)
+vlon sln 0 dc 0 sin(0 -0.2 2.44G)
+rlp slp lop 50
+rln sln lon 50
+
+xdut vdd 0 iref rfp rfn lop lon ifp ifn km_mixer
+
+* IF load
+rif ifp ifn 10k
+cifp ifp 0 2p
+cifn ifn 0 2p
+
+.option method=gear reltol=1e-4
+
+* The switch currents give the load current for the offset step's known answer. They are
+* saved here, because reset drops a save command given in .control.
+.save all @n.xdut.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]
++ @n.xdut.xquad.xm5.nsg13_lv_nmos[ids] @n.xdut.xquad.xm6.nsg13_lv_nmos[ids]
+
+.control
+set wr_singlescale
+set wr_vecnames
+.endc
+.end

@@ -1,0 +1,113 @@
+"""Cell netlists with mismatch off and bench-only steps, for the IM2 coefficients.
+
+Every kit device gets mm_ok=0, so a seeded run draws no mismatch in these cells. The steps
+are parameters that default to nothing: step3 and step6 (V) in series with the gates of M3
+and M6, wscale3 on the width of M3, rstep (ohm) in series with the ifp load, and stepgm (V)
+in series with the gate of M1. The subcircuit names stay, so the mixer's top level and the
+block decks take the variant as they are.
+"""
+
+import re
+
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim"}
+DEFAULTS = ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0"
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+
+
+class VariantError(ValueError):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise VariantError(f"not a number: {text}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def _model(fields):
+    names = [field for field in fields[1:] if "=" not in field]
+    return names[-1] if names else ""
+
+
+def matched(text):
+    """Append mm_ok=0 to every kit device; a device that already sets mm_ok is refused."""
+    out, count = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and _model(fields) in KIT_DEVICES:
+            if any(field.lower().startswith("mm_ok=") for field in fields):
+                raise VariantError(f"{fields[0]} already sets mm_ok")
+            line += " mm_ok=0"
+            count += 1
+        out.append(line)
+    if not count:
+        raise VariantError("no kit device found to switch its mismatch off")
+    return "\n".join(out) + "\n"
+
+
+def _blocks(lines, cell):
+    heads = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
+    if len(heads) != 1:
+        raise VariantError(f"expected one .subckt {cell}, found {len(heads)}")
+    for index in range(heads[0], len(lines)):
+        if lines[index].split()[:1] == [".ends"]:
+            return heads[0], index
+    raise VariantError(f"no .ends after .subckt {cell}")
+
+
+def _gate_step(lines, start, end, device, gate, source, parameter):
+    """Put a DC source in series with one device's gate; return the line of the source."""
+    found = [index for index in range(start, end) if lines[index].split()[:1] == [device]]
+    if len(found) != 1:
+        raise VariantError(f"expected one {device}, found {len(found)}")
+    fields = lines[found[0]].split()
+    if fields[2] != gate:
+        raise VariantError(f"{device}'s gate is {fields[2]}, expected {gate}")
+    fields[2] = f"{device.lower()}_gate"
+    lines[found[0]] = " ".join(fields)
+    return f"{source} {fields[2]} {gate} dc {{{parameter}}}"
+
+
+def stepped(text):
+    """The steps described above, in km_quad and km_gm."""
+    lines = text.splitlines()
+    added = {}
+
+    start, end = _blocks(lines, "km_quad")
+    quad = [_gate_step(lines, start, end, "XM3", "gp", "vstep3", "step3"),
+            _gate_step(lines, start, end, "XM6", "gp", "vstep6", "step6")]
+    m3 = [index for index in range(start, end) if lines[index].split()[:1] == ["XM3"]][0]
+    width = re.search(r"\bw=(\S+)", lines[m3])
+    if not width:
+        raise VariantError("XM3 has no width")
+    lines[m3] = lines[m3].replace(width[0], f"w={{{spice_number(width[1]):.9g}*wscale3}}")
+
+    # Every segment of the ifp load hangs from vdd through the step resistor.
+    loads = [index for index in range(start, end)
+             if re.fullmatch(r"XRLP(_\d+)?", lines[index].split()[0] if lines[index].split() else "")]
+    if not loads:
+        raise VariantError("no ifp load XRLP in km_quad")
+    for index in loads:
+        fields = lines[index].split()
+        if fields[1:3] != ["vdd", "ifp"]:
+            raise VariantError(f"{fields[0]} is not between vdd and ifp: {' '.join(fields[1:3])}")
+        fields[1] = "vdd_load"
+        lines[index] = " ".join(fields)
+    quad.append("rstep vdd vdd_load {rstep}")
+    added[end] = quad
+
+    start, end = _blocks(lines, "km_gm")
+    added[end] = [_gate_step(lines, start, end, "XM1", "g1", "vstepgm", "stepgm")]
+
+    out = []
+    for index, line in enumerate(lines):
+        if index in added:
+            out += ["* bench-only steps"] + added[index]
+        out.append(line)
+    return DEFAULTS + "\n" + "\n".join(out) + "\n"
+
+
+def variant(text):
+    return stepped(matched(text))

@@ -1,0 +1,233 @@
+"""The model's IIP2 seed by seed against the transistor Monte Carlo (make model-check).
+
+For each seed of make iip2-mc, the iip2_readback deck (the same circuit, the same seed) prints
+every draw of M1 to M6 and the loads' operating point. Each device is then measured again as a
+matched surrogate (width times its mobility factor, its drawn length, its VT shift as a gate
+source), at the copies run's two currents, which gives that seed's pair offsets exactly as the
+sigmas are measured. The model's IM2 coefficients come from one iip2_yield run on the same
+schematic. No transistor IIP2 enters the model.
+"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import textwrap
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import iip2_yield  # noqa: E402
+from command import ngspice, values  # noqa: E402
+from doc.plots import read_seed_table  # noqa: E402
+from measure import yield_fit  # noqa: E402
+
+CONFIG = "benches/schematic.toml"
+RECORD = ROOT / "doc" / "iip2_mc.rst"
+DOC = ROOT / "doc" / "model_check.rst"
+DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6"]
+IF_OHM = 10e3
+
+
+def simulate(bench, corner, samples, jobs, out):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
+               "-j", str(jobs), "--out", str(out)]
+    print("$ " + " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout + done.stderr, end="", flush=True)
+    if done.returncode:
+        raise RuntimeError(f"signoff sim {bench} at {corner} exited {done.returncode}")
+    return " ".join(command)
+
+
+def read_model(path):
+    """Coefficients (complex), sigmas and gain that iip2_yield wrote."""
+    coefficients, rest = {}, {}
+    for line in path.read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) == 3:
+            coefficients[fields[0]] = complex(float(fields[1]), float(fields[2]))
+        elif len(fields) == 2:
+            rest[fields[0]] = float(fields[1])
+        else:
+            raise ValueError(f"{path}: unparsed line '{line}'")
+    return coefficients, rest
+
+
+def readback(folder):
+    text = (folder / "run.log").read_text()
+    names = [f"{device}_{part}" for device in DEVICES for part in ("delvto", "factuo", "w", "l")]
+    names += [f"m{n}_ids" for n in (3, 4, 5, 6)] + ["ifp_v", "ifn_v", "vdd_v"]
+    return values(text, names)
+
+
+def surrogate_deck(header, seeds, switch_current, gm_current, degeneration, fingers):
+    """Every seed's M1 to M6 as matched devices carrying their own draws, typed out here."""
+    lines = ["* kokanee-quad surrogates of each seed's drawn devices, written by benches/model_check.py",
+             *header, f".param isw={switch_current / 4:.6g}",
+             f"vdd vdd 0 {{vdd}}", f"vdsw dsw 0 {iip2_yield.SWITCH_DRAIN}",
+             f"vgsw gsw 0 {iip2_yield.SWITCH_GATE}"]
+    lets = {"lo": [], "rest": []}
+    for seed, draws in seeds.items():
+        for device in DEVICES:
+            width = draws[f"{device}_w"] * draws[f"{device}_factuo"]
+            size = f"w={width:.9g} l={draws[f'{device}_l']:.9g} mm_ok=0"
+            node = f"{device}s{seed}"
+            if device in ("m1", "m2"):
+                lines += [f"i{node} vdd g{node} {gm_current:.6g}",
+                          f"v{node} g{node} k{node} {draws[f'{device}_delvto']:.9g}",
+                          f"x{node} g{node} k{node} s{node} 0 sg13_lv_nmos ng={fingers['gm']} {size}",
+                          f"xr{node} s{node} 0 0 rsil w={degeneration['w']} l={degeneration['l']} mm_ok=0"]
+                lets["rest"].append(f"let vg_{node} = v(g{node})")
+            else:
+                lines += [f"v{node} gsw k{node} {draws[f'{device}_delvto']:.9g}",
+                          f"x{node} dsw k{node} s{node} 0 sg13_lv_nmos ng={fingers['switch']} {size}",
+                          f"i{node} s{node} 0 {{isw}}"]
+                lets["lo"].append(f"let vgs_{node} = {iip2_yield.SWITCH_GATE} - v(s{node})")
+    lines += [".option method=gear reltol=1e-4", ".control"]
+    for label, current in (("lo", switch_current / 4), ("bal", switch_current / 2), ("hi", switch_current)):
+        lines += [f"alterparam isw = {current:.6g}", "reset", "op"]
+        for let in lets["lo"]:
+            name = let.split()[1]
+            lines += [let.replace(name, f"{name}_{label}", 1), f"print {name}_{label}"]
+    for let in lets["rest"]:
+        lines += [let, f"print {let.split()[1]}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def header_of(folder):
+    """The model lines of signoff's own deck for that run."""
+    deck = (folder / "run.sp").read_text().splitlines()
+    kept = [line for line in deck if re.match(r"(?i)\.(lib|option|temp|param vdd|include \S*bondpad)", line)]
+    if not any(line.lower().startswith(".lib") for line in kept):
+        raise ValueError(f"no .lib line in {folder / 'run.sp'}")
+    return kept
+
+
+def samples_of(seed, found, vov):
+    """The model's mismatch keys of one seed, each in the sense of a positive gate step on M3,
+    M6 or M1 (the steps that measured the coefficients)."""
+    gate = {device: found[f"vgs_{device}s{seed}_bal"] for device in ("m3", "m4", "m5", "m6")}
+    voff_a = -(gate["m3"] - gate["m4"])
+    voff_b = -(gate["m6"] - gate["m5"])
+
+    def split(a, b):
+        low = found[f"vgs_{a}s{seed}_lo"] - found[f"vgs_{b}s{seed}_lo"]
+        high = found[f"vgs_{a}s{seed}_hi"] - found[f"vgs_{b}s{seed}_hi"]
+        beta = 2 * (low - high) / (vov["hi"] - vov["lo"])
+        return low + vov["lo"] / 2 * beta, beta
+
+    vt_a, beta_a = split("m3", "m4")
+    vt_b, beta_b = split("m6", "m5")
+    return {"voff_a_v": voff_a, "voff_b_v": voff_b, "dvt_v": -vt_a + vt_b,
+            "dbeta_rel": beta_a - beta_b,
+            "vos_gm_v": -(found[f"vg_m1s{seed}"] - found[f"vg_m2s{seed}"])}
+
+
+def load_mismatch(draws):
+    across = (draws["ifp_v"] - draws["ifn_v"]) / IF_OHM
+    load_p = (draws["vdd_v"] - draws["ifp_v"]) / (draws["m3_ids"] + draws["m5_ids"] + across)
+    load_n = (draws["vdd_v"] - draws["ifn_v"]) / (draws["m4_ids"] + draws["m6_ids"] - across)
+    return (load_p - load_n) / ((load_p + load_n) / 2)
+
+
+def run_corner(corner, samples, jobs):
+    out = ROOT / "build" / "model_check" / corner
+    commands = [simulate("iip2_yield", corner, 1, 1, out / "yield"),
+                simulate("iip2_readback", corner, samples, jobs, out / "readback")]
+    coefficients, rest = read_model(out / "yield" / "spec" / "iip2_yield" / f"{corner}_sample_1" / "im2_model.txt")
+    folders = {seed: out / "readback" / "spec" / "iip2_readback" / f"{corner}_sample_{seed}"
+               for seed in range(1, samples + 1)}
+    draws = {seed: readback(folder) for seed, folder in folders.items()}
+
+    gm_netlist = (ROOT / "build" / "km_gm.spice").read_text()
+    quad_netlist = (ROOT / "build" / "km_quad.spice").read_text()
+    degeneration = iip2_yield.device(gm_netlist, "km_gm", "XRS1")
+    fingers = {"gm": iip2_yield.device(gm_netlist, "km_gm", "XM1").get("ng", "1"),
+               "switch": iip2_yield.device(quad_netlist, "km_quad", "XM3").get("ng", "1")}
+    deck = out / "surrogates.sp"
+    deck.write_text(surrogate_deck(header_of(folders[1]), draws, rest["switch_a"], rest["side_a"],
+                                   degeneration, fingers))
+    text = ngspice(out, deck)
+    names = [f"vgs_{d}s{seed}_{label}" for seed in draws for d in ("m3", "m4", "m5", "m6")
+             for label in ("lo", "bal", "hi")] + [f"vg_{d}s{seed}" for seed in draws for d in ("m1", "m2")]
+    found = values(text, names)
+    vov = {"lo": rest["vov_lo"], "hi": rest["vov_hi"]}
+
+    transistor = read_seed_table(RECORD, corner)
+    rows = []
+    for seed in draws:
+        sample = samples_of(seed, found, vov) | {"dr_rel": load_mismatch(draws[seed])}
+        sample = {key: np.array([value]) for key, value in sample.items()}
+        model = yield_fit.iip2_dbm(rest["gain"], yield_fit.im2_per_a2(coefficients, sample))[0]
+        rows.append((seed, model, transistor[seed - 1], {k: v[0] for k, v in sample.items()}))
+    return rows, commands
+
+
+def percentile(values):
+    kept = [value for value in values if value is not None]
+    return float(np.percentile(kept, 5, method="linear"))
+
+
+def write_doc(results, cpu_minutes):
+    title = "The model's IIP2 against the transistors, seed by seed"
+    lines = [".. Generated by benches/model_check.py and by `make model-check`, do not edit.", "",
+             title, "=" * len(title), ""]
+    text = ("Each seed of the transistor Monte Carlo (doc/iip2_mc.rst, schematic) is predicted by "
+            "the model from that seed's own draws, read back by the iip2_readback deck at the same "
+            "seed on the same schematic netlist. The model's coefficients come from one iip2_yield "
+            "run on that schematic at the corner. Offsets are in the sense of a positive gate step "
+            f"on M3, M6 and M1. The whole comparison took {cpu_minutes:.1f} CPU minutes.")
+    lines += textwrap.fill(text, width=95).splitlines() + [""]
+    for corner, (rows, commands) in results.items():
+        heading = f"Seeds at {corner}"
+        lines += [heading, "-" * len(heading), ""]
+        lines += [f"Runs: ``{command}``." for command in commands] + [""]
+        lines += [".. list-table::", "   :header-rows: 1", "",
+                  "   * - Seed", "     - Model (dBm)", "     - Transistors (dBm)", "     - Model less transistors (dB)",
+                  "     - dR/R (%)", "     - Voff A (mV)", "     - Voff B (mV)", "     - Vos Gm (mV)"]
+        for seed, model, transistor, sample in rows:
+            difference = "" if transistor is None else f"{model - transistor:+.2f}"
+            lines += [f"   * - {seed}", f"     - {model:.2f}",
+                      f"     - {'failed' if transistor is None else f'{transistor:.2f}'}",
+                      f"     - {difference}", f"     - {100 * sample['dr_rel']:+.3f}",
+                      f"     - {1e3 * sample['voff_a_v']:+.3f}", f"     - {1e3 * sample['voff_b_v']:+.3f}",
+                      f"     - {1e3 * sample['vos_gm_v']:+.3f}"]
+        model_p5 = percentile([row[1] for row in rows])
+        transistor_p5 = percentile([row[2] for row in rows])
+        lines += ["", f"5th percentile of the {len(rows)} seeds (numpy, linear): model {model_p5:.2f} dBm, "
+                  f"transistors {transistor_p5:.2f} dBm.", ""]
+    DOC.write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corners", nargs="+", default=["ss_cold", "ss_hot"])
+    parser.add_argument("--samples", type=int, default=20)
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    started = time.process_time()
+    child = lambda: __import__("resource").getrusage(__import__("resource").RUSAGE_CHILDREN)
+    results = {corner: run_corner(corner, args.samples, args.jobs) for corner in args.corners}
+    usage = child()
+    cpu_minutes = (usage.ru_utime + usage.ru_stime + time.process_time() - started) / 60
+    for corner, (rows, _) in results.items():
+        print(f"\n{corner}: seed, model dBm, transistors dBm")
+        for seed, model, transistor, _ in rows:
+            print(f"{seed:4d} {model:8.2f} {'failed' if transistor is None else f'{transistor:8.2f}'}")
+        print(f"p5 model {percentile([r[1] for r in rows]):.2f}, transistors {percentile([r[2] for r in rows]):.2f}")
+    if args.samples == 20 and args.corners == ["ss_cold", "ss_hot"]:
+        write_doc(results, cpu_minutes)
+
+
+if __name__ == "__main__":
+    main()
