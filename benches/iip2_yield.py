@@ -1,4 +1,4 @@
-"""IIP2 yield of the model: kit sigmas from copies, IM2 coefficients from blocks, Monte Carlo."""
+"""IIP2 yield of the model: kit sigmas from copies, IM2 coefficients from single steps, Monte Carlo."""
 
 import math
 import os
@@ -12,13 +12,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import command  # noqa: E402
 import im2_variant  # noqa: E402
 from command import ROOT, RunError  # noqa: E402
-from measure import im2, tones, waves, yield_fit  # noqa: E402
+from measure import im2, waves, yield_fit  # noqa: E402
 from model_gain import gm_block  # noqa: E402
 from post_offset_step import offset_step  # noqa: E402
 
 TONES = (2.460e9, 2.465e9)
 LO_HZ = 2.44e9
-IM2_HZ = 5e6
 START = 30e-9
 WINDOW = 200e-9
 COPIES = 40
@@ -33,10 +32,8 @@ KNOWN_ANSWER_TOLERANCE = 0.15
 GATE_STEP = 10e-3
 GM_STEP = 5e-3
 WIDTH_STEP = 0.02
-LOAD_STEP = 0.02
-CM_PEAK = 20e-6
-# Each tone a side, near what the Gm gives for 18.8 mV at the pins
-TONE_PEAK = 120e-6
+# about 2 % of the load; the share is taken from the load's own resistance in the baseline run
+LOAD_STEP_OHM = 8.0
 
 # Switch copies: drain and gate held, current drawn out of the source at two levels
 SWITCH_DRAIN = 0.9
@@ -145,69 +142,14 @@ def polarity_runs(stem, parameters):
     return [(pos, parameters | {"polarity": 1}), (neg, parameters | {"polarity": -1})]
 
 
-def phasor_pair(folder, stem, vector, frequency):
-    waves_ = [waves.read(folder / name, [vector]) for name in pair_files(stem)]
-    return [tones.tone(wave["time"], wave[vector], frequency, START, START + WINDOW) for wave in waves_]
-
-
-def gm_coefficients(folder, netlist):
-    """Common-mode IM2 current drawn out of the quad per A^2, and the Gm's gm at the tones."""
-    lets = ["let vrf = v(rfp,rfn)", "let icm = -(i(vmp) + i(vmn)) / 2", "let idiff = -(i(vmp) - i(vmn))"]
-    control = command.transients(polarity_runs("gm_tones", {}), lets, ["vrf", "icm", "idiff"])
-    command.ngspice(folder, command.deck(folder, "im2_gm.sp", "im2_gm", netlist=netlist, control=control))
-    pos, neg = (waves.read(folder / name, ["vrf", "icm", "idiff"]) for name in pair_files("gm_tones"))
-    level = np.mean([abs(tones.tone(pos["time"], pos["vrf"], f, START, START + WINDOW)) for f in TONES])
-    gm = np.mean([abs(tones.tone(pos["time"], pos["idiff"], f, START, START + WINDOW))
-                  for f in TONES]) / level
-    current = [tones.tone(w["time"], w["icm"], IM2_HZ, START, START + WINDOW) for w in (pos, neg)]
-    even, _ = im2.even_odd(*current)
-    return even / level**2, gm, level
-
-
-def quad_coefficients(folder, netlist, gm, load_ohm):
-    """Conversion of common-mode current by a load or a gate step, the IM2 that the quad makes of
-    the RF current itself with a width, gate or load step, and the quad's gain."""
-    base = {"side": gm["side_a"], "ro": gm["ro_ohm"], "co": gm["co_f"], "step3": 0.0,
-            "wscale3": 1.0, "rstep": 1e-3}
-    cm = base | {"icm": CM_PEAK, "itone": 0.0}
-    two = base | {"icm": 0.0, "itone": TONE_PEAK}
-    runs = (polarity_runs("cm_base", cm) + polarity_runs("cm_load", cm | {"rstep": LOAD_STEP * load_ohm})
-            + polarity_runs("cm_gate", cm | {"step3": GATE_STEP}) + polarity_runs("tone_base", two)
-            + polarity_runs("tone_width", two | {"wscale3": 1 + WIDTH_STEP})
-            + polarity_runs("tone_gate", two | {"step3": GATE_STEP})
-            + polarity_runs("tone_load", two | {"rstep": LOAD_STEP * load_ohm}))
-    lets = ["let vif = v(ifp,ifn)", "let icm = (i(vmp) + i(vmn)) / 2", "let irf = (i(vmp) - i(vmn)) / 2"]
-    control = command.transients(runs, lets, ["vif", "icm", "irf"])
-    command.ngspice(folder, command.deck(folder, "im2_quad.sp", "im2_quad", netlist=netlist,
-                                         control=control))
-
-    # common-mode injection: the odd part over the injection's polarity is the response
-    drawn = yield_fit.odd_part(*phasor_pair(folder, "cm_base", "icm", IM2_HZ))
-    response = {stem: yield_fit.odd_part(*phasor_pair(folder, stem, "vif", IM2_HZ))
-                for stem in ("cm_base", "cm_load", "cm_gate")}
-    s_r = yield_fit.coefficient(response["cm_base"], response["cm_load"], LOAD_STEP, drawn)
-    s_vt = yield_fit.coefficient(response["cm_base"], response["cm_gate"], GATE_STEP, drawn)
-
-    # two tones drawn out of the sources: the RF current a side stands for gm A / 2
-    pos = waves.read(folder / "tone_base_pos.txt", ["vif", "irf"])
-    side_tone = np.mean([abs(tones.tone(pos["time"], pos["irf"], f, START, START + WINDOW)) for f in TONES])
-    equivalent = 2 * side_tone / gm["gm_s"]
-    im2_of = {stem: yield_fit.even_part(*phasor_pair(folder, f"tone_{stem}", "vif", IM2_HZ))
-              for stem in ("base", "width", "gate", "load")}
-    drive = equivalent**2
-    direct = {"c_beta": yield_fit.coefficient(im2_of["base"], im2_of["width"], WIDTH_STEP, drive),
-              "c_vt": yield_fit.coefficient(im2_of["base"], im2_of["gate"], GATE_STEP, drive),
-              "c_r": yield_fit.coefficient(im2_of["base"], im2_of["load"], LOAD_STEP, drive)}
-    if_tone = np.mean([abs(tones.tone(pos["time"], pos["vif"], abs(f - LO_HZ), START, START + WINDOW))
-                       for f in TONES])
-    return s_r, s_vt, direct, if_tone / (2 * side_tone)
-
-
 def mixer_steps(folder, netlist):
-    """Whole mixer with mismatch off: baseline, M3, Gm gate and both stepped, polarity pairs."""
-    steps = {"base": {"step3": 0.0, "stepgm": 0.0}, "m3": {"step3": GATE_STEP, "stepgm": 0.0},
-             "gm": {"step3": 0.0, "stepgm": GM_STEP}, "both": {"step3": GATE_STEP, "stepgm": GM_STEP}}
-    runs = [run for stem, parameters in steps.items() for run in polarity_runs(f"mixer_{stem}", parameters)]
+    """Whole mixer with mismatch off: the baseline and one step at a time, polarity pairs."""
+    steps = {"base": {}, "m3": {"step3": GATE_STEP}, "gm": {"stepgm": GM_STEP},
+             "both": {"step3": GATE_STEP, "stepgm": GM_STEP}, "load": {"rstep": LOAD_STEP_OHM},
+             "width": {"wscale3": 1 + WIDTH_STEP}}
+    nothing = {"step3": 0.0, "stepgm": 0.0, "rstep": 1e-3, "wscale3": 1.0}
+    runs = [run for stem, parameters in steps.items()
+            for run in polarity_runs(f"mixer_{stem}", nothing | parameters)]
     lets = ["let vrf = v(rfp,rfn)", "let vif = v(ifp,ifn)", "let vlo = v(xdut.gp,xdut.gn)",
             "let drop = v(vdd) - (v(ifp) + v(ifn)) / 2",
             "let iload = (@n.xdut.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]"
@@ -215,7 +157,7 @@ def mixer_steps(folder, netlist):
     vectors = ["vrf", "vif", "vlo", "drop", "iload"]
     control = command.transients(runs, lets, vectors)
     command.ngspice(folder, command.deck(folder, "im2_mixer.sp", "im2_mixer", netlist=netlist,
-                                         mixer=True, control=control), minutes=30)
+                                         mixer=True, control=control), minutes=40)
     pairs = {}
     for stem in steps:
         drawn, reversed_ = (im2.Run(waves.read(folder / name, vectors), TONES, LO_HZ, START, WINDOW)
@@ -251,26 +193,29 @@ def main():
     (folder / netlist).write_text(im2_variant.variant((folder / "cells.spice").read_text()))
 
     gm = gm_block(folder, netlist)
-    k_cm, gm_tones, level = gm_coefficients(folder, netlist)
     pairs, shift, expected, load_ohm = mixer_steps(folder, netlist)
-    s_r, s_vt, direct, z_conv = quad_coefficients(folder, netlist, gm, load_ohm)
 
     # known answer of the M3 step, with the ratio recorded at this corner
     ratio = shift / expected
     yield_fit.check_known_answer(shift, expected, ratios[corner], tolerance=KNOWN_ANSWER_TOLERANCE)
 
     area = pairs["base"].rf_vpk ** 2
+    base = pairs["base"].im2
+
+    def change(stem, step):
+        return yield_fit.coefficient(base, pairs[stem].im2, step, area)
+
     coefficients = {
-        "c0": pairs["base"].im2 / area,
-        "c_r": k_cm * s_r + direct["c_r"],
-        "c_vt": k_cm * s_vt + direct["c_vt"],
-        "c_beta": direct["c_beta"],
-        "c_gm": yield_fit.coefficient(pairs["base"].im2, pairs["gm"].im2, GM_STEP, area),
-        "c_prod": yield_fit.product_coefficient(pairs["base"].im2, pairs["m3"].im2, pairs["gm"].im2,
+        "c0": base / area,
+        "c_r": change("load", LOAD_STEP_OHM / load_ohm),
+        "c_vt": change("m3", GATE_STEP),
+        "c_beta": change("width", WIDTH_STEP),
+        "c_gm": change("gm", GM_STEP),
+        "c_prod": yield_fit.product_coefficient(base, pairs["m3"].im2, pairs["gm"].im2,
                                                 pairs["both"].im2, GATE_STEP, GM_STEP) / area,
     }
-    gain = gm["gm_s"] * z_conv
-    c_vt_mixer = yield_fit.coefficient(pairs["base"].im2, pairs["m3"].im2, GATE_STEP, area)
+    gain = 10 ** (pairs["base"].gain_db / 20)
+
     # Half the side's current goes to the bleed, the rest through the switches.
     deviations, overdrives = sigmas(folder, gm["side_a"] / 2, gm["side_a"])
     p5, samples = yield_fit.yield_p5(coefficients, deviations, gain, seed=int(seed), count=MODEL_SAMPLES)
@@ -281,20 +226,16 @@ def main():
     command.report([
         ("iip2_p5_dbm", p5),
         ("iip2_matched_dbm", yield_fit.iip2_dbm(gain, np.array([coefficients["c0"]]))[0]),
-        ("gain_model_db", 20 * math.log10(gain)),
-        ("gain_mixer_db", pairs["base"].gain_db),
+        ("gain_db", pairs["base"].gain_db),
         ("offset_step_ratio", ratio),
         ("offset_step_recorded", ratios[corner]),
+        ("load_ohm", load_ohm),
         *[(f"{name}_abs", abs(value)) for name, value in coefficients.items()],
         *[(f"{name}_deg", math.degrees(np.angle(value))) for name, value in coefficients.items()],
         ("sigma_vt_pair_mv", 1e3 * deviations["sigma_vt_pair"]),
         ("sigma_beta_pair_pct", 100 * deviations["sigma_beta_pair"]),
         ("sigma_gm_pair_mv", 1e3 * deviations["sigma_gm_pair"]),
         ("sigma_r_pair_pct", 100 * deviations["sigma_r_pair"]),
-        ("c_vt_mixer_abs", abs(c_vt_mixer)),
-        ("c_vt_mixer_deg", math.degrees(np.angle(c_vt_mixer))),
-        ("k_cm_ma_per_v2", 1e3 * abs(k_cm)),
-        ("gm_tones_ms", 1e3 * gm_tones),
     ])
 
 

@@ -1,4 +1,4 @@
-* kokanee-quad two-tone IM2 of the whole mixer with mismatch off, with steps on M3 and M1
+* kokanee-quad two-tone IM2 of the whole mixer with mismatch off, one device stepped at a time
 .include ../spice/km_mixer.spice
 .param polarity=1
 

@@ -26,6 +26,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import iip2_yield  # noqa: E402
 from command import ngspice, values  # noqa: E402
 from doc.plots import read_seed_table  # noqa: E402
+from iip2_mc import commit  # noqa: E402
 from measure import yield_fit  # noqa: E402
 
 CONFIG = "benches/schematic.toml"
@@ -185,8 +186,9 @@ def write_doc(results, cpu_minutes):
     text = ("Each seed of the transistor Monte Carlo (doc/iip2_mc.rst, schematic) is predicted by "
             "the model from that seed's own draws, read back by the iip2_readback deck at the same "
             "seed on the same schematic netlist. The model's coefficients come from one iip2_yield "
-            "run on that schematic at the corner. Offsets are in the sense of a positive gate step "
-            f"on M3, M6 and M1. The whole comparison took {cpu_minutes:.1f} CPU minutes.")
+            f"run on that schematic at the corner, at commit {commit()}. Offsets are in the sense "
+            "of a positive gate step on M3, M6 and M1, the steps that measured the coefficients. "
+            f"The whole comparison took {cpu_minutes:.1f} CPU minutes.")
     lines += textwrap.fill(text, width=95).splitlines() + [""]
     for corner, (rows, commands) in results.items():
         heading = f"Seeds at {corner}"
