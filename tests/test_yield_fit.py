@@ -323,7 +323,8 @@ def test_known_answer_refuses(shift, expected):
 
 def test_recorded_ratios_of_the_record():
     text = (ROOT / "doc" / "offset_step.rst").read_text()
-    assert yield_fit.recorded_ratios(text) == {"tt": 1.50, "ss_cold": 1.59, "ff_cold": 1.54}
+    assert yield_fit.recorded_ratios(text) == {"tt": 1.50, "ss_cold": 1.59, "ss_hot": 1.39,
+                                               "ff_cold": 1.54, "ff_hot": 1.42}
 
 
 @pytest.mark.parametrize("name, message", [
