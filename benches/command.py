@@ -17,7 +17,7 @@ ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) a
                     r"no such vector|unable to open|undefined parameter|"
                     r"too (few|many) parameters for subcircuit|could not find|"
                     r"is not a valid .* line", re.I | re.M)
-VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER_PATTERN}|nan|-?inf)\s*$", re.M | re.I)
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER_PATTERN}|[+-]?nan|[+-]?inf)\s*$", re.M | re.I)
 
 
 class RunError(RuntimeError):

@@ -1,5 +1,6 @@
 """Gain and compression parameters of the real-number model from block figures."""
 
+import cmath
 import math
 
 import numpy as np
@@ -39,10 +40,11 @@ def switching_window(v_lo, b1):
     """The v_sw at which a sine LO of differential peak v_lo gives the fundamental b1."""
     if not (math.isfinite(v_lo) and v_lo > 0):
         raise FitError(f"LO amplitude must be positive, got {v_lo!r}")
-    if not 0 < b1 < fundamental(1e4):
-        raise FitError(f"a switching fundamental of {b1:.4g} is outside what a square-law pair "
-                       f"gives (0 to {HARD_SWITCH_B1:.4g})")
+    # The bracket's top overshoots 4/pi by the sum's own error, so 4/pi bounds it too.
     low, high = 1e-3, 1e4
+    if not (0 < b1 < HARD_SWITCH_B1 and fundamental(low) < b1 < fundamental(high)):
+        raise FitError(f"a switching fundamental of {b1:.4g} is outside what a square-law pair "
+                       f"gives ({fundamental(low):.4g} to {HARD_SWITCH_B1:.4g})")
     for _ in range(200):
         middle = math.sqrt(low * high)
         if fundamental(middle) < b1:
@@ -66,6 +68,8 @@ def third_order(level_small, gm_small, level_large, gm_large):
 def resistance_and_pole(impedance, frequency):
     """Resistance and corner of a resistor with a capacitor across, from one complex impedance."""
     impedance = complex(impedance)
+    if not cmath.isfinite(impedance):
+        raise FitError(f"impedance at {frequency!r} Hz is {impedance}")
     if not (math.isfinite(frequency) and frequency > 0) or impedance == 0:
         raise FitError(f"no impedance at {frequency!r} Hz")
     admittance = 1 / impedance
@@ -87,6 +91,8 @@ def corner_parameters(gm_s, z_conv_ohm, v_lo_v, lo_pin_v, z_if_ohm, f_test_hz, i
     for name, value in positive.items():
         if not (math.isfinite(value) and value > 0):
             raise FitError(f"{name} must be positive, got {value!r}")
+    if not math.isfinite(a3_per_v2):
+        raise FitError(f"a3_per_v2 must be finite, got {a3_per_v2!r}")
     r_eff, f_if = resistance_and_pole(complex(z_if_ohm) / 2, f_test_hz)
     if r_eff >= HALF_IF_OHM:
         raise FitError(f"IF resistance {r_eff:.4g} ohm a side is not below half the IF resistor")
