@@ -143,7 +143,7 @@ def load_mismatch(draws):
 
 def run_corner(corner, samples, jobs):
     out = ROOT / "build" / "model_check" / corner
-    commands = [simulate("iip2_yield", corner, 1, 1, out / "yield"),
+    commands = [simulate("iip2_yield", corner, 2, 2, out / "yield"),
                 simulate("iip2_readback", corner, samples, jobs, out / "readback")]
     coefficients, rest = read_model(out / "yield" / "spec" / "iip2_yield" / f"{corner}_sample_1" / "im2_model.txt")
     folders = {seed: out / "readback" / "spec" / "iip2_readback" / f"{corner}_sample_{seed}"

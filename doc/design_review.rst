@@ -34,9 +34,11 @@ First review
        offsets.
      - high
      - Steps go on M3 alone, in a variant written from the netlist (benches/step_variant.py).
-       The model will write the product with Voff_A + Voff_B.
-     - make offset-step at tt, below. The IM2 fit test on synthetic phasors comes with
-       iip2_yield, which is not built yet.
+       The model writes the product with Voff_A + Voff_B.
+     - make offset-step at every corner, below. iip2_yield fails its run unless the M3 step
+       moves the IF offset by the recorded ratio within 15 % (1.74 against 1.59 at ss_cold,
+       1.48 against 1.39 at ss_hot on the extracted core). tests/test_yield_fit.py fits
+       synthetic phasors, the product term included
    * - 3
      - The plan did not say how rows 2 and 3 reach extracted netlists or where DRC and LVS
        are judged.
@@ -70,13 +72,16 @@ First review
      - The model gets an s_beta term from a width step on M3 alone. The budget's quad rule
        holds this term to +51 dBm at both slow corners. It found that L matters little here,
        since a longer L also raises Id/gm, and chose 40 um by 0.18 um.
-     - iip2_yield and its model-against-transistor target, not built yet
+     - iip2_yield takes c_beta from a 2 % width step on M3 alone in the whole mixer with
+       mismatch off: 0.10 and 0.21 V/V^2 at ss_cold and ss_hot. make model-check compares the
+       model with the transistor seeds (doc/model_check.rst)
    * - 7
      - The CML could not reach the needed V_LO at res bcs through a 1 pF coupling cap.
      - low
      - 3 mA CML into about 250 ohm, 2 pF output coupling (cap_cmim 36.5 um square). The
        budget computes V_LO at res bcs.
-     - make budget: 0.32 V per gate at res bcs (ff_cold). model_gain's LO-buffer run is not built yet
+     - make budget: 0.32 V per gate at res bcs (ff_cold). model_gain's quad run, with km_lobuf
+       driving the quad: 557 to 611 mV of gp - gn peak over the five corners
    * - 8
      - With both LO couplings AC, every frozen LO phase of a .noise run is balanced, so
        the source term vanishes.
@@ -111,7 +116,8 @@ Second review
      - high
      - iip2_yield will run its baseline at each corner with mismatch off and add that IM2
        phasor to the model sum as a constant before drawing the samples.
-     - Not built yet. The rule is an open item (iip2_baseline_constant).
+     - iip2_yield: c0 from the whole mixer with mm_ok=0 on every device, +67.9 dBm at
+       ss_cold and +57.4 dBm at ss_hot on the extracted core
    * - 2
      - Extracted devices split into segments get independent mismatch draws, so beta
        mismatch and the IF offset read smaller than the schematic's single devices, about
@@ -122,15 +128,16 @@ Second review
        from unsplit schematic devices.
      - signoff/kokanee_schematic.toml gates conv_gain_tt (8.98 dB) and dc_offset (6.70 mV at
        3 sigma) on the schematic in CI. The merged extraction draws one mismatch sample a
-       device, as the schematic does (9.03 mV at 3 sigma). The sigma rule for iip2_yield
-       stays an open item (schematic_gate_kept)
+       device, as the schematic does (9.03 mV at 3 sigma). iip2_yield takes its sigmas from
+       40 copies of each pair drawn at the schematic's sizes as unsplit devices
    * - 3
      - Single-device steps cannot separate the product coefficient c_prod from the
        first-order Gm term.
      - medium
      - A run with a Gm gate and M3 stepped together, mismatch off, gives c_prod as the
        combined change less the two single changes, divided by both steps.
-     - Not built yet. The rule is an open item (c_prod_combined_step).
+     - iip2_yield: c_prod 134 and 71 V/V^2 per V^2 at ss_cold and ss_hot.
+       tests/test_yield_fit.py holds a product term that single steps cannot show
 
 Review of the first cut
 -----------------------
@@ -207,10 +214,14 @@ Review of the first cut
    * - R8
      - The model's IM2 coefficients were to come from whole-mixer variants, not from blocks.
      - medium
-     - k_cm now comes from km_gm with km_bias into the quad's input impedance. The other
-       coefficients come with the model.
-     - make budget: k_cm 0.61 and 0.34 mA/V^2 at ss_cold and ss_hot. The model is not built
-       yet
+     - Built from blocks first, then taken back. The block runs read the IM2 of a VT step on
+       M3 ten times too low at ss_cold, because the Gm pair turns the quad's source swing back
+       into current and neither block sees it (failure note "IM2 coefficients from separate
+       blocks"). The IM2 coefficients come from single-device steps of the whole mixer with
+       mismatch off, and the gain, compression, LO and feedthrough parameters from the block
+       runs of model_gain. The departure is an open item (im2_from_blocks).
+     - model_gain in CI, every corner within 0.14 dB. iip2_yield in CI: +54.1 dBm at ss_cold
+       and +48.4 dBm at ss_hot, the lower seed of each
    * - R9
      - An extracted netlist with one device a finger would run about 8 times slower.
      - medium
@@ -227,7 +238,8 @@ Review of the first cut
      - The beta term is its own line and the offset paths take VT alone, both paths carry the
        IF share, and one rppd sigma read from the kit serves every line (0.32 % a resistor for
        4 um by 6 um).
-     - tests/test_budget.py
+     - tests/test_budget.py. iip2_yield draws dVT and dbeta/beta apart, from each copy
+       measured at two currents
 
 Known answer of the offset step
 -------------------------------
@@ -237,7 +249,8 @@ V_LO). ``make offset-step`` puts a 10 mV DC source in series with the gate of M3
 variant written by benches/step_variant.py from the netlisted km_quad) and compares the
 change of the IF offset with that answer, the drop taken as the mean load drop, the load as
 the drop over the load current of the same run, and V_LO as half the gp-gn tone. On the
-schematic with the 60 um quad the ratio is 1.50 at tt, 1.59 at ss_cold and 1.54 at ff_cold.
+schematic with the 60 um quad the ratio is 1.50 at tt, 1.59 at ss_cold, 1.39 at ss_hot, 1.54
+at ff_cold and 1.42 at ff_hot.
 
 The excess comes from the capacitance on the quad sources. With 300 fF more on cp and cn,
 a bench-only addition in the same run, the ratio grows to 2.12 at tt. Taken as linear in the

@@ -11,6 +11,8 @@ CORNER_KEYS = ["gm_s", "a3_per_v2", "i_sw_a", "lo_gain", "v_lo_v", "v_sw_v", "r_
 IM2_KEYS = ["c0", "c_r", "c_vt", "c_beta", "c_gm", "c_prod"]
 SAMPLE_KEYS = ["dr_rel", "dvt_v", "dbeta_rel", "vos_gm_v", "voff_a_v", "voff_b_v"]
 HARD_SWITCH_B1 = 4 / math.pi
+# V_LO over v_sw of the sharpest pair that the fit gives
+SHARPEST_RATIO = 20.0
 # half the 10 kohm IF resistor, seen by each side
 HALF_IF_OHM = 5e3
 
@@ -98,6 +100,14 @@ def corner_parameters(gm_s, z_conv_ohm, v_lo_v, lo_pin_v, z_if_ohm, f_test_hz, i
         raise FitError(f"IF resistance {r_eff:.4g} ohm a side is not below half the IF resistor")
     response = 1 / math.sqrt(1 + (if_hz / f_if) ** 2)
     b1 = 2 * z_conv_ohm / (r_eff * response)
+
+    # A quad run that converts more than a pair twenty times sharper than its LO would is
+    # taken as that sharp, with the IF resistance raised to match. The 40 MHz test then
+    # reads a little low, because the switches' drains load the IF less when they switch hard.
+    sharpest = fundamental(SHARPEST_RATIO)
+    if b1 > sharpest:
+        r_eff *= b1 / sharpest
+        b1 = sharpest
     return {
         "gm_s": gm_s,
         "a3_per_v2": a3_per_v2,

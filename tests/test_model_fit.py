@@ -140,6 +140,18 @@ def test_corner_parameters_known_answer(v_sw):
     assert corner["vcm_if_v"] == 0.85
 
 
+def test_corner_parameters_past_hard_switching():
+    # 2 % more conversion than hard switching: the sharpest pair, and the IF resistance raised
+    given = inputs(0.25)
+    response = 1 / math.sqrt(1 + (IF_HZ / F_IF) ** 2)
+    given["z_conv_ohm"] = 1.02 * 0.5 * (4 / math.pi) * R_EFF * response
+    corner = model_fit.corner_parameters(**given)
+    assert corner["v_sw_v"] == pytest.approx(V_LO / model_fit.SHARPEST_RATIO, rel=1e-6)
+    gain = 0.5 * model_fit.fundamental(V_LO / corner["v_sw_v"]) * corner["r_eff_ohm"] * response
+    assert gain == pytest.approx(given["z_conv_ohm"], rel=1e-6)
+    assert corner["r_eff_ohm"] > 1.02 * R_EFF
+
+
 @pytest.mark.parametrize("name", ["gm_s", "z_conv_ohm", "v_lo_v", "lo_pin_v", "i_sw_a", "vcm_v",
                                   "k_src", "f_test_hz"])
 @pytest.mark.parametrize("value", [-1.0, float("nan")])

@@ -1,0 +1,245 @@
+kokanee-quad datasheet
+======================
+
+kokanee-quad is a double-balanced CMOS down-conversion mixer for the 2.4 GHz zero-IF receiver
+of a low-power radio, on IHP SG13G2 sg13_lv devices. It takes RF from a 100 ohm differential
+source and the LO as a 2.44 GHz sine, and delivers the baseband IF into 10 kohm and 2 pF a pin.
+Even-order products land in baseband in a zero-IF receiver, so its main figure is the IIP2
+under device mismatch at the low supply. The quad, the LO swing and the load drop are sized
+from an error budget built on the kit's mismatch sigmas.
+
+Block diagram
+-------------
+
+::
+
+                       vdd
+                        |
+   lop, lon --> [km_lobuf] -- gp, gn (AC-coupled, biased at v_locm) --+
+                                                                       v
+   rfp, rfn --> [km_gm] -- cp, cn ------------------------------> [km_quad] --> ifp, ifn
+                  ^                                                   ^     rppd loads,
+                  | nb_tail, v_rfcm               pb_bleed (bleed)    |     1 pF IF filter
+   iref -----> [km_bias] ---------------------------------------------+
+                        |        nb_lo, v_licm, v_locm to km_lobuf
+                       vss
+
+km_gm is an rsil-degenerated NMOS pair on one tail device, 1.5 mA a side, with 3 pF cap_cmim
+input coupling. km_quad holds the four 60 um by 0.18 um switches, a PMOS bleed that takes half
+of each side's current, rppd loads of 4 um by 6 um and a 1 pF cap_cmim across the IF. km_lobuf
+is one CML stage with rppd loads, AC-coupled onto the quad gates. km_bias mirrors the 20 uA
+reference into every tail and builds the replica levels, all open-loop, so there is no loop to
+stabilise and nothing to start.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - iref
+     - input
+     - 20 uA reference current into the bias mirror
+   * - rfp, rfn
+     - input
+     - RF, AC-coupled inside, from a 100 ohm differential source
+   * - lop, lon
+     - input
+     - LO, 2.44 GHz sine, 400 mV differential peak through 50 ohm a side
+   * - ifp, ifn
+     - output
+     - IF, into 10 kohm across and 2 pF from each pin to vss
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -20 C
+     - worst case
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 85 C
+     - worst case
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - -20 C
+     - best case
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 85 C
+     - best case
+
+Gain is the differential voltage gain from RF at 2.445 GHz to IF at 5 MHz, referred to the
+RF pins. IIP2 uses equal tones at 2.460 and 2.465 GHz and is referred to 100 ohm. Offsets are
+untrimmed. The supply current is 7.47 mA at tt.
+
+Performance
+-----------
+
+Every figure below comes from ``signoff run`` as CI runs it. "Extracted" means km_gm and
+km_quad simulated from their layouts (capacitance only) with km_bias and km_lobuf as
+schematics (signoff/kokanee.toml). "Schematic" means every block as a schematic with estimated
+wire loads (signoff/kokanee_schematic.toml). "Model" means the real-number model's Monte Carlo,
+whose sigmas come from transistor copies and whose coefficients come from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Worst margin
+     - Where
+   * - Conversion gain at typical
+     - at least 8 dB
+     - 8.98 dB
+     -
+     -
+     -
+     -
+     - 0.98 dB
+     - schematic
+   * - Conversion gain
+     - at least 5 dB
+     - 8.81 dB
+     - 9.94 dB
+     - 7.96 dB
+     - 9.35 dB
+     - 7.62 dB
+     - 2.62 dB
+     - extracted
+   * - Input 1 dB compression, differential peak
+     - at least 100 mV
+     - 151.9 mV
+     - 126.0 mV
+     - 151.3 mV
+     - 143.0 mV
+     - 187.8 mV
+     - 26.0 mV
+     - extracted
+   * - IF DC offset, mean +/- 3 sigma, 50 seeds
+     - within 25 mV
+     -
+     - 6.70 mV
+     -
+     -
+     -
+     - 18.3 mV
+     - schematic
+   * - IIP2, 5th percentile of 2,000 model samples, two seeds
+     - at least +35 dBm
+     -
+     - +54.1 dBm
+     - +48.4 dBm
+     -
+     -
+     - 13.4 dB
+     - model
+   * - IIP2 stretch goal
+     - at least +45 dBm
+     -
+     - +54.1 dBm
+     - +48.4 dBm
+     -
+     -
+     - 3.4 dB
+     - model
+   * - Supply current
+     - at most 10 mA
+     - 7.47 mA
+     -
+     -
+     -
+     -
+     - 2.53 mA
+     - extracted
+   * - DSB noise figure, an estimate from .noise
+     - at most 12 dB (stretch)
+     - 5.60 dB
+     -
+     -
+     -
+     -
+     - 6.40 dB
+     - extracted
+   * - Model gain less transistor gain, magnitude
+     - at most 0.5 dB
+     - 0.058 dB
+     - 0.139 dB
+     - 0.070 dB
+     - 0.001 dB
+     - 0.098 dB
+     - 0.361 dB
+     - model against extracted
+
+With the core extracted the IF offset reads 9.03 mV at 3 sigma (mean -1.10 mV, sigma 2.64 mV),
+and the transistor Monte Carlo of IIP2 on the schematic (``make iip2-mc``, 20 seeds a corner,
+doc/iip2_mc.rst) reads +51.1 dBm at ss_cold and +50.3 dBm at ss_hot at the 5th percentile.
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise: the Gm
+side at 2.445 GHz into the quad's input, folded by the LO, and the quad and loads at 5 MHz at 16
+LO phases set on the quad gates.
+
+The main curves
+---------------
+
+.. image:: gain_compression.png
+
+Conversion gain against the RF level at each corner, from the compression bench's four levels in
+``signoff run signoff/kokanee.toml`` (extracted core). Each corner's 1 dB point is marked.
+
+.. image:: if_offset.png
+
+IF offset of the 50 seeded samples at ss_cold on the schematic (``signoff sim
+signoff/kokanee_schematic.toml dc_offset --samples 50``, the dc_offset row's own bench).
+
+.. image:: iip2_distribution.png
+
+IIP2 of the 2,000 model samples of each iip2_yield run (``signoff sim signoff/kokanee.toml
+iip2_yield --corner ss_cold,ss_hot --samples 2``, extracted core) beside the 20 transistor seeds of
+``make iip2-mc`` (schematic).
+
+Layout
+------
+
+km_gm (134.6 by 52.6 um) and km_quad (29.0 by 74.1 um) are drawn in Magic Tcl, common-centroid
+with dummies, clean in the kit's DRC and in LVS (doc/layout.rst). km_bias and km_lobuf are not
+drawn yet.
+
+.. image:: km_gm_layout.png
+
+.. image:: km_quad_layout.png
+
+The model
+---------
+
+model/km_mixer.sv carries the gain, compression, DC feedthrough, gain loss from offset and IM2
+of a mismatch sample, with per-corner parameters from the sign-off benches (doc/model.rst).

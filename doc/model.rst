@@ -1,0 +1,273 @@
+Real-number model
+=================
+
+model/km_mixer.sv is the mixer as the receiver team simulates it on chip: a SystemVerilog
+module with real ports, run in Icarus Verilog, that takes its parameters per corner from a
+file written by the sign-off benches. It carries the conversion gain, the compression, the
+DC feedthrough of the switches, the gain loss from switch offset and the IM2 of a mismatch
+sample. Its conversion gain is held within 0.5 dB of the transistors at every corner by the
+model_gain row, and its Monte Carlo gives the IIP2 yield row.
+
+Equations
+---------
+
+The model steps every 1 ps from its present inputs. With v_rf = rfp - rfn:
+
+- The Gm gives i_d = gm_s v_rf (1 - a3 v_rf^2), clipped at 2 i_sw, where one side's switch
+  current reaches zero.
+- Each switch pair steers its current with the square-law characteristic
+  s = x sqrt(2 - x^2) for |x| < 1, x = lo_gain (lop - lon) / v_sw, and sign(x) beyond.
+- The commutated current is scaled by the gain loss from the offsets of both pairs, the mean
+  of cos(asin(Voff / V_LO)) (Wang and Wong, Effects of Mismatch on CMOS Double-Balanced
+  Mixers, Section III.B), and the DC feedthrough i_ft = -k_src i_sw (2 / pi) (Voff_A - Voff_B)
+  / V_LO is added.
+- The IM2 of the sample is |c| v_rf^2, with c the phasor sum
+  c0 + c_r dR/R + c_vt dVT_diff + c_beta d(dbeta/beta) + c_gm Vos_gm + c_prod Vos_gm (Voff_A + Voff_B).
+- The IF voltage is r_eff times the current, plus the IM2, through a one-pole network at f_if.
+
+For a small RF tone the gain is (1/2) b1 gm_s r_eff, with b1 the fundamental of s over one LO
+period, 4/pi for hard switching. Only the magnitude of c is modelled, since IIP2 depends on it
+alone. Above an RF peak of about 1 / sqrt(3 a3) the cubic turns back, and the clip hides that
+only up to about 360 mV at tt, so the model is not meant for larger inputs.
+
+Ports and parameters
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - rfp, rfn
+     - input real
+     - RF pin voltages (V)
+   * - lop, lon
+     - input real
+     - LO pin voltages (V)
+   * - ifp, ifn
+     - output real
+     - IF pin voltages (V), vcm_if_v plus and minus half the IF voltage
+
+The file is named by the plusarg ``+km_mixer_params=FILE``, one ``name value`` pair a line.
+A missing, unknown or repeated key, a garbled value, a NaN or a parameter out of range stops
+the simulation with $fatal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+     - Taken from
+   * - gm_s, a3_per_v2
+     - transconductance into the quad, and its third-order term
+     - km_gm with km_bias, loaded by km_quad with its gates held at balance: AC at 2.445 GHz,
+       and the fundamental at 20 and 160 mV
+   * - i_sw_a
+     - DC current of one side's switches
+     - the Gm's side current less the bleed, in the quad run
+   * - lo_gain, v_lo_v
+     - LO buffer gain, and the gate swing at the nominal LO
+     - km_lobuf driving km_quad, in the quad run
+   * - v_sw_v
+     - gate voltage that steers a pair fully
+     - solved so that the square-law fundamental gives the quad run's conversion
+   * - r_eff_ohm, f_if_hz
+     - IF resistance of a side and the IF pole
+     - a 40 MHz differential test current into the IF, LO running
+   * - k_src
+     - DC feedthrough over the hard-switching answer
+     - the ratio recorded by ``make offset-step`` at the corner (doc/offset_step.rst)
+   * - vcm_if_v
+     - IF common mode
+     - the quad run
+   * - c0 ... c_prod, re and im
+     - IM2 coefficients
+     - iip2_yield, below
+   * - dr_rel, dvt_v, dbeta_rel, vos_gm_v, voff_a_v, voff_b_v
+     - the mismatch sample
+     - zero for the matched model, drawn by iip2_yield
+
+The quad run is km_quad with its loads and the LO from km_lobuf (both with km_bias), driven
+at cp and cn by bench currents (the Gm's side current and a 50 uA RF tone) through the Gm's
+output impedance as the Gm run measured it. Its conversion is the 5 MHz IF tone per ampere of
+RF current into the quad's sources.
+
+The testbenches
+---------------
+
+``make model-tb`` (part of ``make check``) runs tb/km_mixer_tb.sv, which drives four copies of
+the model and checks its conversion gain at 10 mV, its DC offset with both pairs' offsets set,
+its IM2 with two tones and several terms of different phase, and its compression past the clip
+onset against the same equations worked out in the testbench. tb/km_mixer_reset_tb.sv checks
+that no output is x, z or NaN from time 0, before the first LO edge and with the inputs at 0.
+Each ends with $fatal on a failure, and tests/test_model_tb.py shows that each fails on a wrong
+parameter file.
+
+Conversion gain against the transistors
+---------------------------------------
+
+The model_gain bench fits the parameters from the block runs, runs the model in Icarus with
+the conv_gain stimulus (the RF pin amplitude of the transistor run and the LO pin amplitude
+of the quad run), runs the whole mixer on transistors with the conv_gain deck, and prints the
+difference. The figures below are from ``signoff sim signoff/kokanee.toml model_gain`` at
+each corner, with km_gm and km_quad extracted from their layouts and km_bias and km_lobuf as
+schematics. One corner takes 1.5 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (dB)
+     - Transistors (dB)
+     - Error (dB)
+     - gm_s (mS)
+     - Quad (ohm)
+     - V_LO (mV)
+     - v_sw (mV)
+     - r_eff (ohm)
+     - f_if (MHz)
+     - i_sw (mA)
+   * - tt
+     - 8.864
+     - 8.806
+     - 0.058
+     - 12.79
+     - 216.7
+     - 594
+     - 257
+     - 348
+     - 110
+     - 0.80
+   * - ss_cold
+     - 10.076
+     - 9.937
+     - 0.139
+     - 13.39
+     - 237.8
+     - 599
+     - 133
+     - 376
+     - 97
+     - 0.69
+   * - ss_hot
+     - 8.032
+     - 7.962
+     - 0.070
+     - 11.05
+     - 227.9
+     - 557
+     - 289
+     - 369
+     - 99
+     - 0.76
+   * - ff_cold
+     - 9.353
+     - 9.352
+     - 0.001
+     - 14.57
+     - 201.1
+     - 611
+     - 245
+     - 322
+     - 126
+     - 0.87
+   * - ff_hot
+     - 7.518
+     - 7.616
+     - 0.098
+     - 12.13
+     - 195.7
+     - 572
+     - 335
+     - 320
+     - 126
+     - 0.92
+
+The fitted v_sw is a fit, not a device voltage: at ss_cold it reads 133 mV because the quad
+run's conversion there comes close to hard switching.
+
+IIP2 yield
+----------
+
+The iip2_yield bench runs at ss_cold and ss_hot with two seeds each. It measures the kit's
+sigmas on 40 independent copies of each matched pair (a switch pair of M3's size, a Gm pair of
+M1's size with its rsil, a load pair of XRLP's size), each drawn as one unsplit device of the
+schematic's size, in one ngspice run at the seed. The kit's mm_ok switches every draw of a
+device together, so dVT and dbeta/beta of the switches are separated by measuring each copy at
+two currents, a quarter of and all of the side's switch current, where the offset is
+dVT - (Vov / 2) dbeta/beta. The IM2 coefficients come from the whole mixer with mismatch off
+(mm_ok=0 on every device), each the change of the even part of an RF polarity pair from one
+device stepped: a 10 mV gate step on M3 (c_vt), a 2 % width step on M3 (c_beta), 8 ohm in series
+with the ifp load (c_r), a 5 mV gate step on M1 (c_gm), and M1 and M3 stepped together, whose
+change less the two single changes gives c_prod. The baseline gives c0, so a systematic IM2 of
+the wiring is never cancelled. The M3 step also moves the IF offset, and that shift over the
+hard-switching answer must equal the ratio recorded by ``make offset-step`` at the corner within
+15 %, or the run fails. The ratio is recorded on the schematic, whose source capacitance is an
+estimate, and the extracted core reads 1.74 at ss_cold against 1.59 recorded, and 1.48 at
+ss_hot against 1.39. 2,000 model samples are then drawn with numpy's generator seeded by the
+run's seed, and the bench prints the IIP2 that 95 % of them exceed.
+
+The block decomposition of the plan (k_cm from km_gm, the conversion of common-mode current
+from km_quad) was built first and read the IM2 of a VT step ten times too low at ss_cold.
+doc/failures/im2-block-coefficients.rst gives the figures and the cause.
+
+From ``signoff sim signoff/kokanee.toml iip2_yield --corner ss_cold,ss_hot --samples 2`` on
+the extracted core (one run takes about 7 CPU minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_hot
+   * - 5th percentile of the model's IIP2, seeds 1 and 2
+     - +54.81, +54.07 dBm
+     - +48.44, +49.16 dBm
+   * - IIP2 with mismatch off (c0)
+     - +67.9 dBm
+     - +57.4 dBm
+   * - Conversion gain of the baseline
+     - 9.68 dB
+     - 7.72 dB
+   * - sigma of dVT, switch pair
+     - 2.47, 2.23 mV
+     - 2.59, 2.32 mV
+   * - sigma of dbeta/beta, switch pair
+     - 0.22, 0.21 %
+     - 0.67, 0.60 %
+   * - sigma of Vos, Gm pair
+     - 3.22, 2.57 mV
+     - 3.42, 2.76 mV
+   * - sigma of dR/R, load pair
+     - 0.49, 0.44 %
+     - 0.49, 0.44 %
+   * - abs(c_vt), per volt
+     - 1.68 V/V^2 at 18 degrees
+     - 1.65 V/V^2 at 27 degrees
+   * - abs(c_r)
+     - 0.49 V/V^2 at 47 degrees
+     - 0.98 V/V^2 at 18 degrees
+   * - abs(c_beta)
+     - 0.10 V/V^2 at 161 degrees
+     - 0.21 V/V^2 at 143 degrees
+   * - abs(c_gm), per volt
+     - 0.19 V/V^2
+     - 0.65 V/V^2
+   * - abs(c_prod), per volt squared
+     - 134 V/V^2
+     - 71 V/V^2
+   * - Offset step over the hard-switching answer (recorded)
+     - 1.74 (1.59)
+     - 1.48 (1.39)
+
+The switches' beta sigma from the two-current split reads three times higher at 85 C than at
+-20 C. The split takes the overdrive from the square law on a matched device, which holds less
+well hot, so that figure carries the method's error as well as the kit's.
+
+The model against the transistor seeds
+--------------------------------------
+
+``make model-check`` predicts each seed of ``make iip2-mc`` from that seed's own draws and
+writes doc/model_check.rst. The readback and the comparison are described there. No transistor
+IIP2 is used to fit anything.

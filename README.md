@@ -32,9 +32,10 @@ schematic, so `signoff run signoff/kokanee_schematic.toml` keeps conv_gain_tt an
 gating on the schematic netlists (junction areas from the kit's device models, estimated wire
 loads). The corners are those of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot
 (1.08 V, -20 and 85 C, slow devices, worst-case passives), ff_cold and ff_hot (1.32 V, fast
-devices, best-case passives). The model is not built yet, so the IIP2 row of the
-specification, which is judged on the model, has no figure, and the transistor Monte Carlo
-of IIP2 (`make iip2-mc`) stands beside it as a recorded figure of the schematic.
+devices, best-case passives). The IIP2 row of the specification is judged on the
+real-number model's Monte Carlo (doc/model.rst), and the transistor Monte Carlo of IIP2
+(`make iip2-mc`) stands beside it as a recorded figure of the schematic. The datasheet is
+doc/datasheet.rst.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -44,11 +45,11 @@ of IIP2 (`make iip2-mc`) stands beside it as a recorded figure of the schematic.
 | Input 1 dB compression | at least 100 mV | 126.0 mV worst (126.0 to 187.8) | ss_cold | core extracted |
 | IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 6.70 mV (mean 0.16, sigma 2.18 mV) | ss_cold | schematic (kokanee_schematic) |
 | | | 9.03 mV (mean -1.10, sigma 2.64 mV) | ss_cold | core extracted |
-| IIP2, 5th percentile of the model Monte Carlo | at least +35 dBm | not measured yet | ss_cold, ss_hot | model |
+| IIP2, 5th percentile of the model Monte Carlo (2,000 samples a run, two seeded runs a corner) | at least +35 dBm (stretch +45 dBm) | +54.1 dBm at ss_cold, +48.4 dBm at ss_hot, the lower run of each | ss_cold, ss_hot | model, coefficients from the core extracted |
 | IIP2, transistor Monte Carlo of 20 seeds a corner, recorded by `make iip2-mc` | (judged on the model) | +51.1 dBm (half-normal +50.7) at ss_cold, +50.3 dBm (half-normal +48.6) at ss_hot | ss_cold, ss_hot | schematic |
 | Supply current | at most 10 mA | 7.47 mA | tt | core extracted |
 | DSB noise figure (stretch), an estimate from .noise | at most 12 dB | 5.60 dB | tt | core extracted |
-| Model gain against the transistors | within 0.5 dB | not measured yet | every corner | model |
+| Model gain against the transistors | within 0.5 dB | 0.139 dB worst (0.001 to 0.139) | ss_cold | model against core extracted |
 
 With the core extracted, the conversion gain is 8.81 dB at tt, 9.94 at ss_cold, 7.96 at
 ss_hot, 9.35 at ff_cold and 7.62 at ff_hot, and the 1 dB point is 151.9 mV at tt, 126.0 at
@@ -63,7 +64,7 @@ schematic, which is the floor of the method. With the core extracted the matched
 +64.6 and +57.9 dBm (`make iip2-extracted`, doc/iip2_matched_extracted.rst), above the +55 dBm
 that the wiring may cost. Its IF offset is -1.0 and -0.8 mV there, and the IF cap's bottom
 plate loads ifn with about 5 fF more than ifp, so the wiring adds a systematic IM2 of 1.5 and
-2.5 uV that the model's constant term will carry.
+2.5 uV, which the model carries in its constant term c0 (+67.9 and +57.4 dBm alone).
 
 The IM2 that is left has three sources of similar weight in the worst seeds. The first is the
 IF DC offset acting on the quad's output-side third-order term, about 0.7 to 0.9 uV of IM2 per
@@ -153,9 +154,24 @@ to stabilise and no self-biased circuit to start.
     make check      # the tests, then signoff run on every configuration (what CI runs)
 
 Other targets: `make netlists`, `make budget` (the error budget and its size choices),
-`make offset-step` (the known answer of the offset model at tt, ss_cold and ff_cold, written
-to doc/offset_step.rst), `make iip2-mc`, `make crossings`, and for the drawn core `make layout`,
-`make extract`, `make pictures`, `make crossings-extracted` and `make iip2-extracted`.
+`make offset-step` (the known answer of the offset model at every corner, written to
+doc/offset_step.rst), `make iip2-mc`, `make model-check` (the model's IIP2 against each
+transistor seed, written to doc/model_check.rst), `make model-tb` (the model's testbenches, also
+run by `make check`), `make datasheet-plots` (the datasheet's curves from the sign-off runs),
+`make crossings`, and for the drawn core `make layout`, `make extract`, `make pictures`,
+`make crossings-extracted` and `make iip2-extracted`.
+
+## The model
+
+model/km_mixer.sv is a real-number SystemVerilog model of the whole mixer for the chip's
+simulations in Icarus Verilog, with real ports rfp, rfn, lop, lon, ifp and ifn. It reads
+its parameters from a file named by `+km_mixer_params=FILE`, which the model_gain bench
+writes per corner from block runs (km_gm into the quad's input, km_quad with its loads and
+km_lobuf, each with km_bias). model/km_mixer_run.sv drives it with sines for the benches. The
+iip2_yield bench measures the kit's sigmas on 40 unsplit copies of each matched pair, takes
+the IM2 coefficients from single-device steps of the whole mixer with mismatch off, and draws
+2,000 model samples. doc/model.rst gives the equations, where each parameter comes from, and
+the figures.
 
 ## Layout
 
@@ -186,11 +202,13 @@ configuration under signoff/.
 ## Tools
 
 The project needs ngspice 45, xschem, Magic 8.3 with the kit's Magic setup, a Python with
-the klayout module (PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy and
-pytest, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff
+the klayout module (PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13
+(iverilog and vvp), Python 3 with numpy, pytest and matplotlib, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff
 run` judges every figure against the specification's limits at its corners, and its last line
 is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still
 failing is on the pending list. `make check` runs it on every configuration under signoff/:
-kokanee.toml (every row, core extracted), kokanee_schematic.toml (rows 1 and 4 on the
-schematic, with a planted fault that swaps the quad's gates), and km_gm.toml and km_quad.toml
+kokanee.toml (every row, core extracted, with the model's two rows), kokanee_schematic.toml
+(rows 1 and 4 on the schematic, with two planted faults: the quad's gates swapped, and the
+PMOS copy that feeds the Gm tail drawn with 20 fingers instead of 28, which moves the model's
+gm_s and gain), and km_gm.toml and km_quad.toml
 (DRC, LVS and each block's own row, with a planted layout fault in the quad).
