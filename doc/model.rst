@@ -184,6 +184,15 @@ schematics. One corner takes 1.5 CPU minutes.
      - 126
      - 0.92
 
+The planted fault tests/faults/tail_copy_short.patch draws the PMOS copy that feeds the Gm
+tail reference with 20 fingers instead of 28. It moves the model as it moves the circuit. On the
+schematic at tt (``signoff sim signoff/kokanee_schematic.toml model_gain --corner tt``, on a copy
+with the patch applied, beside the same run without it) gm_s falls from 12.71 to 11.15 mS and
+the switch current from 0.80 to 0.50 mA, and the model's gain falls from 8.92 to 8.08 dB while
+the transistors fall from 8.98 to 7.80 dB. The model's error grows from 0.06 to 0.28 dB, still
+inside the model_gain row, so the fault is aimed at conv_gain_tt, which it fails (7.80 dB
+against 8 dB) in the schematic configuration's faults check.
+
 The fitted v_sw is a fit, not a device voltage: at ss_cold it reads 133 mV because the quad
 run's conversion there comes close to hard switching.
 
