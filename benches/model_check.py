@@ -10,6 +10,7 @@ schematic. No transistor IIP2 enters the model.
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -158,6 +159,10 @@ def run_corner(corner, samples, jobs):
     deck = out / "surrogates.sp"
     deck.write_text(surrogate_deck(header_of(folders[1]), draws, rest["switch_a"], rest["side_a"],
                                    degeneration, fingers))
+    init = out / "readback" / "spice"
+    if not (init / ".spiceinit").is_file():
+        raise RuntimeError(f"no .spiceinit under {init}, which loads the kit's device models")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
     text = ngspice(out, deck)
     names = [f"vgs_{d}s{seed}_{label}" for seed in draws for d in ("m3", "m4", "m5", "m6")
              for label in ("lo", "bal", "hi")] + [f"vg_{d}s{seed}" for seed in draws for d in ("m1", "m2")]

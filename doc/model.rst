@@ -278,5 +278,58 @@ The model against the transistor seeds
 --------------------------------------
 
 ``make model-check`` predicts each seed of ``make iip2-mc`` from that seed's own draws and
-writes doc/model_check.rst. The readback and the comparison are described there. No transistor
-IIP2 is used to fit anything.
+writes doc/model_check.rst. The iip2_readback deck holds the iip2_pair circuit line for line,
+so a seed draws there what it drew in the Monte Carlo, and prints the draws of M1 to M6 and the
+loads' operating point. Each device is measured again as a matched surrogate carrying its own
+draws at the copies run's currents, which gives the seed's offsets as the sigmas are measured.
+The coefficients come from one iip2_yield run on the same schematic at the corner. No
+transistor IIP2 is used to fit anything. The comparison took 23 CPU minutes.
+
+The draws are the Monte Carlo's own. A least-squares line through each seed's load mismatch
+and switch offset difference reproduces the recorded IF offsets of the 20 seeds with a
+correlation of 0.998 at both corners. The IM2 is another matter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - ss_cold
+     - ss_hot
+   * - 5th percentile of the 20 seeds, model
+     - +61.2 dBm
+     - +55.1 dBm
+   * - 5th percentile of the 20 seeds, transistors
+     - +51.1 dBm
+     - +50.3 dBm
+   * - Model Monte Carlo on the schematic, two seeds
+     - +59.0, +60.1 dBm
+     - +53.5, +54.2 dBm
+   * - rms IM2 of the seeds, model and transistors
+     - 1.40 and 3.57 uV
+     - 2.10 and 3.74 uV
+   * - Correlation of the seeds' IIP2, model with transistors
+     - 0.07
+     - 0.34
+   * - Model less transistors, seed by seed
+     - -10.8 to +32.6 dB
+     - -9.2 to +16.4 dB
+
+So the model gets the worst seeds wrong, and its 5th percentile is 10 dB optimistic at ss_cold
+and 5 dB at ss_hot on the schematic. On the extracted core the model reads +54.1 and +48.4 dBm,
+where its baseline c0 carries the wiring's IM2, and no transistor Monte Carlo has been run
+there.
+
+Runs on seed 11 at ss_cold (transistors +47.8 dBm, model +62.7 dBm) show what is missing. The
+kit draws a device's mismatch in netlist order and skips a device with mm_ok=0, so a run with
+mm_ok=0 on the LO buffer alone, the last block of the mixer, keeps every other device's draw.
+The IM2 falls from 9.55 uV to 1.79 uV. With the LO buffer's input pair and tail drawn and its
+loads matched it reads 5.01 uV, and with its loads drawn too 9.56 uV. The model has no term for
+the LO buffer at all. Steps on the mismatch-free schematic mixer show why a first-order term
+would not do: a 5 mV DC offset between gp and gn alone moves the IM2 by 0.15 V/V^2 per volt,
+but together with a 5 mV step on the gate of M1 it adds 191 V/V^2 per V^2 beyond the two single
+changes, and with the 10 mV step on M3 60 V/V^2 per V^2, against 29 for the product of the M1 and
+M3 steps that the model carries. The IM2 of the worst seeds is a product of the LO buffer's
+mismatch with the Gm's, which the model's sum of first-order terms and one product cannot
+carry. The model needs the LO buffer's offset and load mismatch as variables, with their
+products with the Gm offset measured by combined steps, and its sigmas from copies of the LO
+pair and loads. That is an open item (model_lo_buffer).

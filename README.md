@@ -171,7 +171,10 @@ km_lobuf, each with km_bias). model/km_mixer_run.sv drives it with sines for the
 iip2_yield bench measures the kit's sigmas on 40 unsplit copies of each matched pair, takes
 the IM2 coefficients from single-device steps of the whole mixer with mismatch off, and draws
 2,000 model samples. doc/model.rst gives the equations, where each parameter comes from, and
-the figures.
+the figures. `make model-check` predicts each transistor seed of `make iip2-mc` from that
+seed's own draws (doc/model_check.rst): the model's 5th percentile reads 10 dB optimistic at
+ss_cold and 5 dB at ss_hot on the schematic, because it has no term for the LO buffer's
+mismatch, whose product with the Gm's offset sets the worst seeds (an open item).
 
 ## Layout
 
