@@ -65,7 +65,7 @@ def copies_deck(switch, gm, degeneration, load, switch_current):
     lines = ["* kokanee-quad matched pairs as independent unsplit copies, written by benches/iip2_yield.py",
              ".include header.spice",
              f".param isw={low:.6g}",
-             f"vdd vdd 0 {{vdd}}",
+             "vdd vdd 0 {vdd}",
              f"vdsw dsw 0 {SWITCH_DRAIN}",
              f"vgsw gsw 0 {SWITCH_GATE}",
              f"vrl rtop 0 {LOAD_VOLTS}"]

@@ -9,7 +9,6 @@ schematic. No transistor IIP2 enters the model.
 """
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -75,7 +74,7 @@ def surrogate_deck(header, seeds, switch_current, gm_current, degeneration, fing
     """Every seed's M1 to M6 as matched devices carrying their own draws, typed out here."""
     lines = ["* kokanee-quad surrogates of each seed's drawn devices, written by benches/model_check.py",
              *header, f".param isw={switch_current / 4:.6g}",
-             f"vdd vdd 0 {{vdd}}", f"vdsw dsw 0 {iip2_yield.SWITCH_DRAIN}",
+             "vdd vdd 0 {vdd}", f"vdsw dsw 0 {iip2_yield.SWITCH_DRAIN}",
              f"vgsw gsw 0 {iip2_yield.SWITCH_GATE}"]
     lets = {"lo": [], "rest": []}
     for seed, draws in seeds.items():
