@@ -11,8 +11,12 @@ from measure import figures, im2
 SWITCH_PREFIXES = ("sw_lo_a", "sw_lo_b", "sw_hi_a", "sw_hi_b")
 GM_PREFIXES = ("gm_a", "gm_b")
 LOAD_PREFIXES = ("rl_a", "rl_b")
-SIGMA_KEYS = ("sigma_vt_pair", "sigma_beta_pair", "sigma_gm_pair", "sigma_r_pair", "vov_v")
-COEFFICIENT_KEYS = ("c0", "c_r", "c_vt", "c_beta", "c_gm", "c_prod")
+LO_PREFIXES = ("lo_a", "lo_b")
+LO_LOAD_PREFIXES = ("rlo_a", "rlo_b")
+SIGMA_KEYS = ("sigma_vt_pair", "sigma_beta_pair", "sigma_gm_pair", "sigma_r_pair",
+              "sigma_lo_pair", "sigma_lor_pair", "vov_v")
+COEFFICIENT_KEYS = ("c0", "c_r", "c_vt", "c_beta", "c_gm", "c_prod",
+                    "c_lo", "c_lor", "c_lo_gm", "c_lor_gm")
 RECORD_COLUMNS = ["Corner", "Shift (mV)", "Answer (mV)", "Ratio"]
 SAMPLES_HEADER = "iip2_dbm"
 
@@ -71,12 +75,25 @@ def _copies(values, prefix, count):
 def _check_count(values, count):
     if not (isinstance(count, int) and count >= 2):
         raise FitError(f"copy count must be an integer of at least 2, got {count!r}")
-    prefixes = "|".join(SWITCH_PREFIXES + GM_PREFIXES + LOAD_PREFIXES)
+    prefixes = "|".join(SWITCH_PREFIXES + GM_PREFIXES + LOAD_PREFIXES + LO_PREFIXES
+                        + LO_LOAD_PREFIXES)
     extra = sorted(key for key in values
                    if (match := re.fullmatch(rf"(?:{prefixes})_(\d+)", key))
                    and not 1 <= int(match.group(1)) <= count)
     if extra:
         raise FitError(f"copies outside 1 to {count}: {', '.join(extra[:5])}")
+
+
+def _relative_difference(values, prefixes, count):
+    """(a - b) / mean of each copy of a resistor pair."""
+    load = {prefix: _copies(values, prefix, count) for prefix in prefixes}
+    for prefix, resistances in load.items():
+        bad = np.nonzero(resistances <= 0)[0]
+        if bad.size:
+            raise FitError(f"{prefix}_{bad[0] + 1} is not a positive resistance: "
+                           f"{resistances[bad[0]]!r} ohm")
+    side_a, side_b = (load[prefix] for prefix in prefixes)
+    return (side_a - side_b) / ((side_a + side_b) / 2)
 
 
 def _overdrives(values):
@@ -111,18 +128,14 @@ def sigmas(values, count=40):
     """Pair sigmas (sample standard deviation of the copies) and the switch overdrive."""
     vt, beta = pair_offsets(values, count)
     gm = {prefix: _copies(values, prefix, count) for prefix in GM_PREFIXES}
-    load = {prefix: _copies(values, prefix, count) for prefix in LOAD_PREFIXES}
-    for prefix, resistances in load.items():
-        bad = np.nonzero(resistances <= 0)[0]
-        if bad.size:
-            raise FitError(f"{prefix}_{bad[0] + 1} is not a positive resistance: "
-                           f"{resistances[bad[0]]!r} ohm")
-    load_mean = (load["rl_a"] + load["rl_b"]) / 2
+    lo = {prefix: _copies(values, prefix, count) for prefix in LO_PREFIXES}
 
     differences = {"sigma_vt_pair": vt,
                    "sigma_beta_pair": beta,
                    "sigma_gm_pair": gm["gm_a"] - gm["gm_b"],
-                   "sigma_r_pair": (load["rl_a"] - load["rl_b"]) / load_mean}
+                   "sigma_r_pair": _relative_difference(values, LOAD_PREFIXES, count),
+                   "sigma_lo_pair": lo["lo_a"] - lo["lo_b"],
+                   "sigma_lor_pair": _relative_difference(values, LO_LOAD_PREFIXES, count)}
     found = {}
     for name, difference in differences.items():
         found[name] = float(np.std(difference, ddof=1))
@@ -177,13 +190,19 @@ def draw(sigmas, count=2000, *, seed):
     beta_a, beta_b = rng.normal(0, scale["sigma_beta_pair"], (2, count))
     vos_gm = rng.normal(0, scale["sigma_gm_pair"], count)
 
+    # The LO buffer's draws come last so that every earlier key keeps its values at a seed.
+    vos_lo = rng.normal(0, scale["sigma_lo_pair"], count)
+    dr_lo = rng.normal(0, scale["sigma_lor_pair"], count)
+
     half_overdrive = scale["vov_v"] / 2
     return {"dr_rel": dr_rel,
             "dvt_v": vt_a - vt_b,
             "dbeta_rel": beta_a - beta_b,
             "vos_gm_v": vos_gm,
             "voff_a_v": vt_a - half_overdrive * beta_a,
-            "voff_b_v": vt_b - half_overdrive * beta_b}
+            "voff_b_v": vt_b - half_overdrive * beta_b,
+            "vos_lo_v": vos_lo,
+            "dr_lo_rel": dr_lo}
 
 
 def im2_per_a2(coefficients, samples):
@@ -197,7 +216,11 @@ def im2_per_a2(coefficients, samples):
             + c["c_vt"] * samples["dvt_v"]
             + c["c_beta"] * samples["dbeta_rel"]
             + c["c_gm"] * samples["vos_gm_v"]
-            + c["c_prod"] * samples["vos_gm_v"] * (samples["voff_a_v"] + samples["voff_b_v"]))
+            + c["c_prod"] * samples["vos_gm_v"] * (samples["voff_a_v"] + samples["voff_b_v"])
+            + c["c_lo"] * samples["vos_lo_v"]
+            + c["c_lor"] * samples["dr_lo_rel"]
+            + c["c_lo_gm"] * samples["vos_lo_v"] * samples["vos_gm_v"]
+            + c["c_lor_gm"] * samples["dr_lo_rel"] * samples["vos_gm_v"])
 
 
 def iip2_dbm(gain, im2_values):

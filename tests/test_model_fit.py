@@ -177,8 +177,10 @@ def test_corner_parameters_refuse_a_nan_a3():
 CORNER = dict(zip(model_fit.CORNER_KEYS, [12e-3, 5.0, 0.75e-3, 0.75, 0.6, 0.25, 380.0, 100e6,
                                           1.5, 0.85]))
 IM2 = dict(zip(model_fit.IM2_KEYS, [2e-4 + 1e-4j, 0.8 - 0.5j, 0.15 + 0.3j, -0.5 + 0.2j,
-                                    0.4 + 0.1j, -20.0 + 35.0j]))
-SAMPLE = dict(zip(model_fit.SAMPLE_KEYS, [0.004, 0.006, 0.01, 0.003, 0.12, -0.08]))
+                                    0.4 + 0.1j, -20.0 + 35.0j, 0.25 - 0.6j, -0.03 + 0.07j,
+                                    45.0 - 12.0j, -2.5 + 1.5j], strict=True))
+SAMPLE = dict(zip(model_fit.SAMPLE_KEYS, [0.004, 0.006, 0.01, 0.003, 0.12, -0.08, -0.0025,
+                                          0.009], strict=True))
 
 
 def parsed(path):
@@ -210,6 +212,20 @@ def test_write_params_round_trip(tmp_path):
         assert found[key] == pytest.approx(value, rel=1e-9, abs=0), key
 
 
+def test_write_params_writes_the_lo_buffer_keys(tmp_path):
+    path = tmp_path / "km_mixer.params"
+    model_fit.write_params(path, CORNER, IM2, SAMPLE)
+    found = parsed(path)
+    lo_keys = ["c_lo_re", "c_lo_im", "c_lor_re", "c_lor_im", "c_lo_gm_re", "c_lo_gm_im",
+               "c_lor_gm_re", "c_lor_gm_im"]
+    names = list(found)
+    assert names[names.index("c_prod_im") + 1:names.index("dr_rel")] == lo_keys
+    assert names[-2:] == ["vos_lo_v", "dr_lo_rel"]
+    assert found["c_lo_gm_re"] == 45.0 and found["c_lo_gm_im"] == -12.0
+    assert found["c_lor_re"] == -0.03 and found["c_lor_im"] == 0.07
+    assert found["vos_lo_v"] == -0.0025 and found["dr_lo_rel"] == 0.009
+
+
 def test_write_params_defaults_to_matched(tmp_path):
     path = tmp_path / "km_mixer.params"
     model_fit.write_params(path, CORNER)
@@ -230,6 +246,9 @@ def test_write_params_defaults_to_matched(tmp_path):
     (CORNER | {"r_eff_ohm": float("nan")}, None, None, "r_eff_ohm"),
     (CORNER, IM2 | {"c_vt": complex(0.1, float("inf"))}, None, "c_vt"),
     (CORNER, None, SAMPLE | {"voff_b_v": float("nan")}, "voff_b_v"),
+    (CORNER, IM2 | {"c_lo_gm": complex(float("nan"), 1.0)}, None, "c_lo_gm"),
+    (CORNER, None, SAMPLE | {"dr_lo_rel": float("-inf")}, "dr_lo_rel"),
+    (CORNER, None, SAMPLE | {"vos_lo": 1e-3}, "vos_lo"),
 ])
 def test_write_params_refuses(tmp_path, corner, im2, sample, message):
     path = tmp_path / "km_mixer.params"

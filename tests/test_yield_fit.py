@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import yield_fit
+from measure import model_fit, yield_fit
 from measure.figures import dbm_100
 from measure.yield_fit import FitError, KnownAnswerError
 
@@ -15,11 +15,13 @@ VOV_LO = 0.10
 VOV_HI = 0.25
 
 
-def copies(vt, beta, gm=None, load=None, vov_lo=VOV_LO, vov_hi=VOV_HI):
+def copies(vt, beta, gm=None, load=None, lo=None, lo_load=None, vov_lo=VOV_LO, vov_hi=VOV_HI):
     """Bench values of 40 copies from chosen pair differences, on a spread of common levels."""
     count = len(vt)
     gm = np.linspace(-2e-3, 2e-3, count) if gm is None else gm
     load = np.linspace(-0.02, 0.02, count) if load is None else load
+    lo = np.linspace(3e-3, -3e-3, count) if lo is None else lo
+    lo_load = np.linspace(-0.01, 0.01, count) if lo_load is None else lo_load
     values = {"vov_lo": vov_lo, "vov_hi": vov_hi}
     for index in range(count):
         k = index + 1
@@ -33,6 +35,11 @@ def copies(vt, beta, gm=None, load=None, vov_lo=VOV_LO, vov_hi=VOV_HI):
         resistance = 400.0 + index
         values[f"rl_a_{k}"] = resistance * (1 + load[index] / 2)
         values[f"rl_b_{k}"] = resistance * (1 - load[index] / 2)
+        values[f"lo_a_{k}"] = 0.55 + 2e-3 * index + lo[index] / 2
+        values[f"lo_b_{k}"] = 0.55 + 2e-3 * index - lo[index] / 2
+        resistance = 2000.0 + 5 * index
+        values[f"rlo_a_{k}"] = resistance * (1 + lo_load[index] / 2)
+        values[f"rlo_b_{k}"] = resistance * (1 - lo_load[index] / 2)
     return values
 
 
@@ -69,15 +76,27 @@ def test_pair_offsets_of_square_law_devices():
 def test_sigmas_known_answer():
     # Alternating +s and -s over 40 copies has a sample deviation of s sqrt(40 / 39).
     values = copies(alternating(2e-3), alternating(0.01, COPIES)[::-1],
-                    gm=alternating(1e-3), load=alternating(0.005))
+                    gm=alternating(1e-3), load=alternating(0.005), lo=alternating(4e-3)[::-1],
+                    lo_load=alternating(0.008))
     found = yield_fit.sigmas(values)
     scale = math.sqrt(COPIES / (COPIES - 1))
     assert found["sigma_vt_pair"] == pytest.approx(2e-3 * scale, rel=1e-9)
     assert found["sigma_beta_pair"] == pytest.approx(0.01 * scale, rel=1e-9)
     assert found["sigma_gm_pair"] == pytest.approx(1e-3 * scale, rel=1e-9)
     assert found["sigma_r_pair"] == pytest.approx(0.005 * scale, rel=1e-9)
+    assert found["sigma_lo_pair"] == pytest.approx(4e-3 * scale, rel=1e-9)
+    assert found["sigma_lor_pair"] == pytest.approx(0.008 * scale, rel=1e-9)
     assert found["vov_v"] == VOV_HI
     assert set(found) == set(yield_fit.SIGMA_KEYS)
+
+
+def test_lo_sigmas_are_their_own():
+    # LO pair spread twice the Gm's and LO load spread a quarter of the IF load's
+    values = copies(SPREAD["vt"], SPREAD["beta"], gm=alternating(1e-3), load=alternating(0.004),
+                    lo=alternating(2e-3), lo_load=alternating(1e-3))
+    found = yield_fit.sigmas(values)
+    assert found["sigma_lo_pair"] / found["sigma_gm_pair"] == pytest.approx(2.0, rel=1e-9)
+    assert found["sigma_lor_pair"] / found["sigma_r_pair"] == pytest.approx(0.25, rel=1e-9)
 
 
 def good_values():
@@ -105,6 +124,15 @@ def changed(key, value):
     (changed("vov_lo", VOV_HI), "vov_lo < vov_hi"),
     (changed("vov_hi", 0.05), "vov_lo < vov_hi"),
     (changed("gm_b_41", 0.6), "outside 1 to 40: gm_b_41"),
+    (without("lo_b_12"), "39 of 40 copies of lo_b given, missing lo_b_12"),
+    (without("rlo_a_40"), "missing rlo_a_40"),
+    (changed("lo_a_3", float("nan")), "lo_a_3 is not finite"),
+    (changed("lo_b_7", "0.5x"), "lo_b_7 is not a number"),
+    (changed("rlo_b_9", -2000.0), "rlo_b_9 is not a positive resistance"),
+    (changed("rlo_a_2", 0.0), "rlo_a_2 is not a positive resistance"),
+    (changed("rlo_a_2", float("inf")), "rlo_a_2 is not finite"),
+    (changed("lo_a_41", 0.55), "outside 1 to 40: lo_a_41"),
+    (changed("rlo_b_41", 2000.0), "outside 1 to 40: rlo_b_41"),
 ])
 def test_bad_copies_fail(values, message):
     with pytest.raises(FitError, match=message):
@@ -121,28 +149,36 @@ def test_short_set_fails():
 def test_zero_sigma_fails():
     with pytest.raises(FitError, match="sigma_gm_pair is exactly 0"):
         yield_fit.sigmas(copies(SPREAD["vt"], SPREAD["beta"], gm=np.full(COPIES, 1e-3)))
+    with pytest.raises(FitError, match="sigma_lo_pair is exactly 0"):
+        yield_fit.sigmas(copies(SPREAD["vt"], SPREAD["beta"], lo=np.full(COPIES, -2e-3)))
+    with pytest.raises(FitError, match="sigma_lor_pair is exactly 0"):
+        yield_fit.sigmas(copies(SPREAD["vt"], SPREAD["beta"], lo_load=np.zeros(COPIES)))
 
 
 # coefficients from steps
 
 C0 = 2e-3 * cmath.exp(0.4j)
-C_A = 0.5 * cmath.exp(-2.0j)
-C_B = 0.08 * cmath.exp(1.1j)
-C_PRODUCT = 30.0 * cmath.exp(2.6j)
+SINGLE = {"voff": 0.5 * cmath.exp(-2.0j),
+          "gm": 0.08 * cmath.exp(1.1j),
+          "lo": 0.3 * cmath.exp(0.9j),
+          "lor": 0.02 * cmath.exp(-2.7j)}
+PRODUCT = {("voff", "gm"): 30.0 * cmath.exp(2.6j),
+           ("lo", "gm"): 45.0 * cmath.exp(-0.3j),
+           ("lor", "gm"): 2.5 * cmath.exp(1.9j)}
+SIZE = {"voff": 10e-3, "gm": 5e-3, "lo": 8e-3, "lor": 0.02}
 LEAK = 0.7e-3 * cmath.exp(-1.2j)
 DRIVE = 0.0188**2
-SIZE_A = 10e-3
-SIZE_B = 5e-3
 
 
-def pair(step_a=0.0, step_b=0.0, product=C_PRODUCT):
+def pair(products=PRODUCT, **steps):
     """Positive and negative RF runs of one step: even IM2 plus an odd leakage."""
-    even = DRIVE * (C0 + C_A * step_a + C_B * step_b + product * step_a * step_b)
-    return even + LEAK, even - LEAK
+    even = C0 + sum(value * steps.get(name, 0.0) for name, value in SINGLE.items())
+    even += sum(value * steps.get(a, 0.0) * steps.get(b, 0.0) for (a, b), value in products.items())
+    return DRIVE * even + LEAK, DRIVE * even - LEAK
 
 
-def even(step_a=0.0, step_b=0.0, product=C_PRODUCT):
-    return yield_fit.even_part(*pair(step_a, step_b, product))
+def even(products=PRODUCT, **steps):
+    return yield_fit.even_part(*pair(products, **steps))
 
 
 def test_polarity_pair_splits():
@@ -151,26 +187,36 @@ def test_polarity_pair_splits():
     assert yield_fit.odd_part(*reversed(pair())) == pytest.approx(-LEAK, rel=1e-12)
 
 
-def test_coefficient_known_answer():
-    assert yield_fit.coefficient(even(), even(step_a=SIZE_A), SIZE_A, DRIVE) == pytest.approx(
-        C_A, rel=1e-9)
-    assert yield_fit.coefficient(even(), even(step_b=SIZE_B), SIZE_B, DRIVE) == pytest.approx(
-        C_B, rel=1e-9)
-    assert yield_fit.coefficient(even(), even(step_a=-SIZE_A), -SIZE_A, DRIVE) == pytest.approx(
-        C_A, rel=1e-9)
+@pytest.mark.parametrize("name", list(SINGLE))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_coefficient_known_answer(name, sign):
+    step = sign * SIZE[name]
+    found = yield_fit.coefficient(even(), even(**{name: step}), step, DRIVE)
+    assert found == pytest.approx(SINGLE[name], rel=1e-9)
 
 
-def test_product_only_in_the_combined_step():
-    single = yield_fit.coefficient(even(), even(step_a=SIZE_A), SIZE_A, DRIVE)
-    assert single == yield_fit.coefficient(even(product=0), even(step_a=SIZE_A, product=0),
-                                           SIZE_A, DRIVE)
-    found = yield_fit.product_coefficient(even(), even(step_a=SIZE_A), even(step_b=SIZE_B),
-                                          even(step_a=SIZE_A, step_b=SIZE_B), SIZE_A, SIZE_B)
-    assert found / DRIVE == pytest.approx(C_PRODUCT, rel=1e-9)
-    assert yield_fit.product_coefficient(even(product=0), even(step_a=SIZE_A, product=0),
-                                         even(step_b=SIZE_B, product=0),
-                                         even(step_a=SIZE_A, step_b=SIZE_B, product=0),
-                                         SIZE_A, SIZE_B) == pytest.approx(0, abs=1e-12)
+@pytest.mark.parametrize("names", list(PRODUCT))
+def test_product_only_in_the_combined_step(names):
+    a, b = names
+    single = yield_fit.coefficient(even(), even(**{a: SIZE[a]}), SIZE[a], DRIVE)
+    assert single == pytest.approx(
+        yield_fit.coefficient(even({}), even({}, **{a: SIZE[a]}), SIZE[a], DRIVE), rel=1e-12)
+
+    steps = (even(), even(**{a: SIZE[a]}), even(**{b: SIZE[b]}), even(**{a: SIZE[a], b: SIZE[b]}))
+    found = yield_fit.product_coefficient(*steps, SIZE[a], SIZE[b])
+    assert found / DRIVE == pytest.approx(PRODUCT[names], rel=1e-9)
+
+    matched = (even({}), even({}, **{a: SIZE[a]}), even({}, **{b: SIZE[b]}),
+               even({}, **{a: SIZE[a], b: SIZE[b]}))
+    assert yield_fit.product_coefficient(*matched, SIZE[a], SIZE[b]) == pytest.approx(0, abs=1e-12)
+
+
+def test_no_product_between_the_lo_buffer_and_the_switches():
+    # The LO buffer's offset multiplies only the Gm's offset.
+    steps = (even(), even(lo=SIZE["lo"]), even(voff=SIZE["voff"]),
+             even(lo=SIZE["lo"], voff=SIZE["voff"]))
+    found = yield_fit.product_coefficient(*steps, SIZE["lo"], SIZE["voff"])
+    assert abs(found / DRIVE) < 1e-6 * abs(PRODUCT["lo", "gm"])
 
 
 @pytest.mark.parametrize("step, drive, message", [(0.0, 1.0, "step is zero"),
@@ -195,7 +241,7 @@ def test_bad_phasor_fails():
 
 GAIN = 2.8
 SIGMAS = {"sigma_vt_pair": 2e-3, "sigma_beta_pair": 4e-3, "sigma_gm_pair": 1.5e-3,
-          "sigma_r_pair": 6e-3, "vov_v": 0.2}
+          "sigma_r_pair": 6e-3, "sigma_lo_pair": 2.5e-3, "sigma_lor_pair": 9e-3, "vov_v": 0.2}
 ZERO = dict.fromkeys(yield_fit.COEFFICIENT_KEYS, 0j)
 
 
@@ -210,6 +256,36 @@ def test_draw_follows_the_sigmas():
                                samples["dvt_v"] - 0.1 * samples["dbeta_rel"], rtol=0, atol=1e-15)
     whole = math.sqrt(2e-3**2 + (0.1 * 4e-3)**2)
     assert np.std(samples["voff_a_v"]) == pytest.approx(whole, rel=0.03)
+    assert np.std(samples["vos_lo_v"]) == pytest.approx(2.5e-3, rel=0.03)
+    assert np.std(samples["dr_lo_rel"]) == pytest.approx(9e-3, rel=0.03)
+    assert set(samples) == set(model_fit.SAMPLE_KEYS)
+
+
+def draw_before_the_lo_buffer(sigmas, count, seed):
+    """draw() as it was before the LO buffer's keys, in its own order."""
+    rng = np.random.default_rng(seed)
+    dr_rel = rng.normal(0, sigmas["sigma_r_pair"], count)
+    vt_a, vt_b = rng.normal(0, sigmas["sigma_vt_pair"], (2, count))
+    beta_a, beta_b = rng.normal(0, sigmas["sigma_beta_pair"], (2, count))
+    vos_gm = rng.normal(0, sigmas["sigma_gm_pair"], count)
+    half_overdrive = sigmas["vov_v"] / 2
+    return {"dr_rel": dr_rel,
+            "dvt_v": vt_a - vt_b,
+            "dbeta_rel": beta_a - beta_b,
+            "vos_gm_v": vos_gm,
+            "voff_a_v": vt_a - half_overdrive * beta_a,
+            "voff_b_v": vt_b - half_overdrive * beta_b}
+
+
+@pytest.mark.parametrize("seed, count", [(7, 100), (2024, 2000)])
+def test_draw_keeps_the_earlier_keys(seed, count):
+    before = draw_before_the_lo_buffer(SIGMAS, count, seed)
+    now = yield_fit.draw(SIGMAS, count, seed=seed)
+    assert set(now) - set(before) == {"vos_lo_v", "dr_lo_rel"}
+    for key, values in before.items():
+        assert np.array_equal(now[key], values), key
+    for key in before:
+        assert not np.array_equal(now[key], now["vos_lo_v"])
 
 
 def test_draw_repeats_with_its_seed():
@@ -228,17 +304,26 @@ def test_draw_refuses_bad_sigmas():
         yield_fit.draw({**SIGMAS, "sigma_r_pair": -1e-3}, seed=1)
     with pytest.raises(FitError, match="sigma_gm_pair is not finite"):
         yield_fit.draw({**SIGMAS, "sigma_gm_pair": float("nan")}, seed=1)
+    with pytest.raises(FitError, match="sigmas missing: sigma_lor_pair"):
+        yield_fit.draw({key: value for key, value in SIGMAS.items() if key != "sigma_lor_pair"},
+                       seed=1)
+    with pytest.raises(FitError, match="negative sigma: sigma_lo_pair"):
+        yield_fit.draw({**SIGMAS, "sigma_lo_pair": -1e-3}, seed=1)
+    with pytest.raises(FitError, match="sigma_lo_pair is not a number"):
+        yield_fit.draw({**SIGMAS, "sigma_lo_pair": "2.5m"}, seed=1)
 
 
 def test_im2_sums_every_term():
     samples = {"dr_rel": np.array([0.01]), "dvt_v": np.array([2e-3]),
                "dbeta_rel": np.array([-0.005]), "vos_gm_v": np.array([1e-3]),
-               "voff_a_v": np.array([3e-3]), "voff_b_v": np.array([-1e-3])}
+               "voff_a_v": np.array([3e-3]), "voff_b_v": np.array([-1e-3]),
+               "vos_lo_v": np.array([2e-3]), "dr_lo_rel": np.array([-0.01])}
     coefficients = {"c0": 1e-4, "c_r": 1e-2j, "c_vt": -0.1, "c_beta": 0.02, "c_gm": 0.3j,
-                    "c_prod": 50.0}
+                    "c_prod": 50.0, "c_lo": 0.2, "c_lor": 0.01j, "c_lo_gm": 40j, "c_lor_gm": -3.0}
     expected = 1e-4 + 1e-4j - 2e-4 - 1e-4 + 3e-4j + 50.0 * 1e-3 * 2e-3
+    expected += 4e-4 - 1e-4j + 8e-5j + 3e-5
     assert yield_fit.im2_per_a2(coefficients, samples)[0] == pytest.approx(expected, abs=1e-15)
-    with pytest.raises(FitError, match="coefficients missing: c_prod"):
+    with pytest.raises(FitError, match="coefficients missing: c_lor_gm"):
         yield_fit.im2_per_a2({key: 0 for key in yield_fit.COEFFICIENT_KEYS[:-1]}, samples)
 
 
@@ -259,12 +344,14 @@ def test_p5_of_c0_alone():
     assert iip2.shape == (2000,)
 
 
-def test_p5_of_the_load_term_is_half_normal():
-    c_r = 0.05 * cmath.exp(-0.5j)
-    sigmas = {**dict.fromkeys(SIGMAS, 0.0), "sigma_r_pair": 0.01, "vov_v": 0.2}
-    p5, _ = yield_fit.yield_p5({**ZERO, "c_r": c_r}, sigmas, GAIN, seed=11)
-    assert p5 == pytest.approx(dbm_100(GAIN / (abs(c_r) * 1.96 * 0.01)), abs=0.3)
-    again, _ = yield_fit.yield_p5({**ZERO, "c_r": c_r}, sigmas, GAIN, seed=11)
+@pytest.mark.parametrize("key, sigma", [("c_r", "sigma_r_pair"), ("c_lo", "sigma_lo_pair"),
+                                        ("c_lor", "sigma_lor_pair")])
+def test_p5_of_a_single_term_is_half_normal(key, sigma):
+    term = 0.05 * cmath.exp(-0.5j)
+    sigmas = {**dict.fromkeys(SIGMAS, 0.0), sigma: 0.01, "vov_v": 0.2}
+    p5, _ = yield_fit.yield_p5({**ZERO, key: term}, sigmas, GAIN, seed=11)
+    assert p5 == pytest.approx(dbm_100(GAIN / (abs(term) * 1.96 * 0.01)), abs=0.3)
+    again, _ = yield_fit.yield_p5({**ZERO, key: term}, sigmas, GAIN, seed=11)
     assert again == p5
 
 
