@@ -29,6 +29,16 @@ CORNER = {
     "c_gm_im": 0.1,
     "c_prod_re": -20.0,
     "c_prod_im": 35.0,
+    # Leaving out any one LO-buffer term moves |c| of the sample by 0.6 dB or more, far
+    # beyond the testbench's 0.05 dB IM2 tolerance, so a dropped term cannot pass.
+    "c_lo_re": 0.3,
+    "c_lo_im": -0.2,
+    "c_lor_re": 0.5,
+    "c_lor_im": 0.4,
+    "c_lo_gm_re": 60.0,
+    "c_lo_gm_im": -90.0,
+    "c_lor_gm_re": -40.0,
+    "c_lor_gm_im": 70.0,
 }
 
 # The switch offsets are far above the kit's sigmas so that the gain loss (-0.13 dB)
@@ -40,6 +50,8 @@ SAMPLE = {
     "vos_gm_v": 3e-3,
     "voff_a_v": 0.12,
     "voff_b_v": -0.08,
+    "vos_lo_v": 5e-3,
+    "dr_lo_rel": 6e-3,
 }
 
 MATCHED = {key: 0.0 for key in SAMPLE}
@@ -63,9 +75,10 @@ def changed(**updates):
     return values
 
 
-def without(key):
+def without(*keys):
     values = {**CORNER, **SAMPLE}
-    del values[key]
+    for key in keys:
+        del values[key]
     return values
 
 
@@ -107,9 +120,10 @@ def main():
     write("km_mixer_wrong_voff.params",
           params_text(changed(voff_a_v=SAMPLE["voff_b_v"], voff_b_v=SAMPLE["voff_a_v"])))
     write("km_mixer_wrong_c_vt.params", params_text(changed(c_vt_im=-CORNER["c_vt_im"])))
+    write("km_mixer_wrong_c_lo_gm.params", params_text(changed(c_lo_gm_im=-CORNER["c_lo_gm_im"])))
 
     # files that the model must refuse
-    write("km_mixer_bad_missing_key.params", params_text(without("k_src")))
+    write("km_mixer_bad_missing_key.params", params_text(without("k_src", "dr_lo_rel")))
     write("km_mixer_bad_garbled.params", params_text(without("gm_s"), ["gm_s = 0.012"]))
     write("km_mixer_bad_number.params", params_text(without("gm_s"), ["gm_s 0.01.2"]))
     write("km_mixer_bad_nan.params", params_text(without("gm_s"), ["gm_s nan"]))
