@@ -120,13 +120,24 @@ crossings-extracted: netlists extract
 datasheet-plots:
 	$(PYTHON) doc/plots.py
 
-# What CI runs: the tests, then every sign-off configuration whole.
-check: netlists layout extract test model-tb
-	@for config in $(CONFIGS); do \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# What CI runs: the tests and every sign-off configuration whole. The longest configuration
+# runs beside the tests and the others, whose runs leave most cores idle, and its report is
+# printed after theirs.
+LONGEST := signoff/kokanee.toml
+
+check: netlists layout extract model-tb
+	@mkdir -p build/check
+	@signoff run $(LONGEST) > build/check/longest.log 2>&1 & longest=$$!; \
+	status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for config in $(filter-out $(LONGEST),$(CONFIGS)); do \
+	  signoff run $$config || status=1; \
+	done; \
+	wait $$longest || status=1; \
+	cat build/check/longest.log; \
+	echo "signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -91,6 +91,29 @@ let m5_ids = @n.xdut.xquad.xm5.nsg13_lv_nmos[ids]
 print m5_ids
 let m6_ids = @n.xdut.xquad.xm6.nsg13_lv_nmos[ids]
 print m6_ids
+let m7_delvto = @n.xdut.xlo.xm7.nsg13_lv_nmos[delvto]
+print m7_delvto
+let m7_factuo = @n.xdut.xlo.xm7.nsg13_lv_nmos[factuo]
+print m7_factuo
+let m7_w = @n.xdut.xlo.xm7.nsg13_lv_nmos[w]
+print m7_w
+let m7_l = @n.xdut.xlo.xm7.nsg13_lv_nmos[l]
+print m7_l
+let m7_ids = @n.xdut.xlo.xm7.nsg13_lv_nmos[ids]
+print m7_ids
+let m8_delvto = @n.xdut.xlo.xm8.nsg13_lv_nmos[delvto]
+print m8_delvto
+let m8_factuo = @n.xdut.xlo.xm8.nsg13_lv_nmos[factuo]
+print m8_factuo
+let m8_w = @n.xdut.xlo.xm8.nsg13_lv_nmos[w]
+print m8_w
+let m8_l = @n.xdut.xlo.xm8.nsg13_lv_nmos[l]
+print m8_l
+let m8_ids = @n.xdut.xlo.xm8.nsg13_lv_nmos[ids]
+print m8_ids
+let op_v = v(xdut.xlo.op)
+let on_v = v(xdut.xlo.on)
+print op_v on_v
 let ifp_v = v(ifp)
 let ifn_v = v(ifn)
 let vdd_v = v(vdd)

@@ -34,11 +34,17 @@ GM_STEP = 5e-3
 WIDTH_STEP = 0.02
 # about 2 % of the load; the share is taken from the load's own resistance in the baseline run
 LOAD_STEP_OHM = 8.0
+LO_STEP = 5e-3
+# about 2 % of an LO load; the share is taken from the mean of the LO load copies
+LO_LOAD_STEP_OHM = 4.0
 
 # Switch copies: drain and gate held, current drawn out of the source at two levels
 SWITCH_DRAIN = 0.9
 SWITCH_GATE = 0.9
 LOAD_VOLTS = 0.34
+# LO buffer copies at its pair's design current and its loads' drop
+LO_PAIR_CURRENT = 1.6e-3
+LO_LOAD_VOLTS = 0.36
 
 
 # sigmas from independent copies
@@ -59,7 +65,7 @@ def device(netlist, cell, name):
     raise RunError(f"no {name} in {cell}")
 
 
-def copies_deck(switch, gm, degeneration, load, switch_current):
+def copies_deck(switch, gm, degeneration, load, lo_pair, lo_load, switch_current):
     """A regular netlist of COPIES pairs of each matched device, typed out here."""
     low, high = switch_current / 4, switch_current
     lines = ["* kokanee-quad matched pairs as independent unsplit copies, written by benches/iip2_yield.py",
@@ -68,7 +74,8 @@ def copies_deck(switch, gm, degeneration, load, switch_current):
              "vdd vdd 0 {vdd}",
              f"vdsw dsw 0 {SWITCH_DRAIN}",
              f"vgsw gsw 0 {SWITCH_GATE}",
-             f"vrl rtop 0 {LOAD_VOLTS}"]
+             f"vrl rtop 0 {LOAD_VOLTS}",
+             f"vrlo lotop 0 {LO_LOAD_VOLTS}"]
     mos = "w={w} l={l} ng={ng}"
     lets_switch, lets_rest = [], []
     for k in range(1, COPIES + 1):
@@ -81,9 +88,15 @@ def copies_deck(switch, gm, degeneration, load, switch_current):
             lines.append(f"xd{side}{k} sg{side}{k} 0 0 rsil w={degeneration['w']} l={degeneration['l']}")
             lines.append(f"vr{side}{k} rtop r{side}{k} 0")
             lines.append(f"xr{side}{k} r{side}{k} 0 0 rppd w={load['w']} l={load['l']}")
+            lines.append(f"il{side}{k} vdd l{side}{k} {LO_PAIR_CURRENT:.6g}")
+            lines.append(f"xl{side}{k} l{side}{k} l{side}{k} 0 0 sg13_lv_nmos " + mos.format(**lo_pair))
+            lines.append(f"vo{side}{k} lotop o{side}{k} 0")
+            lines.append(f"xo{side}{k} o{side}{k} 0 0 rppd w={lo_load['w']} l={lo_load['l']}")
             lets_switch.append(f"let vgs_{side}_{k} = {SWITCH_GATE} - v(ss{side}{k})")
             lets_rest.append(f"let gm_{side}_{k} = v(g{side}{k})")
             lets_rest.append(f"let rl_{side}_{k} = {LOAD_VOLTS} / i(vr{side}{k})")
+            lets_rest.append(f"let lo_{side}_{k} = v(l{side}{k})")
+            lets_rest.append(f"let rlo_{side}_{k} = {LO_LOAD_VOLTS} / i(vo{side}{k})")
     # the nominal switch for the overdrive
     lines.append("xsn dsw gsw ssn 0 sg13_lv_nmos " + mos.format(**switch) + " mm_ok=0")
     lines.append("isn ssn 0 {isw}")
@@ -106,19 +119,21 @@ def copies_deck(switch, gm, degeneration, load, switch_current):
 
 
 def sigmas(folder, switch_current, gm_current):
-    schematic = {cell: (ROOT / "build" / f"{cell}.spice").read_text() for cell in ("km_quad", "km_gm")}
+    schematic = {cell: (ROOT / "build" / f"{cell}.spice").read_text() for cell in ("km_quad", "km_gm", "km_lobuf")}
     switch = device(schematic["km_quad"], "km_quad", "XM3")
     load = device(schematic["km_quad"], "km_quad", "XRLP")
     gm = device(schematic["km_gm"], "km_gm", "XM1")
     degeneration = device(schematic["km_gm"], "km_gm", "XRS1")
-    switch.setdefault("ng", "1")
-    gm.setdefault("ng", "1")
+    lo_pair = device(schematic["km_lobuf"], "km_lobuf", "XM7")
+    lo_load = device(schematic["km_lobuf"], "km_lobuf", "XRLOP")
+    for sizes in (switch, gm, lo_pair):
+        sizes.setdefault("ng", "1")
     gm["current"] = gm_current
     path = folder / "copies.sp"
-    path.write_text(copies_deck(switch, gm, degeneration, load, switch_current))
+    path.write_text(copies_deck(switch, gm, degeneration, load, lo_pair, lo_load, switch_current))
     text = command.ngspice(folder, path)
 
-    names = [f"{kind}_{side}_{k}" for kind in ("sw_lo", "sw_hi", "gm", "rl")
+    names = [f"{kind}_{side}_{k}" for kind in ("sw_lo", "sw_hi", "gm", "rl", "lo", "rlo")
              for side in "ab" for k in range(1, COPIES + 1)]
     found = command.values(text, names + ["nom_lo", "nom_hi"])
     # square law: the overdrive doubles from a quarter of the current to all of it
@@ -128,7 +143,8 @@ def sigmas(folder, switch_current, gm_current):
     result = yield_fit.sigmas(values, count=COPIES)
     # At balance each switch carries half the side's current, half of where vov_hi was taken.
     result["vov_v"] = math.sqrt(2) * vov_lo
-    return result, {"vov_lo": vov_lo, "vov_hi": 2 * vov_lo}
+    lo_loads = [found[f"rlo_{side}_{k}"] for side in "ab" for k in range(1, COPIES + 1)]
+    return result, {"vov_lo": vov_lo, "vov_hi": 2 * vov_lo, "lo_load_ohm": float(np.mean(lo_loads))}
 
 
 # IM2 coefficients
@@ -146,8 +162,11 @@ def mixer_steps(folder, netlist):
     """Whole mixer with mismatch off: the baseline and one step at a time, polarity pairs."""
     steps = {"base": {}, "m3": {"step3": GATE_STEP}, "gm": {"stepgm": GM_STEP},
              "both": {"step3": GATE_STEP, "stepgm": GM_STEP}, "load": {"rstep": LOAD_STEP_OHM},
-             "width": {"wscale3": 1 + WIDTH_STEP}}
-    nothing = {"step3": 0.0, "stepgm": 0.0, "rstep": 1e-3, "wscale3": 1.0}
+             "width": {"wscale3": 1 + WIDTH_STEP}, "lo": {"step7": LO_STEP},
+             "lo_load": {"rsteplo": LO_LOAD_STEP_OHM}, "lo_gm": {"step7": LO_STEP, "stepgm": GM_STEP},
+             "lo_load_gm": {"rsteplo": LO_LOAD_STEP_OHM, "stepgm": GM_STEP}}
+    nothing = {"step3": 0.0, "stepgm": 0.0, "rstep": 1e-3, "wscale3": 1.0, "step7": 0.0,
+               "rsteplo": 1e-3}
     runs = [run for stem, parameters in steps.items()
             for run in polarity_runs(f"mixer_{stem}", nothing | parameters)]
     lets = ["let vrf = v(rfp,rfn)", "let vif = v(ifp,ifn)", "let vlo = v(xdut.gp,xdut.gn)",
@@ -193,7 +212,10 @@ def main():
     (folder / netlist).write_text(im2_variant.variant((folder / "cells.spice").read_text()))
 
     gm = gm_block(folder, netlist)
+    # Half the side's current goes to the bleed, the rest through the switches.
+    deviations, overdrives = sigmas(folder, gm["side_a"] / 2, gm["side_a"])
     pairs, shift, expected, load_ohm = mixer_steps(folder, netlist)
+    lo_share = LO_LOAD_STEP_OHM / overdrives["lo_load_ohm"]
 
     # known answer of the M3 step, with the ratio recorded at this corner
     ratio = shift / expected
@@ -213,11 +235,14 @@ def main():
         "c_gm": change("gm", GM_STEP),
         "c_prod": yield_fit.product_coefficient(base, pairs["m3"].im2, pairs["gm"].im2,
                                                 pairs["both"].im2, GATE_STEP, GM_STEP) / area,
+        "c_lo": change("lo", LO_STEP),
+        "c_lor": change("lo_load", lo_share),
+        "c_lo_gm": yield_fit.product_coefficient(base, pairs["lo"].im2, pairs["gm"].im2,
+                                                 pairs["lo_gm"].im2, LO_STEP, GM_STEP) / area,
+        "c_lor_gm": yield_fit.product_coefficient(base, pairs["lo_load"].im2, pairs["gm"].im2,
+                                                  pairs["lo_load_gm"].im2, lo_share, GM_STEP) / area,
     }
     gain = 10 ** (pairs["base"].gain_db / 20)
-
-    # Half the side's current goes to the bleed, the rest through the switches.
-    deviations, overdrives = sigmas(folder, gm["side_a"] / 2, gm["side_a"])
     p5, samples = yield_fit.yield_p5(coefficients, deviations, gain, seed=int(seed), count=MODEL_SAMPLES)
     yield_fit.write_samples(folder / "iip2_samples.txt", samples)
     write_model(folder / "im2_model.txt", coefficients, deviations | overdrives | {
@@ -236,6 +261,8 @@ def main():
         ("sigma_beta_pair_pct", 100 * deviations["sigma_beta_pair"]),
         ("sigma_gm_pair_mv", 1e3 * deviations["sigma_gm_pair"]),
         ("sigma_r_pair_pct", 100 * deviations["sigma_r_pair"]),
+        ("sigma_lo_pair_mv", 1e3 * deviations["sigma_lo_pair"]),
+        ("sigma_lor_pair_pct", 100 * deviations["sigma_lor_pair"]),
     ])
 
 

@@ -2,15 +2,16 @@
 
 Every kit device gets mm_ok=0, so a seeded run draws no mismatch in these cells. The steps
 are parameters that default to nothing: step3 and step6 (V) in series with the gates of M3
-and M6, wscale3 on the width of M3, rstep (ohm) in series with the ifp load, and stepgm (V)
-in series with the gate of M1. The subcircuit names stay, so the mixer's top level and the
+and M6, wscale3 on the width of M3, rstep (ohm) in series with the ifp load, stepgm (V) in
+series with the gate of M1, and in the LO buffer step7 (V) in series with the gate of M7 and
+rsteplo (ohm) in series with the op load. The subcircuit names stay, so the mixer's top level and the
 block decks take the variant as they are.
 """
 
 import re
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim"}
-DEFAULTS = ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0"
+DEFAULTS = ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0 step7=0 rsteplo=1m"
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
 
@@ -100,6 +101,18 @@ def stepped(text):
 
     start, end = _blocks(lines, "km_gm")
     added[end] = [_gate_step(lines, start, end, "XM1", "g1", "vstepgm", "stepgm")]
+
+    start, end = _blocks(lines, "km_lobuf")
+    lobuf = [_gate_step(lines, start, end, "XM7", "ip", "vstep7", "step7")]
+    loads = [index for index in range(start, end) if lines[index].split()[:1] == ["XRLOP"]]
+    if len(loads) != 1:
+        raise VariantError(f"expected one XRLOP in km_lobuf, found {len(loads)}")
+    fields = lines[loads[0]].split()
+    if fields[1:3] != ["vdd", "op"]:
+        raise VariantError(f"XRLOP is not between vdd and op: {' '.join(fields[1:3])}")
+    fields[1] = "vdd_lo_load"
+    lines[loads[0]] = " ".join(fields)
+    added[end] = lobuf + ["rsteplo vdd vdd_lo_load {rsteplo}"]
 
     out = []
     for index, line in enumerate(lines):

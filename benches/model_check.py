@@ -32,7 +32,9 @@ from measure import yield_fit  # noqa: E402
 CONFIG = "benches/schematic.toml"
 RECORD = ROOT / "doc" / "iip2_mc.rst"
 DOC = ROOT / "doc" / "model_check.rst"
-DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6"]
+DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8"]
+# diode-connected surrogates: the Gm pair with its rsil, the LO pair alone
+DIODES = {"m1": "gm", "m2": "gm", "m7": "lo", "m8": "lo"}
 IF_OHM = 10e3
 
 
@@ -66,11 +68,11 @@ def read_model(path):
 def readback(folder):
     text = (folder / "run.log").read_text()
     names = [f"{device}_{part}" for device in DEVICES for part in ("delvto", "factuo", "w", "l")]
-    names += [f"m{n}_ids" for n in (3, 4, 5, 6)] + ["ifp_v", "ifn_v", "vdd_v"]
+    names += [f"m{n}_ids" for n in (3, 4, 5, 6, 7, 8)] + ["ifp_v", "ifn_v", "vdd_v", "op_v", "on_v"]
     return values(text, names)
 
 
-def surrogate_deck(header, seeds, switch_current, gm_current, degeneration, fingers):
+def surrogate_deck(header, seeds, switch_current, currents, degeneration, fingers):
     """Every seed's M1 to M6 as matched devices carrying their own draws, typed out here."""
     lines = ["* kokanee-quad surrogates of each seed's drawn devices, written by benches/model_check.py",
              *header, f".param isw={switch_current / 4:.6g}",
@@ -82,11 +84,15 @@ def surrogate_deck(header, seeds, switch_current, gm_current, degeneration, fing
             width = draws[f"{device}_w"] * draws[f"{device}_factuo"]
             size = f"w={width:.9g} l={draws[f'{device}_l']:.9g} mm_ok=0"
             node = f"{device}s{seed}"
-            if device in ("m1", "m2"):
-                lines += [f"i{node} vdd g{node} {gm_current:.6g}",
-                          f"v{node} g{node} k{node} {draws[f'{device}_delvto']:.9g}",
-                          f"x{node} g{node} k{node} s{node} 0 sg13_lv_nmos ng={fingers['gm']} {size}",
-                          f"xr{node} s{node} 0 0 rsil w={degeneration['w']} l={degeneration['l']} mm_ok=0"]
+            if device in DIODES:
+                kind = DIODES[device]
+                lines += [f"i{node} vdd g{node} {currents[kind]:.6g}",
+                          f"v{node} g{node} k{node} {draws[f'{device}_delvto']:.9g}"]
+                if kind == "gm":
+                    lines += [f"x{node} g{node} k{node} s{node} 0 sg13_lv_nmos ng={fingers['gm']} {size}",
+                              f"xr{node} s{node} 0 0 rsil w={degeneration['w']} l={degeneration['l']} mm_ok=0"]
+                else:
+                    lines.append(f"x{node} g{node} k{node} 0 0 sg13_lv_nmos ng={fingers['lo']} {size}")
                 lets["rest"].append(f"let vg_{node} = v(g{node})")
             else:
                 lines += [f"v{node} gsw k{node} {draws[f'{device}_delvto']:.9g}",
@@ -131,7 +137,15 @@ def samples_of(seed, found, vov):
     vt_b, beta_b = split("m6", "m5")
     return {"voff_a_v": voff_a, "voff_b_v": voff_b, "dvt_v": -vt_a + vt_b,
             "dbeta_rel": beta_a - beta_b,
-            "vos_gm_v": -(found[f"vg_m1s{seed}"] - found[f"vg_m2s{seed}"])}
+            "vos_gm_v": -(found[f"vg_m1s{seed}"] - found[f"vg_m2s{seed}"]),
+            "vos_lo_v": -(found[f"vg_m7s{seed}"] - found[f"vg_m8s{seed}"])}
+
+
+def lo_load_mismatch(draws):
+    """The op load carries M8's current and the on load M7's."""
+    load_op = (draws["vdd_v"] - draws["op_v"]) / draws["m8_ids"]
+    load_on = (draws["vdd_v"] - draws["on_v"]) / draws["m7_ids"]
+    return (load_op - load_on) / ((load_op + load_on) / 2)
 
 
 def load_mismatch(draws):
@@ -153,10 +167,13 @@ def run_corner(corner, samples, jobs):
     gm_netlist = (ROOT / "build" / "km_gm.spice").read_text()
     quad_netlist = (ROOT / "build" / "km_quad.spice").read_text()
     degeneration = iip2_yield.device(gm_netlist, "km_gm", "XRS1")
+    lo_netlist = (ROOT / "build" / "km_lobuf.spice").read_text()
     fingers = {"gm": iip2_yield.device(gm_netlist, "km_gm", "XM1").get("ng", "1"),
-               "switch": iip2_yield.device(quad_netlist, "km_quad", "XM3").get("ng", "1")}
+               "switch": iip2_yield.device(quad_netlist, "km_quad", "XM3").get("ng", "1"),
+               "lo": iip2_yield.device(lo_netlist, "km_lobuf", "XM7").get("ng", "1")}
+    currents = {"gm": rest["side_a"], "lo": iip2_yield.LO_PAIR_CURRENT}
     deck = out / "surrogates.sp"
-    deck.write_text(surrogate_deck(header_of(folders[1]), draws, rest["switch_a"], rest["side_a"],
+    deck.write_text(surrogate_deck(header_of(folders[1]), draws, rest["switch_a"], currents,
                                    degeneration, fingers))
     init = out / "readback" / "spice"
     if not (init / ".spiceinit").is_file():
@@ -164,14 +181,15 @@ def run_corner(corner, samples, jobs):
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     text = ngspice(out, deck)
     names = [f"vgs_{d}s{seed}_{label}" for seed in draws for d in ("m3", "m4", "m5", "m6")
-             for label in ("lo", "bal", "hi")] + [f"vg_{d}s{seed}" for seed in draws for d in ("m1", "m2")]
+             for label in ("lo", "bal", "hi")] + [f"vg_{d}s{seed}" for seed in draws for d in DIODES]
     found = values(text, names)
     vov = {"lo": rest["vov_lo"], "hi": rest["vov_hi"]}
 
     transistor = read_seed_table(RECORD, corner)
     rows = []
     for seed in draws:
-        sample = samples_of(seed, found, vov) | {"dr_rel": load_mismatch(draws[seed])}
+        sample = samples_of(seed, found, vov) | {"dr_rel": load_mismatch(draws[seed]),
+                                                  "dr_lo_rel": lo_load_mismatch(draws[seed])}
         sample = {key: np.array([value]) for key, value in sample.items()}
         model = yield_fit.iip2_dbm(rest["gain"], yield_fit.im2_per_a2(coefficients, sample))[0]
         rows.append((seed, model, transistor[seed - 1], {k: v[0] for k, v in sample.items()}))
@@ -200,14 +218,16 @@ def write_doc(results, cpu_minutes):
         lines += [f"Runs: ``{command}``." for command in commands] + [""]
         lines += [".. list-table::", "   :header-rows: 1", "",
                   "   * - Seed", "     - Model (dBm)", "     - Transistors (dBm)", "     - Model less transistors (dB)",
-                  "     - dR/R (%)", "     - Voff A (mV)", "     - Voff B (mV)", "     - Vos Gm (mV)"]
+                  "     - dR/R (%)", "     - Voff A (mV)", "     - Voff B (mV)", "     - Vos Gm (mV)",
+                  "     - Vos LO (mV)", "     - LO dR/R (%)"]
         for seed, model, transistor, sample in rows:
             difference = "" if transistor is None else f"{model - transistor:+.2f}"
             lines += [f"   * - {seed}", f"     - {model:.2f}",
                       f"     - {'failed' if transistor is None else f'{transistor:.2f}'}",
                       f"     - {difference}", f"     - {100 * sample['dr_rel']:+.3f}",
                       f"     - {1e3 * sample['voff_a_v']:+.3f}", f"     - {1e3 * sample['voff_b_v']:+.3f}",
-                      f"     - {1e3 * sample['vos_gm_v']:+.3f}"]
+                      f"     - {1e3 * sample['vos_gm_v']:+.3f}", f"     - {1e3 * sample['vos_lo_v']:+.3f}",
+                      f"     - {100 * sample['dr_lo_rel']:+.3f}"]
         model_p5 = percentile([row[1] for row in rows])
         transistor_p5 = percentile([row[2] for row in rows])
         lines += ["", f"5th percentile of the {len(rows)} seeds (numpy, linear): model {model_p5:.2f} dBm, "

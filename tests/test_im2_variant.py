@@ -25,15 +25,22 @@ XM2 cn g2 s2 vss sg13_lv_nmos w=160u l=0.13u ng=16 m=1
 XRS1 s1 tail vss rsil w=2u l=2u m=1 b=0
 .ends
 """
+LOBUF = """.subckt km_lobuf vdd vss lop lon v_licm nb_lo v_locm gp gn
+XM7 on ip ls vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
+XM8 op in ls vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
+XRLOP vdd op vss rppd w=1u l=0.6u m=1 b=0
+XRLON vdd on vss rppd w=1u l=0.6u m=1 b=0
+.ends
+"""
 TOP = """.subckt km_core vdd vss rfp rfn gp gn ifp ifn
 x1 vss rfp rfn v_rfcm nb_tail cp cn km_gm
 x2 vdd vss gp gn cp cn pb_bleed ifp ifn km_quad
 .ends
 """
-NETLIST = "** test netlist\n" + QUAD + GM + TOP
+NETLIST = "** test netlist\n" + QUAD + GM + LOBUF + TOP
 # one of each kit device: sg13_lv_nmos, sg13_lv_pmos, rppd, rsil and cap_cmim
 KIT_DEVICES = {"XRLP", "XRLP_2", "XRLN", "XCIF", "XM3", "XM4", "XM5", "XM6", "XMBP", "XCC1", "XM1",
-               "XM2", "XRS1"}
+               "XM2", "XRS1", "XM7", "XM8", "XRLOP", "XRLON"}
 
 
 def line_of(text, name):
@@ -123,14 +130,17 @@ def test_step_on_the_gate_of_m1():
 
 def test_steps_sit_inside_their_cells_and_default_to_nothing():
     lines = im2_variant.stepped(NETLIST).splitlines()
-    assert lines[0] == ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0"
+    assert lines[0] == ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0 step7=0 rsteplo=1m"
     ends = [index for index, line in enumerate(lines) if line == ".ends"]
-    quad_end, gm_end = ends[0], ends[1]
+    quad_end, gm_end, lobuf_end = ends[0], ends[1], ends[2]
     for name in ("vstep3", "vstep6", "rstep"):
         index = lines.index(line_of("\n".join(lines), name))
         assert lines.index(".subckt km_quad vdd vss gp gn cp cn pb_bleed ifp ifn") < index < quad_end
     index = lines.index(line_of("\n".join(lines), "vstepgm"))
     assert quad_end < index < gm_end
+    for name in ("vstep7", "rsteplo"):
+        index = lines.index(line_of("\n".join(lines), name))
+        assert gm_end < index < lobuf_end
 
 
 def test_variant_is_matched_and_stepped():
@@ -165,3 +175,24 @@ def test_garbled_width_fails():
     with pytest.raises(VariantError, match="not a number: 60x"):
         im2_variant.stepped(NETLIST.replace("XM3 ifp gp cp vss sg13_lv_nmos w=60u",
                                             "XM3 ifp gp cp vss sg13_lv_nmos w=60x"))
+
+
+# LO buffer steps
+
+def test_lo_buffer_steps():
+    text = im2_variant.stepped(NETLIST)
+    assert line_of(text, "XM7").split()[2] == "xm7_gate"
+    assert line_of(text, "vstep7") == "vstep7 xm7_gate ip dc {step7}"
+    assert line_of(text, "XM8").split()[2] == "in"
+    assert line_of(text, "XRLOP").split()[1:3] == ["vdd_lo_load", "op"]
+    assert line_of(text, "rsteplo") == "rsteplo vdd vdd_lo_load {rsteplo}"
+    assert line_of(text, "XRLON").split()[1:3] == ["vdd", "on"]
+    assert "step7=0" in text.splitlines()[0] and "rsteplo=1m" in text.splitlines()[0]
+
+
+@pytest.mark.parametrize("old, new", [("XM7 on ip ", "XM7 on in "), ("XRLOP vdd op", "XRLOP vdd on"),
+                                      ("XRLOP vdd op vss rppd w=1u l=0.6u m=1 b=0\n", "")])
+def test_lo_buffer_refusals(old, new):
+    assert old in NETLIST
+    with pytest.raises(VariantError):
+        im2_variant.stepped(NETLIST.replace(old, new))
