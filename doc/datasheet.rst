@@ -157,20 +157,20 @@ whose sigmas come from transistor copies and whose coefficients come from the ex
    * - IIP2, 5th percentile of 2,000 model samples, two seeds
      - at least +35 dBm
      -
-     - +54.1 dBm
-     - +48.4 dBm
+     - +51.1 dBm
+     - +48.9 dBm
      -
      -
-     - 13.4 dB
+     - 13.9 dB
      - model
    * - IIP2 stretch goal
      - at least +45 dBm
      -
-     - +54.1 dBm
-     - +48.4 dBm
+     - +51.1 dBm
+     - +48.9 dBm
      -
      -
-     - 3.4 dB
+     - 3.9 dB
      - model
    * - Supply current
      - at most 10 mA
@@ -203,9 +203,8 @@ whose sigmas come from transistor copies and whose coefficients come from the ex
 With the core extracted the IF offset reads 9.03 mV at 3 sigma (mean -1.10 mV, sigma 2.64 mV),
 and the transistor Monte Carlo of IIP2 on the schematic (``make iip2-mc``, 20 seeds a corner,
 doc/iip2_mc.rst) reads +51.1 dBm at ss_cold and +50.3 dBm at ss_hot at the 5th percentile.
-Note that the model is optimistic against those seeds on the same schematic (+59.0 and +53.5
-dBm at the lower seed), because it leaves out the LO buffer's mismatch (doc/model.rst), so the
-transistor figures are the ones to design a receiver with.
+Predicted seed by seed from the seeds' own draws on the same schematic, the model reads +50.6
+and +48.9 dBm over those 20 seeds (``make model-check``, doc/model_check.rst).
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise: the Gm
 side at 2.445 GHz into the quad's input, folded by the LO, and the quad and loads at 5 MHz at 16

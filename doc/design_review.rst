@@ -73,7 +73,7 @@ First review
        holds this term to +51 dBm at both slow corners. It found that L matters little here,
        since a longer L also raises Id/gm, and chose 40 um by 0.18 um.
      - iip2_yield takes c_beta from a 2 % width step on M3 alone in the whole mixer with
-       mismatch off: 0.10 and 0.21 V/V^2 at ss_cold and ss_hot. make model-check compares the
+       mismatch off: 0.09 and 0.14 V/V^2 at ss_cold and ss_hot. make model-check compares the
        model with the transistor seeds (doc/model_check.rst)
    * - 7
      - The CML could not reach the needed V_LO at res bcs through a 1 pF coupling cap.
@@ -116,8 +116,8 @@ Second review
      - high
      - iip2_yield will run its baseline at each corner with mismatch off and add that IM2
        phasor to the model sum as a constant before drawing the samples.
-     - iip2_yield: c0 from the whole mixer with mm_ok=0 on every device, +67.9 dBm at
-       ss_cold and +57.4 dBm at ss_hot on the extracted core
+     - iip2_yield: c0 from the whole mixer with mm_ok=0 on every device, +66.3 dBm at
+       ss_cold and +57.5 dBm at ss_hot on the extracted core
    * - 2
      - Extracted devices split into segments get independent mismatch draws, so beta
        mismatch and the IF offset read smaller than the schematic's single devices, about
@@ -136,7 +136,7 @@ Second review
      - medium
      - A run with a Gm gate and M3 stepped together, mismatch off, gives c_prod as the
        combined change less the two single changes, divided by both steps.
-     - iip2_yield: c_prod 134 and 71 V/V^2 per V^2 at ss_cold and ss_hot.
+     - iip2_yield: c_prod 150 and 130 V/V^2 per V^2 at ss_cold and ss_hot.
        tests/test_yield_fit.py holds a product term that single steps cannot show
 
 Review of the first cut
@@ -220,8 +220,9 @@ Review of the first cut
        blocks"). The IM2 coefficients come from single-device steps of the whole mixer with
        mismatch off, and the gain, compression, LO and feedthrough parameters from the block
        runs of model_gain. The departure is an open item (im2_from_blocks).
-     - model_gain in CI, every corner within 0.14 dB. iip2_yield in CI: +54.1 dBm at ss_cold
-       and +48.4 dBm at ss_hot, the lower seed of each
+     - model_gain in CI, every corner within 0.14 dB. iip2_yield: +51.1 dBm at ss_cold and
+       +48.9 dBm at ss_hot, the lower seed of each. make model-check: the model's 5th
+       percentile of the 20 transistor seeds +50.6 and +48.9 dBm against +51.1 and +50.3 dBm
    * - R9
      - An extracted netlist with one device a finger would run about 8 times slower.
      - medium

@@ -22,7 +22,9 @@ The model steps every 1 ps from its present inputs. With v_rf = rfp - rfn:
   Mixers, Section III.B), and the DC feedthrough i_ft = -k_src i_sw (2 / pi) (Voff_A - Voff_B)
   / V_LO is added.
 - The IM2 of the sample is |c| v_rf^2, with c the phasor sum
-  c0 + c_r dR/R + c_vt dVT_diff + c_beta d(dbeta/beta) + c_gm Vos_gm + c_prod Vos_gm (Voff_A + Voff_B).
+  c0 + c_r dR/R + c_vt dVT_diff + c_beta d(dbeta/beta) + c_gm Vos_gm + c_prod Vos_gm (Voff_A + Voff_B)
+  + c_lo Vos_LO + c_lor dR_LO/R + c_lo_gm Vos_LO Vos_gm + c_lor_gm (dR_LO/R) Vos_gm,
+  where Vos_LO is the LO buffer's input offset and dR_LO/R its load mismatch.
 - The IF voltage is r_eff times the current, plus the IM2, through a one-pole network at f_if.
 
 For a small RF tone the gain is (1/2) b1 gm_s r_eff, with b1 the fundamental of s over one LO
@@ -81,10 +83,10 @@ the simulation with $fatal.
    * - vcm_if_v
      - IF common mode
      - the quad run
-   * - c0 ... c_prod, re and im
+   * - c0 ... c_prod, c_lo, c_lor, c_lo_gm, c_lor_gm, re and im
      - IM2 coefficients
      - iip2_yield, below
-   * - dr_rel, dvt_v, dbeta_rel, vos_gm_v, voff_a_v, voff_b_v
+   * - dr_rel, dvt_v, dbeta_rel, vos_gm_v, voff_a_v, voff_b_v, vos_lo_v, dr_lo_rel
      - the mismatch sample
      - zero for the matched model, drawn by iip2_yield
 
@@ -201,15 +203,18 @@ IIP2 yield
 
 The iip2_yield bench runs at ss_cold and ss_hot with two seeds each. It measures the kit's
 sigmas on 40 independent copies of each matched pair (a switch pair of M3's size, a Gm pair of
-M1's size with its rsil, a load pair of XRLP's size), each drawn as one unsplit device of the
-schematic's size, in one ngspice run at the seed. The kit's mm_ok switches every draw of a
+M1's size with its rsil, a load pair of XRLP's size, the LO buffer's pair of M7's size and its
+load pair of XRLOP's size), each drawn as one unsplit device of the schematic's size, in one
+ngspice run at the seed. The kit's mm_ok switches every draw of a
 device together, so dVT and dbeta/beta of the switches are separated by measuring each copy at
 two currents, a quarter of and all of the side's switch current, where the offset is
 dVT - (Vov / 2) dbeta/beta. The IM2 coefficients come from the whole mixer with mismatch off
 (mm_ok=0 on every device), each the change of the even part of an RF polarity pair from one
 device stepped: a 10 mV gate step on M3 (c_vt), a 2 % width step on M3 (c_beta), 8 ohm in series
 with the ifp load (c_r), a 5 mV gate step on M1 (c_gm), and M1 and M3 stepped together, whose
-change less the two single changes gives c_prod. The baseline gives c0, so a systematic IM2 of
+change less the two single changes gives c_prod. The LO buffer gets the same treatment: a 5 mV
+gate step on M7 (c_lo), 4 ohm in series with the op load (c_lor), and each of them together with
+the M1 step for c_lo_gm and c_lor_gm. The baseline gives c0, so a systematic IM2 of
 the wiring is never cancelled. The M3 step also moves the IF offset, and that shift over the
 hard-switching answer must equal the ratio recorded by ``make offset-step`` at the corner within
 15 %, or the run fails. The ratio is recorded on the schematic, whose source capacitance is an
@@ -222,7 +227,8 @@ from km_quad) was built first and read the IM2 of a VT step ten times too low at
 doc/failures/im2-block-coefficients.rst gives the figures and the cause.
 
 From ``signoff sim signoff/kokanee.toml iip2_yield --corner ss_cold,ss_hot --samples 2`` on
-the extracted core (one run takes about 7 CPU minutes):
+the extracted core at commit edee312 (one run takes about 12 CPU minutes). Coefficients are
+those of seed 1; they come from mismatch-free runs, so seed 2 repeats them.
 
 .. list-table::
    :header-rows: 1
@@ -231,44 +237,69 @@ the extracted core (one run takes about 7 CPU minutes):
      - ss_cold
      - ss_hot
    * - 5th percentile of the model's IIP2, seeds 1 and 2
-     - +54.81, +54.07 dBm
-     - +48.44, +49.16 dBm
+     - +51.10, +52.47 dBm
+     - +48.97, +48.85 dBm
    * - IIP2 with mismatch off (c0)
-     - +67.9 dBm
-     - +57.4 dBm
+     - +66.3 dBm
+     - +57.5 dBm
    * - Conversion gain of the baseline
      - 9.68 dB
      - 7.72 dB
-   * - sigma of dVT, switch pair
-     - 2.47, 2.23 mV
-     - 2.59, 2.32 mV
+   * - sigma of dVT, switch pair, seed 1
+     - 2.84 mV
+     - 2.93 mV
    * - sigma of dbeta/beta, switch pair
-     - 0.22, 0.21 %
-     - 0.67, 0.60 %
+     - 0.18 %
+     - 0.65 %
    * - sigma of Vos, Gm pair
-     - 3.22, 2.57 mV
-     - 3.42, 2.76 mV
+     - 2.91 mV
+     - 3.10 mV
    * - sigma of dR/R, load pair
-     - 0.49, 0.44 %
-     - 0.49, 0.44 %
+     - 0.39 %
+     - 0.40 %
+   * - sigma of Vos, LO pair
+     - 3.62 mV
+     - 3.31 mV
+   * - sigma of dR/R, LO load pair
+     - 3.10 %
+     - 3.20 %
    * - abs(c_vt), per volt
-     - 1.68 V/V^2 at 18 degrees
-     - 1.65 V/V^2 at 27 degrees
+     - 1.69 V/V^2 at 17 degrees
+     - 1.30 V/V^2 at 25 degrees
    * - abs(c_r)
-     - 0.49 V/V^2 at 47 degrees
-     - 0.98 V/V^2 at 18 degrees
+     - 0.46 V/V^2 at 44 degrees
+     - 0.99 V/V^2 at 13 degrees
    * - abs(c_beta)
-     - 0.10 V/V^2 at 161 degrees
-     - 0.21 V/V^2 at 143 degrees
+     - 0.09 V/V^2
+     - 0.14 V/V^2
    * - abs(c_gm), per volt
-     - 0.19 V/V^2
-     - 0.65 V/V^2
+     - 0.23 V/V^2
+     - 0.29 V/V^2
    * - abs(c_prod), per volt squared
-     - 134 V/V^2
-     - 71 V/V^2
+     - 150 V/V^2
+     - 130 V/V^2
+   * - abs(c_lo), per volt
+     - 0.07 V/V^2
+     - 0.25 V/V^2
+   * - abs(c_lor)
+     - 0.020 V/V^2
+     - 0.069 V/V^2
+   * - abs(c_lo_gm), per volt squared
+     - 459 V/V^2 at -19 degrees
+     - 178 V/V^2 at -27 degrees
+   * - abs(c_lor_gm), per volt
+     - 38.9 V/V^2
+     - 16.8 V/V^2
    * - Offset step over the hard-switching answer (recorded)
      - 1.74 (1.59)
      - 1.48 (1.39)
+
+The LO buffer's pair offset and the Gm's offset together set the largest term: at ss_cold,
+one sigma of each gives 459 x 3.6 mV x 2.9 mV = 4.8e-3 V/V^2, more than every first-order term.
+Note that the coefficients from small steps carry the solver's error. An earlier run of the same
+corners, on a netlist without the LO buffer's zero-valued step elements, read c_vt 1.65 V/V^2
+and c_gm 0.65 V/V^2 at ss_hot, against 1.30 and 0.29 here, while the 5th percentile moved by
+less than 0.6 dB.
 
 The switches' beta sigma from the two-current split reads three times higher at 85 C than at
 -20 C. The split takes the overdrive from the square law on a matched device, which holds less
@@ -279,15 +310,15 @@ The model against the transistor seeds
 
 ``make model-check`` predicts each seed of ``make iip2-mc`` from that seed's own draws and
 writes doc/model_check.rst. The iip2_readback deck holds the iip2_pair circuit line for line,
-so a seed draws there what it drew in the Monte Carlo, and prints the draws of M1 to M6 and the
-loads' operating point. Each device is measured again as a matched surrogate carrying its own
-draws at the copies run's currents, which gives the seed's offsets as the sigmas are measured.
-The coefficients come from one iip2_yield run on the same schematic at the corner. No
-transistor IIP2 is used to fit anything. The comparison took 23 CPU minutes.
+so a seed draws there what it drew in the Monte Carlo, and prints the draws of M1 to M8 and the
+operating point of the IF and LO loads. Each device is measured again as a matched surrogate
+carrying its own draws at the copies run's currents, which gives the seed's offsets as the
+sigmas are measured. The coefficients come from one iip2_yield run on the same schematic at
+the corner. No transistor IIP2 is used to fit anything. The comparison took 36 CPU minutes.
 
 The draws are the Monte Carlo's own. A least-squares line through each seed's load mismatch
 and switch offset difference reproduces the recorded IF offsets of the 20 seeds with a
-correlation of 0.998 at both corners. The IM2 is another matter.
+correlation of 0.998 at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -296,40 +327,29 @@ correlation of 0.998 at both corners. The IM2 is another matter.
      - ss_cold
      - ss_hot
    * - 5th percentile of the 20 seeds, model
-     - +61.2 dBm
-     - +55.1 dBm
+     - +50.6 dBm
+     - +48.9 dBm
    * - 5th percentile of the 20 seeds, transistors
      - +51.1 dBm
      - +50.3 dBm
-   * - Model Monte Carlo on the schematic, two seeds
-     - +59.0, +60.1 dBm
-     - +53.5, +54.2 dBm
-   * - rms IM2 of the seeds, model and transistors
-     - 1.40 and 3.57 uV
-     - 2.10 and 3.74 uV
+   * - Model Monte Carlo on the schematic, seeds 1 and 2
+     - +54.4, +56.3 dBm
+     - +48.6, +49.5 dBm
    * - Correlation of the seeds' IIP2, model with transistors
-     - 0.07
-     - 0.34
+     - 0.80
+     - 0.38
+   * - Seeds within 3 dB
+     - 11 of 20
+     - 7 of 20
    * - Model less transistors, seed by seed
-     - -10.8 to +32.6 dB
-     - -9.2 to +16.4 dB
+     - -18.8 to +4.1 dB
+     - -12.1 to +8.8 dB
 
-So the model gets the worst seeds wrong, and its 5th percentile is 10 dB optimistic at ss_cold
-and 5 dB at ss_hot on the schematic. On the extracted core the model reads +54.1 and +48.4 dBm,
-where its baseline c0 carries the wiring's IM2, and no transistor Monte Carlo has been run
-there.
+The model gets the 5th percentile of the seeds within 1.4 dB at both corners. It gets single
+seeds wrong by up to 19 dB, mostly where the transistors read a high IIP2 (seed 19 at ss_cold,
++76.0 dBm against +57.2 dBm), which is where terms of similar size cancel and the IM2 is a few
+tenths of a microvolt, near the solver's error. At ss_hot the seed-by-seed agreement is weaker
+(correlation 0.38); the worst miss on the low side is seed 16, +59.2 dBm against +50.4 dBm.
 
-Runs on seed 11 at ss_cold (transistors +47.8 dBm, model +62.7 dBm) show what is missing. The
-kit draws a device's mismatch in netlist order and skips a device with mm_ok=0, so a run with
-mm_ok=0 on the LO buffer alone, the last block of the mixer, keeps every other device's draw.
-The IM2 falls from 9.55 uV to 1.79 uV. With the LO buffer's input pair and tail drawn and its
-loads matched it reads 5.01 uV, and with its loads drawn too 9.56 uV. The model has no term for
-the LO buffer at all. Steps on the mismatch-free schematic mixer show why a first-order term
-would not do: a 5 mV DC offset between gp and gn alone moves the IM2 by 0.15 V/V^2 per volt,
-but together with a 5 mV step on the gate of M1 it adds 191 V/V^2 per V^2 beyond the two single
-changes, and with the 10 mV step on M3 60 V/V^2 per V^2, against 29 for the product of the M1 and
-M3 steps that the model carries. The IM2 of the worst seeds is a product of the LO buffer's
-mismatch with the Gm's, which the model's sum of first-order terms and one product cannot
-carry. The model needs the LO buffer's offset and load mismatch as variables, with their
-products with the Gm offset measured by combined steps, and its sigmas from copies of the LO
-pair and loads. That is an open item (model_lo_buffer).
+The first model had no LO buffer terms and read +61.2 and +55.1 dBm for the seeds' 5th
+percentile. Seed 11 at ss_cold showed why (doc/failures/lo-buffer-im2.rst).

@@ -45,7 +45,7 @@ doc/datasheet.rst.
 | Input 1 dB compression | at least 100 mV | 126.0 mV worst (126.0 to 187.8) | ss_cold | core extracted |
 | IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 6.70 mV (mean 0.16, sigma 2.18 mV) | ss_cold | schematic (kokanee_schematic) |
 | | | 9.03 mV (mean -1.10, sigma 2.64 mV) | ss_cold | core extracted |
-| IIP2, 5th percentile of the model Monte Carlo (2,000 samples a run, two seeded runs a corner) | at least +35 dBm (stretch +45 dBm) | +54.1 dBm at ss_cold, +48.4 dBm at ss_hot, the lower run of each | ss_cold, ss_hot | model, coefficients from the core extracted |
+| IIP2, 5th percentile of the model Monte Carlo (2,000 samples a run, two seeded runs a corner) | at least +35 dBm (stretch +45 dBm) | +51.1 dBm at ss_cold, +48.9 dBm at ss_hot, the lower run of each | ss_cold, ss_hot | model, coefficients from the core extracted |
 | IIP2, transistor Monte Carlo of 20 seeds a corner, recorded by `make iip2-mc` | (judged on the model) | +51.1 dBm (half-normal +50.7) at ss_cold, +50.3 dBm (half-normal +48.6) at ss_hot | ss_cold, ss_hot | schematic |
 | Supply current | at most 10 mA | 7.47 mA | tt | core extracted |
 | DSB noise figure (stretch), an estimate from .noise | at most 12 dB | 5.60 dB | tt | core extracted |
@@ -64,7 +64,7 @@ schematic, which is the floor of the method. With the core extracted the matched
 +64.6 and +57.9 dBm (`make iip2-extracted`, doc/iip2_matched_extracted.rst), above the +55 dBm
 that the wiring may cost. Its IF offset is -1.0 and -0.8 mV there, and the IF cap's bottom
 plate loads ifn with about 5 fF more than ifp, so the wiring adds a systematic IM2 of 1.5 and
-2.5 uV, which the model carries in its constant term c0 (+67.9 and +57.4 dBm alone).
+2.5 uV, which the model carries in its constant term c0 (+66.3 and +57.5 dBm alone).
 
 The IM2 that is left has three sources of similar weight in the worst seeds. The first is the
 IF DC offset acting on the quad's output-side third-order term, about 0.7 to 0.9 uV of IM2 per
@@ -151,7 +151,7 @@ bias is open-loop and the mirror is fed by the reference, so the mixer has no fe
 to stabilise and no self-biased circuit to start.
 
     make typical    # the typical-corner benches, then their table
-    make check      # the tests, then signoff run on every configuration (what CI runs)
+    make check      # the tests and signoff run on every configuration (what CI runs)
 
 Other targets: `make netlists`, `make budget` (the error budget and its size choices),
 `make offset-step` (the known answer of the offset model at every corner, written to
@@ -172,9 +172,9 @@ iip2_yield bench measures the kit's sigmas on 40 unsplit copies of each matched 
 the IM2 coefficients from single-device steps of the whole mixer with mismatch off, and draws
 2,000 model samples. doc/model.rst gives the equations, where each parameter comes from, and
 the figures. `make model-check` predicts each transistor seed of `make iip2-mc` from that
-seed's own draws (doc/model_check.rst): the model's 5th percentile reads 10 dB optimistic at
-ss_cold and 5 dB at ss_hot on the schematic, because it has no term for the LO buffer's
-mismatch, whose product with the Gm's offset sets the worst seeds (an open item).
+seed's own draws (doc/model_check.rst): over the 20 seeds the model's 5th percentile reads
++50.6 dBm against +51.1 dBm at ss_cold and +48.9 against +50.3 dBm at ss_hot on the schematic.
+The largest term is the product of the LO buffer's offset with the Gm's.
 
 ## Layout
 
