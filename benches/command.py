@@ -20,7 +20,7 @@ ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) a
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER_PATTERN}|[+-]?nan|[+-]?inf)\s*$", re.M | re.I)
 
 
-class RunError(RuntimeError):
+class RunError(ValueError):
     pass
 
 
@@ -114,17 +114,3 @@ def values(text, names):
             raise RunError(f"{name} is {value}")
         out[name] = value
     return out
-
-
-def report(lines):
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-
-
-def guarded(main):
-    """Run main(); print any failure to stderr and exit non-zero, as signoff requires."""
-    try:
-        main()
-    except (RunError, ValueError, OSError) as error:
-        print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -14,6 +14,7 @@ import im2_variant  # noqa: E402
 from command import ROOT, RunError  # noqa: E402
 from measure import im2, waves, yield_fit  # noqa: E402
 from model_gain import gm_block  # noqa: E402
+from post_gain import guarded, report  # noqa: E402
 from post_offset_step import offset_step  # noqa: E402
 
 TONES = (2.460e9, 2.465e9)
@@ -218,8 +219,8 @@ def main():
     lo_share = LO_LOAD_STEP_OHM / overdrives["lo_load_ohm"]
 
     # known answer of the M3 step, with the ratio recorded at this corner
-    ratio = shift / expected
-    yield_fit.check_known_answer(shift, expected, ratios[corner], tolerance=KNOWN_ANSWER_TOLERANCE)
+    ratio = yield_fit.check_known_answer(shift, expected, ratios[corner],
+                                         tolerance=KNOWN_ANSWER_TOLERANCE)
 
     area = pairs["base"].rf_vpk ** 2
     base = pairs["base"].im2
@@ -248,7 +249,7 @@ def main():
     write_model(folder / "im2_model.txt", coefficients, deviations | overdrives | {
         "side_a": gm["side_a"], "switch_a": gm["side_a"] / 2}, gain)
 
-    command.report([
+    report([
         ("iip2_p5_dbm", p5),
         ("iip2_matched_dbm", yield_fit.iip2_dbm(gain, np.array([coefficients["c0"]]))[0]),
         ("gain_db", pairs["base"].gain_db),
@@ -267,4 +268,4 @@ def main():
 
 
 if __name__ == "__main__":
-    command.guarded(main)
+    guarded(main)

@@ -127,14 +127,13 @@ def samples_of(seed, found, vov):
     voff_a = -(gate["m3"] - gate["m4"])
     voff_b = -(gate["m6"] - gate["m5"])
 
-    def split(a, b):
-        low = found[f"vgs_{a}s{seed}_lo"] - found[f"vgs_{b}s{seed}_lo"]
-        high = found[f"vgs_{a}s{seed}_hi"] - found[f"vgs_{b}s{seed}_hi"]
-        beta = 2 * (low - high) / (vov["hi"] - vov["lo"])
-        return low + vov["lo"] / 2 * beta, beta
-
-    vt_a, beta_a = split("m3", "m4")
-    vt_b, beta_b = split("m6", "m5")
+    # pair A (M3, M4) and pair B (M6, M5) as two copies of the copies run's split
+    values = {"vov_lo": vov["lo"], "vov_hi": vov["hi"]}
+    for copy, (a, b) in enumerate((("m3", "m4"), ("m6", "m5")), 1):
+        for label in ("lo", "hi"):
+            values[f"sw_{label}_a_{copy}"] = found[f"vgs_{a}s{seed}_{label}"]
+            values[f"sw_{label}_b_{copy}"] = found[f"vgs_{b}s{seed}_{label}"]
+    (vt_a, vt_b), (beta_a, beta_b) = yield_fit.pair_offsets(values, 2)
     return {"voff_a_v": voff_a, "voff_b_v": voff_b, "dvt_v": -vt_a + vt_b,
             "dbeta_rel": beta_a - beta_b,
             "vos_gm_v": -(found[f"vg_m1s{seed}"] - found[f"vg_m2s{seed}"]),

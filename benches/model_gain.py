@@ -12,7 +12,7 @@ import command  # noqa: E402
 from command import ROOT, RunError  # noqa: E402
 from measure import model_fit, tones, waves, yield_fit  # noqa: E402
 from model import icarus  # noqa: E402
-from post_gain import measure_gain  # noqa: E402
+from post_gain import guarded, measure_gain, report  # noqa: E402
 
 RF_HZ = 2.445e9
 LO_HZ = 2.44e9
@@ -61,8 +61,7 @@ def quad_block(folder, gm):
               "iif": IF_TEST_PEAK}
     text = command.ngspice(folder, command.deck(folder, "model_quad.sp", "quad_block", params))
     bleed = command.values(text, ["bleed_a", "bleed_b"])
-    wave = waves.read(folder / "quad.txt", ["irf", "vif", "vlo", "vpin", "vcm", "drop"])
-    stop = START + WINDOW
+    wave = waves.read(folder / "quad.txt", ["irf", "vif", "vlo", "vpin", "vcm"])
     current = abs(tone(wave, "irf", RF_HZ, START, WINDOW))
     # the test current's own phasor, from the same time points
     test = IF_TEST_PEAK * np.sin(2 * math.pi * IF_TEST_HZ * wave["time"])
@@ -71,8 +70,7 @@ def quad_block(folder, gm):
         "z_conv_ohm": abs(tone(wave, "vif", RF_HZ - LO_HZ, START, WINDOW)) / current,
         "v_lo_v": abs(tone(wave, "vlo", LO_HZ, START, WINDOW)),
         "lo_pin_v": abs(tone(wave, "vpin", LO_HZ, START, WINDOW)),
-        "vcm_v": tones.dc(wave["time"], wave["vcm"], START, stop),
-        "drop_v": tones.dc(wave["time"], wave["drop"], START, stop),
+        "vcm_v": tones.dc(wave["time"], wave["vcm"], START, START + WINDOW),
         "i_sw_a": gm["side_a"] - (bleed["bleed_a"] + bleed["bleed_b"]) / 2,
         "z_if_ohm": tone(wave, "vif", IF_TEST_HZ, START, WINDOW) / test_phasor,
     }
@@ -109,7 +107,7 @@ def main():
                lo_amp=quad["lo_pin_v"], lo_f=LO_HZ, stop_ns=230, write_ps=10)
     gain_model, _, _ = measure_gain(out, RF_HZ, LO_HZ, START, WINDOW)
 
-    command.report([
+    report([
         ("gain_error_db", abs(gain_model - gain_transistor)),
         ("gain_model_db", gain_model),
         ("gain_transistor_db", gain_transistor),
@@ -126,4 +124,4 @@ def main():
 
 
 if __name__ == "__main__":
-    command.guarded(main)
+    guarded(main)

@@ -57,7 +57,6 @@ let vif = v(ifp,ifn)
 let vlo = v(gp,gn)
 let vpin = v(lop,lon)
 let vcm = (v(ifp) + v(ifn)) / 2
-let drop = v(vdd) - vcm
-wrdata quad.txt irf vif vlo vpin vcm drop
+wrdata quad.txt irf vif vlo vpin vcm
 .endc
 .end
