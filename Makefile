@@ -15,7 +15,7 @@ PICTURES := $(DRAWN:%=doc/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc iip2-extracted crossings crossings-extracted model-check test model-tb check clean
+.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check test model-tb check clean
 
 all: netlists
 
@@ -75,18 +75,16 @@ typical: netlists
 	  tail -n +3 build/signoff/kokanee.sim.$$bench/spec/table.md; \
 	done
 
-# Transistor Monte Carlo of IIP2, outside CI. A run with other SAMPLES or
-# CORNERS prints only, and the full one writes doc/iip2_mc.rst.
-SAMPLES ?= 20
+# Transistor Monte Carlo of IIP2 on the schematic and the extracted netlist, outside CI.
+# A run with other SAMPLES, CORNERS or MC_NETLISTS prints only, and the full one writes
+# doc/iip2_mc.rst.
+SAMPLES ?= 40
 CORNERS ?= ss_cold ss_hot
+MC_NETLISTS ?= schematic extracted
 JOBS ?= 2
 
-iip2-mc: netlists
-	$(PYTHON) benches/iip2_mc.py --samples $(SAMPLES) --corners $(CORNERS) --jobs $(JOBS)
-
-# The matched run alone on the extracted netlists, recorded in doc/iip2_matched_extracted.rst
-iip2-extracted: netlists extract
-	$(PYTHON) benches/iip2_mc.py --extracted --corners $(CORNERS) --jobs $(JOBS)
+iip2-mc: netlists extract
+	$(PYTHON) benches/iip2_mc.py --samples $(SAMPLES) --corners $(CORNERS) --netlists $(MC_NETLISTS) --jobs $(JOBS)
 
 # The model's IIP2 against each seed of make iip2-mc, recorded in doc/model_check.rst
 model-check: netlists

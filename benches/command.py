@@ -41,6 +41,35 @@ def corner():
     return name
 
 
+def netlist_kinds(text, cells):
+    """'extracted' or 'schematic' for each cell of signoff's netlist, by the comment that
+    signoff writes above a cell that it took from a layout."""
+    lines = text.splitlines()
+    kinds = {}
+    for cell in cells:
+        heads = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
+        if len(heads) != 1:
+            raise RunError(f"expected one .subckt {cell} in the netlist, found {len(heads)}")
+        comments = []
+        for line in reversed(lines[:heads[0]]):
+            if not line.startswith("*"):
+                break
+            comments.append(line)
+        extracted = any(re.match(rf"\*\s*{cell}, extracted\b", line) for line in comments)
+        kinds[cell] = "extracted" if extracted else "schematic"
+    return kinds
+
+
+def print_sources(kinds, stepped=None):
+    """Say on which netlist each cell, and each stepped device, was simulated. The lines hold
+    no '=' so that signoff reads no figure from them."""
+    for cell, kind in kinds.items():
+        print(f"netlist of {cell}: {kind}")
+    for name, devices in (stepped or {}).items():
+        where = ", ".join(f"{device} of {cell} ({kinds[cell]})" for cell, device in devices)
+        print(f"{name} stepped on {where or 'nothing, the baseline'}")
+
+
 def transients(runs, lets, vectors, tran="tran 10p 230n 0 10p"):
     """Control lines for a series of transients, each (file, parameters) from an operating point."""
     lines = []

@@ -19,22 +19,24 @@ from measure.waves import NUMBER  # noqa: E402
 LIMITS = ROOT / "signoff/kokanee.limits.toml"
 BENCH = "iip2_pair"
 DOC = ROOT / "doc/iip2_mc.rst"
-EXTRACTED_DOC = ROOT / "doc/iip2_matched_extracted.rst"
+RUNS = ROOT / "build/iip2_mc"
 NAMES = ("iip2_dbm", "im2_uv", "im2_deg", "odd_uv", "gain_db", "rf_mv", "offset_mv")
-FULL_SAMPLES = 20
+FULL_SAMPLES = 40
 FULL_CORNERS = ["ss_cold", "ss_hot"]
+FULL_NETLISTS = ["schematic", "extracted"]
 MATCHED_FLOOR_DBM = 65.0
 EXTRACTED_FLOOR_DBM = 55.0
+LISTED_BELOW_DBM = 45.0
 
-# The schematic with its estimated wire loads, or the drawn cells extracted
+# The schematic with its estimated wire loads at every corner, or the drawn cells extracted
 SETUPS = {
-    "schematic": ("signoff/kokanee_schematic.toml", MATCHED_FLOOR_DBM),
+    "schematic": ("benches/schematic.toml", MATCHED_FLOOR_DBM),
     "extracted": ("signoff/kokanee.toml", EXTRACTED_FLOOR_DBM),
 }
 
 
-def runs_folder(config):
-    return ROOT / "build/signoff" / f"{Path(config).stem}.sim.{BENCH}/spec/{BENCH}"
+def runs_folder(setup, corner, part):
+    return RUNS / setup / corner / part
 
 
 @dataclass
@@ -47,6 +49,7 @@ class Result:
 @dataclass
 class Corner:
     name: str
+    netlist: str
     seeds: list
     matched: Result
     percentile: float = None
@@ -57,9 +60,9 @@ class Corner:
 
 # simulation
 
-def simulate(config, corner, samples, jobs):
+def simulate(config, corner, samples, jobs, out):
     """Run one signoff sim; return its exit code and the time it started."""
-    command = ["signoff", "sim", config, BENCH, "--corner", corner, "-j", str(jobs)]
+    command = ["signoff", "sim", config, BENCH, "--corner", corner, "-j", str(jobs), "--out", str(out)]
     if samples:
         command += ["--samples", str(samples)]
     print("$ " + " ".join(command), flush=True)
@@ -115,21 +118,20 @@ def result(label, folder, started):
 
 def run_corner(corner, samples, jobs, setup="schematic"):
     config, floor = SETUPS[setup]
-    runs = runs_folder(config)
     problems = []
 
     # seeds 1 to samples, then the matched run
-    seeds = []
-    if samples:
-        code, started = simulate(config, corner, samples, jobs)
-        if code:
-            problems.append(f"signoff sim of the samples exited {code}")
-        seeds = [result(str(seed), runs / f"{corner}_sample_{seed}", started)
-                 for seed in range(1, samples + 1)]
-    code, started = simulate(config, corner, 0, jobs)
+    out = runs_folder(setup, corner, "seeds")
+    code, started = simulate(config, corner, samples, jobs, out)
+    if code:
+        problems.append(f"signoff sim of the samples exited {code}")
+    seeds = [result(str(seed), out / "spec" / BENCH / f"{corner}_sample_{seed}", started)
+             for seed in range(1, samples + 1)]
+    out = runs_folder(setup, corner, "matched")
+    code, started = simulate(config, corner, 0, jobs, out)
     if code:
         problems.append(f"signoff sim of the matched run exited {code}")
-    matched = result("matched", runs / corner, started)
+    matched = result("matched", out / "spec" / BENCH / corner, started)
 
     for seed in seeds:
         if seed.figures is None:
@@ -140,9 +142,8 @@ def run_corner(corner, samples, jobs, setup="schematic"):
         problems.append(f"matched run reads {matched.figures['iip2_dbm']:.2f} dBm, under the "
                         f"floor of +{floor:.0f} dBm")
 
-    summary = Corner(corner, seeds, matched, problems=problems)
-    if seeds:
-        estimate(summary)
+    summary = Corner(corner, setup, seeds, matched, problems=problems)
+    estimate(summary)
     return summary
 
 
@@ -184,7 +185,7 @@ def measured_count(corner):
 
 
 def print_corner(corner):
-    print(f"\n{corner.name}")
+    print(f"\n{corner.name}, {corner.netlist}")
     rows = [HEADINGS] + [row(seed) for seed in corner.seeds] + [row(corner.matched)]
     widths = [max(len(line[column]) for line in rows) for column in range(6)]
     for line in rows:
@@ -198,7 +199,7 @@ def print_corner(corner):
         print(f"half-normal estimate (IM2 at 1.96 x rms {corner.rms_uv:.3f} uV), {count}: "
               f"{corner.half_normal:.2f} dBm")
     for problem in corner.problems:
-        print(f"FAIL {corner.name}: {problem}")
+        print(f"FAIL {corner.name}, {corner.netlist}: {problem}")
 
 
 # document
@@ -229,22 +230,47 @@ def commit():
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
+NETLIST_WORDS = {
+    "schematic": "schematic (estimated wire loads)",
+    "extracted": "drawn cells extracted",
+}
+
+
+def low_seeds(corners):
+    """Every measured seed under the listing bar, lowest first."""
+    rows = []
+    for corner in corners:
+        for seed in corner.seeds:
+            figures = seed.figures
+            if figures is not None and figures["iip2_dbm"] < LISTED_BELOW_DBM:
+                rows.append((figures["iip2_dbm"], corner, seed))
+    rows.sort(key=lambda entry: entry[0])
+    return [[corner.netlist, corner.name, seed.label, f"{value:.2f}", f"{seed.figures['im2_uv']:.3f}",
+             f"{seed.figures['im2_deg']:.1f}", f"{seed.figures['offset_mv']:.3f}"]
+            for value, corner, seed in rows]
+
+
 def write_doc(corners, samples, cpu_minutes):
     title = "IIP2 under mismatch on the transistors"
     lines = [".. Generated by benches/iip2_mc.py and by `make iip2-mc`, do not edit.", "",
              title, "=" * len(title), ""]
     lines += paragraph(
-        "These figures come from the schematic transistors (kit mismatch models, junction "
-        "areas from the device models, estimated wire loads), simulated by `make iip2-mc` "
-        f"at commit {commit()}, with seeds 1 to {samples} at each corner. Each seed is one "
-        "iip2_pair run with signoff's mismatch draw for that seed, and the matched run has "
+        f"These figures come from two transistor netlists, simulated by `make iip2-mc` at commit "
+        f"{commit()} with seeds 1 to {samples} at each corner. The schematic netlist carries the "
+        "kit's mismatch models, junction areas from the device models and the estimated wire "
+        "loads (benches/schematic.toml). The extracted netlist is the one that the sign-off rows "
+        "simulate (signoff/kokanee.toml), with every drawn cell as extracted from its layout "
+        "(capacitance only, fingers merged). A seed number draws different mismatch on the two "
+        "netlists, because their device lists differ, so only their statistics compare. Each seed "
+        "is one iip2_pair run with signoff's mismatch draw for that seed, and the matched run has "
         "mismatch off.")
     lines += paragraph(
-        "Two tones of 20 mV differential peak at the source, at 2.460 and 2.465 GHz, with the LO at 2.44 GHz put the IF tones at "
-        "20 and 25 MHz and the IM2 at 5 MHz. The deck runs the RF as drawn and reversed in "
-        "one ngspice session, so both halves share one mismatch draw. The IM2 is the even "
-        "part of the two 5 MHz phasors, and the odd part is leakage from the settling of the "
-        "IF tones. IIP2 is referred to 100 ohm from the per-tone peak at the RF pins.")
+        "Two tones of 20 mV differential peak at the source, at 2.460 and 2.465 GHz, with the LO "
+        "at 2.44 GHz put the IF tones at 20 and 25 MHz and the IM2 at 5 MHz. The deck runs the RF "
+        "as drawn and reversed in one ngspice session, so both halves share one mismatch draw. "
+        "The IM2 is the even part of the two 5 MHz phasors, and the odd part is leakage from the "
+        "settling of the IF tones. IIP2 is referred to 100 ohm from the per-tone peak at the RF "
+        "pins.")
     lines += ["Estimates", "---------", ""]
     lines += paragraph(
         "The empirical figure is numpy's 5th percentile (linear interpolation) of the seeds' "
@@ -254,20 +280,34 @@ def write_doc(corners, samples, cpu_minutes):
     rows = []
     for corner in corners:
         matched = corner.matched.figures
-        rows.append([corner.name, corner_words(corner.name),
+        rows.append([corner.name, corner.netlist, corner_words(corner.name),
                      f"{measured_count(corner)} of {len(corner.seeds)}",
                      "failed" if corner.percentile is None else f"{corner.percentile:.2f}",
                      "failed" if corner.half_normal is None else f"{corner.half_normal:.2f}",
                      "failed" if matched is None else f"{matched['iip2_dbm']:.2f}"])
-    lines += list_table(["Corner", "Conditions", "Seeds measured", "5th percentile (dBm)",
+    lines += list_table(["Corner", "Netlist", "Conditions", "Seeds measured", "5th percentile (dBm)",
                          "Half-normal (dBm)", "Matched (dBm)"], rows)
     lines += [""] + paragraph(
-        f"The matched run must read at least +{MATCHED_FLOOR_DBM:.0f} dBm, which is the floor "
-        f"of the method. The run took {cpu_minutes:.1f} CPU minutes of simulation and post.")
+        f"The matched run must read at least +{MATCHED_FLOOR_DBM:.0f} dBm on the schematic, "
+        f"which is the floor of the method, and +{EXTRACTED_FLOOR_DBM:.0f} dBm extracted, where "
+        "the wiring adds a systematic IM2 of its own. The runs took "
+        f"{cpu_minutes:.1f} CPU minutes of simulation and post.")
+
+    heading = f"Seeds under +{LISTED_BELOW_DBM:.0f} dBm"
+    lines += [heading, "-" * len(heading), ""]
+    low = low_seeds(corners)
+    if low:
+        lines += list_table(["Netlist", "Corner", "Seed", "IIP2 (dBm)", "IM2 (uV)", "IM2 (deg)",
+                             "Offset (mV)"], low)
+        lines += [""]
+    else:
+        lines += paragraph(f"No seed on either netlist lies under +{LISTED_BELOW_DBM:.0f} dBm.")
 
     for corner in corners:
-        heading = f"Seeds at {corner.name}"
+        heading = f"Seeds at {corner.name}, {corner.netlist}"
         lines += [heading, "-" * len(heading), ""]
+        lines += paragraph(f"{NETLIST_WORDS[corner.netlist].capitalize()}, "
+                           f"{corner_words(corner.name)}.")
         lines += list_table(HEADINGS, [row(seed) for seed in corner.seeds] + [row(corner.matched)])
         lines += [""]
         for problem in corner.problems:
@@ -278,75 +318,33 @@ def write_doc(corners, samples, cpu_minutes):
     print(f"\nwrote {DOC}")
 
 
-def schematic_matched(name, path=DOC):
-    """The matched schematic run's IIP2 at one corner, from the Monte Carlo record."""
-    text = path.read_text() if path.is_file() else ""
-    matched = im2.record_estimates(text, [name])[name][2]
-    if matched is None:
-        raise ValueError(f"{path.name}: the matched run at {name} failed")
-    return matched
-
-
-def write_extracted_doc(corners, cpu_minutes):
-    title = "Matched IIP2 on the extracted netlists"
-    lines = [".. Generated by benches/iip2_mc.py and by `make iip2-extracted`, do not edit.", "",
-             title, "=" * len(title), ""]
-    lines += paragraph(
-        "The matched iip2_pair run (mismatch off) of `make iip2-mc`, simulated again with km_gm "
-        "and km_quad as extracted from their layouts (capacitance only) at commit "
-        f"{commit()}. A matched mixer has no IM2 of its own, so what it reads is the systematic "
-        "IM2 that the wiring adds, on top of the method's floor. It must stay at or above "
-        f"+{EXTRACTED_FLOOR_DBM:.0f} dBm at both slow corners.")
-    rows = []
-    for corner in corners:
-        matched = corner.matched.figures
-        rows.append([corner.name, corner_words(corner.name),
-                     "failed" if matched is None else f"{matched['iip2_dbm']:.2f}",
-                     f"{schematic_matched(corner.name):.2f}",
-                     "failed" if matched is None else f"{matched['im2_uv']:.3f}",
-                     "failed" if matched is None else f"{matched['gain_db']:.2f}"])
-    lines += list_table(["Corner", "Conditions", "Extracted (dBm)", "Schematic (dBm)",
-                         "IM2, extracted (uV)", "Gain, extracted (dB)"], rows)
-    lines += [""] + paragraph(
-        f"The schematic column is the matched run recorded in the IIP2 Monte Carlo record. "
-        f"This run took {cpu_minutes:.1f} CPU minutes of simulation and post.")
-    for corner in corners:
-        for problem in corner.problems:
-            lines += [f"- {corner.name}: {problem}"]
-    EXTRACTED_DOC.write_text("\n".join(lines).rstrip() + "\n")
-    print(f"\nwrote {EXTRACTED_DOC}")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=FULL_SAMPLES, help="seeds 1 to N")
     parser.add_argument("--corners", nargs="+", default=FULL_CORNERS)
+    parser.add_argument("--netlists", nargs="+", default=FULL_NETLISTS, choices=FULL_NETLISTS)
     parser.add_argument("--jobs", type=int, default=2, help="signoff sim -j")
-    parser.add_argument("--extracted", action="store_true",
-                        help="the matched run alone, on the extracted netlists")
     args = parser.parse_args()
-    if args.samples < 1 or args.jobs < 1:
-        parser.error("samples and jobs must be at least 1")
-    setup = "extracted" if args.extracted else "schematic"
-    samples = 0 if args.extracted else args.samples
+    if args.samples < 2 or args.jobs < 1:
+        parser.error("samples must be at least 2 and jobs at least 1")
 
     corners = []
-    for name in args.corners:
-        corner = run_corner(name, samples, args.jobs, setup)
-        print_corner(corner)
-        corners.append(corner)
+    for setup in args.netlists:
+        for name in args.corners:
+            corner = run_corner(name, args.samples, args.jobs, setup)
+            print_corner(corner)
+            corners.append(corner)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
     print(f"\nCPU time of the runs: {cpu_minutes:.1f} minutes")
 
     # Only the full run is recorded. A short one is for iterating and prints alone.
-    if args.extracted and args.corners == FULL_CORNERS:
-        write_extracted_doc(corners, cpu_minutes)
-    elif not args.extracted and args.samples == FULL_SAMPLES and args.corners == FULL_CORNERS:
+    if (args.samples == FULL_SAMPLES and args.corners == FULL_CORNERS
+            and args.netlists == FULL_NETLISTS):
         write_doc(corners, args.samples, cpu_minutes)
     else:
-        print(f"short run ({args.samples} seeds, {' '.join(args.corners)}), "
+        print(f"short run ({args.samples} seeds, {' '.join(args.corners)}, {' '.join(args.netlists)}), "
               f"{DOC.relative_to(ROOT)} not written")
 
     problems = [problem for corner in corners for problem in corner.problems]

@@ -39,6 +39,21 @@ LO_STEP = 5e-3
 # about 2 % of an LO load; the share is taken from the mean of the LO load copies
 LO_LOAD_STEP_OHM = 4.0
 
+# The device that each coefficient's steps moved, by cell
+STEPPED = {
+    "c0": (),
+    "c_r": (("km_quad", "XRLP"),),
+    "c_vt": (("km_quad", "XM3"),),
+    "c_beta": (("km_quad", "XM3"),),
+    "c_gm": (("km_gm", "XM1"),),
+    "c_prod": (("km_quad", "XM3"), ("km_gm", "XM1")),
+    "c_lo": (("km_lobuf", "XM7"),),
+    "c_lor": (("km_lobuf", "XRLOP"),),
+    "c_lo_gm": (("km_lobuf", "XM7"), ("km_gm", "XM1")),
+    "c_lor_gm": (("km_lobuf", "XRLOP"), ("km_gm", "XM1")),
+}
+CELLS = ("km_bias", "km_gm", "km_quad", "km_lobuf")
+
 # Switch copies: drain and gate held, current drawn out of the source at two levels
 SWITCH_DRAIN = 0.9
 SWITCH_GATE = 0.9
@@ -210,7 +225,9 @@ def main():
 
     # every kit device matched, with the bench-only steps
     netlist = "cells_im2.spice"
-    (folder / netlist).write_text(im2_variant.variant((folder / "cells.spice").read_text()))
+    cells = (folder / "cells.spice").read_text()
+    kinds = command.netlist_kinds(cells, CELLS)
+    (folder / netlist).write_text(im2_variant.variant(cells))
 
     gm = gm_block(folder, netlist)
     # Half the side's current goes to the bleed, the rest through the switches.
@@ -249,6 +266,7 @@ def main():
     write_model(folder / "im2_model.txt", coefficients, deviations | overdrives | {
         "side_a": gm["side_a"], "switch_a": gm["side_a"] / 2}, gain)
 
+    command.print_sources(kinds, STEPPED)
     report([
         ("iip2_p5_dbm", p5),
         ("iip2_matched_dbm", yield_fit.iip2_dbm(gain, np.array([coefficients["c0"]]))[0]),

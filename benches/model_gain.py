@@ -90,6 +90,8 @@ def main():
     if corner not in ratios:
         raise RunError(f"{OFFSET_RECORD.name} has no source-capacitance ratio at {corner}")
 
+    kinds = command.netlist_kinds((folder / "cells.spice").read_text(),
+                                  ("km_bias", "km_gm", "km_quad", "km_lobuf"))
     gm = gm_block(folder)
     quad = quad_block(folder, gm)
     corner_keys = model_fit.corner_parameters(
@@ -107,6 +109,7 @@ def main():
                lo_amp=quad["lo_pin_v"], lo_f=LO_HZ, stop_ns=230, write_ps=10)
     gain_model, _, _ = measure_gain(out, RF_HZ, LO_HZ, START, WINDOW)
 
+    command.print_sources(kinds)
     report([
         ("gain_error_db", abs(gain_model - gain_transistor)),
         ("gain_model_db", gain_model),

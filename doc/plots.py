@@ -165,13 +165,13 @@ def list_table(text, where):
     return rows
 
 
-def read_seed_table(path, corner):
-    """Per-seed IIP2 (dBm) of one corner from the transistor Monte Carlo record, None for a
-    seed that failed, in seed order. The matched run is not a seed and is left out."""
+def read_seed_table(path, corner, netlist="schematic"):
+    """Per-seed IIP2 (dBm) of one corner and netlist from the transistor Monte Carlo record,
+    None for a seed that failed, in seed order. The matched run is not a seed and is left out."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
-    heading = f"Seeds at {corner}"
+    heading = f"Seeds at {corner}, {netlist}"
     match = re.search(rf"^{re.escape(heading)}\n-+\n(.*?)(?=^\S[^\n]*\n[-=]+\n|\Z)",
                       path.read_text(), re.M | re.S)
     where = f"{path} ({heading})"

@@ -191,17 +191,17 @@ def half_normal_iip2(im2_vpk, rf_vpk, fundamental_vpk):
                             float(np.mean(_measured(lists[2], "IF fundamental"))))
 
 
-def record_estimates(text, names):
-    """5th percentile, half-normal and matched IIP2 (dBm) by corner from the Monte Carlo
-    record's estimate table, None where a cell reads 'failed'."""
+def record_estimates(text, names, netlist="schematic"):
+    """5th percentile, half-normal and matched IIP2 (dBm) by corner on one netlist from the
+    Monte Carlo record's estimate table, None where a cell reads 'failed'."""
     found = {}
     for name in names:
-        rows = re.findall(rf"^\s*\* - {name}\n\s*- .*\n\s*- .*\n\s*- (\S+)\n\s*- (\S+)\n\s*- (\S+)\n",
-                          text, re.M)
+        rows = re.findall(rf"^\s*\* - {name}\n\s*- {netlist}\n\s*- .*\n\s*- .*\n"
+                          rf"\s*- (\S+)\n\s*- (\S+)\n\s*- (\S+)\n", text, re.M)
         if len(rows) != 1:
-            raise ValueError(f"expected one estimate row for {name}, found {len(rows)}")
+            raise ValueError(f"expected one estimate row for {name} on the {netlist}, found {len(rows)}")
         try:
             found[name] = tuple(None if cell == "failed" else float(cell) for cell in rows[0])
         except ValueError:
-            raise ValueError(f"unreadable estimate for {name}: {rows[0]}") from None
+            raise ValueError(f"unreadable estimate for {name} on the {netlist}: {rows[0]}") from None
     return found

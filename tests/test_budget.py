@@ -261,7 +261,7 @@ def test_printed_values_one_each():
 
 def test_monte_carlo_record(tmp_path):
     assert budget.monte_carlo_record(tmp_path / "iip2_mc.rst") is None
-    rows = "".join(f"   * - {name}\n     - ss devices\n     - 20 of 20\n     - {p5}\n     - {half}\n     - 80.10\n"
+    rows = "".join(f"   * - {name}\n     - schematic\n     - ss devices\n     - 20 of 20\n     - {p5}\n     - {half}\n     - 80.10\n"
                    for name, p5, half in (("ss_cold", "52.40", "51.90"), ("ss_hot", "49.50", "failed")))
     record = tmp_path / "iip2_mc.rst"
     record.write_text(".. list-table::\n   :header-rows: 1\n\n" + rows)

@@ -125,3 +125,38 @@ def test_no_ngspice_fails(folder, monkeypatch):
     monkeypatch.setenv("PATH", str(folder))
     with pytest.raises(FileNotFoundError):
         command.ngspice(folder, deck(folder, "*> gain_db = 9.5"))
+
+
+NETLIST = """* The cells of bench iip2_yield
+* km_gm, extracted by the project
+* km_gm
+.subckt km_gm vss rfp rfn v_rfcm nb_tail cp cn
+XM1 cp g1 s1 vss sg13_lv_nmos w=160u l=0.13u ng=16
+.ends
+* km_bias
+.subckt km_bias vdd vss iref nb_tail nb_lo pb_bleed v_rfcm v_licm v_locm
+.ends
+"""
+
+
+def test_netlist_kinds_reads_signoff_comments():
+    kinds = command.netlist_kinds(NETLIST, ("km_bias", "km_gm"))
+    assert kinds == {"km_bias": "schematic", "km_gm": "extracted"}
+    # the comment belongs to the cell below it only
+    swapped = NETLIST.replace("* km_gm, extracted by the project\n", "").replace(
+        "* km_bias\n", "* km_bias, extracted by the project\n* km_bias\n")
+    assert command.netlist_kinds(swapped, ("km_gm", "km_bias")) == {"km_gm": "schematic", "km_bias": "extracted"}
+
+
+def test_netlist_kinds_refuses_a_missing_cell():
+    with pytest.raises(command.RunError, match="km_quad"):
+        command.netlist_kinds(NETLIST, ("km_gm", "km_quad"))
+
+
+def test_printed_sources_hold_no_figure(capsys):
+    command.print_sources({"km_gm": "extracted", "km_quad": "schematic"},
+                          {"c0": (), "c_prod": (("km_quad", "XM3"), ("km_gm", "XM1"))})
+    out = capsys.readouterr().out
+    assert "c_prod stepped on XM3 of km_quad (schematic), XM1 of km_gm (extracted)" in out
+    assert "c0 stepped on nothing, the baseline" in out
+    assert "=" not in out

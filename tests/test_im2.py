@@ -172,9 +172,15 @@ def test_post_refuses(reversed_, message):
 
 
 def test_record_estimates_reads_all_three_columns():
-    text = ("   * - ss_cold\n     - ss devices\n     - 20 of 20\n     - 51.05\n     - failed\n     - 79.12\n")
+    text = ("   * - ss_cold\n     - schematic\n     - ss devices\n     - 20 of 20\n     - 51.05\n"
+            "     - failed\n     - 79.12\n"
+            "   * - ss_cold\n     - extracted\n     - ss devices\n     - 40 of 40\n     - 45.12\n"
+            "     - 46.31\n     - 64.59\n")
     assert im2.record_estimates(text, ["ss_cold"]) == {"ss_cold": (51.05, None, 79.12)}
+    assert im2.record_estimates(text, ["ss_cold"], "extracted") == {"ss_cold": (45.12, 46.31, 64.59)}
     with pytest.raises(ValueError, match="ss_hot"):
         im2.record_estimates(text, ["ss_cold", "ss_hot"])
-    with pytest.raises(ValueError, match="ss_cold"):
+    with pytest.raises(ValueError, match="ss_cold on the schematic"):
         im2.record_estimates(text.replace("79.12", "79,12"), ["ss_cold"])
+    with pytest.raises(ValueError, match="found 0"):
+        im2.record_estimates(text, ["ss_cold"], "layout")

@@ -78,10 +78,11 @@ def test_bad_model_samples_fail(name, message):
 def test_seed_table_keeps_the_failed_seed():
     assert plots.read_seed_table(CASES / "record.rst", "ss_cold") == [57.32, 53.83, None, 47.81, 62.49]
     assert plots.read_seed_table(CASES / "record.rst", "ss_hot") == [59.61, 50.96, 48.28, 64.16]
+    assert plots.read_seed_table(CASES / "record.rst", "ss_cold", "extracted") == [44.45, 61.33, 52.92]
 
 
 @pytest.mark.parametrize("name, corner, message", [
-    ("record_no_hot.rst", "ss_hot", "no table 'Seeds at ss_hot'"),
+    ("record_no_hot.rst", "ss_hot", "no table 'Seeds at ss_hot, schematic'"),
     ("record_garbled.rst", "ss_cold", "seed 2 has IIP2 '53.8x'"),
     ("record_no_column.rst", "ss_cold", "no column 'IIP2 \\(dBm\\)'"),
     ("record_none.rst", "ss_cold", "no such file"),
@@ -91,10 +92,11 @@ def test_bad_record_fails(name, corner, message):
         plots.read_seed_table(CASES / name, corner)
 
 
-def test_project_record_has_both_seed_tables():
-    for corner in ("ss_cold", "ss_hot"):
-        seeds = plots.read_seed_table(ROOT / "doc/iip2_mc.rst", corner)
-        assert len(seeds) >= 2
+def test_project_record_has_every_seed_table():
+    for netlist in ("schematic", "extracted"):
+        for corner in ("ss_cold", "ss_hot"):
+            seeds = plots.read_seed_table(ROOT / "doc/iip2_mc.rst", corner, netlist)
+            assert len(seeds) >= 2
 
 
 # markers
@@ -184,7 +186,7 @@ def test_generator_writes_every_plot(tmp_path):
 
 
 @pytest.mark.parametrize("extra, message", [
-    (["--record", str(CASES / "record_no_hot.rst")], "record_no_hot.rst: no table 'Seeds at ss_hot'"),
+    (["--record", str(CASES / "record_no_hot.rst")], "record_no_hot.rst: no table 'Seeds at ss_hot, schematic'"),
     (["--offset", str(CASES / "offset_short")], "offset_short: 3 ss_cold samples"),
     (["--compression", str(CASES)], "plots/tt: no such run folder"),
     (["--model", str(CASES)], "plots/ss_cold_sample_1: no such run folder"),

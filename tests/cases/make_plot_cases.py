@@ -28,6 +28,8 @@ MODEL_COUNT = 100
 # Seed 3 at ss_cold failed.
 RECORD_SEEDS = {"ss_cold": [57.32, 53.83, None, 47.81, 62.49], "ss_hot": [59.61, 50.96, 48.28, 64.16]}
 RECORD_MATCHED = {"ss_cold": 79.12, "ss_hot": 69.99}
+# the extracted table comes first, so a reader that ignores the netlist picks the wrong one
+EXTRACTED_SEEDS = [44.45, 61.33, 52.92]
 
 
 def write(path, text, comment="#"):
@@ -48,8 +50,9 @@ def samples_text(values):
     return "iip2_dbm\n" + "".join(f"{value:.4f}\n" for value in values)
 
 
-def seed_table(corner, seeds, matched, header="IIP2 (dBm)"):
-    lines = [f"Seeds at {corner}", "-" * len(f"Seeds at {corner}"), "", ".. list-table::",
+def seed_table(corner, seeds, matched, header="IIP2 (dBm)", netlist="schematic"):
+    heading = f"Seeds at {corner}, {netlist}"
+    lines = [heading, "-" * len(heading), "", ".. list-table::",
              "   :header-rows: 1", "", "   * - Seed", f"     - {header}", "     - Gain (dB)", "     - Note"]
     for seed, value in enumerate(seeds, 1):
         if value is None:
@@ -62,6 +65,7 @@ def seed_table(corner, seeds, matched, header="IIP2 (dBm)"):
 
 def record(corners, header="IIP2 (dBm)"):
     text = "\nIIP2 under mismatch on the transistors\n======================================\n\n"
+    text += seed_table("ss_cold", EXTRACTED_SEEDS, 64.59, header, "extracted")
     for corner in corners:
         text += seed_table(corner, RECORD_SEEDS[corner], RECORD_MATCHED[corner], header)
     return text
