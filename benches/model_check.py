@@ -1,11 +1,11 @@
 """The model's IIP2 seed by seed against the transistor Monte Carlo (make model-check).
 
-For each seed of make iip2-mc, the iip2_readback deck (the same circuit, the same seed) prints
-every draw of M1 to M6 and the loads' operating point. Each device is then measured again as a
+For each seed of make iip2-mc on each netlist, the iip2_readback deck (the same circuit, the
+same seed) prints every draw of M1 to M8 and the loads' operating point. Each device is then measured again as a
 matched surrogate (width times its mobility factor, its drawn length, its VT shift as a gate
 source), at the copies run's two currents, which gives that seed's pair offsets exactly as the
 sigmas are measured. The model's IM2 coefficients come from one iip2_yield run on the same
-schematic. No transistor IIP2 enters the model.
+netlist. No transistor IIP2 enters the model.
 """
 
 import argparse
@@ -27,10 +27,14 @@ import iip2_yield  # noqa: E402
 from command import ngspice, values  # noqa: E402
 from doc.plots import read_seed_table  # noqa: E402
 from iip2_mc import commit  # noqa: E402
-from measure import yield_fit  # noqa: E402
+from measure import im2, yield_fit  # noqa: E402
 
-CONFIG = "benches/schematic.toml"
+CONFIGS = {"schematic": "benches/schematic.toml", "extracted": "signoff/kokanee.toml"}
 RECORD = ROOT / "doc" / "iip2_mc.rst"
+FULL_SAMPLES = 40
+FULL_CORNERS = ["ss_cold", "ss_hot"]
+FULL_NETLISTS = ["schematic", "extracted"]
+AGREEMENT_DB = 3.0
 DOC = ROOT / "doc" / "model_check.rst"
 DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8"]
 # diode-connected surrogates: the Gm pair with its rsil, the LO pair alone
@@ -38,8 +42,8 @@ DIODES = {"m1": "gm", "m2": "gm", "m7": "lo", "m8": "lo"}
 IF_OHM = 10e3
 
 
-def simulate(bench, corner, samples, jobs, out):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
+def simulate(config, bench, corner, samples, jobs, out):
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
                "-j", str(jobs), "--out", str(out)]
     print("$ " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -154,11 +158,23 @@ def load_mismatch(draws):
     return (load_p - load_n) / ((load_p + load_n) / 2)
 
 
-def run_corner(corner, samples, jobs):
-    out = ROOT / "build" / "model_check" / corner
-    commands = [simulate("iip2_yield", corner, 2, 2, out / "yield"),
-                simulate("iip2_readback", corner, samples, jobs, out / "readback")]
-    coefficients, rest = read_model(out / "yield" / "spec" / "iip2_yield" / f"{corner}_sample_1" / "im2_model.txt")
+def model_p5(folder):
+    """The model Monte Carlo's 5th percentile that an iip2_yield run printed."""
+    log = folder / "command.log"
+    found = re.findall(r"^iip2_p5_dbm = (\S+)$", log.read_text() if log.is_file() else "", re.M)
+    if len(found) != 1:
+        raise ValueError(f"{log}: expected one iip2_p5_dbm line, found {len(found)}")
+    return float(found[0])
+
+
+def run_corner(netlist, corner, samples, jobs):
+    config = CONFIGS[netlist]
+    out = ROOT / "build" / "model_check" / netlist / corner
+    commands = [simulate(config, "iip2_yield", corner, 2, 2, out / "yield"),
+                simulate(config, "iip2_readback", corner, samples, jobs, out / "readback")]
+    runs = out / "yield" / "spec" / "iip2_yield"
+    coefficients, rest = read_model(runs / f"{corner}_sample_1" / "im2_model.txt")
+    model_runs = [model_p5(runs / f"{corner}_sample_{seed}") for seed in (1, 2)]
     folders = {seed: out / "readback" / "spec" / "iip2_readback" / f"{corner}_sample_{seed}"
                for seed in range(1, samples + 1)}
     draws = {seed: readback(folder) for seed, folder in folders.items()}
@@ -184,7 +200,11 @@ def run_corner(corner, samples, jobs):
     found = values(text, names)
     vov = {"lo": rest["vov_lo"], "hi": rest["vov_hi"]}
 
-    transistor = read_seed_table(RECORD, corner)
+    transistor = read_seed_table(RECORD, corner, netlist)
+    if len(transistor) != samples:
+        raise ValueError(f"{RECORD.name} has {len(transistor)} seeds at {corner} on the {netlist}, "
+                         f"the readback {samples}")
+    estimates = im2.record_estimates(RECORD.read_text(), [corner], netlist)[corner]
     rows = []
     for seed in draws:
         sample = samples_of(seed, found, vov) | {"dr_rel": load_mismatch(draws[seed]),
@@ -192,7 +212,8 @@ def run_corner(corner, samples, jobs):
         sample = {key: np.array([value]) for key, value in sample.items()}
         model = yield_fit.iip2_dbm(rest["gain"], yield_fit.im2_per_a2(coefficients, sample))[0]
         rows.append((seed, model, transistor[seed - 1], {k: v[0] for k, v in sample.items()}))
-    return rows, commands
+    return {"rows": rows, "commands": commands, "model_runs": model_runs,
+            "transistor_p5": estimates[0], "transistor_half_normal": estimates[1]}
 
 
 def percentile(values):
@@ -200,26 +221,58 @@ def percentile(values):
     return float(np.percentile(kept, 5, method="linear"))
 
 
-def write_doc(results, cpu_minutes):
+def agreement(result):
+    """The lower model run less each transistor estimate, dB, None where an estimate failed."""
+    model = min(result["model_runs"])
+    return [None if value is None else model - value
+            for value in (result["transistor_p5"], result["transistor_half_normal"])]
+
+
+def signed(value):
+    return "failed" if value is None else f"{value:+.2f}"
+
+
+def write_doc(results, samples, cpu_minutes):
     title = "The model's IIP2 against the transistors, seed by seed"
     lines = [".. Generated by benches/model_check.py and by `make model-check`, do not edit.", "",
              title, "=" * len(title), ""]
-    text = ("Each seed of the transistor Monte Carlo (doc/iip2_mc.rst, schematic) is predicted by "
-            "the model from that seed's own draws, read back by the iip2_readback deck at the same "
-            "seed on the same schematic netlist. The model's coefficients come from one iip2_yield "
-            f"run on that schematic at the corner, at commit {commit()}. Offsets are in the sense "
-            "of a positive gate step on M3, M6 and M1, the steps that measured the coefficients. "
-            f"The whole comparison took {cpu_minutes:.1f} CPU minutes.")
+    text = ("Each seed of the transistor Monte Carlo (the IIP2 Monte Carlo record, on the schematic "
+            "and on the extracted netlist) is predicted by the model from that seed's own draws, "
+            "read back by the iip2_readback deck at the same seed on the same netlist. The model's "
+            "coefficients and its own Monte Carlo come from two iip2_yield runs on that netlist at "
+            f"the corner, at commit {commit()}. Offsets are in the sense of a positive gate step on "
+            "M3, M6, M1 and M7, the steps that measured the coefficients. The whole comparison took "
+            f"{cpu_minutes:.1f} CPU minutes.")
     lines += textwrap.fill(text, width=95).splitlines() + [""]
-    for corner, (rows, commands) in results.items():
-        heading = f"Seeds at {corner}"
+
+    lines += ["Agreement", "---------", ""]
+    text = (f"The model's Monte Carlo (2,000 draws a run, the lower of two seeded runs) should lie "
+            f"within {AGREEMENT_DB:g} dB of the transistors' 5th percentile by both of the record's "
+            "estimates.")
+    lines += textwrap.fill(text, width=95).splitlines() + [""]
+    lines += [".. list-table::", "   :header-rows: 1", "",
+              "   * - Netlist", "     - Corner", "     - Model Monte Carlo (dBm)",
+              "     - Seeds predicted, 5th percentile (dBm)", "     - Transistors, 5th percentile (dBm)",
+              "     - Transistors, half-normal (dBm)", "     - Model less transistors (dB)"]
+    for (netlist, corner), result in results.items():
+        runs = " and ".join(f"{value:.2f}" for value in result["model_runs"])
+        predicted = percentile([row[1] for row in result["rows"]])
+        differences = agreement(result)
+        verdict = " and ".join(signed(value) for value in differences)
+        lines += [f"   * - {netlist}", f"     - {corner}", f"     - {runs}", f"     - {predicted:.2f}",
+                  f"     - {signed(result['transistor_p5']).lstrip('+')}",
+                  f"     - {signed(result['transistor_half_normal']).lstrip('+')}", f"     - {verdict}"]
+    lines += [""]
+
+    for (netlist, corner), result in results.items():
+        heading = f"Seeds at {corner}, {netlist}"
         lines += [heading, "-" * len(heading), ""]
-        lines += [f"Runs: ``{command}``." for command in commands] + [""]
+        lines += [f"Runs: ``{command}``." for command in result["commands"]] + [""]
         lines += [".. list-table::", "   :header-rows: 1", "",
                   "   * - Seed", "     - Model (dBm)", "     - Transistors (dBm)", "     - Model less transistors (dB)",
                   "     - dR/R (%)", "     - Voff A (mV)", "     - Voff B (mV)", "     - Vos Gm (mV)",
                   "     - Vos LO (mV)", "     - LO dR/R (%)"]
-        for seed, model, transistor, sample in rows:
+        for seed, model, transistor, sample in result["rows"]:
             difference = "" if transistor is None else f"{model - transistor:+.2f}"
             lines += [f"   * - {seed}", f"     - {model:.2f}",
                       f"     - {'failed' if transistor is None else f'{transistor:.2f}'}",
@@ -227,31 +280,38 @@ def write_doc(results, cpu_minutes):
                       f"     - {1e3 * sample['voff_a_v']:+.3f}", f"     - {1e3 * sample['voff_b_v']:+.3f}",
                       f"     - {1e3 * sample['vos_gm_v']:+.3f}", f"     - {1e3 * sample['vos_lo_v']:+.3f}",
                       f"     - {100 * sample['dr_lo_rel']:+.3f}"]
-        model_p5 = percentile([row[1] for row in rows])
-        transistor_p5 = percentile([row[2] for row in rows])
-        lines += ["", f"5th percentile of the {len(rows)} seeds (numpy, linear): model {model_p5:.2f} dBm, "
-                  f"transistors {transistor_p5:.2f} dBm.", ""]
+        model_p5 = percentile([row[1] for row in result["rows"]])
+        transistor_p5 = percentile([row[2] for row in result["rows"]])
+        lines += ["", f"5th percentile of the {len(result['rows'])} seeds (numpy, linear): model "
+                  f"{model_p5:.2f} dBm, transistors {transistor_p5:.2f} dBm.", ""]
     DOC.write_text("\n".join(lines))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corners", nargs="+", default=["ss_cold", "ss_hot"])
-    parser.add_argument("--samples", type=int, default=20)
+    parser.add_argument("--corners", nargs="+", default=FULL_CORNERS)
+    parser.add_argument("--netlists", nargs="+", default=FULL_NETLISTS, choices=FULL_NETLISTS)
+    parser.add_argument("--samples", type=int, default=FULL_SAMPLES)
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     started = time.process_time()
-    child = lambda: __import__("resource").getrusage(__import__("resource").RUSAGE_CHILDREN)
-    results = {corner: run_corner(corner, args.samples, args.jobs) for corner in args.corners}
-    usage = child()
+    results = {(netlist, corner): run_corner(netlist, corner, args.samples, args.jobs)
+               for netlist in args.netlists for corner in args.corners}
+    usage = __import__("resource").getrusage(__import__("resource").RUSAGE_CHILDREN)
     cpu_minutes = (usage.ru_utime + usage.ru_stime + time.process_time() - started) / 60
-    for corner, (rows, _) in results.items():
-        print(f"\n{corner}: seed, model dBm, transistors dBm")
+    for (netlist, corner), result in results.items():
+        rows = result["rows"]
+        print(f"\n{corner}, {netlist}: seed, model dBm, transistors dBm")
         for seed, model, transistor, _ in rows:
             print(f"{seed:4d} {model:8.2f} {'failed' if transistor is None else f'{transistor:8.2f}'}")
-        print(f"p5 model {percentile([r[1] for r in rows]):.2f}, transistors {percentile([r[2] for r in rows]):.2f}")
-    if args.samples == 20 and args.corners == ["ss_cold", "ss_hot"]:
-        write_doc(results, cpu_minutes)
+        print(f"p5 of the seeds: model {percentile([r[1] for r in rows]):.2f}, "
+              f"transistors {percentile([r[2] for r in rows]):.2f}")
+        print(f"model Monte Carlo {' and '.join(f'{value:.2f}' for value in result['model_runs'])}, "
+              f"less the transistors' p5 and half-normal: "
+              f"{' and '.join(signed(value) for value in agreement(result))} dB")
+    if (args.samples == FULL_SAMPLES and args.corners == FULL_CORNERS
+            and args.netlists == FULL_NETLISTS):
+        write_doc(results, args.samples, cpu_minutes)
 
 
 if __name__ == "__main__":
