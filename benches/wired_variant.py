@@ -1,4 +1,4 @@
-"""Write the schematic variants of km_gm and km_quad with their estimated wire loads.
+"""Write the schematic variants of the drawn cells with their estimated wire loads.
 
 The drawn cells' schematics carry no wire capacitance, since LVS compares them
 with the layout. The schematic configuration and the budget simulate these
@@ -23,6 +23,12 @@ LOADS = {
         ("CWIN", "ifn", "10f"),
         ("CWCP", "cp", "15f"),   # Gm drain to both switches' sources, across the quad
         ("CWCN", "cn", "15f"),
+    ],
+    "km_lobuf": [
+        ("CWOP", "op", "15f"),   # load resistor and output coupling cap to the pair's drains
+        ("CWON", "on", "15f"),
+        ("CWGP", "gp", "20f"),   # output coupling cap across to the quad gates
+        ("CWGN", "gn", "20f"),
     ],
 }
 

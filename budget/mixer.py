@@ -19,7 +19,7 @@ PAIR_BENCH = ROOT / "benches" / "iip2_pair.sp"
 GAIN_BENCH = ROOT / "benches" / "conv_gain.sp"
 OP_BENCH = ROOT / "benches" / "op_point.sp"
 MIXER = ROOT / "spice" / "km_mixer.spice"
-WIRED = ("km_gm", "km_quad")
+WIRED = ("km_gm", "km_quad", "km_lobuf")
 MIXER_INCLUDE = ".include ../spice/km_mixer.spice"
 
 TONES = (2.460e9, 2.465e9)

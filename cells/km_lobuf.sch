@@ -10,11 +10,9 @@ T {0.49 pF input coupling,
 T {as XCIP} -540 -50 0 0 0.2 0.2 {}
 T {5.3 kohm bias from v_licm} -740 170 0 0 0.2 0.2 {}
 T {as XRIP} -540 170 0 0 0.2 0.2 {}
-T {wire load estimate} -440 -270 0 0 0.2 0.2 {}
 T {225 ohm at tt (209 at res bcs), the
 shortest giving the budget's LO swing} -240 -270 0 0 0.2 0.2 {}
 T {as XRLOP} 160 -270 0 0 0.2 0.2 {}
-T {wire load estimate} 360 -270 0 0 0.2 0.2 {}
 T {CML pair, four 10 um fingers,
 1.72 mA a side at tt} -280 -40 0 0 0.2 0.2 {}
 T {as XM7} 120 -40 0 0 0.2 0.2 {}
@@ -25,8 +23,6 @@ to the quad gates} 460 -50 0 0 0.2 0.2 {}
 T {as XCOP} 660 -50 0 0 0.2 0.2 {}
 T {5.3 kohm bias from v_locm} 460 170 0 0 0.2 0.2 {}
 T {as XROP} 660 170 0 0 0.2 0.2 {}
-T {wire load estimate} 460 390 0 0 0.2 0.2 {}
-T {wire load estimate} 660 390 0 0 0.2 0.2 {}
 C {iopin.sym} -960 -460 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -960 -430 0 1 {name=p2 lab=vss}
 C {ipin.sym} -940 -380 0 0 {name=p3 lab=lop}
@@ -174,27 +170,3 @@ m=1
 }
 C {lab_pin.sym} 700 70 0 1 {name=l31 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 700 130 0 1 {name=l32 sig_type=std_logic lab=v_locm}
-C {devices/capa.sym} -400 -340 0 0 {name=CWOP
-m=1
-value=15f
-}
-C {lab_pin.sym} -400 -370 0 1 {name=l33 sig_type=std_logic lab=op}
-C {lab_pin.sym} -400 -310 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 400 -340 0 0 {name=CWON
-m=1
-value=15f
-}
-C {lab_pin.sym} 400 -370 0 1 {name=l35 sig_type=std_logic lab=on}
-C {lab_pin.sym} 400 -310 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 500 320 0 0 {name=CWGP
-m=1
-value=20f
-}
-C {lab_pin.sym} 500 290 0 1 {name=l37 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 500 350 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 700 320 0 0 {name=CWGN
-m=1
-value=20f
-}
-C {lab_pin.sym} 700 290 0 1 {name=l39 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 700 350 0 1 {name=l40 sig_type=std_logic lab=vss}
