@@ -8,7 +8,7 @@ WIRED := build/wired/km_gm.spice build/wired/km_quad.spice build/wired/km_lobuf.
 VARIANTS := build/km_quad_step.spice build/km_mixer_step.spice
 TYPICAL := conv_gain compression supply noise
 CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
-DRAWN := km_gm km_quad
+DRAWN := km_gm km_quad km_lobuf
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 PICTURES := $(DRAWN:%=doc/%_layout.png)

@@ -102,16 +102,19 @@ def stepped(text):
     start, end = _blocks(lines, "km_gm")
     added[end] = [_gate_step(lines, start, end, "XM1", "g1", "vstepgm", "stepgm")]
 
+    # LO buffer: the gate of M7, and every segment of the op load behind the step resistor
     start, end = _blocks(lines, "km_lobuf")
     lobuf = [_gate_step(lines, start, end, "XM7", "ip", "vstep7", "step7")]
-    loads = [index for index in range(start, end) if lines[index].split()[:1] == ["XRLOP"]]
-    if len(loads) != 1:
-        raise VariantError(f"expected one XRLOP in km_lobuf, found {len(loads)}")
-    fields = lines[loads[0]].split()
-    if fields[1:3] != ["vdd", "op"]:
-        raise VariantError(f"XRLOP is not between vdd and op: {' '.join(fields[1:3])}")
-    fields[1] = "vdd_lo_load"
-    lines[loads[0]] = " ".join(fields)
+    loads = [index for index in range(start, end)
+             if re.fullmatch(r"XRLOP(_\d+)?", lines[index].split()[0] if lines[index].split() else "")]
+    if not loads:
+        raise VariantError("no op load XRLOP in km_lobuf")
+    for index in loads:
+        fields = lines[index].split()
+        if fields[1:3] != ["vdd", "op"]:
+            raise VariantError(f"{fields[0]} is not between vdd and op: {' '.join(fields[1:3])}")
+        fields[1] = "vdd_lo_load"
+        lines[index] = " ".join(fields)
     added[end] = lobuf + ["rsteplo vdd vdd_lo_load {rsteplo}"]
 
     out = []

@@ -196,3 +196,20 @@ def test_lo_buffer_refusals(old, new):
     assert old in NETLIST
     with pytest.raises(VariantError):
         im2_variant.stepped(NETLIST.replace(old, new))
+
+
+def test_every_op_load_segment_behind_the_lo_step_resistor():
+    text = NETLIST.replace("XRLOP vdd op vss rppd w=1u l=0.6u m=1 b=0",
+                           "XRLOP vdd op vss rppd w=0.5u l=0.6u\nXRLOP_2 vdd op vss rppd w=0.5u l=0.6u")
+    found = im2_variant.stepped(text)
+    assert line_of(found, "XRLOP").split()[1:3] == ["vdd_lo_load", "op"]
+    assert line_of(found, "XRLOP_2").split()[1:3] == ["vdd_lo_load", "op"]
+    assert line_of(found, "XRLON").split()[1:3] == ["vdd", "on"]
+    assert line_of(found, "rsteplo") == "rsteplo vdd vdd_lo_load {rsteplo}"
+
+
+def test_lo_load_segment_not_on_op_fails():
+    text = NETLIST.replace("XRLOP vdd op vss rppd w=1u l=0.6u m=1 b=0",
+                           "XRLOP vdd op vss rppd w=0.5u l=0.6u\nXRLOP_2 vdd on vss rppd w=0.5u l=0.6u")
+    with pytest.raises(VariantError, match="XRLOP_2 is not between vdd and op"):
+        im2_variant.stepped(text)
