@@ -1,13 +1,13 @@
 Layout of the core
 ==================
 
-The transconductor (km_gm) and the switching quad with its loads (km_quad) are drawn, each
-by a short Magic Tcl script (layout/km_gm.tcl, layout/km_quad.tcl) that places the kit's
-own device generators and wires them with straight shapes. `make layout` runs Magic on each
-script in a folder of its own under build/layout/, adds the EXTBlock layer that Magic leaves
-out of its rppd cells (layout/extblock.py), and prints the rule figures below
-(layout/rules.py). The bias block and the LO buffer are not drawn yet and are simulated as
-schematics in every configuration.
+The transconductor (km_gm), the switching quad with its loads (km_quad) and the LO buffer
+(km_lobuf) are drawn, each by a short Magic Tcl script (layout/km_gm.tcl, layout/km_quad.tcl,
+layout/km_lobuf.tcl) that places the kit's own device generators and wires them with
+straight shapes. `make layout` runs Magic on each script in a folder of its own under
+build/layout/, adds the EXTBlock layer that Magic leaves out of its rppd cells
+(layout/extblock.py), and prints the rule figures below (layout/rules.py). The bias block is
+not drawn yet and is simulated as a schematic in every configuration.
 
 km_gm
 -----
@@ -54,13 +54,90 @@ ifp and ifn (and cp and cn) both have to cross the centre line, so their lines s
 different tracks of equal length and the cell is not an exact mirror there. The IF cap's
 bottom plate, on ifn, adds about 5 fF to ifn against ifp in the extraction (52.5 and 57.9 fF).
 
+km_lobuf
+--------
+
+.. image:: km_lobuf_layout.png
+   :width: 100%
+
+The two 36.5 um output caps sit side by side at the top, with op and on on their top plates
+and the output bias resistors ROP and RON between them. The 18 um input caps flank a core
+column that holds, from the bottom, the tail, the pair and the loads. Apart from the pair and
+its two gate straps, the image about the vertical centre line swaps every p net with its n
+net (lop, ip, op, gp with lon, in, on, gn), so both outputs see the same wiring.
+
+Each pair device is four one-finger segments of 10 um in the order M7 M8 M8 M7 M8 M7 M7 M8,
+which gives both devices one centroid, with a 2-finger dummy on vss at each end. The left
+half has its sources on the left and the right half on the right, so each device has two
+segments of each orientation. M7's gates meet on a Metal2 strap above the row and M8's on
+one below it. The op, ls and on buses lie over the fingers in that order from the bottom, so
+that a half turn of the row about its centre swaps M7 with M8, op with on and ip with in.
+
+Each load is two 0.5 um by 0.6 um rppd segments in parallel, in the order P N P N between
+dummy resistors shorted to vdd, and LVS matches each pair to the schematic's 1 um by 0.6 um.
+A Metal3 line drops from every load segment across all three buses, and the outer two rise
+to the output caps' top plates on TopMetal1. The tail is drawn as in km_gm, three rows of 50
+fingers of 5 um between two tie rows. The input bias resistors RIP and RIN sit under the
+input caps, with v_licm on a Metal4 line across the cell.
+
+The wiring on each pair of nets, from the merged extraction of `make extract`, is given
+below. The gates differ more than the outputs because the load lines cross the ip strap
+above the row and nothing crosses the in strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - p side
+     - n side
+     - Difference
+   * - op, on
+     - 29.90 fF
+     - 29.81 fF
+     - 0.09 fF
+   * - gp, gn
+     - 17.70 fF
+     - 17.71 fF
+     - 0.01 fF
+   * - ip, in
+     - 12.71 fF
+     - 12.51 fF
+     - 0.20 fF
+
+The block's row drives the buffer alone from bench bias currents with the mixer's LO, 400 mV
+differential peak through 50 ohm a side, into 121 fF a side, the gate load of the extracted
+km_quad at 0.3 V of LO a gate. Its limit is twice the quad's sqrt(2) Vov at ss_cold in `make
+budget`, since V_LO must hold it for the switches to steer fully. The budget's aim of 0.30 V
+a gate at res bcs is set on the kit's LO line, which the runs read lower, and the row gives
+0.27 V a gate at ff_cold. The figures are from ``signoff run signoff/km_lobuf.toml``, on the
+extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Differential LO peak at the gates
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Limit
+   * - lobuf_block
+     - 0.546 V
+     - 0.577 V
+     - 0.528 V
+     - 0.541 V
+     - 0.503 V
+     - at least 0.225 V
+
 Figures
 -------
 
 Area, tie distance and spacing come from `make layout` (layout/rules.py on the shapes that
 each script drew). DRC, LVS and the wiring capacitance come from
-``signoff run signoff/km_gm.toml`` and ``signoff run signoff/km_quad.toml``, which run the
-kit's KLayout DRC deck, Magic's extraction with netgen, and Magic's capacitance extraction.
+``signoff run signoff/km_gm.toml``, ``signoff run signoff/km_quad.toml`` and
+``signoff run signoff/km_lobuf.toml``, which run the kit's KLayout DRC deck, Magic's
+extraction with netgen, and Magic's capacitance extraction.
 
 .. list-table::
    :header-rows: 1
@@ -68,46 +145,57 @@ kit's KLayout DRC deck, Magic's extraction with netgen, and Magic's capacitance 
    * - Figure
      - km_gm
      - km_quad
+     - km_lobuf
      - Rule
    * - Size
      - 134.6 um x 52.6 um
      - 29.0 um x 74.1 um
+     - 81.2 um x 78.1 um
      -
    * - Area
      - 7080 um2
      - 2149 um2
+     - 6338 um2
      -
    * - Largest distance of N+ outside a well to a substrate tie
      - 10.77 um
      - 7.10 um
+     - 12.20 um
      - at most 20 um (LU.b)
    * - Least spacing beside Metal1 wider than 0.3 um
      - 0.33 um (run 3.83 um)
      - 0.37 um (run 1.00 um)
+     - 0.39 um (run 33.58 um)
      - at least 0.22 um
    * - Least spacing beside Metal2 to Metal5 wider than 0.39 um, run above 1 um
      - 0.30 um (run 34.3 um)
      - 0.30 um (run 19.2 um)
+     - 0.30 um (run 34.3 um)
      - at least 0.24 um
    * - Metal2 to Metal5 wider than 10 um over 10 um; TopMetal2 wider than 5 um over 50 um
+     - none drawn
      - none drawn
      - none drawn
      - 0.6 um; 5 um
    * - DRC, kit deck
      - no violation
      - no violation
+     - no violation
      -
    * - LVS
      - 9 devices and 7 ports match
      - 9 devices and 9 ports match
+     - 13 devices and 9 ports match
      -
    * - Wiring capacitance, extracted
      - 353.5 fF
      - 188.2 fF
+     - 319.8 fF
      -
    * - Extracted fingers, merged devices
      - 186 fingers, 4 transistors
      - 54 fingers, 8 transistors
+     - 162 fingers, 4 transistors
      -
 
 Sign-off DRC runs the kit's deck and remains the judge of both rules; the figures above are
@@ -127,3 +215,13 @@ device after the schematic instance on the same nets, and keeps every wiring cap
 (layout/merge_fingers.py). signoff then checks that this netlist matches the schematic and
 holds Magic's capacitance before any row simulates it. A merged device draws one mismatch
 sample, as the schematic's does.
+
+The block rows of km_gm, km_quad and km_lobuf simulate signoff's own extraction, finger by
+finger, while the mixer configurations simulate the merged netlist. The kit's model card
+divides the outer fringe capacitance by ng (cfrw = 2e-16 / ng), so a merged device of ng
+fingers carries 1/ng of the fringe that its fingers carry as separate devices. In km_lobuf
+that is about 6 fF less gate-to-drain capacitance on each pair device, and the block row at
+tt reads 0.546 V on signoff's netlist against 0.561 V on the merged one (benches/lobuf_block.sp
+run once in ngspice on build/merged/km_lobuf.spice). The merged netlist
+keeps the schematic's form, in which the pair is one device of four fingers, so the mixer
+runs compare with the schematic runs on the same model terms.

@@ -24,10 +24,13 @@ on the kit's mismatch sigmas (`make budget`).
 
 ## Results
 
-km_gm and km_quad are drawn (doc/layout.rst), and every row of `signoff run
+km_gm, km_quad and km_lobuf are drawn (doc/layout.rst), and every row of `signoff run
 signoff/kokanee.toml` simulates them as extracted from their layouts (capacitance only), with
-the bias block and the LO buffer still schematics. signoff's table calls such runs "met on the
-schematic" because not every cell has a layout. Rows 1 and 4 of the specification ask for the
+the bias block still a schematic. signoff's table calls such runs "met on the schematic"
+because not every cell has a layout. The figures marked "core extracted" below were recorded
+with km_gm and km_quad extracted and the LO buffer as a schematic. With km_lobuf extracted as
+well, `signoff sim signoff/kokanee.toml conv_gain --corner tt` reads 8.82 dB, and the
+op_point bench run the same way reads 296 mV of LO a gate. Rows 1 and 4 of the specification ask for the
 schematic, so `signoff run signoff/kokanee_schematic.toml` keeps conv_gain_tt and dc_offset
 gating on the schematic netlists (junction areas from the kit's device models, estimated wire
 loads). The corners are those of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot
@@ -178,17 +181,19 @@ The largest term is the product of the LO buffer's offset with the Gm's.
 
 ## Layout
 
-km_gm and km_quad are drawn by the Magic Tcl scripts under layout/ with the kit's device
-generators, common-centroid with dummies (doc/layout.rst, with the area, the substrate-tie
-distance and the wide-line spacings of each). `make layout` writes build/layout/CELL.gds,
-which is never committed, and `make extract` takes signoff's extraction with the fingers of
-each device merged into one instance. signoff/km_gm.toml and signoff/km_quad.toml judge
-each cell alone: DRC in the kit's deck, LVS, and one row whose bench drives that block from
-bench sources (the Gm's transconductance into the quad's input, the quad's IF volts per
-ampere of RF current), with limits from the budget.
+km_gm, km_quad and km_lobuf are drawn by the Magic Tcl scripts under layout/ with the kit's
+device generators, common-centroid with dummies (doc/layout.rst, with the area, the
+substrate-tie distance and the wide-line spacings of each). `make layout` writes
+build/layout/CELL.gds, which is never committed, and `make extract` takes signoff's
+extraction with the fingers of each device merged into one instance. signoff/km_gm.toml,
+signoff/km_quad.toml and signoff/km_lobuf.toml judge each cell alone: DRC in the kit's deck,
+LVS, and one row whose bench drives that block from bench sources (the Gm's
+transconductance into the quad's input, the quad's IF volts per ampere of RF current, the
+LO buffer's differential LO at the quad gates), with limits from the budget.
 
 ![km_gm](doc/km_gm_layout.png)
 ![km_quad](doc/km_quad_layout.png)
+![km_lobuf](doc/km_lobuf_layout.png)
 
 `make iip2-mc` runs the transistor Monte Carlo of IIP2 (20 seeds at ss_cold and ss_hot, about
 30 CPU minutes) into doc/iip2_mc.rst, and `make iip2-mc SAMPLES=2 CORNERS=ss_cold` only prints.
@@ -213,5 +218,5 @@ failing is on the pending list. `make check` runs it on every configuration unde
 kokanee.toml (every row, core extracted, with the model's two rows), kokanee_schematic.toml
 (rows 1 and 4 on the schematic, with two planted faults: the quad's gates swapped, and the
 PMOS copy that feeds the Gm tail drawn with 20 fingers instead of 28, which moves the model's
-gm_s and gain), and km_gm.toml and km_quad.toml
-(DRC, LVS and each block's own row, with a planted layout fault in the quad).
+gm_s and gain), and km_gm.toml, km_quad.toml and km_lobuf.toml (DRC, LVS and each block's
+own row, with a planted layout fault in the quad and one in the LO buffer).
