@@ -113,3 +113,35 @@ def test_fingers_of_other_widths_stay_apart():
     merged = devices(merge_fingers.merge(text))
     assert parameters(merged["X0"])["ng"] == "3"
     assert parameters(merged["X3"])["w"] == "3u"
+
+
+# The LO buffer's pair: one-finger segments of both orientations, and split loads
+# between dummy resistors shorted to vdd
+LOBUF = """.subckt km_lobuf vdd vss ip in gp
+X0 on ip ls vss sg13_lv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=0.13u pre_layout=0
+X1 ls ip on vss sg13_lv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=0.13u pre_layout=0
+X2 op in ls vss sg13_lv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=0.13u pre_layout=0
+X3 ls in op vss sg13_lv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=0.13u pre_layout=0
+X4 vdd op vss rppd l=0.6u w=0.5u
+X5 vdd vdd vss rppd l=0.6u w=0.5u
+X6 op vdd vss rppd l=0.6u w=0.5u
+X7 op gp cap_cmim l=36.5u w=36.5u
+.ends
+"""
+LOBUF_SCHEMATIC = """.subckt km_lobuf vdd vss ip in gp
+XM7 on ip ls vss sg13_lv_nmos w=20u l=0.13u ng=2 m=1
+XM8 op in ls vss sg13_lv_nmos w=20u l=0.13u ng=2 m=1
+XRLOP vdd op vss rppd w=1u l=0.6u m=1 b=0
+XCOP op gp cap_cmim w=36.5u l=36.5u m=1
+.ends
+"""
+
+
+def test_lo_buffer_takes_schematic_names():
+    named = devices(merge_fingers.rename(merge_fingers.merge(LOBUF), LOBUF_SCHEMATIC))
+    assert set(named) == {"XM7", "XM8", "XRLOP", "XRLOP_2", "X5", "XCOP"}
+    values = parameters(named["XM7"])
+    assert values["w"] == "20u" and values["ng"] == "2"
+    assert float(values["ad"][:-1]) == pytest.approx(6.8)
+    assert named["XRLOP_2"][1:3] == ["op", "vdd"]
+    assert named["X5"][1:3] == ["vdd", "vdd"]
