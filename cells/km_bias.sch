@@ -35,8 +35,8 @@ T {1.4 kohm, 137 mV replica
 of the Gm tail Vds} 240 420 0 0 0.2 0.2 {}
 T {as XCDL} 680 170 0 0 0.2 0.2 {}
 T {eight fingers, 83 uA} 440 -330 0 0 0.2 0.2 {}
-T {a twentieth of XM7 (1.66 mA
-a side), v_licm 0.825 V} 440 -80 0 0 0.2 0.2 {}
+T {a twentieth of XM7 (1.63 mA
+a side), v_licm 0.68 V at tt} 440 -80 0 0 0.2 0.2 {}
 T {1.7 kohm, 138 mV replica
 of the LO tail Vds} 460 170 0 0 0.2 0.2 {}
 T {as XCDL} 680 420 0 0 0.2 0.2 {}
@@ -301,8 +301,8 @@ C {lab_pin.sym} 480 -400 0 0 {name=l70 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 520 -430 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -400 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=MCR
-l=0.13u
-w=2u
+l=0.26u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -10,11 +10,12 @@ T {0.49 pF input coupling,
 T {as XCIP} -540 -50 0 0 0.2 0.2 {}
 T {5.3 kohm bias from v_licm} -740 170 0 0 0.2 0.2 {}
 T {as XRIP} -540 170 0 0 0.2 0.2 {}
-T {225 ohm at tt (209 at res bcs), the
-shortest giving the budget's LO swing} -240 -270 0 0 0.2 0.2 {}
+T {247 ohm at tt (225 at res bcs), 3 um
+wide for 0.8 % pair matching} -240 -270 0 0 0.2 0.2 {}
 T {as XRLOP} 160 -270 0 0 0.2 0.2 {}
-T {CML pair, four 10 um fingers,
-1.72 mA a side at tt} -280 -40 0 0 0.2 0.2 {}
+T {CML pair, eight 10 um fingers at
+0.26 um, 1.5 mV pair offset, 1.63 mA
+a side at tt} -280 -40 0 0 0.2 0.2 {}
 T {as XM7} 120 -40 0 0 0.2 0.2 {}
 T {150 fingers of 5 um copy the bias
 mirror, 3.4 mA at tt} -80 180 0 0 0.2 0.2 {}
@@ -73,9 +74,9 @@ m=1
 C {lab_pin.sym} -500 70 0 1 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} -500 130 0 1 {name=l8 sig_type=std_logic lab=v_licm}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 -110 0 0 {name=M7
-l=0.13u
-w=40u
-ng=4
+l=0.26u
+w=80u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -85,9 +86,9 @@ C {lab_pin.sym} -240 -110 0 0 {name=l10 sig_type=std_logic lab=ip}
 C {lab_pin.sym} -200 -80 0 1 {name=l11 sig_type=std_logic lab=ls}
 C {lab_pin.sym} -200 -110 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -110 0 0 {name=M8
-l=0.13u
-w=40u
-ng=4
+l=0.26u
+w=80u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -109,8 +110,8 @@ C {lab_pin.sym} -40 110 0 0 {name=l18 sig_type=std_logic lab=nb_lo}
 C {lab_pin.sym} 0 140 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 110 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -200 -340 0 0 {name=RLOP
-w=1u
-l=0.6u
+w=3u
+l=2.6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -120,8 +121,8 @@ m=1
 C {lab_pin.sym} -200 -370 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -310 0 1 {name=l22 sig_type=std_logic lab=op}
 C {sg13g2_pr/rppd.sym} 200 -340 0 0 {name=RLON
-w=1u
-l=0.6u
+w=3u
+l=2.6u
 model=rppd
 body=vss
 spiceprefix=X

@@ -5,14 +5,14 @@ load km_lobuf
 
 # Device sizes, um and fingers. A test holds them to the schematic, so a
 # resize there stops at the tests until it is drawn here too.
-set pair_w 40
-set pair_l 0.13
-set pair_ng 4
+set pair_w 80
+set pair_l 0.26
+set pair_ng 8
 set tail_w 750
 set tail_l 0.3
 set tail_ng 150
-set load_w 1
-set load_l 0.6
+set load_w 3
+set load_l 2.6
 set bias_w 0.5
 set bias_l 10
 set input_cap 18
@@ -169,7 +169,8 @@ foreach device [lreverse [split $half ""]] {
     append order [expr {$device eq "a" ? "b" : "a"}]
 }
 set count [string length $order]
-set seg_pitch 1.11
+set finger_box [expr {0.3 + ($pair_l + 0.38)}]
+set seg_pitch [expr {$finger_box + 0.3}]
 set active_y 23.3
 set active_top [expr {$active_y + $pair_finger}]
 set bus_width 2.0
@@ -178,7 +179,7 @@ set ls_bus [list [expr {$active_y + ($pair_finger - $bus_width) / 2}] [expr {$ac
 set on_bus [list [expr {$active_top - 0.5 - $bus_width}] [expr {$active_top - 0.5}]]
 set ip_strap [list [expr {$active_top + 0.3}] [expr {$active_top + 0.9}]]
 set in_strap [list [expr {$active_y - 0.9}] [expr {$active_y - 0.3}]]
-set bus_end 7.6
+set bus_end [expr {max(7.6, ($count - 1) / 2.0 * $seg_pitch + $finger_box / 2 + 0.2)}]
 array set drain_bus [list a $on_bus b $op_bus]
 
 for {set position 0} {$position < $count} {incr position} {
@@ -186,34 +187,35 @@ for {set position 0} {$position < $count} {incr position} {
     set x [expr {($position - ($count - 1) / 2.0) * $seg_pitch}]
     set name [expr {$device eq "a" ? "xm7" : "xm8"}]_$position
     if {$device eq "a"} {
-        place sg13_lv_nmos $name [expr {$x - 0.405}] [expr {$active_y - 0.18}] 0.81 [expr {$pair_finger + 0.55}] \
+        place sg13_lv_nmos $name [expr {$x - $finger_box / 2}] [expr {$active_y - 0.18}] $finger_box [expr {$pair_finger + 0.55}] \
             w $pair_finger l $pair_l nf 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 1 botc 0
         rect metal1 [expr {$x - 0.255}] [expr {$active_top + 0.14}] [expr {$x + 0.255}] [expr {$active_top + 0.8}]
         via via1 $x [expr {$active_top + 0.6}]
     } else {
-        place sg13_lv_nmos $name [expr {$x - 0.405}] [expr {$active_y - 0.37}] 0.81 [expr {$pair_finger + 0.55}] \
+        place sg13_lv_nmos $name [expr {$x - $finger_box / 2}] [expr {$active_y - 0.37}] $finger_box [expr {$pair_finger + 0.55}] \
             w $pair_finger l $pair_l nf 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 0 botc 1
         rect metal1 [expr {$x - 0.255}] [expr {$active_y - 0.8}] [expr {$x + 0.255}] [expr {$active_y - 0.14}]
         via via1 $x [expr {$active_y - 0.6}]
     }
-    nplus_area [expr {$x - 0.405}] $active_y [expr {$x + 0.405}] $active_top
+    nplus_area [expr {$x - $finger_box / 2}] $active_y [expr {$x + $finger_box / 2}] $active_top
     foreach column {0 1} {
-        set column_x [expr {$x + ($column - 0.5) * 0.51}]
+        set column_x [expr {$x + ($column - 0.5) * ($pair_l + 0.38)}]
         set source [expr {($column == 0) == ($position < $count / 2)}]
         set bus [expr {$source ? $ls_bus : $drain_bus($device)}]
         cut via1 [expr {$column_x - 0.13}] [expr {[lindex $bus 0] + 0.1}] \
             [expr {$column_x + 0.13}] [expr {[lindex $bus 1] - 0.1}]
     }
 }
-set pair_edge [expr {($count - 1) / 2.0 * $seg_pitch + 0.405}]
+set pair_edge [expr {($count - 1) / 2.0 * $seg_pitch + $finger_box / 2}]
 
 # Dummies on vss
+set dummy_box [expr {0.3 + 2 * ($pair_l + 0.38)}]
 foreach side {-1 1} name {l r} {
-    set x [expr {$side * ($pair_edge + 0.3 + 0.66)}]
-    place sg13_lv_nmos xdp$name [expr {$x - 0.66}] [expr {$active_y - 0.37}] 1.32 [expr {$pair_finger + 0.74}] \
+    set x [expr {$side * ($pair_edge + 0.3 + $dummy_box / 2)}]
+    place sg13_lv_nmos xdp$name [expr {$x - $dummy_box / 2}] [expr {$active_y - 0.37}] $dummy_box [expr {$pair_finger + 0.74}] \
         w $pair_finger l $pair_l nf 2 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
-    nplus_area [expr {$x - 0.66}] $active_y [expr {$x + 0.66}] $active_top
-    rect metal1 [expr {$x - 0.66}] [lindex $tie_rows end] [expr {$x + 0.66}] [expr {$active_top + 0.3}]
+    nplus_area [expr {$x - $dummy_box / 2}] $active_y [expr {$x + $dummy_box / 2}] $active_top
+    rect metal1 [expr {$x - $dummy_box / 2}] [lindex $tie_rows end] [expr {$x + $dummy_box / 2}] [expr {$active_top + 0.3}]
 }
 
 # Buses and gate straps
@@ -238,7 +240,11 @@ foreach side {-1 1} {
 set load_segment [expr {$load_w / 2.0}]
 set load_y [expr {$active_top + 1.7}]
 set load_top [expr {$load_y + $load_l + 0.86}]
-set load_x {-5.0 -3.0 -1.0 1.0 3.0 5.0}
+set load_pitch [expr {max(2.0, $load_segment + 1.0)}]
+set load_x {}
+foreach slot {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
+    lappend load_x [expr {$slot * $load_pitch}]
+}
 set load_names {xrdl xrlop_a xrlon_a xrlop_b xrlon_b xrdr}
 set load_nets {vdd op on op on vdd}
 set rail [list [expr {$load_top - 0.9}] [expr {$load_top + 0.4}]]
