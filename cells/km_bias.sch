@@ -5,20 +5,22 @@ V {}
 S {}
 E {}
 T {Bias mirror and replica levels} -760 -700 0 0 0.4 0.4 {}
-T {5.2 kohm, 108 mV of cascode lift.
-The mirror devices sit at 0.11 V
-Vds, near the 0.14 V of the tails} -660 -330 0 0 0.2 0.2 {}
+T {9.9 kohm, 0.2 V of cascode lift,
+so the long mirror devices sit at
+about 0.15 V Vds, out of triode} -660 -330 0 0 0.2 0.2 {}
 T {reference cascode} -660 -80 0 0 0.2 0.2 {}
-T {one 5 um finger, the unit of
-the 150-finger tails (20.7 uA)} -660 170 0 0 0.2 0.2 {}
+T {the unit, four 5 um fingers at
+1.2 um (20.7 uA). The long gate keeps
+each copy within 1 % of the reference} -660 170 0 0 0.2 0.2 {}
 T {0.6 pF RF decoupling} -420 420 0 0 0.2 0.2 {}
 T {as XCFT} -420 670 0 0 0.2 0.2 {}
 T {as XMC0} -440 -80 0 0 0.2 0.2 {}
 T {four units, 82 uA into XMPB} -440 170 0 0 0.2 0.2 {}
 T {one 3 um finger, a ninth of XMBP} -440 -330 0 0 0.2 0.2 {}
-T {as XMC0} -220 -80 0 0 0.2 0.2 {}
-T {one unit, 21.4 uA into XMPF} -220 170 0 0 0.2 0.2 {}
-T {PMOS unit, two 5 um fingers} -220 -330 0 0 0.2 0.2 {}
+T {four times XMC0} -220 -80 0 0 0.2 0.2 {}
+T {four units, 86 uA into XMPF} -220 170 0 0 0.2 0.2 {}
+T {PMOS reference, eight 5 um fingers,
+so each copy finger carries 10.7 uA} -220 -330 0 0 0.2 0.2 {}
 T {four fingers, 41 uA} 0 -330 0 0 0.2 0.2 {}
 T {a tenth of a quad switch at
 half the side current,
@@ -66,7 +68,7 @@ C {opin.sym} 900 -500 0 0 {name=p8 lab=v_licm}
 C {opin.sym} 900 -470 0 0 {name=p9 lab=v_locm}
 C {sg13g2_pr/rppd.sym} -600 -400 0 0 {name=RC
 w=0.5u
-l=10u
+l=19u
 model=rppd
 body=vss
 spiceprefix=X
@@ -88,9 +90,9 @@ C {lab_pin.sym} -620 -150 0 0 {name=l4 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -580 -120 0 1 {name=l5 sig_type=std_logic lab=x0}
 C {lab_pin.sym} -580 -150 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 100 0 0 {name=MB0
-l=0.3u
-w=5u
-ng=1
+l=1.2u
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -130,9 +132,9 @@ C {lab_pin.sym} -400 -150 0 0 {name=l20 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -360 -120 0 1 {name=l21 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -360 -150 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 100 0 0 {name=MB1
-l=0.3u
-w=20u
-ng=4
+l=1.2u
+w=80u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -155,8 +157,8 @@ C {lab_pin.sym} -360 -430 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -360 -400 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -150 0 0 {name=MC2
 l=0.3u
-w=5u
-ng=1
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -166,9 +168,9 @@ C {lab_pin.sym} -180 -150 0 0 {name=l32 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -140 -120 0 1 {name=l33 sig_type=std_logic lab=x2}
 C {lab_pin.sym} -140 -150 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 100 0 0 {name=MB2
-l=0.3u
-w=5u
-ng=1
+l=1.2u
+w=80u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -179,8 +181,8 @@ C {lab_pin.sym} -140 130 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -140 100 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -400 0 0 {name=MPF
 l=0.3u
-w=10u
-ng=2
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
