@@ -8,7 +8,12 @@ T {Switching quad with bleed and loads} -700 -540 0 0 0.4 0.4 {}
 T {406 ohm at tt, the budget's load drop
 (340 mV at 0.84 mA a side at tt)} -240 -250 0 0 0.2 0.2 {}
 T {as XRLP} 160 -250 0 0 0.2 0.2 {}
-T {1 pF IF filter} -40 -250 0 0 0.2 0.2 {}
+T {1 pF IF filter in two halves, plates crossed,
+so that ifp and ifn each carry one bottom
+plate. 12.9 um by 25.8 um sit side by side
+in the quad's width, 0.2 % above the one
+25.8 um square at tt} -100 -200 0 0 0.2 0.2 {}
+T {as CIFP, plates swapped} 80 -270 0 0 0.2 0.2 {}
 T {error budget's choice: least gate load
 whose IIP2 terms, root sum, reach +48 dBm
 at the 95th percentile at both slow
@@ -51,15 +56,24 @@ m=1
 }
 C {lab_pin.sym} 200 -350 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 -290 0 1 {name=l4 sig_type=std_logic lab=ifn}
-C {sg13g2_pr/cap_cmim.sym} 0 -320 0 0 {name=CIF
+C {sg13g2_pr/cap_cmim.sym} -60 -320 0 0 {name=CIFP
 model=cap_cmim
-w=25.8u
+w=12.9u
 l=25.8u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 0 -350 0 1 {name=l5 sig_type=std_logic lab=ifp}
-C {lab_pin.sym} 0 -290 0 1 {name=l6 sig_type=std_logic lab=ifn}
+C {lab_pin.sym} -60 -350 0 1 {name=l5 sig_type=std_logic lab=ifp}
+C {lab_pin.sym} -60 -290 0 1 {name=l6 sig_type=std_logic lab=ifn}
+C {sg13g2_pr/cap_cmim.sym} 60 -320 0 0 {name=CIFN
+model=cap_cmim
+w=12.9u
+l=25.8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 60 -350 0 1 {name=l31 sig_type=std_logic lab=ifn}
+C {lab_pin.sym} 60 -290 0 1 {name=l32 sig_type=std_logic lab=ifp}
 C {sg13g2_pr/sg13_lv_nmos.sym} -340 -90 0 0 {name=M3
 l=0.18u
 w=60u

@@ -108,6 +108,10 @@ def signature(fields):
     if model in MOS_MODELS:
         drain, gate, source, bulk = nets
         return model, gate, bulk, frozenset((drain, source))
+    # A MIM's plates do not swap, so two caps on one pair of nets in opposite
+    # orders keep their own names.
+    if model == "cap_cmim":
+        return model, tuple(nets[:2]), tuple(nets[2:])
     return model, frozenset(nets[:2]), tuple(nets[2:])
 
 

@@ -6,6 +6,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import merge_fingers  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 FINGERS = """* four fingers that alternate drain and source, and one other device
 .subckt cell vss d s g h
 X0 s g d vss sg13_lv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=0.13u pre_layout=0
@@ -113,3 +115,12 @@ def test_fingers_of_other_widths_stay_apart():
     merged = devices(merge_fingers.merge(text))
     assert parameters(merged["X0"])["ng"] == "3"
     assert parameters(merged["X3"])["w"] == "3u"
+
+
+def test_crossed_caps_keep_their_plates():
+    schematic = (CASES / "merge_cross_caps.schematic.spice").read_text()
+    text = merge_fingers.merge((CASES / "merge_cross_caps.extracted.spice").read_text())
+    named = devices(merge_fingers.rename(text, schematic))
+    assert set(named) == {"XCP", "XCN", "XRP"}
+    assert named["XCP"][1:3] == ["p", "n"]
+    assert named["XCN"][1:3] == ["n", "p"]
