@@ -146,19 +146,40 @@ tie 7.4 -12.6 7.76 12.6
 rect metal1 $left -0.3 -7.4 0.3
 rect metal1 7.4 -0.3 $right 0.3
 
+# vss on Metal2 over the top and bottom of the ring. The outer buses of the
+# two rows, ifp above and ifn below, then face the same vss strip and not
+# the collectors or the bleed rail beyond it.
+foreach y {12.78 -12.78} {
+    rect metal2 -12.2 [expr {$y - 0.4}] 12.2 [expr {$y + 0.4}]
+    foreach x {-6.0 -3.0 0.0 3.0 6.0} {
+        cut via1 [expr {$x - 0.5}] [expr {$y - 0.13}] [expr {$x + 0.5}] [expr {$y + 0.13}]
+    }
+}
+
 # Bleed pair
 #
 # MBP and MBN alternate over six segments of three 3 um fingers, so the
 # image about x = 0 swaps them. Sources rise to the vdd rail and well tap
-# above the row, and the gates meet on one Metal1 line below it.
+# above the row, and the gates meet on one Metal1 line below it. The drain
+# buses swap tracks at x = 0, since the upper track couples to the rail
+# and the lower one to the gate line: cp takes the upper track on the left
+# and the lower one on the right, cn the other way.
 
 set bleed_x {-7.35 -4.41 -1.47 1.47 4.41 7.35}
 set bleed_devices {mbp mbn mbp mbn mbp mbn}
 array set bleed_drain {mbp cp mbn cn}
 set bleed_y -17.325
-set bleed_bus(cp) {-17.1 -15.9}
-set bleed_bus(cn) {-18.6 -17.4}
+set bleed_upper {-17.1 -15.9}
+set bleed_lower {-18.6 -17.4}
 set rail {-15.5 -14.44}
+
+proc bleed_bus {net x} {
+    global bleed_upper bleed_lower
+    if {($net eq "cp") == ($x < 0)} {
+        return $bleed_upper
+    }
+    return $bleed_lower
+}
 
 box -11.6um -19.7um 11.6um -14.0um
 paint nwell
@@ -171,7 +192,7 @@ foreach x $bleed_x device $bleed_devices position {0 1 2 3 4 5} {
     for {set column 0} {$column < 4} {incr column} {
         set column_x [expr {$x + ($column - 1.5) * 0.68}]
         if {($column + $position) % 2 == 0} {
-            set bus $bleed_bus($bleed_drain($device))
+            set bus [bleed_bus $bleed_drain($device) $x]
             cut via1 [expr {$column_x - 0.13}] [expr {[lindex $bus 0] + 0.1}] \
                 [expr {$column_x + 0.13}] [expr {[lindex $bus 1] - 0.1}]
         } else {
@@ -180,9 +201,18 @@ foreach x $bleed_x device $bleed_devices position {0 1 2 3 4 5} {
         }
     }
 }
-foreach net {cp cn} {
-    rect metal2 -9.6 [lindex $bleed_bus($net) 0] 9.6 [lindex $bleed_bus($net) 1]
-}
+# Drain buses. Where they cross, cp jogs on Metal2 and cn takes the image
+# of that jog on Metal3, so the two differ only in the layer of the jog.
+rect metal2 -9.6 [lindex $bleed_upper 0] 0.15 [lindex $bleed_upper 1]
+rect metal2 -0.15 [lindex $bleed_lower 0] 0.15 [lindex $bleed_upper 1]
+rect metal2 -0.15 [lindex $bleed_lower 0] 9.6 [lindex $bleed_lower 1]
+rect metal2 -9.6 [lindex $bleed_lower 0] -0.45 [lindex $bleed_lower 1]
+rect metal2 0.45 [lindex $bleed_upper 0] 9.6 [lindex $bleed_upper 1]
+rect metal3 -0.15 [lindex $bleed_upper 0] 1.25 [lindex $bleed_upper 1]
+rect metal3 -0.15 [lindex $bleed_lower 0] 0.15 [lindex $bleed_upper 1]
+rect metal3 -1.25 [lindex $bleed_lower 0] 0.15 [lindex $bleed_lower 1]
+via2_across -1.25 -0.55 $bleed_lower
+via2_across 0.55 1.25 $bleed_upper
 rect metal1 -8.37 [expr {$bleed_y - 2.205}] 8.37 [expr {$bleed_y - 1.545}]
 rect metal1 -0.5 $bottom 0.5 [expr {$bleed_y - 2.205}]
 
@@ -208,37 +238,59 @@ foreach x {-7.5 7.5} {
     rect metal1 [expr {$x - 1.0}] [expr {$load_y - 3.385}] [expr {$x + 1.0}] [expr {$load_y + 3.385}]
 }
 
-# ifp and ifn collectors
-rect metal2 -12.2 15.1 2.1 16.1
-rect metal2 -2.1 13.7 12.2 14.7
-foreach x {-4.5 1.5} {
-    rect metal1 [expr {$x - 0.6}] 15.1 [expr {$x + 0.6}] 16.8
-    cut via1 [expr {$x - 0.5}] 15.2 [expr {$x + 0.5}] 16.0
-}
-foreach x {-1.5 4.5} {
-    rect metal1 [expr {$x - 0.6}] 13.7 [expr {$x + 0.6}] 16.8
-    cut via1 [expr {$x - 0.5}] 13.8 [expr {$x + 0.5}] 14.6
-}
-
-# IF capacitor
-place cap_cmim xcif -13.5 26.6 27.0 27.0 w 25.8 l 25.8 guard 0
-
-# Side lines on Metal3, ifp and cp on the left, ifn and cn on the right
+# cp and cn side lines on Metal3
 rect metal3 -9.6 $bottom -7.6 6.65
 rect metal3 7.6 $bottom 9.6 6.65
-foreach span [list [track 1 cp] [track -1 cp] $bleed_bus(cp)] { via2_across -9.6 -7.6 $span }
-foreach span [list [track 1 cn] [track -1 cn] $bleed_bus(cn)] { via2_across 7.6 9.6 $span }
+foreach span [list [track 1 cp] [track -1 cp] [bleed_bus cp -8.6]] { via2_across -9.6 -7.6 $span }
+foreach span [list [track 1 cn] [track -1 cn] [bleed_bus cn 8.6]] { via2_across 7.6 9.6 $span }
 
-rect metal3 -12.2 -11.65 -10.2 25.9
-rect metal3 10.2 -11.65 12.2 29.0
-foreach span [list [track 1 ifp] [track -1 ifp] {15.1 16.1}] { via2_across -12.2 -10.2 $span }
-foreach span [list [track 1 ifn] [track -1 ifn] {13.7 14.7}] { via2_across 10.2 12.2 $span }
+# IF cap halves and their lines
+#
+# The halves sit side by side, and from the top quad row up the right half
+# of the cell is the image of the left with ifp and ifn swapped. In each
+# half the outer line takes the upper collector and rises outside the
+# bottom plate to the top plate on TopMetal1, and the inner line takes the
+# lower collector and ends on the bottom plate. Each IF node so carries one
+# top plate and one bottom plate, and no line crosses the centre.
 
-# ifp rises outside the bottom plate to the top plate on TopMetal1, ifn drops onto the bottom plate
-stack 3 5 -12.2 23.9 -10.2 25.9
-cut via5 -11.85 24.25 -10.55 25.55
-rect metal6 -12.2 23.9 -10.2 34.0
-stack 3 5 10.2 27.0 12.2 29.0
+# x span given in the left half, as drawn in the half on side
+proc half {side x1 x2} {
+    if {$side < 0} {
+        return [list $x1 $x2]
+    }
+    return [list [expr {-$x2}] [expr {-$x1}]]
+}
+
+foreach side {-1 1} outer {ifp ifn} inner {ifn ifp} cap {xcifp xcifn} {
+    lassign [half $side -14.5 -0.4] x1 x2
+    place cap_cmim $cap $x1 26.6 14.1 27.0 w 12.9 l 25.8 guard 0
+
+    # collectors, the outer net's load 4.5 um from the centre and the inner net's 1.5 um
+    lassign [half $side -12.2 -3.9] x1 x2
+    rect metal2 $x1 15.1 $x2 16.1
+    lassign [half $side -9.6 -0.9] x1 x2
+    rect metal2 $x1 13.7 $x2 14.7
+    lassign [half $side -5.1 -3.9] x1 x2
+    rect metal1 $x1 15.1 $x2 16.8
+    cut via1 [expr {$x1 + 0.1}] 15.2 [expr {$x2 - 0.1}] 16.0
+    lassign [half $side -2.1 -0.9] x1 x2
+    rect metal1 $x1 13.7 $x2 16.8
+    cut via1 [expr {$x1 + 0.1}] 13.8 [expr {$x2 - 0.1}] 14.6
+
+    # outer line
+    lassign [half $side -12.2 -10.2] x1 x2
+    rect metal3 $x1 -11.65 $x2 25.9
+    foreach span [list [track 1 $outer] [track -1 $outer] {15.1 16.1}] { via2_across $x1 $x2 $span }
+    stack 3 5 $x1 23.9 $x2 25.9
+    cut via5 [expr {$x1 + 0.35}] 24.25 [expr {$x2 - 0.35}] 25.55
+    rect metal6 $x1 23.9 $x2 29.4
+
+    # inner line
+    lassign [half $side -9.6 -7.6] x1 x2
+    rect metal3 $x1 7.15 $x2 29.0
+    foreach span [list [track 1 $inner] {13.7 14.7}] { via2_across $x1 $x2 $span }
+    stack 3 5 $x1 27.0 $x2 29.0
+}
 
 # vdd on Metal4 at both edges, from the bleed rail to the load bus
 foreach x1 [list $left [expr {$right - 1.8}]] {
