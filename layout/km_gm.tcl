@@ -30,6 +30,16 @@ proc mirror {x} {
     return [expr {2 * $xc - $x}]
 }
 
+# Gate bus of g1 or g2 in the half on side. The upper bus faces open field
+# and the lower one the pair, so the two nets swap buses at the centre.
+proc gate_bus {net side} {
+    global bus1 bus2
+    if {($net eq "g1") == ($side < 0)} {
+        return $bus1
+    }
+    return $bus2
+}
+
 # One segment of a MOS row; returns its left edge, the gate pitch and the width
 proc segment {name x y w l nf} {
     device sg13_lv_nmos $name $x $y w $w l $l nf $nf m 1 guard 0 \
@@ -144,14 +154,19 @@ foreach side {-1 1} {
 pin vss metal3 [expr {$xc - $core}] 0 [expr {$xc - $core + 2}] 0.6
 
 # Pair: A B B A segments of 8 fingers (M1 outside, M2 inside) between
-# dummies of 2 fingers. The straps are stacked cn, s2, s1, cp from the
+# dummies of 2 fingers. The straps are stacked cp, s1, s2, cn from the
 # bottom, so each side's drain sits next to its own source strap.
+# A third dummy sits between the two M2 segments. Every segment ends in a
+# drain column, and without it the cp columns at the outer ends would face
+# the vss dummies while the cn columns at the centre faced each other.
+# cp takes the bottom strap, next to the tie row, since the extracted cp
+# and cn came out closer that way (0.2 fF apart against 0.4 fF).
 set pair_y 27.2
-set strap {cn 27.8 s2 30.0 s1 32.2 cp 34.4}
+set strap {cp 27.8 s1 30.0 s2 32.2 cn 34.4}
 set gap 0.3
 set seg_width [expr {0.3 + 8 * 0.51}]
 set dummy_width [expr {0.3 + 2 * 0.51}]
-set inner [expr {$gap / 2}]
+set inner [expr {$dummy_width / 2 + $gap}]
 set outer [expr {$inner + 2 * ($seg_width + $gap)}]
 set pair_left [expr {$xc - $outer + $gap}]
 set pair_right [expr {$xc + $outer - $gap}]
@@ -174,7 +189,8 @@ foreach side {-1 1} half {L R} {
         gates $seg [expr {$pair_y - 0.07}] [expr {$pair_y + 0.23}]
         gates $seg [expr {$pair_y + 10.51}] [expr {$pair_y + 10.81}]
     }
-    foreach seg [list $seg_a $seg_b] bus [list $bus1 $bus2] {
+    foreach seg [list $seg_a $seg_b] net {g1 g2} {
+        set bus [gate_bus $net $side]
         set x [expr {[lindex $seg 0] + $seg_width / 2}]
         rect metal1 [expr {$x - 0.15}] [expr {$pair_y + 10.51}] [expr {$x + 0.15}] [expr {$bus + 0.3}]
         via via1 $x $bus
@@ -185,9 +201,24 @@ foreach side {-1 1} half {L R} {
     segment XMD$half $d $pair_y 10 0.13 2
     rect metal1 $d [lindex $tie_rows end] [expr {$d + $dummy_width}] [expr {$pair_y + 10.74}]
 }
-foreach bus [list $bus1 $bus2] {
-    rect metal2 $pair_left [expr {$bus - 0.3}] $pair_right [expr {$bus + 0.3}]
-}
+
+# Middle dummy, on vss down to the tie row
+set d [expr {$xc - $dummy_width / 2}]
+segment XMDC $d $pair_y 10 0.13 2
+rect metal1 $d [lindex $tie_rows end] [expr {$d + $dummy_width}] [expr {$pair_y + 10.74}]
+
+# Gate buses. Where they cross, g2 jogs on Metal2 and g1 takes the image of
+# that jog on Metal3.
+rect metal2 $pair_left [expr {$bus2 - 0.3}] [expr {$xc + 0.15}] [expr {$bus2 + 0.3}]
+rect metal2 [expr {$xc - 0.15}] [expr {$bus1 - 0.3}] [expr {$xc + 0.15}] [expr {$bus2 + 0.3}]
+rect metal2 [expr {$xc - 0.15}] [expr {$bus1 - 0.3}] $pair_right [expr {$bus1 + 0.3}]
+rect metal2 $pair_left [expr {$bus1 - 0.3}] [expr {$xc - 0.45}] [expr {$bus1 + 0.3}]
+rect metal2 [expr {$xc + 0.45}] [expr {$bus2 - 0.3}] $pair_right [expr {$bus2 + 0.3}]
+rect metal3 [expr {$xc - 0.15}] [expr {$bus2 - 0.3}] [expr {$xc + 1.25}] [expr {$bus2 + 0.3}]
+rect metal3 [expr {$xc - 0.15}] [expr {$bus1 - 0.3}] [expr {$xc + 0.15}] [expr {$bus2 + 0.3}]
+rect metal3 [expr {$xc - 1.25}] [expr {$bus1 - 0.3}] [expr {$xc + 0.15}] [expr {$bus1 + 0.3}]
+via via2 [expr {$xc - 0.9}] $bus1
+via via2 [expr {$xc + 0.9}] $bus2
 
 # s1, s2 up from the rsil; cp, cn up to the top edge. Every vertical spans
 # all four straps so that the two sides see the same crossings.
@@ -205,7 +236,8 @@ foreach side {-1 1} s {s1 s2} d {cp cn} {
 set rb_y 40.8
 set rb_low [expr {$rb_y - 0.01}]
 set rb_high [expr {$rb_y + 10.87}]
-foreach side {-1 1} name {XRB1 XRB2} bus [list $bus1 $bus2] {
+foreach side {-1 1} name {XRB1 XRB2} net {g1 g2} {
+    set bus [gate_bus $net $side]
     set x [expr {$xc + $side * 5.5}]
     device rppd $name [expr {$x - 0.25}] $rb_y w 0.5 l 10 m 1 guard 0 bar 0 vias 0
     rect metal1 [expr {$x - 0.25}] [expr {$rb_y - 0.25}] [expr {$x + 0.25}] [expr {$rb_y + 0.23}]
