@@ -49,13 +49,20 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	$(PYTHON) layout/rules.py build/layout/$*/$*.shapes > build/layout/$*.rules.txt && cat build/layout/$*.rules.txt
 
 # signoff's extraction (capacitance only) with the parallel fingers merged, for the
-# extracted configuration
-extract: $(MERGED)
+# extracted configuration, then the wiring balance of each cell's differential pairs
+extract: $(MERGED) balance
 
 build/merged/%.spice: build/layout/%.gds build/%.spice layout/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	@mkdir -p build/merged
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ build/$*.spice
+
+PAIRS_km_gm := cp/cn g1/g2
+PAIRS_km_quad := cp/cn ifp/ifn
+
+.PHONY: balance
+balance: $(MERGED) layout/balance.py
+	@$(foreach cell,$(DRAWN),$(PYTHON) layout/balance.py build/merged/$(cell).spice $(PAIRS_$(cell)) || exit 1;)
 
 # Layout pictures for the documents, committed
 pictures: $(PICTURES)

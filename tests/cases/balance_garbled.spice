@@ -1,0 +1,5 @@
+* wiring balance: a value that is not a number
+.subckt pair vss a b
+Cw0 a vss 1.0e-14
+Cw1 b vss 1,0e-14
+.ends pair
