@@ -20,9 +20,14 @@ side is the mirror image of the rfn side. In the core, from the top:
 
 - the two gate-bias rppd with v_rfcm strapped across their tops, and the outputs cp and cn
   leaving at the top edge;
-- the pair as four segments of 8 fingers of 10 um in the order M1 M2 M2 M1, with a
-  2-finger dummy at each end whose gate, drain and source are on vss. The Metal2 straps are
-  stacked cn, s2, s1, cp from the bottom and every Metal3 vertical crosses all four, so the
+- the g1 and g2 buses, which swap tracks at the centre because the upper one faces open
+  field and the lower one the pair. Where they cross, g2 jogs on Metal2 and g1 takes the
+  image of that jog on Metal3;
+- the pair as four segments of 8 fingers of 10 um in the order M1 M2 M2 M1, with 2-finger
+  dummies at both ends and between the two M2 segments, whose gate, drain and source are on
+  vss. Every segment ends in drain columns, and the middle dummy gives the cn columns at the
+  centre the same vss neighbour that the cp columns have at the ends. The Metal2 straps are
+  stacked cp, s1, s2, cn from the bottom and every Metal3 vertical crosses all four, so the
   two sides see the same crossings;
 - the two rsil side by side, with a dummy on each side that has both ends on vss;
 - the tail as three rows of 50 fingers of 5 um, its drain straps joined to the rsil ends by
@@ -42,25 +47,75 @@ centre line swaps M3 with M6 and M4 with M5 (ifp with ifn, cp with cn). The righ
 takes its drain and source columns in the other order, so that every switch has one
 segment of each orientation. Each row ends in 2-finger dummies tied to vss, and a tie ring
 closes round the quad. The gp and gn buses run across the whole cell between the rows,
-with equal length and crossings: the extracted gate loads are 15.17 fF and 14.98 fF.
+with equal length and crossings: the extracted gate loads are 15.26 fF and 15.06 fF
+(`make extract` at commit 0a329d5).
 
 Above the quad the two loads are each two 2 um by 6 um rppd segments in parallel, in the
 order P N P N between dummy resistors shorted to vdd, and LVS matches each pair to the
-schematic's 4 um by 6 um. The 25.8 um IF cap sits at the top with ifp on its top plate.
+schematic's 4 um by 6 um. The 1 pF IF cap sits at the top as two halves of 12.9 um by
+25.8 um side by side, XCIFP on the left with ifp on its top plate and XCIFN on the right
+with ifn on its top plate, so that each IF node carries one top plate and one bottom plate.
 Below the quad, the bleed devices MBP and MBN alternate over six segments of three 3 um
 fingers in one NWell tied to vdd, with dummies on vdd at both ends.
 
-ifp and ifn (and cp and cn) both have to cross the centre line, so their lines sit on
-different tracks of equal length and the cell is not an exact mirror there. The IF cap's
-bottom plate, on ifn, adds about 5 fF to ifn against ifp in the extraction (52.5 and 57.9 fF).
+From the top quad row up, the right half of the cell is the image of the left with ifp and
+ifn swapped. In each half an outer Metal3 line takes its net from the upper collector and
+rises outside the bottom plate to the top plate on TopMetal1, and an inner line takes the
+other net from the lower collector onto the bottom plate, so no IF line crosses the centre.
+The quad rows take their buses in two orders, ifp, ifn, cp, cn from the outer edge of the
+top row and ifn, ifp, cn, cp in the bottom row, which gives every net one outer and one
+inner track. The outer bus of the bottom row faced the bleed rail where the top row's faced
+the collectors, so a vss Metal2 strip over the top and bottom of the tie ring now screens
+both. The cp and cn bleed buses swap tracks at the centre, since the upper track couples to
+the vdd rail and the lower one to the gate line. Where they cross, cp jogs on Metal2 and cn
+takes the image of that jog on Metal3.
+
+Wiring balance
+--------------
+
+`make extract` prints the wiring capacitance of each differential pair of the merged
+netlists (layout/balance.py), a net's figure being the sum of every capacitor on it,
+couplings to other nets included, and fails a pair more than 0.5 fF apart. The figures
+below are extracted, from `make extract` at commit 0a329d5. Before the split, ifn carried
+the whole bottom plate of the IF cap and read 57.9 fF against 52.5 fF on ifp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pair
+     - First net
+     - Second net
+     - Difference
+   * - km_gm
+     - cp, cn
+     - 41.49 fF
+     - 41.29 fF
+     - +0.20 fF
+   * - km_gm
+     - g1, g2
+     - 39.09 fF
+     - 39.20 fF
+     - -0.12 fF
+   * - km_quad
+     - cp, cn
+     - 52.53 fF
+     - 52.44 fF
+     - +0.09 fF
+   * - km_quad
+     - ifp, ifn
+     - 68.05 fF
+     - 68.08 fF
+     - -0.03 fF
 
 Figures
 -------
 
 Area, tie distance and spacing come from `make layout` (layout/rules.py on the shapes that
 each script drew). DRC, LVS and the wiring capacitance come from
-``signoff run signoff/km_gm.toml`` and ``signoff run signoff/km_quad.toml``, which run the
-kit's KLayout DRC deck, Magic's extraction with netgen, and Magic's capacitance extraction.
+``signoff run signoff/km_gm.toml`` and ``signoff run signoff/km_quad.toml`` at commit
+0a329d5, which run the kit's KLayout DRC deck, Magic's extraction with netgen, and Magic's
+capacitance extraction.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +142,7 @@ kit's KLayout DRC deck, Magic's extraction with netgen, and Magic's capacitance 
      - at least 0.22 um
    * - Least spacing beside Metal2 to Metal5 wider than 0.39 um, run above 1 um
      - 0.30 um (run 34.3 um)
-     - 0.30 um (run 19.2 um)
+     - 0.30 um (run 9.15 um)
      - at least 0.24 um
    * - Metal2 to Metal5 wider than 10 um over 10 um; TopMetal2 wider than 5 um over 50 um
      - none drawn
@@ -99,14 +154,14 @@ kit's KLayout DRC deck, Magic's extraction with netgen, and Magic's capacitance 
      -
    * - LVS
      - 9 devices and 7 ports match
-     - 9 devices and 9 ports match
+     - 10 devices and 9 ports match
      -
    * - Wiring capacitance, extracted
-     - 353.5 fF
-     - 188.2 fF
+     - 358.3 fF
+     - 206.9 fF
      -
    * - Extracted fingers, merged devices
-     - 186 fingers, 4 transistors
+     - 188 fingers, 4 transistors
      - 54 fingers, 8 transistors
      -
 
