@@ -162,8 +162,8 @@ foreach y {12.78 -12.78} {
 # image about x = 0 swaps them. Sources rise to the vdd rail and well tap
 # above the row, and the gates meet on one Metal1 line below it. The drain
 # buses swap tracks at x = 0, since the upper track couples to the rail
-# and the lower one to the gate line: cp takes the upper track on the left
-# and the lower one on the right, cn the other way.
+# and the lower one to the gate line. cp takes the upper track on the left
+# and the lower one on the right, and cn the other way round.
 
 set bleed_x {-7.35 -4.41 -1.47 1.47 4.41 7.35}
 set bleed_devices {mbp mbn mbp mbn mbp mbn}
