@@ -38,6 +38,8 @@ LOAD_STEP_OHM = 8.0
 LO_STEP = 5e-3
 # about 2 % of an LO load; the share is taken from the mean of the LO load copies
 LO_LOAD_STEP_OHM = 4.0
+# on the gate of MB2, about 8 % more quad current: the share is taken from the runs
+BIAS_STEP = 2e-3
 
 # The device that each coefficient's steps moved, by cell
 STEPPED = {
@@ -51,6 +53,10 @@ STEPPED = {
     "c_lor": (("km_lobuf", "XRLOP"),),
     "c_lo_gm": (("km_lobuf", "XM7"), ("km_gm", "XM1")),
     "c_lor_gm": (("km_lobuf", "XRLOP"), ("km_gm", "XM1")),
+    "c_ib": (("km_bias", "XMB2"),),
+    "c_ib_vt": (("km_bias", "XMB2"), ("km_quad", "XM3")),
+    "c_ib_beta": (("km_bias", "XMB2"), ("km_quad", "XM3")),
+    "c_ib_r": (("km_bias", "XMB2"), ("km_quad", "XRLP")),
 }
 CELLS = ("km_bias", "km_gm", "km_quad", "km_lobuf")
 
@@ -61,6 +67,10 @@ LOAD_VOLTS = 0.34
 # LO buffer copies at its pair's design current and its loads' drop
 LO_PAIR_CURRENT = 1.6e-3
 LO_LOAD_VOLTS = 0.36
+# Bias copies: each km_bias with the Gm tail and the two bleed devices it feeds, the tail
+# drain and the quad sources held at their levels at ss_cold
+TAIL_DRAIN = 0.11
+SOURCE_LEVEL = 0.29
 
 
 # sigmas from independent copies
@@ -163,6 +173,42 @@ def sigmas(folder, switch_current, gm_current):
     return result, {"vov_lo": vov_lo, "vov_hi": 2 * vov_lo, "lo_load_ohm": float(np.mean(lo_loads))}
 
 
+def bias_deck(tail, bleed):
+    """COPIES bias blocks, each with the tail and bleed devices that it sets, typed out here."""
+    lines = ["* kokanee-quad bias blocks as independent copies, written by benches/iip2_yield.py",
+             ".include header.spice", ".include cells.spice",
+             "vdd vdd 0 {vdd}", f"vtd td 0 {TAIL_DRAIN}", f"vsrc src 0 {SOURCE_LEVEL}"]
+    tail_size = "w={w} l={l} ng={ng}".format(**tail)
+    bleed_size = "w={w} l={l} ng={ng}".format(**bleed)
+    prints = []
+    for k in range(1, COPIES + 1):
+        lines += [f"ir{k} vdd iref{k} 20u", f"rr{k} vdd iref{k} 1Meg",
+                  f"xb{k} vdd 0 iref{k} nbt{k} nbl{k} pbb{k} vrf{k} vli{k} vlo{k} km_bias",
+                  f"vt{k} td t{k} 0", f"xt{k} t{k} nbt{k} 0 0 sg13_lv_nmos {tail_size}",
+                  f"vp{k} p{k} src 0", f"xp{k} p{k} pbb{k} vdd vdd sg13_lv_pmos {bleed_size}",
+                  f"vn{k} n{k} src 0", f"xn{k} n{k} pbb{k} vdd vdd sg13_lv_pmos {bleed_size}"]
+        # the quad's DC current a side: half the tail less the bleed
+        prints += [f"let iq_{k} = (i(vt{k}) - i(vp{k}) - i(vn{k})) / 2", f"print iq_{k}"]
+    lines += [".option method=gear reltol=1e-4", ".control", "op", *prints, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_sigma(folder):
+    """Relative sigma of the quad's DC current that the bias block's mismatch sets."""
+    schematic = {cell: (ROOT / "build" / f"{cell}.spice").read_text() for cell in ("km_gm", "km_quad")}
+    tail = device(schematic["km_gm"], "km_gm", "XMT")
+    bleed = device(schematic["km_quad"], "km_quad", "XMBP")
+    for sizes in (tail, bleed):
+        sizes.setdefault("ng", "1")
+    path = folder / "bias_copies.sp"
+    path.write_text(bias_deck(tail, bleed))
+    found = command.values(command.ngspice(folder, path), [f"iq_{k}" for k in range(1, COPIES + 1)])
+    currents = np.array([found[f"iq_{k}"] for k in range(1, COPIES + 1)])
+    if np.any(currents <= 0):
+        raise RunError("a bias copy gives the quad no current")
+    return float(np.std(currents / np.mean(currents), ddof=1)), float(np.mean(currents))
+
+
 # IM2 coefficients
 
 def pair_files(stem):
@@ -180,9 +226,12 @@ def mixer_steps(folder, netlist):
              "both": {"step3": GATE_STEP, "stepgm": GM_STEP}, "load": {"rstep": LOAD_STEP_OHM},
              "width": {"wscale3": 1 + WIDTH_STEP}, "lo": {"step7": LO_STEP},
              "lo_load": {"rsteplo": LO_LOAD_STEP_OHM}, "lo_gm": {"step7": LO_STEP, "stepgm": GM_STEP},
-             "lo_load_gm": {"rsteplo": LO_LOAD_STEP_OHM, "stepgm": GM_STEP}}
+             "lo_load_gm": {"rsteplo": LO_LOAD_STEP_OHM, "stepgm": GM_STEP},
+             "ib": {"stepb2": BIAS_STEP}, "ib_m3": {"stepb2": BIAS_STEP, "step3": GATE_STEP},
+             "ib_width": {"stepb2": BIAS_STEP, "wscale3": 1 + WIDTH_STEP},
+             "ib_load": {"stepb2": BIAS_STEP, "rstep": LOAD_STEP_OHM}}
     nothing = {"step3": 0.0, "stepgm": 0.0, "rstep": 1e-3, "wscale3": 1.0, "step7": 0.0,
-               "rsteplo": 1e-3}
+               "rsteplo": 1e-3, "stepb2": 0.0}
     runs = [run for stem, parameters in steps.items()
             for run in polarity_runs(f"mixer_{stem}", nothing | parameters)]
     lets = ["let vrf = v(rfp,rfn)", "let vif = v(ifp,ifn)", "let vlo = v(xdut.gp,xdut.gn)",
@@ -202,7 +251,19 @@ def mixer_steps(folder, netlist):
     stepped = waves.read(folder / "mixer_m3_pos.txt", vectors)
     periods = int(round(WINDOW * LO_HZ))
     shift, expected, _, _, load_ohm = offset_step(base, stepped, LO_HZ, START, periods, GATE_STEP, IF_OHM)
-    return pairs, shift, expected, load_ohm
+    bias_share = quad_current(waves.read(folder / "mixer_ib_pos.txt", vectors)) / quad_current(base) - 1
+    return pairs, shift, expected, load_ohm, bias_share
+
+
+def quad_current(wave):
+    """Mean quad current a side over the measurement window."""
+    window = (wave["time"] >= START) & (wave["time"] <= START + WINDOW)
+    if np.count_nonzero(window) < 2:
+        raise RunError("the run does not cover the measurement window")
+    current = float(np.mean(wave["iload"][window]))
+    if not current > 0:
+        raise RunError(f"quad current {current:.4g} A is not positive")
+    return current
 
 
 def write_model(path, coefficients, figures, gain):
@@ -232,8 +293,11 @@ def main():
     gm = gm_block(folder, netlist)
     # Half the side's current goes to the bleed, the rest through the switches.
     deviations, overdrives = sigmas(folder, gm["side_a"] / 2, gm["side_a"])
-    pairs, shift, expected, load_ohm = mixer_steps(folder, netlist)
+    deviations["sigma_ib"], quad_copies = bias_sigma(folder)
+    pairs, shift, expected, load_ohm, bias_share = mixer_steps(folder, netlist)
     lo_share = LO_LOAD_STEP_OHM / overdrives["lo_load_ohm"]
+    if not abs(bias_share) > 0.01:
+        raise RunError(f"the bias step moved the quad current by {100 * bias_share:.2f} % only")
 
     # known answer of the M3 step, with the ratio recorded at this corner
     ratio = yield_fit.check_known_answer(shift, expected, ratios[corner],
@@ -259,6 +323,13 @@ def main():
                                                  pairs["lo_gm"].im2, LO_STEP, GM_STEP) / area,
         "c_lor_gm": yield_fit.product_coefficient(base, pairs["lo_load"].im2, pairs["gm"].im2,
                                                   pairs["lo_load_gm"].im2, lo_share, GM_STEP) / area,
+        "c_ib": change("ib", bias_share),
+        "c_ib_vt": yield_fit.product_coefficient(base, pairs["ib"].im2, pairs["m3"].im2,
+                                                 pairs["ib_m3"].im2, bias_share, GATE_STEP) / area,
+        "c_ib_beta": yield_fit.product_coefficient(base, pairs["ib"].im2, pairs["width"].im2,
+                                                   pairs["ib_width"].im2, bias_share, WIDTH_STEP) / area,
+        "c_ib_r": yield_fit.product_coefficient(base, pairs["ib"].im2, pairs["load"].im2, pairs["ib_load"].im2,
+                                                bias_share, LOAD_STEP_OHM / load_ohm) / area,
     }
     gain = 10 ** (pairs["base"].gain_db / 20)
     p5, samples = yield_fit.yield_p5(coefficients, deviations, gain, seed=int(seed), count=MODEL_SAMPLES)
@@ -282,6 +353,9 @@ def main():
         ("sigma_r_pair_pct", 100 * deviations["sigma_r_pair"]),
         ("sigma_lo_pair_mv", 1e3 * deviations["sigma_lo_pair"]),
         ("sigma_lor_pair_pct", 100 * deviations["sigma_lor_pair"]),
+        ("sigma_ib_pct", 100 * deviations["sigma_ib"]),
+        ("quad_current_copies_ma", 1e3 * quad_copies),
+        ("bias_step_share_pct", 100 * bias_share),
     ])
 
 

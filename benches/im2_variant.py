@@ -3,15 +3,16 @@
 Every kit device gets mm_ok=0, so a seeded run draws no mismatch in these cells. The steps
 are parameters that default to nothing: step3 and step6 (V) in series with the gates of M3
 and M6, wscale3 on the width of M3, rstep (ohm) in series with the ifp load, stepgm (V) in
-series with the gate of M1, and in the LO buffer step7 (V) in series with the gate of M7 and
-rsteplo (ohm) in series with the op load. The subcircuit names stay, so the mixer's top level and the
-block decks take the variant as they are.
+series with the gate of M1, in the LO buffer step7 (V) in series with the gate of M7 and
+rsteplo (ohm) in series with the op load, and in the bias block stepb2 (V) in series with the
+gate of MB2, which moves the PMOS reference and every current copied from it. The subcircuit
+names stay, so the mixer's top level and the block decks take the variant as they are.
 """
 
 import re
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim"}
-DEFAULTS = ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0 step7=0 rsteplo=1m"
+DEFAULTS = ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0 step7=0 rsteplo=1m stepb2=0"
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
 
@@ -72,7 +73,7 @@ def _gate_step(lines, start, end, device, gate, source, parameter):
 
 
 def stepped(text):
-    """The steps described above, in km_quad and km_gm."""
+    """The steps described above, in km_quad, km_gm, km_lobuf and km_bias."""
     lines = text.splitlines()
     added = {}
 
@@ -116,6 +117,9 @@ def stepped(text):
         fields[1] = "vdd_lo_load"
         lines[index] = " ".join(fields)
     added[end] = lobuf + ["rsteplo vdd vdd_lo_load {rsteplo}"]
+
+    start, end = _blocks(lines, "km_bias")
+    added[end] = [_gate_step(lines, start, end, "XMB2", "nb", "vstepb2", "stepb2")]
 
     out = []
     for index, line in enumerate(lines):

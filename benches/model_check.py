@@ -151,6 +151,11 @@ def lo_load_mismatch(draws):
     return (load_op - load_on) / ((load_op + load_on) / 2)
 
 
+def quad_current(draws):
+    """The quad's DC current a side at the operating point."""
+    return sum(draws[f"m{n}_ids"] for n in (3, 4, 5, 6)) / 2
+
+
 def load_mismatch(draws):
     across = (draws["ifp_v"] - draws["ifn_v"]) / IF_OHM
     load_p = (draws["vdd_v"] - draws["ifp_v"]) / (draws["m3_ids"] + draws["m5_ids"] + across)
@@ -171,13 +176,15 @@ def run_corner(netlist, corner, samples, jobs):
     config = CONFIGS[netlist]
     out = ROOT / "build" / "model_check" / netlist / corner
     commands = [simulate(config, "iip2_yield", corner, 2, 2, out / "yield"),
-                simulate(config, "iip2_readback", corner, samples, jobs, out / "readback")]
+                simulate(config, "iip2_readback", corner, samples, jobs, out / "readback"),
+                simulate(config, "iip2_readback", corner, 0, 1, out / "matched")]
     runs = out / "yield" / "spec" / "iip2_yield"
     coefficients, rest = read_model(runs / f"{corner}_sample_1" / "im2_model.txt")
     model_runs = [model_p5(runs / f"{corner}_sample_{seed}") for seed in (1, 2)]
     folders = {seed: out / "readback" / "spec" / "iip2_readback" / f"{corner}_sample_{seed}"
                for seed in range(1, samples + 1)}
     draws = {seed: readback(folder) for seed, folder in folders.items()}
+    nominal = quad_current(readback(out / "matched" / "spec" / "iip2_readback" / corner))
 
     gm_netlist = (ROOT / "build" / "km_gm.spice").read_text()
     quad_netlist = (ROOT / "build" / "km_quad.spice").read_text()
@@ -208,7 +215,8 @@ def run_corner(netlist, corner, samples, jobs):
     rows = []
     for seed in draws:
         sample = samples_of(seed, found, vov) | {"dr_rel": load_mismatch(draws[seed]),
-                                                  "dr_lo_rel": lo_load_mismatch(draws[seed])}
+                                                  "dr_lo_rel": lo_load_mismatch(draws[seed]),
+                                                  "dib_rel": quad_current(draws[seed]) / nominal - 1}
         sample = {key: np.array([value]) for key, value in sample.items()}
         model = yield_fit.iip2_dbm(rest["gain"], yield_fit.im2_per_a2(coefficients, sample))[0]
         rows.append((seed, model, transistor[seed - 1], {k: v[0] for k, v in sample.items()}))
@@ -241,7 +249,8 @@ def write_doc(results, samples, cpu_minutes):
             "read back by the iip2_readback deck at the same seed on the same netlist. The model's "
             "coefficients and its own Monte Carlo come from two iip2_yield runs on that netlist at "
             f"the corner, at commit {commit()}. Offsets are in the sense of a positive gate step on "
-            "M3, M6, M1 and M7, the steps that measured the coefficients. The whole comparison took "
+            "M3, M6, M1 and M7, the steps that measured the coefficients, and the quad current is "
+            "the seed's DC current a side against that of the matched readback. The whole comparison took "
             f"{cpu_minutes:.1f} CPU minutes.")
     lines += textwrap.fill(text, width=95).splitlines() + [""]
 
@@ -271,7 +280,7 @@ def write_doc(results, samples, cpu_minutes):
         lines += [".. list-table::", "   :header-rows: 1", "",
                   "   * - Seed", "     - Model (dBm)", "     - Transistors (dBm)", "     - Model less transistors (dB)",
                   "     - dR/R (%)", "     - Voff A (mV)", "     - Voff B (mV)", "     - Vos Gm (mV)",
-                  "     - Vos LO (mV)", "     - LO dR/R (%)"]
+                  "     - Vos LO (mV)", "     - LO dR/R (%)", "     - Quad current (%)"]
         for seed, model, transistor, sample in result["rows"]:
             difference = "" if transistor is None else f"{model - transistor:+.2f}"
             lines += [f"   * - {seed}", f"     - {model:.2f}",
@@ -279,7 +288,7 @@ def write_doc(results, samples, cpu_minutes):
                       f"     - {difference}", f"     - {100 * sample['dr_rel']:+.3f}",
                       f"     - {1e3 * sample['voff_a_v']:+.3f}", f"     - {1e3 * sample['voff_b_v']:+.3f}",
                       f"     - {1e3 * sample['vos_gm_v']:+.3f}", f"     - {1e3 * sample['vos_lo_v']:+.3f}",
-                      f"     - {100 * sample['dr_lo_rel']:+.3f}"]
+                      f"     - {100 * sample['dr_lo_rel']:+.3f}", f"     - {100 * sample['dib_rel']:+.2f}"]
         model_p5 = percentile([row[1] for row in result["rows"]])
         transistor_p5 = percentile([row[2] for row in result["rows"]])
         lines += ["", f"5th percentile of the {len(result['rows'])} seeds (numpy, linear): model "

@@ -13,10 +13,12 @@ GM_PREFIXES = ("gm_a", "gm_b")
 LOAD_PREFIXES = ("rl_a", "rl_b")
 LO_PREFIXES = ("lo_a", "lo_b")
 LO_LOAD_PREFIXES = ("rlo_a", "rlo_b")
-SIGMA_KEYS = ("sigma_vt_pair", "sigma_beta_pair", "sigma_gm_pair", "sigma_r_pair",
-              "sigma_lo_pair", "sigma_lor_pair", "vov_v")
+PAIR_SIGMA_KEYS = ("sigma_vt_pair", "sigma_beta_pair", "sigma_gm_pair", "sigma_r_pair",
+                   "sigma_lo_pair", "sigma_lor_pair", "vov_v")
+# The bias current's sigma comes from copies of the whole bias block, not from pairs.
+SIGMA_KEYS = PAIR_SIGMA_KEYS + ("sigma_ib",)
 COEFFICIENT_KEYS = ("c0", "c_r", "c_vt", "c_beta", "c_gm", "c_prod",
-                    "c_lo", "c_lor", "c_lo_gm", "c_lor_gm")
+                    "c_lo", "c_lor", "c_lo_gm", "c_lor_gm", "c_ib", "c_ib_vt", "c_ib_beta", "c_ib_r")
 RECORD_COLUMNS = ["Corner", "Shift (mV)", "Answer (mV)", "Ratio"]
 SAMPLES_HEADER = "iip2_dbm"
 
@@ -190,9 +192,11 @@ def draw(sigmas, count=2000, *, seed):
     beta_a, beta_b = rng.normal(0, scale["sigma_beta_pair"], (2, count))
     vos_gm = rng.normal(0, scale["sigma_gm_pair"], count)
 
-    # The LO buffer's draws come last so that every earlier key keeps its values at a seed.
+    # The LO buffer's draws, then the bias current's, come last so that every earlier key
+    # keeps its values at a seed.
     vos_lo = rng.normal(0, scale["sigma_lo_pair"], count)
     dr_lo = rng.normal(0, scale["sigma_lor_pair"], count)
+    dib = rng.normal(0, scale["sigma_ib"], count)
 
     half_overdrive = scale["vov_v"] / 2
     return {"dr_rel": dr_rel,
@@ -202,7 +206,8 @@ def draw(sigmas, count=2000, *, seed):
             "voff_a_v": vt_a - half_overdrive * beta_a,
             "voff_b_v": vt_b - half_overdrive * beta_b,
             "vos_lo_v": vos_lo,
-            "dr_lo_rel": dr_lo}
+            "dr_lo_rel": dr_lo,
+            "dib_rel": dib}
 
 
 def im2_per_a2(coefficients, samples):
@@ -220,7 +225,9 @@ def im2_per_a2(coefficients, samples):
             + c["c_lo"] * samples["vos_lo_v"]
             + c["c_lor"] * samples["dr_lo_rel"]
             + c["c_lo_gm"] * samples["vos_lo_v"] * samples["vos_gm_v"]
-            + c["c_lor_gm"] * samples["dr_lo_rel"] * samples["vos_gm_v"])
+            + c["c_lor_gm"] * samples["dr_lo_rel"] * samples["vos_gm_v"]
+            + samples["dib_rel"] * (c["c_ib"] + c["c_ib_vt"] * samples["dvt_v"]
+                                    + c["c_ib_beta"] * samples["dbeta_rel"] + c["c_ib_r"] * samples["dr_rel"]))
 
 
 def iip2_dbm(gain, im2_values):

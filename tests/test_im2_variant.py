@@ -32,15 +32,20 @@ XRLOP vdd op vss rppd w=1u l=0.6u m=1 b=0
 XRLON vdd on vss rppd w=1u l=0.6u m=1 b=0
 .ends
 """
+BIAS = """.subckt km_bias vdd vss iref nb_tail nb_lo pb_bleed v_rfcm v_licm v_locm
+XMB0 x0 nb vss vss sg13_lv_nmos w=20u l=1.2u ng=4 m=1
+XMB2 x2 nb vss vss sg13_lv_nmos w=80u l=1.2u ng=16 m=1
+.ends
+"""
 TOP = """.subckt km_core vdd vss rfp rfn gp gn ifp ifn
 x1 vss rfp rfn v_rfcm nb_tail cp cn km_gm
 x2 vdd vss gp gn cp cn pb_bleed ifp ifn km_quad
 .ends
 """
-NETLIST = "** test netlist\n" + QUAD + GM + LOBUF + TOP
+NETLIST = "** test netlist\n" + QUAD + GM + LOBUF + BIAS + TOP
 # one of each kit device: sg13_lv_nmos, sg13_lv_pmos, rppd, rsil and cap_cmim
 KIT_DEVICES = {"XRLP", "XRLP_2", "XRLN", "XCIF", "XM3", "XM4", "XM5", "XM6", "XMBP", "XCC1", "XM1",
-               "XM2", "XRS1", "XM7", "XM8", "XRLOP", "XRLON"}
+               "XM2", "XRS1", "XM7", "XM8", "XRLOP", "XRLON", "XMB0", "XMB2"}
 
 
 def line_of(text, name):
@@ -130,9 +135,9 @@ def test_step_on_the_gate_of_m1():
 
 def test_steps_sit_inside_their_cells_and_default_to_nothing():
     lines = im2_variant.stepped(NETLIST).splitlines()
-    assert lines[0] == ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0 step7=0 rsteplo=1m"
+    assert lines[0] == ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0 step7=0 rsteplo=1m stepb2=0"
     ends = [index for index, line in enumerate(lines) if line == ".ends"]
-    quad_end, gm_end, lobuf_end = ends[0], ends[1], ends[2]
+    quad_end, gm_end, lobuf_end, bias_end = ends[0], ends[1], ends[2], ends[3]
     for name in ("vstep3", "vstep6", "rstep"):
         index = lines.index(line_of("\n".join(lines), name))
         assert lines.index(".subckt km_quad vdd vss gp gn cp cn pb_bleed ifp ifn") < index < quad_end
@@ -141,6 +146,20 @@ def test_steps_sit_inside_their_cells_and_default_to_nothing():
     for name in ("vstep7", "rsteplo"):
         index = lines.index(line_of("\n".join(lines), name))
         assert gm_end < index < lobuf_end
+    index = lines.index(line_of("\n".join(lines), "vstepb2"))
+    assert lobuf_end < index < bias_end
+
+
+def test_bias_step_on_the_gate_of_mb2_only():
+    text = im2_variant.stepped(NETLIST)
+    assert line_of(text, "XMB2").split()[:3] == ["XMB2", "x2", "xmb2_gate"]
+    assert line_of(text, "vstepb2") == "vstepb2 xmb2_gate nb dc {stepb2}"
+    assert line_of(text, "XMB0") == line_of(NETLIST, "XMB0")
+
+
+def test_bias_step_refuses_a_moved_gate():
+    with pytest.raises(VariantError, match="XMB2's gate is x0, expected nb"):
+        im2_variant.stepped(NETLIST.replace("XMB2 x2 nb vss", "XMB2 x2 x0 vss"))
 
 
 def test_variant_is_matched_and_stepped():

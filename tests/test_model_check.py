@@ -35,3 +35,10 @@ def test_model_p5_refuses_a_missing_or_garbled_log(tmp_path, text):
         (tmp_path / "command.log").write_text(text)
     with pytest.raises(ValueError):
         model_check.model_p5(tmp_path)
+
+
+def test_quad_current_is_half_the_four_switches():
+    draws = {"m3_ids": 0.4e-3, "m4_ids": 0.3e-3, "m5_ids": 0.35e-3, "m6_ids": 0.45e-3}
+    assert model_check.quad_current(draws) == pytest.approx(0.75e-3, rel=1e-12)
+    with pytest.raises(KeyError):
+        model_check.quad_current({key: value for key, value in draws.items() if key != "m6_ids"})

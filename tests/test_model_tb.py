@@ -64,6 +64,7 @@ def test_testbench_passes_on_its_sample(testbench):
     ("km_mixer_wrong_voff.params", {"IF DC offset"}),
     ("km_mixer_wrong_c_vt.params", {"IM2"}),
     ("km_mixer_wrong_c_lo_gm.params", {"IM2"}),
+    ("km_mixer_wrong_c_ib_vt.params", {"IM2"}),
 ])
 def test_testbench_rejects_a_wrong_sample(testbench, params, failing):
     result = simulate(testbench, params)
@@ -101,7 +102,7 @@ def runner(folder):
 @pytest.mark.parametrize("params, message", [
     ("km_mixer_absent.params", "cannot open parameter file"),
     ("km_mixer_bad_missing_key.params", "lacks keys: k_src dr_lo_rel"),
-    ("km_mixer_bad_garbled.params", ":39: expected 'name value', found 'gm_s = 0.012'"),
+    ("km_mixer_bad_garbled.params", ":48: expected 'name value', found 'gm_s = 0.012'"),
     ("km_mixer_bad_number.params", "found 'gm_s 0.01.2'"),
     ("km_mixer_bad_nan.params", "found 'gm_s nan'"),
     ("km_mixer_bad_unknown_key.params", "unknown key 'gm_a'"),

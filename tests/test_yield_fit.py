@@ -87,7 +87,7 @@ def test_sigmas_known_answer():
     assert found["sigma_lo_pair"] == pytest.approx(4e-3 * scale, rel=1e-9)
     assert found["sigma_lor_pair"] == pytest.approx(0.008 * scale, rel=1e-9)
     assert found["vov_v"] == VOV_HI
-    assert set(found) == set(yield_fit.SIGMA_KEYS)
+    assert set(found) == set(yield_fit.PAIR_SIGMA_KEYS)
 
 
 def test_lo_sigmas_are_their_own():
@@ -241,7 +241,8 @@ def test_bad_phasor_fails():
 
 GAIN = 2.8
 SIGMAS = {"sigma_vt_pair": 2e-3, "sigma_beta_pair": 4e-3, "sigma_gm_pair": 1.5e-3,
-          "sigma_r_pair": 6e-3, "sigma_lo_pair": 2.5e-3, "sigma_lor_pair": 9e-3, "vov_v": 0.2}
+          "sigma_r_pair": 6e-3, "sigma_lo_pair": 2.5e-3, "sigma_lor_pair": 9e-3, "sigma_ib": 0.03,
+          "vov_v": 0.2}
 ZERO = dict.fromkeys(yield_fit.COEFFICIENT_KEYS, 0j)
 
 
@@ -258,6 +259,7 @@ def test_draw_follows_the_sigmas():
     assert np.std(samples["voff_a_v"]) == pytest.approx(whole, rel=0.03)
     assert np.std(samples["vos_lo_v"]) == pytest.approx(2.5e-3, rel=0.03)
     assert np.std(samples["dr_lo_rel"]) == pytest.approx(9e-3, rel=0.03)
+    assert np.std(samples["dib_rel"]) == pytest.approx(0.03, rel=0.03)
     assert set(samples) == set(model_fit.SAMPLE_KEYS)
 
 
@@ -281,11 +283,12 @@ def draw_before_the_lo_buffer(sigmas, count, seed):
 def test_draw_keeps_the_earlier_keys(seed, count):
     before = draw_before_the_lo_buffer(SIGMAS, count, seed)
     now = yield_fit.draw(SIGMAS, count, seed=seed)
-    assert set(now) - set(before) == {"vos_lo_v", "dr_lo_rel"}
+    assert set(now) - set(before) == {"vos_lo_v", "dr_lo_rel", "dib_rel"}
     for key, values in before.items():
         assert np.array_equal(now[key], values), key
     for key in before:
         assert not np.array_equal(now[key], now["vos_lo_v"])
+        assert not np.array_equal(now[key], now["dib_rel"])
 
 
 def test_draw_repeats_with_its_seed():
@@ -311,19 +314,27 @@ def test_draw_refuses_bad_sigmas():
         yield_fit.draw({**SIGMAS, "sigma_lo_pair": -1e-3}, seed=1)
     with pytest.raises(FitError, match="sigma_lo_pair is not a number"):
         yield_fit.draw({**SIGMAS, "sigma_lo_pair": "2.5m"}, seed=1)
+    with pytest.raises(FitError, match="sigmas missing: sigma_ib"):
+        yield_fit.draw({key: value for key, value in SIGMAS.items() if key != "sigma_ib"}, seed=1)
+    with pytest.raises(FitError, match="negative sigma: sigma_ib"):
+        yield_fit.draw({**SIGMAS, "sigma_ib": -0.01}, seed=1)
 
 
 def test_im2_sums_every_term():
     samples = {"dr_rel": np.array([0.01]), "dvt_v": np.array([2e-3]),
                "dbeta_rel": np.array([-0.005]), "vos_gm_v": np.array([1e-3]),
                "voff_a_v": np.array([3e-3]), "voff_b_v": np.array([-1e-3]),
-               "vos_lo_v": np.array([2e-3]), "dr_lo_rel": np.array([-0.01])}
+               "vos_lo_v": np.array([2e-3]), "dr_lo_rel": np.array([-0.01]),
+               "dib_rel": np.array([0.05])}
     coefficients = {"c0": 1e-4, "c_r": 1e-2j, "c_vt": -0.1, "c_beta": 0.02, "c_gm": 0.3j,
-                    "c_prod": 50.0, "c_lo": 0.2, "c_lor": 0.01j, "c_lo_gm": 40j, "c_lor_gm": -3.0}
+                    "c_prod": 50.0, "c_lo": 0.2, "c_lor": 0.01j, "c_lo_gm": 40j, "c_lor_gm": -3.0,
+                    "c_ib": 2e-3j, "c_ib_vt": 0.5, "c_ib_beta": -0.4j, "c_ib_r": 0.2}
     expected = 1e-4 + 1e-4j - 2e-4 - 1e-4 + 3e-4j + 50.0 * 1e-3 * 2e-3
     expected += 4e-4 - 1e-4j + 8e-5j + 3e-5
+    # the bias terms: 0.05 x (2e-3j + 0.5 x 2e-3 - 0.4j x -0.005 + 0.2 x 0.01)
+    expected += 1e-4j + 5e-5 + 1e-4j + 1e-4
     assert yield_fit.im2_per_a2(coefficients, samples)[0] == pytest.approx(expected, abs=1e-15)
-    with pytest.raises(FitError, match="coefficients missing: c_lor_gm"):
+    with pytest.raises(FitError, match="coefficients missing: c_ib_r"):
         yield_fit.im2_per_a2({key: 0 for key in yield_fit.COEFFICIENT_KEYS[:-1]}, samples)
 
 

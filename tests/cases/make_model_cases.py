@@ -39,6 +39,15 @@ CORNER = {
     "c_lo_gm_im": -90.0,
     "c_lor_gm_re": -40.0,
     "c_lor_gm_im": 70.0,
+    # each bias term, left out, moves |c| of the sample by 0.7 dB or more
+    "c_ib_re": 0.03,
+    "c_ib_im": 0.04,
+    "c_ib_vt_re": 8.0,
+    "c_ib_vt_im": 5.0,
+    "c_ib_beta_re": -4.0,
+    "c_ib_beta_im": 7.0,
+    "c_ib_r_re": 6.0,
+    "c_ib_r_im": -9.0,
 }
 
 # The switch offsets are far above the kit's sigmas so that the gain loss (-0.13 dB)
@@ -52,6 +61,7 @@ SAMPLE = {
     "voff_b_v": -0.08,
     "vos_lo_v": 5e-3,
     "dr_lo_rel": 6e-3,
+    "dib_rel": 0.05,
 }
 
 MATCHED = {key: 0.0 for key in SAMPLE}
@@ -121,6 +131,7 @@ def main():
           params_text(changed(voff_a_v=SAMPLE["voff_b_v"], voff_b_v=SAMPLE["voff_a_v"])))
     write("km_mixer_wrong_c_vt.params", params_text(changed(c_vt_im=-CORNER["c_vt_im"])))
     write("km_mixer_wrong_c_lo_gm.params", params_text(changed(c_lo_gm_im=-CORNER["c_lo_gm_im"])))
+    write("km_mixer_wrong_c_ib_vt.params", params_text(changed(c_ib_vt_im=-CORNER["c_ib_vt_im"])))
 
     # files that the model must refuse
     write("km_mixer_bad_missing_key.params", params_text(without("k_src", "dr_lo_rel")))
