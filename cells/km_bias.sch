@@ -50,8 +50,9 @@ T {cascode diode of 15 units: a
 low impedance at baseband keeps
 the tail gate quiet at the IM2
 frequency} -540 1220 0 0 0.2 0.2 {}
-T {as XMPT, a tenth of the
-LO tail} -220 830 0 0 0.2 0.2 {}
+T {32 fingers, 320 uA, a tenth of
+the LO tail: the longer LO pair
+needs 3.7 mA for its swing} -220 830 0 0 0.2 0.2 {}
 T {440 ohm, lifts xu to the
 LO tail Vds (0.15 V)} -100 1000 0 0 0.2 0.2 {}
 T {as XMCT and XMBT, its own
@@ -383,8 +384,8 @@ C {lab_pin.sym} -580 1360 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 1330 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 900 0 0 {name=MPU
 l=0.3u
-w=140u
-ng=28
+w=160u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
