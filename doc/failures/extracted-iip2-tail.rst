@@ -1,0 +1,57 @@
+Heavy IIP2 tail on the extracted core
+=====================================
+
+With km_gm and km_quad extracted, a transistor Monte Carlo of 40 seeds at ss_cold gave a 5th
+percentile of +45.1 dBm (half-normal +46.3 dBm), against +50.5 dBm (half-normal +50.1 dBm) on
+the schematic with the same seed numbers, while the model read +52.5 dBm. The median IM2 was
+about the same (2.75 against 2.55 uV), but the worst extracted seeds carried 10 to 15 uV with
+IF offsets under 2 mV, so the offset path was not the cause. These runs were made with
+``signoff sim`` on signoff/kokanee.toml and benches/schematic.toml, seeds 1 to 40, before the
+changes below.
+
+Single-device steps on both netlists at ss_cold (one iip2_yield run each) gave nearly the same
+c_lo_gm (459 and 457 V/V^2) and c_r (0.46 and 0.61 V/V^2), so no single coefficient explained
+the tail. c_prod read 150 V/V^3 extracted against 15 on the schematic, but at one sigma of each
+draw it adds under 0.5 uV.
+
+Masking draws with mm_ok=0 does not work for this, because the kit skips the random draw of a
+matched device and every later device then draws other values. We therefore read each bad
+seed's draws back (w, l, delvto and factuo of every MOS, the drawn value of every resistor and
+capacitor) and replayed them on a netlist where every device is matched and carries its own
+draw explicitly. The replay reproduced each seed's IM2 phasor within 2 to 8 %, and single
+groups of draws could then be removed without disturbing the others. Two products of two
+draws made the tail.
+
+- The bias block's mismatch times the switch and load mismatch (seeds 39, 24 and 33). The
+  quad's DC current is the Gm tail current, copied through MB2 and MPF, less the bleed
+  current, copied through MB1 and MPB, so an error in either branch reaches the quad doubled.
+  Over the 40 seeds its sigma was 12 %, and the Gm tail alone spread by 185 uA (6.6 %). The
+  mirror units were single 5 um fingers at 0.3 um in weak inversion. With 27 % more quad
+  current, seed 39's IF common mode fell by 82 mV and the switches reached triode at the LO
+  peak, which raised the IM2 per mV of offset about four times. In seed 39 the bias draws alone
+  gave 0.3 uV and the switch and load draws alone 2.6 uV, but together 14.2 of its 15.0 uV.
+- The Gm pair's L mismatch times the LO buffer's asymmetry (seeds 25 and 2). The kit's 2 nm L
+  sigma does not shrink with area, so at 0.13 um it gives the Gm pair a 4 to 5 % current
+  imbalance in these seeds. It supplies a differential baseband current that the LO buffer's
+  offset and load mismatch bring to the IF. The LO pair (40 um by 0.13 um, 3.2 mV pair sigma)
+  and its 1 um by 0.6 um loads (2.9 %) were the weakest matching in the chain.
+
+The model had no bias term at all, and its draws for the LO buffer came from the small devices,
+so it could not see the first product and underrated the second.
+
+Fix
+---
+
+- The LO pair is 80 um by 0.26 um (1.5 mV pair sigma) and its loads 3 um by 2.6 um (0.8 %).
+  The v_licm replica follows the pair, and the LO tail copy gained four fingers (3.7 mA at tt),
+  because the longer pair lowered V_LO by about 10 % and with it doubled the matched mixer's IM2
+  at ss_hot.
+- The bias mirror units MB0, MB1 and MB2 are four 5 um fingers at 1.2 um, MB2 carries four
+  units into an eight-finger MPF, and the cascode lift doubled so that the long devices stay
+  out of triode. The Gm tail's spread at ss_cold fell from 185 to 80 uA.
+- The model draws the quad current's deviation from copies of the bias block with the tail
+  and bleed devices it sets, and carries its own IM2 term and its products with the switch VT,
+  beta and load mismatch, each from a step on the gate of MB2 combined with the single steps.
+
+The Gm pair was not lengthened, because its larger gate would cost about 1 dB of gain through
+the coupling divider and conv_gain_tt has 0.8 dB to spare.
