@@ -33,6 +33,8 @@ KNOWN_ANSWER_TOLERANCE = 0.15
 GATE_STEP = 10e-3
 GM_STEP = 5e-3
 WIDTH_STEP = 0.02
+# 3.6 nm on the 0.18 um switch, near two sigmas of the kit's absolute L draw
+LENGTH_STEP = 0.02
 # about 2 % of the load; the share is taken from the load's own resistance in the baseline run
 LOAD_STEP_OHM = 8.0
 LO_STEP = 5e-3
@@ -47,6 +49,7 @@ STEPPED = {
     "c_r": (("km_quad", "XRLP"),),
     "c_vt": (("km_quad", "XM3"),),
     "c_beta": (("km_quad", "XM3"),),
+    "c_l": (("km_quad", "XM3"),),
     "c_gm": (("km_gm", "XM1"),),
     "c_prod": (("km_quad", "XM3"), ("km_gm", "XM1")),
     "c_lo": (("km_lobuf", "XM7"),),
@@ -119,6 +122,7 @@ def copies_deck(switch, gm, degeneration, load, lo_pair, lo_load, switch_current
             lines.append(f"vo{side}{k} lotop o{side}{k} 0")
             lines.append(f"xo{side}{k} o{side}{k} 0 0 rppd w={lo_load['w']} l={lo_load['l']}")
             lets_switch.append(f"let vgs_{side}_{k} = {SWITCH_GATE} - v(ss{side}{k})")
+            lets_rest.append(f"let sl_{side}_{k} = @n.xs{side}{k}.nsg13_lv_nmos[l]")
             lets_rest.append(f"let gm_{side}_{k} = v(g{side}{k})")
             lets_rest.append(f"let rl_{side}_{k} = {LOAD_VOLTS} / i(vr{side}{k})")
             lets_rest.append(f"let lo_{side}_{k} = v(l{side}{k})")
@@ -159,7 +163,7 @@ def sigmas(folder, switch_current, gm_current):
     path.write_text(copies_deck(switch, gm, degeneration, load, lo_pair, lo_load, switch_current))
     text = command.ngspice(folder, path)
 
-    names = [f"{kind}_{side}_{k}" for kind in ("sw_lo", "sw_hi", "gm", "rl", "lo", "rlo")
+    names = [f"{kind}_{side}_{k}" for kind in ("sw_lo", "sw_hi", "gm", "rl", "lo", "rlo", "sl")
              for side in "ab" for k in range(1, COPIES + 1)]
     found = command.values(text, names + ["nom_lo", "nom_hi"])
     # square law: the overdrive doubles from a quarter of the current to all of it
@@ -224,13 +228,14 @@ def mixer_steps(folder, netlist):
     """Whole mixer with mismatch off: the baseline and one step at a time, polarity pairs."""
     steps = {"base": {}, "m3": {"step3": GATE_STEP}, "gm": {"stepgm": GM_STEP},
              "both": {"step3": GATE_STEP, "stepgm": GM_STEP}, "load": {"rstep": LOAD_STEP_OHM},
-             "width": {"wscale3": 1 + WIDTH_STEP}, "lo": {"step7": LO_STEP},
+             "width": {"wscale3": 1 + WIDTH_STEP}, "length": {"lscale3": 1 + LENGTH_STEP},
+             "lo": {"step7": LO_STEP},
              "lo_load": {"rsteplo": LO_LOAD_STEP_OHM}, "lo_gm": {"step7": LO_STEP, "stepgm": GM_STEP},
              "lo_load_gm": {"rsteplo": LO_LOAD_STEP_OHM, "stepgm": GM_STEP},
              "ib": {"stepb2": BIAS_STEP}, "ib_m3": {"stepb2": BIAS_STEP, "step3": GATE_STEP},
              "ib_width": {"stepb2": BIAS_STEP, "wscale3": 1 + WIDTH_STEP},
              "ib_load": {"stepb2": BIAS_STEP, "rstep": LOAD_STEP_OHM}}
-    nothing = {"step3": 0.0, "stepgm": 0.0, "rstep": 1e-3, "wscale3": 1.0, "step7": 0.0,
+    nothing = {"step3": 0.0, "stepgm": 0.0, "rstep": 1e-3, "wscale3": 1.0, "lscale3": 1.0, "step7": 0.0,
                "rsteplo": 1e-3, "stepb2": 0.0}
     runs = [run for stem, parameters in steps.items()
             for run in polarity_runs(f"mixer_{stem}", nothing | parameters)]
@@ -314,6 +319,7 @@ def main():
         "c_r": change("load", LOAD_STEP_OHM / load_ohm),
         "c_vt": change("m3", GATE_STEP),
         "c_beta": change("width", WIDTH_STEP),
+        "c_l": change("length", LENGTH_STEP),
         "c_gm": change("gm", GM_STEP),
         "c_prod": yield_fit.product_coefficient(base, pairs["m3"].im2, pairs["gm"].im2,
                                                 pairs["both"].im2, GATE_STEP, GM_STEP) / area,
@@ -354,6 +360,7 @@ def main():
         ("sigma_lo_pair_mv", 1e3 * deviations["sigma_lo_pair"]),
         ("sigma_lor_pair_pct", 100 * deviations["sigma_lor_pair"]),
         ("sigma_ib_pct", 100 * deviations["sigma_ib"]),
+        ("sigma_l_pair_pct", 100 * deviations["sigma_l_pair"]),
         ("quad_current_copies_ma", 1e3 * quad_copies),
         ("bias_step_share_pct", 100 * bias_share),
     ])

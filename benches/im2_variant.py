@@ -2,7 +2,7 @@
 
 Every kit device gets mm_ok=0, so a seeded run draws no mismatch in these cells. The steps
 are parameters that default to nothing: step3 and step6 (V) in series with the gates of M3
-and M6, wscale3 on the width of M3, rstep (ohm) in series with the ifp load, stepgm (V) in
+and M6, wscale3 and lscale3 on the width and length of M3, rstep (ohm) in series with the ifp load, stepgm (V) in
 series with the gate of M1, in the LO buffer step7 (V) in series with the gate of M7 and
 rsteplo (ohm) in series with the op load, and in the bias block stepb2 (V) in series with the
 gate of MB2, which moves the PMOS reference and every current copied from it. The subcircuit
@@ -12,7 +12,7 @@ names stay, so the mixer's top level and the block decks take the variant as the
 import re
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim"}
-DEFAULTS = ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0 step7=0 rsteplo=1m stepb2=0"
+DEFAULTS = ".param step3=0 step6=0 wscale3=1 lscale3=1 rstep=1m stepgm=0 step7=0 rsteplo=1m stepb2=0"
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
 
@@ -85,6 +85,10 @@ def stepped(text):
     if not width:
         raise VariantError("XM3 has no width")
     lines[m3] = lines[m3].replace(width[0], f"w={{{spice_number(width[1]):.9g}*wscale3}}")
+    length = re.search(r"\bl=(\S+)", lines[m3])
+    if not length:
+        raise VariantError("XM3 has no length")
+    lines[m3] = lines[m3].replace(length[0], f"l={{{spice_number(length[1]):.9g}*lscale3}}")
 
     # Every segment of the ifp load hangs from vdd through the step resistor.
     loads = [index for index in range(start, end)

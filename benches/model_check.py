@@ -9,12 +9,13 @@ netlist. No transistor IIP2 enters the model.
 """
 
 import argparse
-import os
 import re
+import shutil
 import subprocess
 import sys
 import textwrap
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -151,6 +152,12 @@ def lo_load_mismatch(draws):
     return (load_op - load_on) / ((load_op + load_on) / 2)
 
 
+def switch_length_mismatch(draws):
+    """The pairs' L differences, in the sense of a longer M3 or a shorter M6, relative."""
+    drawn = sum(draws[f"m{n}_l"] for n in (3, 4, 5, 6)) / 4
+    return ((draws["m3_l"] - draws["m4_l"]) - (draws["m6_l"] - draws["m5_l"])) / drawn
+
+
 def quad_current(draws):
     """The quad's DC current a side at the operating point."""
     return sum(draws[f"m{n}_ids"] for n in (3, 4, 5, 6)) / 2
@@ -200,7 +207,8 @@ def run_corner(netlist, corner, samples, jobs):
     init = out / "readback" / "spice"
     if not (init / ".spiceinit").is_file():
         raise RuntimeError(f"no .spiceinit under {init}, which loads the kit's device models")
-    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    # ngspice reads .spiceinit from its working folder, which keeps the corners' threads apart
+    shutil.copy(init / ".spiceinit", out / ".spiceinit")
     text = ngspice(out, deck)
     names = [f"vgs_{d}s{seed}_{label}" for seed in draws for d in ("m3", "m4", "m5", "m6")
              for label in ("lo", "bal", "hi")] + [f"vg_{d}s{seed}" for seed in draws for d in DIODES]
@@ -216,7 +224,8 @@ def run_corner(netlist, corner, samples, jobs):
     for seed in draws:
         sample = samples_of(seed, found, vov) | {"dr_rel": load_mismatch(draws[seed]),
                                                   "dr_lo_rel": lo_load_mismatch(draws[seed]),
-                                                  "dib_rel": quad_current(draws[seed]) / nominal - 1}
+                                                  "dib_rel": quad_current(draws[seed]) / nominal - 1,
+                                                  "dl_rel": switch_length_mismatch(draws[seed])}
         sample = {key: np.array([value]) for key, value in sample.items()}
         model = yield_fit.iip2_dbm(rest["gain"], yield_fit.im2_per_a2(coefficients, sample))[0]
         rows.append((seed, model, transistor[seed - 1], {k: v[0] for k, v in sample.items()}))
@@ -249,8 +258,9 @@ def write_doc(results, samples, cpu_minutes):
             "read back by the iip2_readback deck at the same seed on the same netlist. The model's "
             "coefficients and its own Monte Carlo come from two iip2_yield runs on that netlist at "
             f"the corner, at commit {commit()}. Offsets are in the sense of a positive gate step on "
-            "M3, M6, M1 and M7, the steps that measured the coefficients, and the quad current is "
-            "the seed's DC current a side against that of the matched readback. The whole comparison took "
+            "M3, M6, M1 and M7, the steps that measured the coefficients, the switch dL/L in the sense of "
+            "a longer M3, and the quad current is the seed's DC current a side against that of the "
+            "matched readback. The whole comparison took "
             f"{cpu_minutes:.1f} CPU minutes.")
     lines += textwrap.fill(text, width=95).splitlines() + [""]
 
@@ -280,7 +290,8 @@ def write_doc(results, samples, cpu_minutes):
         lines += [".. list-table::", "   :header-rows: 1", "",
                   "   * - Seed", "     - Model (dBm)", "     - Transistors (dBm)", "     - Model less transistors (dB)",
                   "     - dR/R (%)", "     - Voff A (mV)", "     - Voff B (mV)", "     - Vos Gm (mV)",
-                  "     - Vos LO (mV)", "     - LO dR/R (%)", "     - Quad current (%)"]
+                  "     - Vos LO (mV)", "     - LO dR/R (%)", "     - Quad current (%)",
+                  "     - Switch dL/L (%)"]
         for seed, model, transistor, sample in result["rows"]:
             difference = "" if transistor is None else f"{model - transistor:+.2f}"
             lines += [f"   * - {seed}", f"     - {model:.2f}",
@@ -288,7 +299,8 @@ def write_doc(results, samples, cpu_minutes):
                       f"     - {difference}", f"     - {100 * sample['dr_rel']:+.3f}",
                       f"     - {1e3 * sample['voff_a_v']:+.3f}", f"     - {1e3 * sample['voff_b_v']:+.3f}",
                       f"     - {1e3 * sample['vos_gm_v']:+.3f}", f"     - {1e3 * sample['vos_lo_v']:+.3f}",
-                      f"     - {100 * sample['dr_lo_rel']:+.3f}", f"     - {100 * sample['dib_rel']:+.2f}"]
+                      f"     - {100 * sample['dr_lo_rel']:+.3f}", f"     - {100 * sample['dib_rel']:+.2f}",
+                      f"     - {100 * sample['dl_rel']:+.3f}"]
         model_p5 = percentile([row[1] for row in result["rows"]])
         transistor_p5 = percentile([row[2] for row in result["rows"]])
         lines += ["", f"5th percentile of the {len(result['rows'])} seeds (numpy, linear): model "
@@ -304,8 +316,11 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     started = time.process_time()
-    results = {(netlist, corner): run_corner(netlist, corner, args.samples, args.jobs)
-               for netlist in args.netlists for corner in args.corners}
+    # Each netlist and corner runs in a session of its own, two samples at a time.
+    cases = [(netlist, corner) for netlist in args.netlists for corner in args.corners]
+    with ThreadPoolExecutor(len(cases)) as pool:
+        futures = {case: pool.submit(run_corner, *case, args.samples, args.jobs) for case in cases}
+        results = {case: future.result() for case, future in futures.items()}
     usage = __import__("resource").getrusage(__import__("resource").RUSAGE_CHILDREN)
     cpu_minutes = (usage.ru_utime + usage.ru_stime + time.process_time() - started) / 60
     for (netlist, corner), result in results.items():

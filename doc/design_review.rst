@@ -250,8 +250,8 @@ V_LO). ``make offset-step`` puts a 10 mV DC source in series with the gate of M3
 variant written by benches/step_variant.py from the netlisted km_quad) and compares the
 change of the IF offset with that answer, the drop taken as the mean load drop, the load as
 the drop over the load current of the same run, and V_LO as half the gp-gn tone. On the
-schematic with the 60 um quad the ratio is 1.50 at tt, 1.59 at ss_cold, 1.39 at ss_hot, 1.54
-at ff_cold and 1.42 at ff_hot.
+schematic with the 60 um quad the ratio is 1.48 at tt, 1.58 at ss_cold, 1.34 at ss_hot, 1.54
+at ff_cold and 1.39 at ff_hot (``make offset-step``, doc/offset_step.rst).
 
 The excess comes from the capacitance on the quad sources. With 300 fF more on cp and cn,
 a bench-only addition in the same run, the ratio grows to 2.12 at tt. Taken as linear in the

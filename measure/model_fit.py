@@ -9,9 +9,9 @@ import numpy as np
 CORNER_KEYS = ["gm_s", "a3_per_v2", "i_sw_a", "lo_gain", "v_lo_v", "v_sw_v", "r_eff_ohm",
                "f_if_hz", "k_src", "vcm_if_v"]
 IM2_KEYS = ["c0", "c_r", "c_vt", "c_beta", "c_gm", "c_prod", "c_lo", "c_lor", "c_lo_gm",
-            "c_lor_gm", "c_ib", "c_ib_vt", "c_ib_beta", "c_ib_r"]
+            "c_lor_gm", "c_ib", "c_ib_vt", "c_ib_beta", "c_ib_r", "c_l"]
 SAMPLE_KEYS = ["dr_rel", "dvt_v", "dbeta_rel", "vos_gm_v", "voff_a_v", "voff_b_v", "vos_lo_v",
-               "dr_lo_rel", "dib_rel"]
+               "dr_lo_rel", "dib_rel", "dl_rel"]
 HARD_SWITCH_B1 = 4 / math.pi
 # V_LO over v_sw of the sharpest pair that the fit gives
 SHARPEST_RATIO = 20.0

@@ -13,12 +13,13 @@ GM_PREFIXES = ("gm_a", "gm_b")
 LOAD_PREFIXES = ("rl_a", "rl_b")
 LO_PREFIXES = ("lo_a", "lo_b")
 LO_LOAD_PREFIXES = ("rlo_a", "rlo_b")
+SWITCH_LENGTH_PREFIXES = ("sl_a", "sl_b")
 PAIR_SIGMA_KEYS = ("sigma_vt_pair", "sigma_beta_pair", "sigma_gm_pair", "sigma_r_pair",
-                   "sigma_lo_pair", "sigma_lor_pair", "vov_v")
+                   "sigma_lo_pair", "sigma_lor_pair", "sigma_l_pair", "vov_v")
 # The bias current's sigma comes from copies of the whole bias block, not from pairs.
 SIGMA_KEYS = PAIR_SIGMA_KEYS + ("sigma_ib",)
 COEFFICIENT_KEYS = ("c0", "c_r", "c_vt", "c_beta", "c_gm", "c_prod",
-                    "c_lo", "c_lor", "c_lo_gm", "c_lor_gm", "c_ib", "c_ib_vt", "c_ib_beta", "c_ib_r")
+                    "c_lo", "c_lor", "c_lo_gm", "c_lor_gm", "c_ib", "c_ib_vt", "c_ib_beta", "c_ib_r", "c_l")
 RECORD_COLUMNS = ["Corner", "Shift (mV)", "Answer (mV)", "Ratio"]
 SAMPLES_HEADER = "iip2_dbm"
 
@@ -78,7 +79,7 @@ def _check_count(values, count):
     if not (isinstance(count, int) and count >= 2):
         raise FitError(f"copy count must be an integer of at least 2, got {count!r}")
     prefixes = "|".join(SWITCH_PREFIXES + GM_PREFIXES + LOAD_PREFIXES + LO_PREFIXES
-                        + LO_LOAD_PREFIXES)
+                        + LO_LOAD_PREFIXES + SWITCH_LENGTH_PREFIXES)
     extra = sorted(key for key in values
                    if (match := re.fullmatch(rf"(?:{prefixes})_(\d+)", key))
                    and not 1 <= int(match.group(1)) <= count)
@@ -86,14 +87,14 @@ def _check_count(values, count):
         raise FitError(f"copies outside 1 to {count}: {', '.join(extra[:5])}")
 
 
-def _relative_difference(values, prefixes, count):
-    """(a - b) / mean of each copy of a resistor pair."""
+def _relative_difference(values, prefixes, count, what="resistance"):
+    """(a - b) / mean of each copy of a resistor pair, or of any positive pair."""
     load = {prefix: _copies(values, prefix, count) for prefix in prefixes}
     for prefix, resistances in load.items():
         bad = np.nonzero(resistances <= 0)[0]
         if bad.size:
-            raise FitError(f"{prefix}_{bad[0] + 1} is not a positive resistance: "
-                           f"{resistances[bad[0]]!r} ohm")
+            raise FitError(f"{prefix}_{bad[0] + 1} is not a positive {what}: "
+                           f"{resistances[bad[0]]!r}")
     side_a, side_b = (load[prefix] for prefix in prefixes)
     return (side_a - side_b) / ((side_a + side_b) / 2)
 
@@ -137,7 +138,8 @@ def sigmas(values, count=40):
                    "sigma_gm_pair": gm["gm_a"] - gm["gm_b"],
                    "sigma_r_pair": _relative_difference(values, LOAD_PREFIXES, count),
                    "sigma_lo_pair": lo["lo_a"] - lo["lo_b"],
-                   "sigma_lor_pair": _relative_difference(values, LO_LOAD_PREFIXES, count)}
+                   "sigma_lor_pair": _relative_difference(values, LO_LOAD_PREFIXES, count),
+                   "sigma_l_pair": _relative_difference(values, SWITCH_LENGTH_PREFIXES, count, "length")}
     found = {}
     for name, difference in differences.items():
         found[name] = float(np.std(difference, ddof=1))
@@ -197,6 +199,7 @@ def draw(sigmas, count=2000, *, seed):
     vos_lo = rng.normal(0, scale["sigma_lo_pair"], count)
     dr_lo = rng.normal(0, scale["sigma_lor_pair"], count)
     dib = rng.normal(0, scale["sigma_ib"], count)
+    dl_a, dl_b = rng.normal(0, scale["sigma_l_pair"], (2, count))
 
     half_overdrive = scale["vov_v"] / 2
     return {"dr_rel": dr_rel,
@@ -207,7 +210,8 @@ def draw(sigmas, count=2000, *, seed):
             "voff_b_v": vt_b - half_overdrive * beta_b,
             "vos_lo_v": vos_lo,
             "dr_lo_rel": dr_lo,
-            "dib_rel": dib}
+            "dib_rel": dib,
+            "dl_rel": dl_a - dl_b}
 
 
 def im2_per_a2(coefficients, samples):
@@ -227,7 +231,8 @@ def im2_per_a2(coefficients, samples):
             + c["c_lo_gm"] * samples["vos_lo_v"] * samples["vos_gm_v"]
             + c["c_lor_gm"] * samples["dr_lo_rel"] * samples["vos_gm_v"]
             + samples["dib_rel"] * (c["c_ib"] + c["c_ib_vt"] * samples["dvt_v"]
-                                    + c["c_ib_beta"] * samples["dbeta_rel"] + c["c_ib_r"] * samples["dr_rel"]))
+                                    + c["c_ib_beta"] * samples["dbeta_rel"] + c["c_ib_r"] * samples["dr_rel"])
+            + c["c_l"] * samples["dl_rel"])
 
 
 def iip2_dbm(gain, im2_values):

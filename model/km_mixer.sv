@@ -17,7 +17,7 @@ module km_mixer (
 
   localparam real STEP_S = 1e-12;
   localparam real PI = 3.14159265358979323846;
-  localparam int KEYS = 47;
+  localparam int KEYS = 50;
 
   // parameter file keys
   string names [0:KEYS-1] = '{
@@ -27,14 +27,15 @@ module km_mixer (
     "c_gm_re", "c_gm_im", "c_prod_re", "c_prod_im", "c_lo_re", "c_lo_im", "c_lor_re", "c_lor_im",
     "c_lo_gm_re", "c_lo_gm_im", "c_lor_gm_re", "c_lor_gm_im", "c_ib_re", "c_ib_im",
     "c_ib_vt_re", "c_ib_vt_im", "c_ib_beta_re", "c_ib_beta_im", "c_ib_r_re", "c_ib_r_im",
+    "c_l_re", "c_l_im",
     "dr_rel", "dvt_v", "dbeta_rel", "vos_gm_v", "voff_a_v", "voff_b_v", "vos_lo_v", "dr_lo_rel",
-    "dib_rel"
+    "dib_rel", "dl_rel"
   };
   real values [0:KEYS-1];
   bit  seen [0:KEYS-1];
 
   real gm_s, a3_per_v2, i_sw_a, lo_gain, v_lo_v, v_sw_v, r_eff_ohm, f_if_hz, k_src, vcm_if_v;
-  real dr_rel, dvt_v, dbeta_rel, vos_gm_v, voff_a_v, voff_b_v, vos_lo_v, dr_lo_rel, dib_rel;
+  real dr_rel, dvt_v, dbeta_rel, vos_gm_v, voff_a_v, voff_b_v, vos_lo_v, dr_lo_rel, dib_rel, dl_rel;
 
   // derived at time 0
   real i_clip, g_loss, i_ft, c_mag, alpha;
@@ -179,6 +180,7 @@ module km_mixer (
     vos_lo_v = value_of("vos_lo_v");
     dr_lo_rel = value_of("dr_lo_rel");
     dib_rel = value_of("dib_rel");
+    dl_rel = value_of("dl_rel");
 
     // One side's switch current reaches zero when the differential Gm current is 2 i_sw_a.
     i_clip = 2.0 * i_sw_a;
@@ -201,14 +203,16 @@ module km_mixer (
          + value_of("c_lo_re") * vos_lo_v + value_of("c_lor_re") * dr_lo_rel
          + value_of("c_lo_gm_re") * vos_lo_v * vos_gm_v + value_of("c_lor_gm_re") * dr_lo_rel * vos_gm_v
          + dib_rel * (value_of("c_ib_re") + value_of("c_ib_vt_re") * dvt_v
-                      + value_of("c_ib_beta_re") * dbeta_rel + value_of("c_ib_r_re") * dr_rel);
+                      + value_of("c_ib_beta_re") * dbeta_rel + value_of("c_ib_r_re") * dr_rel)
+         + value_of("c_l_re") * dl_rel;
     c_im = value_of("c0_im") + value_of("c_r_im") * dr_rel + value_of("c_vt_im") * dvt_v
          + value_of("c_beta_im") * dbeta_rel + value_of("c_gm_im") * vos_gm_v
          + value_of("c_prod_im") * vos_gm_v * (voff_a_v + voff_b_v)
          + value_of("c_lo_im") * vos_lo_v + value_of("c_lor_im") * dr_lo_rel
          + value_of("c_lo_gm_im") * vos_lo_v * vos_gm_v + value_of("c_lor_gm_im") * dr_lo_rel * vos_gm_v
          + dib_rel * (value_of("c_ib_im") + value_of("c_ib_vt_im") * dvt_v
-                      + value_of("c_ib_beta_im") * dbeta_rel + value_of("c_ib_r_im") * dr_rel);
+                      + value_of("c_ib_beta_im") * dbeta_rel + value_of("c_ib_r_im") * dr_rel)
+         + value_of("c_l_im") * dl_rel;
     c_mag = complex_magnitude(c_re, c_im);
     check_finite("|c|", c_mag);
 

@@ -169,12 +169,14 @@ module km_mixer_tb;
          + c_prod_re * vos_gm_v * (voff_a_v + voff_b_v)
          + c_lo_re * vos_lo_v + c_lor_re * dr_lo_rel
          + c_lo_gm_re * vos_lo_v * vos_gm_v + c_lor_gm_re * dr_lo_rel * vos_gm_v
-         + dib_rel * (c_ib_re + c_ib_vt_re * dvt_v + c_ib_beta_re * dbeta_rel + c_ib_r_re * dr_rel);
+         + dib_rel * (c_ib_re + c_ib_vt_re * dvt_v + c_ib_beta_re * dbeta_rel + c_ib_r_re * dr_rel)
+         + c_l_re * dl_rel;
     c_im = c0_im + c_r_im * dr_rel + c_vt_im * dvt_v + c_beta_im * dbeta_rel + c_gm_im * vos_gm_v
          + c_prod_im * vos_gm_v * (voff_a_v + voff_b_v)
          + c_lo_im * vos_lo_v + c_lor_im * dr_lo_rel
          + c_lo_gm_im * vos_lo_v * vos_gm_v + c_lor_gm_im * dr_lo_rel * vos_gm_v
-         + dib_rel * (c_ib_im + c_ib_vt_im * dvt_v + c_ib_beta_im * dbeta_rel + c_ib_r_im * dr_rel);
+         + dib_rel * (c_ib_im + c_ib_vt_im * dvt_v + c_ib_beta_im * dbeta_rel + c_ib_r_im * dr_rel)
+         + c_l_im * dl_rel;
     c_mag = $sqrt(c_re * c_re + c_im * c_im);
     im2_expected = c_mag * TONE_V * TONE_V * pole(IF_F);
 

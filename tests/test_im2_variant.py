@@ -114,8 +114,9 @@ def test_width_of_m3_scales(width, metres):
                            f"XM3 ifp gp cp vss sg13_lv_nmos w={width}")
     found = im2_variant.stepped(text)
     assert width_of(line_of(found, "XM3")) == pytest.approx(metres, rel=1e-9)
-    assert "l=0.18u" in line_of(found, "XM3")
+    assert "l={1.8e-07*lscale3}" in line_of(found, "XM3")
     assert "wscale3" not in line_of(found, "XM4")
+    assert "lscale3" not in line_of(found, "XM4")
 
 
 def test_every_ifp_segment_behind_the_step_resistor():
@@ -135,7 +136,7 @@ def test_step_on_the_gate_of_m1():
 
 def test_steps_sit_inside_their_cells_and_default_to_nothing():
     lines = im2_variant.stepped(NETLIST).splitlines()
-    assert lines[0] == ".param step3=0 step6=0 wscale3=1 rstep=1m stepgm=0 step7=0 rsteplo=1m stepb2=0"
+    assert lines[0] == ".param step3=0 step6=0 wscale3=1 lscale3=1 rstep=1m stepgm=0 step7=0 rsteplo=1m stepb2=0"
     ends = [index for index, line in enumerate(lines) if line == ".ends"]
     quad_end, gm_end, lobuf_end, bias_end = ends[0], ends[1], ends[2], ends[3]
     for name in ("vstep3", "vstep6", "rstep"):
@@ -188,6 +189,13 @@ def test_stepped_refuses(old, new, message):
 def test_stepped_refuses_a_load_not_on_ifp():
     with pytest.raises(VariantError, match="XRLP_2 is not between vdd and ifp"):
         im2_variant.stepped(NETLIST.replace("XRLP_2 vdd ifp", "XRLP_2 vdd ifn"))
+
+
+def test_length_of_m3_scales_alone():
+    found = im2_variant.stepped(NETLIST.replace("XM3 ifp gp cp vss sg13_lv_nmos w=60u l=0.18u",
+                                                "XM3 ifp gp cp vss sg13_lv_nmos w=60u l=0.25u"))
+    assert "l={2.5e-07*lscale3}" in line_of(found, "XM3")
+    assert line_of(found, "XM6") == line_of(NETLIST, "XM6").replace(" gp ", " xm6_gate ")
 
 
 def test_garbled_width_fails():

@@ -42,3 +42,13 @@ def test_quad_current_is_half_the_four_switches():
     assert model_check.quad_current(draws) == pytest.approx(0.75e-3, rel=1e-12)
     with pytest.raises(KeyError):
         model_check.quad_current({key: value for key, value in draws.items() if key != "m6_ids"})
+
+
+def test_switch_length_mismatch_in_the_sense_of_a_longer_m3():
+    drawn = {"m3_l": 0.18e-6, "m4_l": 0.18e-6, "m5_l": 0.18e-6, "m6_l": 0.18e-6}
+    assert model_check.switch_length_mismatch(drawn) == 0
+    longer = drawn | {"m3_l": 0.1818e-6}
+    assert model_check.switch_length_mismatch(longer) == pytest.approx(0.01, rel=5e-3)
+    # a longer M6 counts against, a longer M5 with
+    assert model_check.switch_length_mismatch(drawn | {"m6_l": 0.1818e-6}) == pytest.approx(-0.01, rel=5e-3)
+    assert model_check.switch_length_mismatch(drawn | {"m5_l": 0.1818e-6}) == pytest.approx(0.01, rel=5e-3)

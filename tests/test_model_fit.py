@@ -179,9 +179,9 @@ CORNER = dict(zip(model_fit.CORNER_KEYS, [12e-3, 5.0, 0.75e-3, 0.75, 0.6, 0.25, 
 IM2 = dict(zip(model_fit.IM2_KEYS, [2e-4 + 1e-4j, 0.8 - 0.5j, 0.15 + 0.3j, -0.5 + 0.2j,
                                     0.4 + 0.1j, -20.0 + 35.0j, 0.25 - 0.6j, -0.03 + 0.07j,
                                     45.0 - 12.0j, -2.5 + 1.5j, 0.03 + 0.04j, 8.0 + 5.0j,
-                                    -4.0 + 7.0j, 6.0 - 9.0j], strict=True))
+                                    -4.0 + 7.0j, 6.0 - 9.0j, 0.15 - 0.2j], strict=True))
 SAMPLE = dict(zip(model_fit.SAMPLE_KEYS, [0.004, 0.006, 0.01, 0.003, 0.12, -0.08, -0.0025,
-                                          0.009, 0.05], strict=True))
+                                          0.009, 0.05, 0.02], strict=True))
 
 
 def parsed(path):
@@ -221,7 +221,7 @@ def test_write_params_writes_the_lo_buffer_keys(tmp_path):
                "c_lor_gm_re", "c_lor_gm_im"]
     names = list(found)
     assert names[names.index("c_prod_im") + 1:names.index("c_ib_re")] == lo_keys
-    assert names[-3:] == ["vos_lo_v", "dr_lo_rel", "dib_rel"]
+    assert names[-4:] == ["vos_lo_v", "dr_lo_rel", "dib_rel", "dl_rel"]
     assert found["c_lo_gm_re"] == 45.0 and found["c_lo_gm_im"] == -12.0
     assert found["c_lor_re"] == -0.03 and found["c_lor_im"] == 0.07
     assert found["vos_lo_v"] == -0.0025 and found["dr_lo_rel"] == 0.009
@@ -234,7 +234,7 @@ def test_write_params_writes_the_bias_keys(tmp_path):
     names = list(found)
     bias_keys = ["c_ib_re", "c_ib_im", "c_ib_vt_re", "c_ib_vt_im", "c_ib_beta_re", "c_ib_beta_im",
                  "c_ib_r_re", "c_ib_r_im"]
-    assert names[names.index("c_lor_gm_im") + 1:names.index("dr_rel")] == bias_keys
+    assert names[names.index("c_lor_gm_im") + 1:names.index("c_l_re")] == bias_keys
     assert found["c_ib_vt_re"] == 8.0 and found["c_ib_r_im"] == -9.0
     assert found["dib_rel"] == 0.05
 

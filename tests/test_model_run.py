@@ -73,7 +73,7 @@ def test_two_tones_give_the_im2(runner, tmp_path):
                 "lor_gm": values["dr_lo_rel"] * values["vos_gm_v"],
                 "ib": values["dib_rel"], "ib_vt": values["dib_rel"] * values["dvt_v"],
                 "ib_beta": values["dib_rel"] * values["dbeta_rel"],
-                "ib_r": values["dib_rel"] * values["dr_rel"]}
+                "ib_r": values["dib_rel"] * values["dr_rel"], "l": values["dl_rel"]}
     c = complex(values["c0_re"], values["c0_im"])
     for name, value in mismatch.items():
         c += complex(values[f"c_{name}_re"], values[f"c_{name}_im"]) * value

@@ -102,7 +102,7 @@ def runner(folder):
 @pytest.mark.parametrize("params, message", [
     ("km_mixer_absent.params", "cannot open parameter file"),
     ("km_mixer_bad_missing_key.params", "lacks keys: k_src dr_lo_rel"),
-    ("km_mixer_bad_garbled.params", ":48: expected 'name value', found 'gm_s = 0.012'"),
+    ("km_mixer_bad_garbled.params", ":51: expected 'name value', found 'gm_s = 0.012'"),
     ("km_mixer_bad_number.params", "found 'gm_s 0.01.2'"),
     ("km_mixer_bad_nan.params", "found 'gm_s nan'"),
     ("km_mixer_bad_unknown_key.params", "unknown key 'gm_a'"),

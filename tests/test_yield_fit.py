@@ -15,13 +15,14 @@ VOV_LO = 0.10
 VOV_HI = 0.25
 
 
-def copies(vt, beta, gm=None, load=None, lo=None, lo_load=None, vov_lo=VOV_LO, vov_hi=VOV_HI):
+def copies(vt, beta, gm=None, load=None, lo=None, lo_load=None, length=None, vov_lo=VOV_LO, vov_hi=VOV_HI):
     """Bench values of 40 copies from chosen pair differences, on a spread of common levels."""
     count = len(vt)
     gm = np.linspace(-2e-3, 2e-3, count) if gm is None else gm
     load = np.linspace(-0.02, 0.02, count) if load is None else load
     lo = np.linspace(3e-3, -3e-3, count) if lo is None else lo
     lo_load = np.linspace(-0.01, 0.01, count) if lo_load is None else lo_load
+    length = np.linspace(0.015, -0.015, count) if length is None else length
     values = {"vov_lo": vov_lo, "vov_hi": vov_hi}
     for index in range(count):
         k = index + 1
@@ -40,6 +41,9 @@ def copies(vt, beta, gm=None, load=None, lo=None, lo_load=None, vov_lo=VOV_LO, v
         resistance = 2000.0 + 5 * index
         values[f"rlo_a_{k}"] = resistance * (1 + lo_load[index] / 2)
         values[f"rlo_b_{k}"] = resistance * (1 - lo_load[index] / 2)
+        drawn = 0.18e-6 + 1e-9 * (index % 3)
+        values[f"sl_a_{k}"] = drawn * (1 + length[index] / 2)
+        values[f"sl_b_{k}"] = drawn * (1 - length[index] / 2)
     return values
 
 
@@ -77,7 +81,7 @@ def test_sigmas_known_answer():
     # Alternating +s and -s over 40 copies has a sample deviation of s sqrt(40 / 39).
     values = copies(alternating(2e-3), alternating(0.01, COPIES)[::-1],
                     gm=alternating(1e-3), load=alternating(0.005), lo=alternating(4e-3)[::-1],
-                    lo_load=alternating(0.008))
+                    lo_load=alternating(0.008), length=alternating(0.012))
     found = yield_fit.sigmas(values)
     scale = math.sqrt(COPIES / (COPIES - 1))
     assert found["sigma_vt_pair"] == pytest.approx(2e-3 * scale, rel=1e-9)
@@ -86,6 +90,7 @@ def test_sigmas_known_answer():
     assert found["sigma_r_pair"] == pytest.approx(0.005 * scale, rel=1e-9)
     assert found["sigma_lo_pair"] == pytest.approx(4e-3 * scale, rel=1e-9)
     assert found["sigma_lor_pair"] == pytest.approx(0.008 * scale, rel=1e-9)
+    assert found["sigma_l_pair"] == pytest.approx(0.012 * scale, rel=1e-9)
     assert found["vov_v"] == VOV_HI
     assert set(found) == set(yield_fit.PAIR_SIGMA_KEYS)
 
@@ -133,6 +138,8 @@ def changed(key, value):
     (changed("rlo_a_2", float("inf")), "rlo_a_2 is not finite"),
     (changed("lo_a_41", 0.55), "outside 1 to 40: lo_a_41"),
     (changed("rlo_b_41", 2000.0), "outside 1 to 40: rlo_b_41"),
+    (without("sl_a_8"), "39 of 40 copies of sl_a given, missing sl_a_8"),
+    (changed("sl_b_4", 0.0), "sl_b_4 is not a positive length"),
 ])
 def test_bad_copies_fail(values, message):
     with pytest.raises(FitError, match=message):
@@ -242,7 +249,7 @@ def test_bad_phasor_fails():
 GAIN = 2.8
 SIGMAS = {"sigma_vt_pair": 2e-3, "sigma_beta_pair": 4e-3, "sigma_gm_pair": 1.5e-3,
           "sigma_r_pair": 6e-3, "sigma_lo_pair": 2.5e-3, "sigma_lor_pair": 9e-3, "sigma_ib": 0.03,
-          "vov_v": 0.2}
+          "sigma_l_pair": 0.015, "vov_v": 0.2}
 ZERO = dict.fromkeys(yield_fit.COEFFICIENT_KEYS, 0j)
 
 
@@ -260,6 +267,8 @@ def test_draw_follows_the_sigmas():
     assert np.std(samples["vos_lo_v"]) == pytest.approx(2.5e-3, rel=0.03)
     assert np.std(samples["dr_lo_rel"]) == pytest.approx(9e-3, rel=0.03)
     assert np.std(samples["dib_rel"]) == pytest.approx(0.03, rel=0.03)
+    # two pairs a difference, so sqrt(2) sigma
+    assert np.std(samples["dl_rel"]) == pytest.approx(math.sqrt(2) * 0.015, rel=0.03)
     assert set(samples) == set(model_fit.SAMPLE_KEYS)
 
 
@@ -283,7 +292,7 @@ def draw_before_the_lo_buffer(sigmas, count, seed):
 def test_draw_keeps_the_earlier_keys(seed, count):
     before = draw_before_the_lo_buffer(SIGMAS, count, seed)
     now = yield_fit.draw(SIGMAS, count, seed=seed)
-    assert set(now) - set(before) == {"vos_lo_v", "dr_lo_rel", "dib_rel"}
+    assert set(now) - set(before) == {"vos_lo_v", "dr_lo_rel", "dib_rel", "dl_rel"}
     for key, values in before.items():
         assert np.array_equal(now[key], values), key
     for key in before:
@@ -325,16 +334,18 @@ def test_im2_sums_every_term():
                "dbeta_rel": np.array([-0.005]), "vos_gm_v": np.array([1e-3]),
                "voff_a_v": np.array([3e-3]), "voff_b_v": np.array([-1e-3]),
                "vos_lo_v": np.array([2e-3]), "dr_lo_rel": np.array([-0.01]),
-               "dib_rel": np.array([0.05])}
+               "dib_rel": np.array([0.05]), "dl_rel": np.array([-0.02])}
     coefficients = {"c0": 1e-4, "c_r": 1e-2j, "c_vt": -0.1, "c_beta": 0.02, "c_gm": 0.3j,
                     "c_prod": 50.0, "c_lo": 0.2, "c_lor": 0.01j, "c_lo_gm": 40j, "c_lor_gm": -3.0,
-                    "c_ib": 2e-3j, "c_ib_vt": 0.5, "c_ib_beta": -0.4j, "c_ib_r": 0.2}
+                    "c_ib": 2e-3j, "c_ib_vt": 0.5, "c_ib_beta": -0.4j, "c_ib_r": 0.2, "c_l": 0.03j}
     expected = 1e-4 + 1e-4j - 2e-4 - 1e-4 + 3e-4j + 50.0 * 1e-3 * 2e-3
     expected += 4e-4 - 1e-4j + 8e-5j + 3e-5
     # the bias terms: 0.05 x (2e-3j + 0.5 x 2e-3 - 0.4j x -0.005 + 0.2 x 0.01)
     expected += 1e-4j + 5e-5 + 1e-4j + 1e-4
+    # the switch length term: 0.03j x -0.02
+    expected += -6e-4j
     assert yield_fit.im2_per_a2(coefficients, samples)[0] == pytest.approx(expected, abs=1e-15)
-    with pytest.raises(FitError, match="coefficients missing: c_ib_r"):
+    with pytest.raises(FitError, match="coefficients missing: c_l"):
         yield_fit.im2_per_a2({key: 0 for key in yield_fit.COEFFICIENT_KEYS[:-1]}, samples)
 
 
@@ -421,8 +432,8 @@ def test_known_answer_refuses(shift, expected):
 
 def test_recorded_ratios_of_the_record():
     text = (ROOT / "doc" / "offset_step.rst").read_text()
-    assert yield_fit.recorded_ratios(text) == {"tt": 1.50, "ss_cold": 1.59, "ss_hot": 1.39,
-                                               "ff_cold": 1.54, "ff_hot": 1.42}
+    assert yield_fit.recorded_ratios(text) == {"tt": 1.48, "ss_cold": 1.58, "ss_hot": 1.34,
+                                               "ff_cold": 1.54, "ff_hot": 1.39}
 
 
 @pytest.mark.parametrize("name, message", [

@@ -48,6 +48,8 @@ CORNER = {
     "c_ib_beta_im": 7.0,
     "c_ib_r_re": 6.0,
     "c_ib_r_im": -9.0,
+    "c_l_re": 0.15,
+    "c_l_im": -0.2,
 }
 
 # The switch offsets are far above the kit's sigmas so that the gain loss (-0.13 dB)
@@ -62,6 +64,7 @@ SAMPLE = {
     "vos_lo_v": 5e-3,
     "dr_lo_rel": 6e-3,
     "dib_rel": 0.05,
+    "dl_rel": 0.02,
 }
 
 MATCHED = {key: 0.0 for key in SAMPLE}
