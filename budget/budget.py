@@ -14,7 +14,9 @@ for folder in (ROOT, ROOT / "benches", ROOT / "budget"):
     sys.path.insert(0, str(folder))
 import kit  # noqa: E402
 import mixer  # noqa: E402
-from measure import figures, im2  # noqa: E402
+from iip2_yield import GM_STEP, LO_LOAD_STEP_OHM, LO_STEP  # noqa: E402
+from measure import figures, im2, yield_fit  # noqa: E402
+from mixer import Sizes  # noqa: E402
 
 SCRATCH = ROOT / "build" / "budget"
 MC_RECORD = ROOT / "doc" / "iip2_mc.rst"
@@ -39,7 +41,6 @@ REFERENCE = 20e-6
 GM_DEVICE = dict(w=160, l=0.13, ng=16)
 DEGENERATION = ("rsil", 2, 2)
 TAIL_DEVICE = dict(w=750, l=0.3, ng=150)
-CML_DEVICE = dict(w=40, l=0.13, ng=4)
 BLEED_DEVICE = dict(w=27, l=0.3, ng=9)
 RF_COUPLING = 44.7
 LO_INPUT_COUPLING = 18.0
@@ -58,13 +59,15 @@ LEVEL_LS = 0.16
 LEVEL_LO_OUT = 0.72
 LEVEL_SR = 0.15
 LEVEL_SI = 0.13
+LEVEL_LICM = 0.68
 LEVEL_XT = 0.12
 LEVEL_GATE = 0.47
 
 # Bias branches of km_bias: NMOS (w, l, ng, source, drain), PMOS (w, l, ng, source-drain),
 # resistors (kind, w, l) and the branch currents from the 20 uA reference. The v_locm replica is
-# a tenth of a switch, so its level is read off the quad's own curve.
-BIAS_NMOS = {"rfcm_diode": (10, 0.13, 1, LEVEL_SR, 0.73), "licm_diode": (2, 0.13, 1, LEVEL_SI, 0.87),
+# a tenth of a switch, so its level is read off the quad's own curve, and the v_licm replica XMCR
+# is a one-finger twentieth of the LO pair.
+BIAS_NMOS = {"rfcm_diode": (10, 0.13, 1, LEVEL_SR, 0.73),
              "gate_diode": (75, 0.3, 15, 0.0, LEVEL_XT), "gate_cascode": (75, 0.3, 15, LEVEL_XT, LEVEL_GATE)}
 BIAS_PMOS = {"pf_diode": (10, 0.3, 2, 0.55), "bleed_diode": (3, 0.3, 1, 0.87), "locm_feed": (20, 0.3, 4, 0.25),
              "rfcm_feed": (45, 0.3, 9, 0.25), "licm_feed": (40, 0.3, 8, 0.25), "gate_feed": (140, 0.3, 28, 0.5)}
@@ -72,6 +75,7 @@ BIAS_RESISTORS = {"RSL": ("rppd", 0.5, 13.0), "RSR": ("rsil", 0.5, 12.1), "RTR":
                   "RSI": ("rppd", 0.5, 3.0), "RCT": ("rppd", 2.0, 2.6), "RCU": ("rppd", 2.0, 3.4)}
 BIAS_CURRENT = {"pf": 20e-6, "bleed": 80e-6, "locm": 40e-6, "rfcm": 90e-6, "licm": 80e-6, "gate": 280e-6}
 REPLICA_SCALE = 10
+LO_REPLICA_SCALE = 20
 
 # We hold the switches at Vds 0.4 V, as at the slow cold operating point (ifp less cp). At 0.1 V
 # they sit in triode, since their Vdsat is near 0.2 V, and gm/Id falls by a third.
@@ -100,6 +104,14 @@ COMPRESSION_MIN = 125e-3
 MARGIN = 0.02
 FEED_MARGIN = 0.05
 P95 = 1.959964
+# 95th percentile of |x y| for independent standard normals x and y
+P95_PRODUCT = 2.181949
+
+# Each of the LO buffer's products with the Gm offset is held 10 dB above the untrimmed aim for the
+# whole, where it moves the 95th percentile of the sum by about 0.4 dB, and 4 dB more for its tail:
+# from the 95th to the 99.9th percentile a product of two normals grows 8.4 dB against 4.5 dB for a
+# normal, and its coefficient is measured with 5 mV steps, well inside that tail.
+LO_PRODUCT_AIM_DBM = TOTAL_AIM_DBM + 10.0 + 4.0
 
 # The IF offset shift of a step on one switch over the hard-switching answer drop x step /
 # (pi V_LO), from make offset-step on the drawn quad: 1.50 at tt, 1.59 at ss_cold and 1.54 at
@@ -119,7 +131,9 @@ QUAD_L = (0.13, 0.15, 0.18, 0.20, 0.22, 0.25, 0.28, 0.30, 0.33, 0.36, 0.40, 0.45
 QUAD_W = (10, 12, 14, 16, 18, 20, 22, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60, 64, 72, 80)
 ROLL_OFF_W = 20
 ROLL_OFF_STEP = 0.005
-LO_LOAD_L = tuple(np.round(np.arange(0.5, 3.01, 0.1), 2))
+LO_PAIR_L = (0.13, 0.15, 0.18, 0.20, 0.22, 0.24, 0.26, 0.28, 0.30, 0.33, 0.36, 0.40)
+LO_LOAD_W = (1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0)
+LO_LOAD_SQUARES = (0.3, 1.3)
 IF_LOAD_W = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0)
 IF_LOAD_SQUARES = tuple(np.round(np.arange(0.8, 2.51, 0.05), 2))
 
@@ -240,6 +254,55 @@ def common_mode_im2(k_cm, amplitude, r_eff, imbalance):
     return k_cm * amplitude ** 2 * r_eff * imbalance
 
 
+# IIP2 of the LO buffer's mismatch times the Gm offset
+#
+# c_lo_gm and c_lor_gm are the mixed second differences of the even IM2 over a step on the
+# gate of M7 (or in series with the op load) and a step on the gate of M1, per A^2 of the
+# per-tone input, as the iip2_yield bench takes them. Each polarity pair runs the whole
+# mixer, matched, with the im2 variant's steps.
+
+LO_STEP_PAIRS = {"base": {}, "lo": {"step7": LO_STEP}, "gm": {"stepgm": GM_STEP},
+                 "lo_gm": {"step7": LO_STEP, "stepgm": GM_STEP}, "lo_load": {"rsteplo": LO_LOAD_STEP_OHM},
+                 "lo_load_gm": {"rsteplo": LO_LOAD_STEP_OHM, "stepgm": GM_STEP}}
+
+
+def lo_products(pairs, lo_share):
+    """c_lo_gm (V/V^2 per V^2) and c_lor_gm (V/V^2 per V), with the baseline's gain and tone."""
+    missing = [stem for stem in LO_STEP_PAIRS if stem not in pairs]
+    if missing:
+        raise ValueError(f"no step pair {', '.join(missing)}")
+    base = pairs["base"]
+    area = base.rf_vpk ** 2
+    return {"c_lo_gm": yield_fit.product_coefficient(base.im2, pairs["lo"].im2, pairs["gm"].im2,
+                                                     pairs["lo_gm"].im2, LO_STEP, GM_STEP) / area,
+            "c_lor_gm": yield_fit.product_coefficient(base.im2, pairs["lo_load"].im2, pairs["gm"].im2,
+                                                      pairs["lo_load_gm"].im2, lo_share, GM_STEP) / area,
+            "gain": 10 ** (base.gain_db / 20), "a": base.rf_vpk, "lo_share": lo_share,
+            "c0": base.im2 / area}
+
+
+def product_iip2(coefficient, sigma_a, sigma_b, gain, quantile=P95_PRODUCT):
+    """IIP2 (dBm) of an IM2 of c x_a x_b per A^2 at the 95th percentile of |x_a x_b|."""
+    return figures.iip2_dbm(1.0, abs(coefficient) * quantile * sigma_a * sigma_b, gain)
+
+
+def device_offset(vt_v_um, beta_um, sigma_l, sigma_w, w_um, l_um, drive, slope, resistor=0.0):
+    """Gate-voltage sigma of one device at a constant current (V), with its parts.
+
+    The kit draws one L a device, which moves VT and beta together, so the L term is the measured
+    dVgs/dL at that current times the kit's L sigma, not a roll-off and a beta part summed apart.
+    """
+    area = math.sqrt(w_um * l_um)
+    parts = {"vt": vt_v_um / area, "mobility": drive * beta_um / area, "length": abs(slope) * sigma_l,
+             "width": drive * sigma_w / (w_um * 1e-6), "resistor": resistor}
+    return root_sum(*parts.values()), parts
+
+
+def length_slope(curve_short, curve_long, current, step=ROLL_OFF_STEP):
+    """dVgs/dL (V/m) at a drain current, from devices step um shorter and longer."""
+    return (curve_long.gate_at(current) - curve_short.gate_at(current)) / (2 * step * 1e-6)
+
+
 # Large signal from a single-device curve
 
 def pair_currents(curve, total, differential):
@@ -343,9 +406,39 @@ def resistor_name(kind, w, l):
     return f"{kind}{int(round(w * 10))}x{int(round(l * 100))}"
 
 
-def corner_devices(vdd, drawn):
-    quad_w, quad_l, lo_l, if_w, if_l = drawn
-    quads = {(w, l) for l in QUAD_L for w in QUAD_W} | {(quad_w, quad_l)}
+def cml_name(w, l, suffix=""):
+    return f"lo{int(round(w * 10))}x{int(round(l * 1000))}{suffix}"
+
+
+def licm_name(w, l):
+    return f"li{int(round(w * 100))}x{int(round(l * 1000))}"
+
+
+def lo_pair_width(length, drawn, fingers):
+    """Width at a length with the drawn W/L, in whole fingers of the drawn finger width."""
+    finger = drawn.lo_pair_w / fingers
+    return finger * max(1, round(length * drawn.lo_pair_w / drawn.lo_pair_l / finger))
+
+
+def lo_pairs(drawn, fingers):
+    """(w, l, ng) of each LO pair candidate and of the drawn pair."""
+    finger = drawn.lo_pair_w / fingers
+    pairs = {(lo_pair_width(l, drawn, fingers), l) for l in LO_PAIR_L} | {(drawn.lo_pair_w, drawn.lo_pair_l)}
+    return sorted((w, l, int(round(w / finger))) for w, l in pairs)
+
+
+def lo_load_lengths(width):
+    low, high = LO_LOAD_SQUARES
+    return tuple(float(l) for l in np.round(np.arange(max(0.5, round(low * width, 1)), high * width + 1e-9, 0.1), 2))
+
+
+def lo_loads(drawn):
+    loads = {(w, l) for w in LO_LOAD_W for l in lo_load_lengths(w)}
+    return sorted(loads | {(drawn.lo_load_w, drawn.lo_load_l)})
+
+
+def corner_devices(vdd, drawn, fingers):
+    quads = {(w, l) for l in QUAD_L for w in QUAD_W} | {(drawn.quad_w, drawn.quad_l)}
     nmos = []
     for w, l in sorted(quads):
         nmos.append(dict(name=quad_name(w, l), model="sg13_lv_nmos", w=w, l=l, ng=max(2, math.ceil(w / 10)),
@@ -357,10 +450,19 @@ def corner_devices(vdd, drawn):
                              ng=2, source=LEVEL_CP, drain=LEVEL_CP + SWITCH_VDS, degeneration=None, vars=("vth",)))
     nmos.append(dict(name="gm", model="sg13_lv_nmos", **GM_DEVICE, source=LEVEL_TAIL, drain=LEVEL_CP,
                      degeneration=DEGENERATION, vars=kit.NMOS_VARS))
+    for suffix, step in (("_short", -ROLL_OFF_STEP), ("_long", ROLL_OFF_STEP)):
+        nmos.append(dict(name=f"gm{suffix}", model="sg13_lv_nmos", **(GM_DEVICE | dict(l=GM_DEVICE["l"] + step)),
+                         source=LEVEL_TAIL, drain=LEVEL_CP, degeneration=DEGENERATION, vars=()))
     nmos.append(dict(name="tail", model="sg13_lv_nmos", **TAIL_DEVICE, source=0.0, drain=LEVEL_TAIL,
                      degeneration=None, vars=("vdss",)))
-    nmos.append(dict(name="cml", model="sg13_lv_nmos", **CML_DEVICE, source=LEVEL_LS, drain=LEVEL_LO_OUT,
-                     degeneration=None, vars=kit.NMOS_VARS))
+    for w, l, ng in lo_pairs(drawn, fingers):
+        nmos.append(dict(name=cml_name(w, l), model="sg13_lv_nmos", w=w, l=l, ng=ng, source=LEVEL_LS,
+                         drain=LEVEL_LO_OUT, degeneration=None, vars=kit.NMOS_VARS))
+        for suffix, step in (("_short", -ROLL_OFF_STEP), ("_long", ROLL_OFF_STEP)):
+            nmos.append(dict(name=cml_name(w, l, suffix), model="sg13_lv_nmos", w=w, l=l + step, ng=ng,
+                             source=LEVEL_LS, drain=LEVEL_LO_OUT, degeneration=None, vars=()))
+        nmos.append(dict(name=licm_name(w / LO_REPLICA_SCALE, l), model="sg13_lv_nmos", w=w / LO_REPLICA_SCALE,
+                         l=l, ng=1, source=LEVEL_SI, drain=LEVEL_LICM, degeneration=None, vars=("vdss",)))
     for name, (w, l, ng, source, drain) in BIAS_NMOS.items():
         nmos.append(dict(name=name, model="sg13_lv_nmos", w=w, l=l, ng=ng, source=source, drain=drain,
                          degeneration=None, vars=("vdss",)))
@@ -370,8 +472,8 @@ def corner_devices(vdd, drawn):
         pmos.append(dict(name=name, w=w, l=l, ng=ng, vsd=vsd, vars=("vdss",)))
 
     resistors = {(DEGENERATION[0], *DEGENERATION[1:]), ("rppd", *BIAS_RESISTOR), *BIAS_RESISTORS.values(),
-                 ("rppd", 1.0, lo_l), ("rppd", if_w, if_l)}
-    resistors |= {("rppd", 1.0, l) for l in LO_LOAD_L}
+                 ("rppd", drawn.if_w, drawn.if_l)}
+    resistors |= {("rppd", w, l) for w, l in lo_loads(drawn)}
     resistors |= {("rppd", w, round(w * squares, 2)) for w in IF_LOAD_W for squares in IF_LOAD_SQUARES}
     resistors = [dict(name=resistor_name(kind, w, l), kind=kind, w=w, l=l) for kind, w, l in sorted(resistors)]
     return nmos, pmos, resistors
@@ -387,9 +489,9 @@ class Corner(dict):
         return self["resistors"][resistor_name(kind, w, l)]
 
 
-def simulate_corner(name, settings, models, densities, drawn):
+def simulate_corner(name, settings, models, densities, drawn, fingers):
     corner = Corner(settings, name=name)
-    nmos, pmos, resistors = corner_devices(settings["vdd"], drawn)
+    nmos, pmos, resistors = corner_devices(settings["vdd"], drawn, fingers)
     text, chunks = kit.deck_text(corner, models, nmos, pmos, resistors, (0.0, 1.8, 0.002))
     gate, table = kit.run_deck(SCRATCH / name, text, chunks)
 
@@ -423,15 +525,20 @@ def run_parallel(tasks):
     return {key: future.result() for key, future in futures.items()}
 
 
-def simulate(kitdata, models, densities, drawn):
+def simulate(kitdata, models, densities, drawn, fingers):
     settings = {name: dict(values, name=name) for name, values in CORNERS.items()}
+    stepped = mixer.stepped_cells(SCRATCH / "stepped_cells.spice")
     tasks = {}
     for name, values in CORNERS.items():
-        tasks[("kit", name)] = (simulate_corner, (name, values, models, densities, drawn))
+        tasks[("kit", name)] = (simulate_corner, (name, values, models, densities, drawn, fingers))
         tasks[("op", name)] = (mixer.operating_point, (SCRATCH / f"op_{name}", settings[name], models))
     for name in SLOW:
         tasks[("forced", name)] = (mixer.forced_offset, (SCRATCH / f"forced_{name}", settings[name], models))
     tasks[("gain", "tt")] = (mixer.conversion_gain, (SCRATCH / "gain_tt", settings["tt"], models))
+    for name in SLOW:
+        for stem, steps in LO_STEP_PAIRS.items():
+            tasks[("step", name, stem)] = (mixer.step_pair, (SCRATCH / f"step_{stem}_{name}", settings[name],
+                                                             models, stepped, steps))
     done = run_parallel(tasks)
 
     corners = {name: done[("kit", name)] for name in CORNERS}
@@ -439,9 +546,12 @@ def simulate(kitdata, models, densities, drawn):
         corner["op"] = done[("op", name)]
         if name in SLOW:
             corner["forced"] = done[("forced", name)]
+            pairs = {stem: done[("step", name, stem)] for stem in LO_STEP_PAIRS}
+            share = LO_LOAD_STEP_OHM / corner.resistance("rppd", drawn.lo_load_w, drawn.lo_load_l)
+            corner["lo_products"] = lo_products(pairs, share)
         # The kit's LO line is scaled to the simulated V_LO at the drawn sizes, because the
         # offset-step ratio was measured against the simulated V_LO.
-        corner["lo_model"] = Design(corner, kitdata, *drawn).v_lo
+        corner["lo_model"] = Design(corner, kitdata, drawn).v_lo
         corner["lo_scale"] = corner["op"]["v_lo"] / corner["lo_model"]
 
         # The gain line likewise, where a mixer run gives the gain
@@ -449,7 +559,7 @@ def simulate(kitdata, models, densities, drawn):
                     corner["forced"]["gain_db"] if name in SLOW else None)
         if measured is not None:
             corner["gain_run_db"] = measured
-            corner["gain_model_db"] = 20 * math.log10(Design(corner, kitdata, *drawn).gain)
+            corner["gain_model_db"] = 20 * math.log10(Design(corner, kitdata, drawn).gain)
             corner["gain_scale"] = 10 ** ((measured - corner["gain_model_db"]) / 20)
 
     # The quad's input is a follower from v_locm: a source behind 1 / (gm + gmb) of a switch
@@ -457,7 +567,7 @@ def simulate(kitdata, models, densities, drawn):
     tasks = {}
     for name in SLOW:
         corner, op = corners[name], corners[name]["op"]
-        resistance = 1 / Design(corner, kitdata, *drawn).g_cp
+        resistance = 1 / Design(corner, kitdata, drawn).g_cp
         level = (op["cp"] + op["cn"]) / 2 + 2 * op["switch_ids"] * resistance
         tasks[name] = (mixer.common_mode, (SCRATCH / f"common_{name}", settings[name], models, level, resistance))
         corner["quad_input"] = (level, resistance)
@@ -469,10 +579,12 @@ def simulate(kitdata, models, densities, drawn):
 # Budget of one design point
 
 class Design:
-    """Quantities of one choice of quad, LO load and IF load at one corner."""
+    """Quantities of one choice of quad, LO buffer and IF load at one corner."""
 
-    def __init__(self, corner, kitdata, quad_w, quad_l, lo_l, if_w, if_l):
+    def __init__(self, corner, kitdata, sizes):
         self.corner = corner
+        self.sizes = sizes
+        quad_w, quad_l, if_w, if_l = sizes.quad_w, sizes.quad_l, sizes.if_w, sizes.if_l
         switch = corner.curve(quad_name(quad_w, quad_l))
         self.switch = switch
         gm = corner.curve("gm")
@@ -499,7 +611,7 @@ class Design:
         self.v_rfcm = gm.gate_at(GM_SIDE)
 
         # loads
-        self.r_lo = corner.resistance("rppd", 1.0, lo_l)
+        self.r_lo = corner.resistance("rppd", sizes.lo_load_w, sizes.lo_load_l)
         self.r_if = corner.resistance("rppd", if_w, if_l)
         self.r_bias = corner.resistance("rppd", *BIAS_RESISTOR)
         self.drop = SWITCH * self.r_if
@@ -508,8 +620,9 @@ class Design:
 
         # LO drive, the kit's line scaled to the simulation at the drawn sizes
         self.c_gate = 2 * self.cgg + WIRE_QUAD_GATE
+        self.cml = corner.curve(cml_name(sizes.lo_pair_w, sizes.lo_pair_l))
         self.v_lo_model, self.cml_swing, self.lo_divider, self.cml_drive = lo_amplitude(
-            corner, corner.curve("cml"), self.r_lo, self.c_gate, self.r_bias)
+            corner, self.cml, self.r_lo, self.c_gate, self.r_bias)
         self.v_lo = self.v_lo_model * corner.get("lo_scale", 1.0)
         self.eta = switching_efficiency(switch, SWITCH, self.v_lo)
 
@@ -584,6 +697,29 @@ class Design:
             self.total_iip2 = root_sum_iip2(self.offset_iip2, self.iip2_dbm, self.common_load_iip2,
                                             self.common_switch_iip2)
 
+        # LO buffer mismatch, and its products with the Gm offset at the drawn buffer's coefficients
+        gm_drive = GM_SIDE / self.gm_intrinsic
+        rsil_sigma, _ = load_sigma(kitdata, *DEGENERATION[1:], self.r_rsil, kind="rsil")
+        gm_device, self.gm_parts = device_offset(
+            nmos["vt_v_um"], nmos["beta_um"], nmos["l_m"], nmos["w_m"], GM_DEVICE["w"], GM_DEVICE["l"], gm_drive,
+            length_slope(corner.curve("gm_short"), corner.curve("gm_long"), GM_SIDE),
+            GM_SIDE * self.r_rsil * rsil_sigma)
+        self.sigma_gm = math.sqrt(2) * gm_device
+        lo_half = LO_TAIL / 2
+        pair = sizes.lo_pair_w, sizes.lo_pair_l
+        lo_device, self.lo_parts = device_offset(
+            nmos["vt_v_um"], nmos["beta_um"], nmos["l_m"], nmos["w_m"], *pair, lo_half / self.cml.gm_at(lo_half),
+            length_slope(corner.curve(cml_name(*pair, "_short")), corner.curve(cml_name(*pair, "_long")), lo_half))
+        self.sigma_lo = math.sqrt(2) * lo_device
+        lo_load, self.lo_load_share = load_sigma(kitdata, sizes.lo_load_w, sizes.lo_load_l, self.r_lo)
+        self.sigma_lor = math.sqrt(2) * lo_load
+        products = corner.get("lo_products")
+        if products:
+            self.lo_gm_iip2 = product_iip2(products["c_lo_gm"], self.sigma_lo, self.sigma_gm, products["gain"])
+            self.lor_gm_iip2 = product_iip2(products["c_lor_gm"], self.sigma_lor, self.sigma_gm, products["gain"])
+            if forced and common:
+                self.with_lo_iip2 = root_sum_iip2(self.total_iip2, self.lo_gm_iip2, self.lor_gm_iip2)
+
         # headroom at the RF peak
         tail = corner.curve("tail")
         peak = GM_SIDE + SWITCH
@@ -620,12 +756,12 @@ class Design:
 ONE_DB = {}
 
 
-def load_sigma(kitdata, w, l, resistance):
-    """Relative sigma of one rppd load as the kit draws it, and the share of R its body carries."""
-    if not kitdata["rppd_mismatch"]:
+def load_sigma(kitdata, w, l, resistance, kind="rppd"):
+    """Relative sigma of one resistor as the kit draws it, and the share of R its body carries."""
+    if not kitdata[f"{kind}_mismatch"]:
         return 0.0, 1.0
-    body, _ = kit.resistor_sigma(kitdata["rppd_geometry"], kitdata["rppd_mismatch"], w, l)
-    share = max(0.0, 1 - kit.end_resistance(kitdata["rppd_geometry"], w) / resistance)
+    body, _ = kit.resistor_sigma(kitdata[f"{kind}_geometry"], kitdata[f"{kind}_mismatch"], w, l)
+    share = max(0.0, 1 - kit.end_resistance(kitdata[f"{kind}_geometry"], w) / resistance)
     return body * share, share
 
 
@@ -665,8 +801,9 @@ class Stack:
         s1 = tail + GM_SIDE * design.r_rsil
         ifp = vdd - design.drop
         si = current["licm"] * resistor("RSI")
-        v_licm = si + rise("licm_diode", current["licm"], LEVEL_SI)
-        ls = v_licm - rise("cml", LO_TAIL / 2, LEVEL_LS)
+        pair = design.sizes.lo_pair_w, design.sizes.lo_pair_l
+        v_licm = si + rise(licm_name(pair[0] / LO_REPLICA_SCALE, pair[1]), current["licm"], LEVEL_SI)
+        ls = v_licm - rise(cml_name(*pair), LO_TAIL / 2, LEVEL_LS)
         pf = vdd - curve("pf_diode").gate_at(current["pf"])
         pb_bleed = vdd - curve("bleed_diode").gate_at(current["bleed"])
         gate = curve("gate_diode").gate_at(current["gate"])
@@ -722,19 +859,18 @@ class Stack:
 
 # Choices
 
-def quad_candidates(corners, kitdata, length, lo_l, if_w, if_l):
+def quad_candidates(corners, kitdata, sizes, length):
     """Every quad width's worst IIP2 terms, its 3 sigma share and its Vov test, at one length."""
     rows = []
-    for l in (length,):
-        for w in QUAD_W:
-            designs = {name: Design(corners[name], kitdata, w, l, lo_l, if_w, if_l) for name in SLOW}
-            cold = designs["ss_cold"]
-            rows.append(dict(w=w, l=l,
-                             beta=worst({name: designs[name].iip2_dbm for name in SLOW})[1],
-                             switch=worst({name: designs[name].switch_path_iip2 for name in SLOW})[1],
-                             total=worst({name: designs[name].total_iip2 for name in SLOW})[1],
-                             share=max(3 * designs[name].switch_path for name in SLOW),
-                             fits=math.sqrt(2) * cold.vov <= cold.v_lo))
+    for w in QUAD_W:
+        designs = {name: Design(corners[name], kitdata, sizes._replace(quad_w=w, quad_l=length)) for name in SLOW}
+        cold = designs["ss_cold"]
+        rows.append(dict(w=w, l=length,
+                         beta=worst({name: designs[name].iip2_dbm for name in SLOW})[1],
+                         switch=worst({name: designs[name].switch_path_iip2 for name in SLOW})[1],
+                         total=worst({name: designs[name].total_iip2 for name in SLOW})[1],
+                         share=max(3 * designs[name].switch_path for name in SLOW),
+                         fits=math.sqrt(2) * cold.vov <= cold.v_lo))
     return rows
 
 
@@ -743,12 +879,54 @@ def quad_rule(rows, drawn_w):
             and row["share"] <= OFFSET_LIMIT / 2 and row["fits"]]
 
 
-def if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
+def candidate_row(w, l, sigmas, lines):
+    """One LO candidate: its sigma and product line by corner, and the worst line."""
+    return dict(w=w, l=l, sigma=sigmas, lines=lines, line=worst(lines)[1])
+
+
+def lo_pair_candidates(corners, kitdata, sizes, drawn, fingers):
+    """Each LO pair length at the drawn W/L: its pair sigma and its product line at both slow corners."""
+    rows = []
+    for l in LO_PAIR_L:
+        w = lo_pair_width(l, drawn, fingers)
+        designs = {name: Design(corners[name], kitdata, sizes._replace(lo_pair_w=w, lo_pair_l=l)) for name in SLOW}
+        rows.append(candidate_row(w, l, {name: designs[name].sigma_lo for name in SLOW},
+                                  {name: designs[name].lo_gm_iip2 for name in SLOW}))
+    return rows
+
+
+def lo_load_length(corners, kitdata, sizes, width):
+    """The shortest LO load at a width that gives LO_SWING_MIN per gate at res bcs on the kit's LO line."""
+    return next((l for l in lo_load_lengths(width)
+                 if Design(corners["ff_cold"], kitdata, sizes._replace(lo_load_w=width, lo_load_l=l)).v_lo_model
+                 >= LO_SWING_MIN), None)
+
+
+def lo_load_candidates(corners, kitdata, sizes):
+    """Each LO load width at its swing length: its pair sigma and its product line at both slow corners."""
+    rows = []
+    for w in LO_LOAD_W:
+        l = lo_load_length(corners, kitdata, sizes, w)
+        if l is None:
+            rows.append(dict(w=w, l=None))
+            continue
+        designs = {name: Design(corners[name], kitdata, sizes._replace(lo_load_w=w, lo_load_l=l)) for name in SLOW}
+        rows.append(candidate_row(w, l, {name: designs[name].sigma_lor for name in SLOW},
+                                  {name: designs[name].lor_gm_iip2 for name in SLOW}))
+    return rows
+
+
+def lo_rule(rows):
+    """The first row, in the order given, whose product line reaches the aim at both slow corners."""
+    return next((row for row in rows if row.get("l") is not None and row["line"] >= LO_PRODUCT_AIM_DBM), None)
+
+
+def if_load_candidates(corners, kitdata, sizes):
     """For each width, the squares whose scaled typical gain line lands nearest the aim, by area."""
     candidates = []
     for width in IF_LOAD_W:
-        gains = [(abs(20 * math.log10(Design(corners["tt"], kitdata, quad_w, quad_l, lo_l, width,
-                                             round(width * squares, 2)).gain / GAIN_AIM)), squares)
+        gains = [(abs(20 * math.log10(Design(corners["tt"], kitdata, sizes._replace(
+                     if_w=width, if_l=round(width * squares, 2))).gain / GAIN_AIM)), squares)
                  for squares in IF_LOAD_SQUARES]
         squares = min(gains)[1]
         length = round(width * squares, 2)
@@ -756,11 +934,11 @@ def if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
     return sorted(candidates)
 
 
-def choose(corners, kitdata, drawn):
+def choose(corners, kitdata, drawn, fingers):
     """The sizes the rules settle on, and notes where a rule has no candidate."""
-    quad_w, quad_l, lo_l, if_w, if_l = drawn
+    sizes = drawn
     for _ in range(5):
-        before = (quad_w, quad_l, lo_l, if_w, if_l)
+        before = sizes
         notes = []
 
         # Quad: the least gate capacitance whose every term, root sum, reaches the stretch row
@@ -771,25 +949,40 @@ def choose(corners, kitdata, drawn):
         # doubled when the quad was redrawn at 48/0.2 um). A narrower quad replaces the drawn one
         # only with 0.5 dB to spare, because k_os is measured again on every drawn quad and moved
         # about that much between 56 and 60 um, which made the choice cycle.
-        rows = quad_candidates(corners, kitdata, drawn[1], lo_l, if_w, if_l)
-        passing = quad_rule(rows, drawn[0])
+        rows = quad_candidates(corners, kitdata, sizes, drawn.quad_l)
+        passing = quad_rule(rows, drawn.quad_w)
         if passing:
-            _, quad_l, quad_w = min((Design(corners["tt"], kitdata, row["w"], row["l"], lo_l, if_w, if_l).cgg,
+            _, quad_l, quad_w = min((Design(corners["tt"], kitdata, sizes._replace(quad_w=row["w"], quad_l=row["l"])).cgg,
                                      row["l"], row["w"]) for row in passing)
         else:
             best = max(rows, key=lambda row: row["total"])
             notes.append(f"no quad candidate meets the rule: every term, root sum, reaches {best['total']:.2f} dBm "
                          f"at most ({best['w']:g}/{best['l']:g} um), so the drawn quad is held")
-            quad_w, quad_l = drawn[:2]
+            quad_w, quad_l = drawn.quad_w, drawn.quad_l
+        sizes = sizes._replace(quad_w=quad_w, quad_l=quad_l)
 
-        # LO load: the shortest w=1u rppd that gives 0.30 V per gate at res bcs, because a longer
-        # one only lowers the CML output level and its pole. The aim was set on the kit's LO
-        # line, and it is kept there.
-        lo_l = next((l for l in LO_LOAD_L
-                     if Design(corners["ff_cold"], kitdata, quad_w, quad_l, l, if_w, if_l).v_lo_model >= LO_SWING_MIN),
-                    None)
-        if lo_l is None:
-            raise kit.KitError("no LO load reaches the LO swing at res bcs")
+        # LO pair: the shortest length, at the drawn W/L in whole fingers, whose offset times the
+        # Gm offset reaches LO_PRODUCT_AIM_DBM at both slow corners. c_lo_gm is measured on the
+        # drawn buffer and held.
+        row = lo_rule(lo_pair_candidates(corners, kitdata, sizes, drawn, fingers))
+        if row:
+            sizes = sizes._replace(lo_pair_w=row["w"], lo_pair_l=row["l"])
+        else:
+            notes.append("no LO pair candidate meets the rule, so the drawn LO pair is held")
+            sizes = sizes._replace(lo_pair_w=drawn.lo_pair_w, lo_pair_l=drawn.lo_pair_l)
+
+        # LO load: the narrowest width whose mismatch times the Gm offset reaches the same aim,
+        # each width at the shortest length that gives 0.30 V per gate at res bcs on the kit's LO
+        # line, since a longer one only lowers the CML output level and its pole.
+        row = lo_rule(lo_load_candidates(corners, kitdata, sizes))
+        if row:
+            sizes = sizes._replace(lo_load_w=row["w"], lo_load_l=row["l"])
+        else:
+            length = lo_load_length(corners, kitdata, sizes, drawn.lo_load_w)
+            if length is None:
+                raise kit.KitError("no LO load at the drawn width reaches the LO swing at res bcs")
+            notes.append("no LO load candidate meets the rule, so the drawn width is held")
+            sizes = sizes._replace(lo_load_w=drawn.lo_load_w, lo_load_l=length)
 
         # IF load: the squares that put the gain line nearest the gain row plus 1 dB at tt, at the
         # least area whose load path keeps the root sum of both offset paths at +51 dBm at both
@@ -797,18 +990,18 @@ def choose(corners, kitdata, drawn):
         # is held.
         limit = offset_limit_for_samples(OFFSET_LIMIT, OFFSET_SAMPLES)
         chosen = None
-        for _, width, length in if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
-            designs = {name: Design(corners[name], kitdata, quad_w, quad_l, lo_l, width, length) for name in SLOW}
+        for _, width, length in if_load_candidates(corners, kitdata, sizes):
+            designs = {name: Design(corners[name], kitdata, sizes._replace(if_w=width, if_l=length)) for name in SLOW}
             if (worst({name: designs[name].offset_iip2 for name in SLOW})[1] >= ROOT_SUM_AIM_DBM
                     and max(3 * designs[name].offset for name in SLOW) <= limit):
                 chosen = (width, length)
                 break
         if chosen is None:
             notes.append("no IF load candidate meets the rule, so the drawn IF load is held")
-            chosen = drawn[3:]
-        if_w, if_l = chosen
-        if (quad_w, quad_l, lo_l, if_w, if_l) == before:
-            return before, notes
+            chosen = (drawn.if_w, drawn.if_l)
+        sizes = sizes._replace(if_w=chosen[0], if_l=chosen[1])
+        if sizes == before:
+            return sizes, notes
     raise kit.KitError("choices do not settle")
 
 
@@ -837,15 +1030,18 @@ def line(label, value, unit, corner="", beside=None, note=""):
     print(text.rstrip())
 
 
-def report(kitdata, corners, design_point, drawn, record):
-    at = {name: Design(corners[name], kitdata, *design_point) for name in CORNERS}
+def sizes_text(sizes):
+    return (f"quad {sizes.quad_w:g}/{sizes.quad_l:g} um, LO pair {sizes.lo_pair_w:g}/{sizes.lo_pair_l:g} um, "
+            f"LO load rppd {sizes.lo_load_w:g}/{sizes.lo_load_l:g} um, IF load rppd {sizes.if_w:g}/{sizes.if_l:g} um")
+
+
+def report(kitdata, corners, design_point, drawn, record, record_note):
+    at = {name: Design(corners[name], kitdata, design_point) for name in CORNERS}
     tt, cold, fast = at["tt"], at["ss_cold"], at["ff_cold"]
     nmos, pmos = kitdata["nmos"], kitdata["pmos"]
-    quad_w, quad_l, lo_l, if_w, if_l = design_point
 
-    print(f"budget of quad {quad_w:g}/{quad_l:g} um, LO load rppd 1/{lo_l:g} um, IF load rppd {if_w:g}/{if_l:g} um")
-    print(f"mixer runs on the drawn quad {drawn[0]:g}/{drawn[1]:g} um, LO load 1/{drawn[2]:g} um, "
-          f"IF load {drawn[3]:g}/{drawn[4]:g} um (schematic netlists in build/)")
+    print(f"budget of {sizes_text(design_point)}")
+    print(f"mixer runs on the drawn {sizes_text(drawn)} (schematic netlists in build/)")
     print()
     print("kit sigmas")
     for device, sigmas in (("sg13_lv_nmos", nmos), ("sg13_lv_pmos", pmos)):
@@ -880,6 +1076,17 @@ def report(kitdata, corners, design_point, drawn, record):
         line("  quad input: 1/(gm + gmb) of a switch at I_sw", resistance, "ohm", name,
              note=f"source {level:.3f} V, cp {common['cp_level']:.4f} V against {op['cp']:.4f} V in the mixer")
         line("k_cm, common-mode IM2 current per A^2", common["k_cm"] * 1e3, "mA/V^2", name)
+    for name in SLOW:
+        products = corners[name]["lo_products"]
+        line("stepped mixer baseline, gain", 20 * math.log10(products["gain"]), "dB", name,
+             note=f"A {products['a'] * 1e3:.2f} mV, matched IIP2 "
+                  f"{figures.iip2_dbm(1.0, abs(products['c0']), products['gain']):.1f} dBm")
+        line("c_lo_gm per V^2, M7 and M1 gate steps", abs(products["c_lo_gm"]), "V/V^2", name,
+             note=f"{math.degrees(np.angle(products['c_lo_gm'])):.0f} deg, steps {LO_STEP * 1e3:g} and "
+                  f"{GM_STEP * 1e3:g} mV")
+        line("c_lor_gm per V, op load and M1 gate steps", abs(products["c_lor_gm"]), "V/V^2", name,
+             note=f"{math.degrees(np.angle(products['c_lor_gm'])):.0f} deg, {LO_LOAD_STEP_OHM:g} ohm is "
+                  f"{products['lo_share'] * 100:.2f} % of the load")
     print()
 
     print("operating point")
@@ -925,7 +1132,7 @@ def report(kitdata, corners, design_point, drawn, record):
     for name in SLOW:
         d = at[name]
         if record is None:
-            beside = "transistor Monte Carlo: not run yet"
+            beside = f"transistor Monte Carlo: {record_note}"
         else:
             p5, half = record[name]
             beside = (f"transistor Monte Carlo 5th percentile {p5:.2f}, half-normal {half:.2f}"
@@ -953,7 +1160,26 @@ def report(kitdata, corners, design_point, drawn, record):
         d = at[name]
         line("every term above, root sum", d.total_iip2, "dBm", name)
     if record is None:
-        print("  doc/iip2_mc.rst is not there yet, so the transistor Monte Carlo is not run yet (make iip2-mc).")
+        print(f"  doc/iip2_mc.rst gives no figure here: {record_note}.")
+    print()
+
+    print("LO buffer, 1 sigma of each pair difference")
+    for name in SLOW:
+        d = at[name]
+        line("LO pair offset", d.sigma_lo * 1e3, "mV", name, note=parts_text(d.lo_parts))
+        line("LO load mismatch, dR/R", d.sigma_lor * 100, "%", name,
+             note=f"body {d.lo_load_share * 100:.0f} % of {d.r_lo:.0f} ohm")
+        line("Gm pair offset", d.sigma_gm * 1e3, "mV", name, note=parts_text(d.gm_parts))
+    print()
+
+    print(f"IIP2 of the LO buffer's products at the 95th percentile (IM2 = {P95_PRODUCT:.2f} sigma_a sigma_b)")
+    for name in SLOW:
+        d = at[name]
+        line("LO pair offset x Gm offset", d.lo_gm_iip2, "dBm", name, note=f"aim {LO_PRODUCT_AIM_DBM:g}")
+        line("LO load mismatch x Gm offset", d.lor_gm_iip2, "dBm", name, note=f"aim {LO_PRODUCT_AIM_DBM:g}")
+        line("every term above with these, root sum", d.with_lo_iip2, "dBm", name)
+    print("  c_lo_gm and c_lor_gm are measured on the drawn LO buffer and held for every candidate, and the")
+    print("  quad's rule takes its own terms without these.")
     print()
 
     print("compression")
@@ -999,6 +1225,10 @@ def report(kitdata, corners, design_point, drawn, record):
     line("supply current", tt.supply * 1e3, "mA", "tt", f"operating-point run {op['idd'] * 1e3:.2f}",
          "nominal branch currents")
     print()
+
+
+def parts_text(parts):
+    return ", ".join(f"{name} {value * 1e3:.3f}" for name, value in parts.items() if value) + " mV a device"
 
 
 def report_headroom(design, op, drawn):
@@ -1089,9 +1319,9 @@ def tail_choice(corners):
     print()
 
 
-def report_choices(corners, kitdata, choices, notes):
-    quad_w, quad_l, lo_l, if_w, if_l = choices
-    at = {name: Design(corners[name], kitdata, *choices) for name in CORNERS}
+def report_choices(corners, kitdata, choices, notes, drawn, fingers):
+    at = {name: Design(corners[name], kitdata, choices) for name in CORNERS}
+    quad_w, quad_l = choices.quad_w, choices.quad_l
     print("choices")
     print(f"  quad M3 to M6: {quad_w:g} um / {quad_l:g} um, {max(2, math.ceil(quad_w / 10))} fingers, replica XMSR "
           f"{quad_w / REPLICA_SCALE:g} um / {quad_l:g} um")
@@ -1107,19 +1337,46 @@ def report_choices(corners, kitdata, choices, notes):
               f"switch path {d.switch_path_iip2:.2f} dBm, "
               f"3 sigma share {3 * d.switch_path * 1e3:.2f} mV, sqrt(2) Vov {math.sqrt(2) * d.vov:.3f} V "
               f"against V_LO {d.v_lo:.3f} V")
-    print(f"  LO load RLOP, RLON: rppd 1 um / {lo_l:g} um, {at['tt'].r_lo:.0f} ohm at tt")
-    print(f"    the shortest that gives {LO_SWING_MIN:.2f} V per gate at res bcs on the kit's LO line: "
-          f"{at['ff_cold'].v_lo_model:.3f} V at ff_cold, {at['ff_cold'].v_lo:.3f} V in the run")
+
+    pair_w, pair_l = choices.lo_pair_w, choices.lo_pair_l
+    print(f"  LO pair M7, M8: {pair_w:g} um / {pair_l:g} um, {int(round(pair_w * fingers / drawn.lo_pair_w))} "
+          f"fingers, replica XMCR {pair_w / LO_REPLICA_SCALE:g} um / {pair_l:g} um")
+    print(f"    the shortest, at the drawn W/L in fingers of {drawn.lo_pair_w / fingers:g} um, whose offset times the "
+          f"Gm offset reaches +{LO_PRODUCT_AIM_DBM:g} dBm")
+    print("    at the 95th percentile at both slow corners (10 dB above the untrimmed aim for the whole, 4 dB more for")
+    print("    the product's heavy tail)")
+    for row in lo_pair_candidates(corners, kitdata, choices, drawn, fingers):
+        mark = "  chosen" if (row["w"], row["l"]) == (pair_w, pair_l) else ""
+        mark += "  drawn" if (row["w"], row["l"]) == (drawn.lo_pair_w, drawn.lo_pair_l) else ""
+        print(f"    {row['w']:g} / {row['l']:g} um: sigma " + ", ".join(
+            f"{name} {row['sigma'][name] * 1e3:.2f} mV {row['lines'][name]:.2f} dBm" for name in SLOW) + mark)
+    load_w, load_l = choices.lo_load_w, choices.lo_load_l
+    print(f"  LO load RLOP, RLON: rppd {load_w:g} um / {load_l:g} um, {at['tt'].r_lo:.0f} ohm at tt")
+    print(f"    the narrowest whose mismatch times the Gm offset reaches +{LO_PRODUCT_AIM_DBM:g} dBm at both slow "
+          "corners, each width at")
+    print(f"    the shortest length that gives {LO_SWING_MIN:.2f} V per gate at res bcs on the kit's LO line: "
+          f"{at['ff_cold'].v_lo_model:.3f} V at ff_cold, {at['ff_cold'].v_lo:.3f} V scaled")
+    for row in lo_load_candidates(corners, kitdata, choices):
+        if row["l"] is None:
+            print(f"    {row['w']:g} um: no length up to {LO_LOAD_SQUARES[1]:g} squares reaches the swing")
+            continue
+        mark = "  chosen" if (row["w"], row["l"]) == (load_w, load_l) else ""
+        mark += "  drawn" if (row["w"], row["l"]) == (drawn.lo_load_w, drawn.lo_load_l) else ""
+        print(f"    {row['w']:g} / {row['l']:g} um: sigma " + ", ".join(
+            f"{name} {row['sigma'][name] * 100:.2f} % {row['lines'][name]:.2f} dBm" for name in SLOW) + mark)
+
+    if_w, if_l = choices.if_w, choices.if_l
     print(f"  IF load RLP, RLN: rppd {if_w:g} um / {if_l:g} um, {if_l / if_w:.2f} squares, {at['tt'].r_if:.0f} ohm at tt")
     print("    the squares that put the scaled gain line nearest the gain row plus 1 dB at tt, at the least area")
     print(f"    whose load path keeps the root sum of both offset paths at +{ROOT_SUM_AIM_DBM:g} dBm at both slow corners")
-    for area, width, length in if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
-        designs = {name: Design(corners[name], kitdata, quad_w, quad_l, lo_l, width, length) for name in CORNERS}
+    for area, width, length in if_load_candidates(corners, kitdata, choices):
+        designs = {name: Design(corners[name], kitdata, choices._replace(if_w=width, if_l=length)) for name in CORNERS}
         sums = ", ".join(f"{name} {designs[name].offset_iip2:.2f}" for name in SLOW)
         mark = "  chosen" if (width, length) == (if_w, if_l) else ""
         print(f"    {width:g} / {length:g} um, {area:.1f} um^2: gain {20 * math.log10(designs['tt'].gain):.2f} dB "
               f"at tt, root sum {sums} dBm{mark}")
-    print("  k_os is taken at the drawn quad and does not move with the candidates.")
+    print("  k_os is taken at the drawn quad, and c_lo_gm and c_lor_gm at the drawn LO buffer, and they do not")
+    print("  move with the candidates.")
     for note in notes:
         print(f"  Note: {note}.")
     print()
@@ -1136,24 +1393,30 @@ def read_kit():
     return models, kitdata
 
 
-CHOICES = ("quad_w_um", "quad_l_um", "lo_load_l_um", "if_load_w_um", "if_load_l_um")
+CHOICES = {"quad_w_um": "quad_w", "quad_l_um": "quad_l", "lo_pair_w_um": "lo_pair_w", "lo_pair_l_um": "lo_pair_l",
+           "lo_load_w_um": "lo_load_w", "lo_load_l_um": "lo_load_l", "if_load_w_um": "if_w", "if_load_l_um": "if_l"}
 
 
 def main():
     models, kitdata = read_kit()
     densities = kit.cmim_density(models)
-    record = monte_carlo_record()
-    drawn = mixer.drawn_sizes()
-    corners = simulate(kitdata, models, densities, drawn)
-    choices, notes = choose(corners, kitdata, drawn)
-    report(kitdata, corners, choices, drawn, record)
-    report_choices(corners, kitdata, choices, notes)
+    # A record in an older layout than its reader is reported and left out, since no choice
+    # depends on it.
+    try:
+        record, record_note = monte_carlo_record(), "not run yet (make iip2-mc)"
+    except kit.KitError as error:
+        record, record_note = None, f"unreadable, {error}, so make iip2-mc must write it again"
+    drawn, fingers = mixer.drawn_sizes()
+    corners = simulate(kitdata, models, densities, drawn, fingers)
+    choices, notes = choose(corners, kitdata, drawn, fingers)
+    report(kitdata, corners, choices, drawn, record, record_note)
+    report_choices(corners, kitdata, choices, notes, drawn, fingers)
     tail_choice(corners)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU time of the kit and mixer runs: {(usage.ru_utime + usage.ru_stime) / 60:.2f} minutes")
     print()
-    for name, value in zip(CHOICES, choices):
-        print(f"choice {name} {value:g}")
+    for name, field in CHOICES.items():
+        print(f"choice {name} {getattr(choices, field):g}")
     print(f"choice cp_resistor_l_um {BIAS_RESISTORS['RSL'][2]:g}")
 
 

@@ -2,9 +2,11 @@
 
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
+import im2_variant
 import kit
 from measure import im2, tones, waves
 from measure.im2 import even_odd
@@ -66,20 +68,36 @@ class RunError(kit.KitError):
     pass
 
 
+class Sizes(NamedTuple):
+    """Drawn or chosen sizes (um) of the devices the budget sizes."""
+    quad_w: float
+    quad_l: float
+    lo_pair_w: float
+    lo_pair_l: float
+    lo_load_w: float
+    lo_load_l: float
+    if_w: float
+    if_l: float
+
+
 # Decks
 
-def header(title, corner, models, cells=CELLS):
+def cell_netlist(cell):
+    """The netlist a mixer run takes for a cell: a drawn cell's schematic with its estimated wire loads."""
+    netlist = BUILD / "wired" / f"{cell}.spice" if cell in WIRED else BUILD / f"{cell}.spice"
+    if not netlist.is_file():
+        raise RunError(f"no {netlist}, run make netlists")
+    return netlist
+
+
+def header(title, corner, models, cells=CELLS, netlists=None):
     lines = [f"* {title} at {corner['name']}",
              f".lib {models}/cornerMOSlv.lib {corner['mos']}",
              f".lib {models}/cornerRES.lib {corner['res']}",
              f".lib {models}/cornerCAP.lib {corner['cap']}",
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
-    for cell in cells:
-        # drawn cells: the schematic with its estimated wire loads
-        netlist = BUILD / "wired" / f"{cell}.spice" if cell in WIRED else BUILD / f"{cell}.spice"
-        if not netlist.is_file():
-            raise RunError(f"no {netlist}, run make netlists")
+    for netlist in netlists or [cell_netlist(cell) for cell in cells]:
         lines.append(f".include {netlist}")
     return lines
 
@@ -114,6 +132,16 @@ def forced_offset_deck(corner, models):
     lines = header("budget forced-offset IM2 pair", corner, models) + body
     lines += ["* forced IF offset", f"ios ifn ifp dc {FORCED_CURRENT:g}", ""] + control
     return "\n".join(lines) + "\n"
+
+
+def step_pair_deck(corner, models, netlist, steps):
+    """The iip2_pair bench on the stepped cells, with the steps set before the first operating point."""
+    body, control = bench_lines(PAIR_BENCH)
+    lines = header("budget IM2 step pair", corner, models, netlists=[netlist]) + body
+    settings = [f"alterparam {key} = {value:.9g}" for key, value in steps.items()]
+    if settings:
+        control = [control[0], *settings, "reset", *control[1:]]
+    return "\n".join(lines + control) + "\n"
 
 
 def gain_deck(corner, models):
@@ -231,17 +259,55 @@ def instance_sizes(netlist, name):
     return float(sizes["w"]), float(sizes["l"])
 
 
+def instance_fingers(netlist, name):
+    """ng of one instance of a netlist in build/, 1 where it gives none."""
+    found = [line for line in (BUILD / netlist).read_text().splitlines() if line.split()[:1] == [name]]
+    if len(found) != 1:
+        raise RunError(f"{netlist}: expected one {name}, found {len(found)}")
+    fingers = re.findall(r"\bng=(\d+)\b", found[0])
+    if len(fingers) > 1:
+        raise RunError(f"{netlist}: {name} gives ng more than once")
+    return int(fingers[0]) if fingers else 1
+
+
 def drawn_sizes():
-    """Quad W and L, LO load L, IF load W and L (um) of the netlists the mixer runs use."""
-    quad = instance_sizes("km_quad.spice", "XM3")
-    lo_load = instance_sizes("km_lobuf.spice", "XRLOP")
-    if_load = instance_sizes("km_quad.spice", "XRLP")
-    return (*quad, lo_load[1], *if_load)
+    """The sized devices of the netlists the mixer runs use, and the LO pair's finger count."""
+    sizes = Sizes(*instance_sizes("km_quad.spice", "XM3"), *instance_sizes("km_lobuf.spice", "XM7"),
+                  *instance_sizes("km_lobuf.spice", "XRLOP"), *instance_sizes("km_quad.spice", "XRLP"))
+    return sizes, instance_fingers("km_lobuf.spice", "XM7")
+
+
+def stepped_cells(path):
+    """The four cells as the mixer runs take them, with the IM2 variant's bench-only steps."""
+    text = "".join(cell_netlist(cell).read_text() for cell in CELLS)
+    try:
+        stepped = im2_variant.stepped(text)
+    except im2_variant.VariantError as error:
+        raise RunError(f"stepped cells: {error}") from None
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(stepped)
+    return Path(path)
 
 
 def forced_offset(folder, corner, models):
     kit.run_ngspice(folder, "forced", forced_offset_deck(corner, models), ("iip2_*.txt",))
     return forced_offset_pair(Path(folder))
+
+
+def step_pair(folder, corner, models, netlist, steps):
+    """Even IM2, tones and gain of one RF polarity pair of the stepped mixer."""
+    kit.run_ngspice(folder, "step", step_pair_deck(corner, models, netlist, steps), ("iip2_*.txt",))
+    return read_step_pair(folder)
+
+
+def read_step_pair(folder):
+    folder = Path(folder)
+    setup = dict(tones=TONES, lo=LO, start=START, window=WINDOW)
+    try:
+        drawn, reversed_ = im2.read_pair(folder / "iip2_pos.txt", folder / "iip2_neg.txt")
+        return im2.measure_pair(im2.Run(drawn, **setup), im2.Run(reversed_, **setup))
+    except (im2.PairError, waves.WaveformError) as error:
+        raise RunError(f"{folder.name}: {error}") from None
 
 
 def conversion_gain(folder, corner, models):

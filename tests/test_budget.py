@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "budget"))
 import budget  # noqa: E402
 import kit  # noqa: E402
 import mixer  # noqa: E402
-from measure import figures  # noqa: E402
+from measure import figures, im2  # noqa: E402
 
 
 # Schematic attributes
@@ -48,6 +48,9 @@ def drawn(schematic, names, key):
 DRAWN = {
     "quad_w_um": ("km_quad.sch", ("M3", "M4", "M5", "M6"), "w"),
     "quad_l_um": ("km_quad.sch", ("M3", "M4", "M5", "M6"), "l"),
+    "lo_pair_w_um": ("km_lobuf.sch", ("M7", "M8"), "w"),
+    "lo_pair_l_um": ("km_lobuf.sch", ("M7", "M8"), "l"),
+    "lo_load_w_um": ("km_lobuf.sch", ("RLOP", "RLON"), "w"),
     "lo_load_l_um": ("km_lobuf.sch", ("RLOP", "RLON"), "l"),
     "if_load_w_um": ("km_quad.sch", ("RLP", "RLN"), "w"),
     "if_load_l_um": ("km_quad.sch", ("RLP", "RLN"), "l"),
@@ -55,8 +58,8 @@ DRAWN = {
 }
 
 
-# The script runs the kit decks of four corners and nine short mixer transients, four at a
-# time, which takes about two minutes.
+# The script runs the kit decks of four corners, nine short mixer transients and twelve step pairs,
+# four at a time, about 10 CPU minutes.
 @pytest.fixture(scope="module")
 def run():
     result = subprocess.run([sys.executable, "budget/budget.py"], cwd=ROOT, capture_output=True, text=True)
@@ -70,7 +73,8 @@ def test_budget_prints_its_lines(run):
                   "common-mode load path", "common-mode switch path", "switch beta term", "left to the transistor",
                   "IF offset, 3 sigma", "1 dB point", "gain (2/pi)", "V_LO per quad gate", "window",
                   "v_locm feed XMPL", "Gm gate cascode XMCT", "supply current", "tail operating point",
-                  "CPU time of the kit and mixer runs"):
+                  "c_lo_gm per V^2", "c_lor_gm per V", "LO pair offset x Gm offset", "LO load mismatch x Gm offset",
+                  "every term above with these", "CPU time of the kit and mixer runs"):
         assert label in run
     assert "nan" not in run.lower()
 
@@ -99,6 +103,12 @@ def test_switch_replica_is_a_tenth_of_the_quad(run):
     choices = chosen(run)
     assert drawn("km_bias.sch", ("MSR",), "w") == pytest.approx(choices["quad_w_um"] / 10, abs=1e-6)
     assert drawn("km_bias.sch", ("MSR",), "l") == pytest.approx(choices["quad_l_um"], abs=1e-6)
+
+
+def test_licm_replica_is_a_twentieth_of_the_lo_pair(run):
+    choices = chosen(run)
+    assert drawn("km_bias.sch", ("MCR",), "w") == pytest.approx(choices["lo_pair_w_um"] / 20, abs=1e-6)
+    assert drawn("km_bias.sch", ("MCR",), "l") == pytest.approx(choices["lo_pair_l_um"], abs=1e-6)
 
 
 def test_every_stacked_level_is_in_the_run_or_explained(run):
@@ -191,6 +201,121 @@ def test_load_sigma_takes_the_body_share():
     assert share == pytest.approx(0.9)
     assert sigma == pytest.approx(0.015480 * 0.9, rel=1e-3)
     assert budget.load_sigma({**kitdata, "rppd_mismatch": None}, 1.0, 1.6, 700.0) == (0.0, 1.0)
+
+
+# The LO buffer's products with the Gm offset
+
+def test_product_percentile_is_the_95th_of_a_product_of_normals():
+    # P(|x y| > z) = (2 / pi) integral over u >= 0 of exp(-z cosh u) / cosh u
+    u = np.linspace(0, 12, 200001)
+
+    def tail(z):
+        return 2 / math.pi * np.trapezoid(np.exp(-z * np.cosh(u)) / np.cosh(u), u)
+
+    assert tail(0.0) == pytest.approx(1.0, abs=1e-4)
+    assert tail(budget.P95_PRODUCT) == pytest.approx(0.05, abs=1e-6)
+
+
+def test_product_iip2():
+    # 400 V/V^2 per V^2 at 2 mV and 3 mV: 5.237 mV/V^2 of IM2, gain 3, intercept 572.9 V
+    assert budget.product_iip2(400.0, 2e-3, 3e-3, 3.0) == pytest.approx(62.151, abs=1e-3)
+    assert budget.product_iip2(400.0, 4e-3, 3e-3, 3.0) == pytest.approx(62.151 - 6.0206, abs=1e-3)
+    assert budget.product_iip2(-400.0 + 0j, 3e-3, 2e-3, 3.0) == pytest.approx(62.151, abs=1e-3)
+    with pytest.raises(figures.FigureError):
+        budget.product_iip2(400.0, 0.0, 3e-3, 3.0)
+
+
+def test_device_offset():
+    # 80/0.26 um at 0.1 V of Id/gm and 0.3 mV/nm: VT 0.855, mobility 0.110, L 0.600, W 0.005 mV
+    total, parts = budget.device_offset(3.9e-3, 0.005, 2e-9, 4e-9, 80, 0.26, 0.1, -0.3e-3 / 1e-9)
+    assert total == pytest.approx(1.05038e-3, rel=1e-4)
+    assert parts["vt"] == pytest.approx(0.85514e-3, rel=1e-4)
+    assert parts["length"] == pytest.approx(0.6e-3, rel=1e-9)
+    assert parts["resistor"] == 0.0
+    with_resistor, _ = budget.device_offset(3.9e-3, 0.005, 2e-9, 4e-9, 80, 0.26, 0.1, 0.3e-3 / 1e-9, 1e-3)
+    assert with_resistor == pytest.approx(math.hypot(1.05038e-3, 1e-3), rel=1e-4)
+
+
+def test_length_slope():
+    short, long = square_law_curve(threshold=0.30), square_law_curve(threshold=0.31)
+    assert budget.length_slope(short, long, 0.75e-3, step=0.005) == pytest.approx(1e-2 / 10e-9, rel=1e-3)
+    assert budget.length_slope(long, short, 0.75e-3, step=0.005) == pytest.approx(-1e-2 / 10e-9, rel=1e-3)
+
+
+def test_lo_pair_width_keeps_the_drawn_shape_in_whole_fingers():
+    drawn = budget.Sizes(60, 0.18, 80, 0.26, 3, 2.6, 4, 6)
+    assert budget.lo_pair_width(0.26, drawn, 8) == pytest.approx(80)
+    assert budget.lo_pair_width(0.13, drawn, 8) == pytest.approx(40)
+    assert budget.lo_pair_width(0.20, drawn, 8) == pytest.approx(60)
+    assert budget.lo_pair_width(0.30, drawn, 8) == pytest.approx(90)
+    assert budget.lo_pair_width(0.01, drawn, 8) == pytest.approx(10)
+    assert budget.lo_pair_width(0.26, drawn, 4) == pytest.approx(80)
+    assert budget.lo_pair_width(0.20, drawn, 4) == pytest.approx(60)
+    assert budget.lo_pair_width(0.30, drawn, 4) == pytest.approx(100)
+    assert [l for _, l, _ in budget.lo_pairs(drawn, 8)] == sorted(budget.LO_PAIR_L)
+
+
+def step_pair(phasor):
+    return im2.Pair(im2=phasor, odd=0j, iip2_dbm=60.0, gain_db=20 * math.log10(3.0), rf_vpk=0.02, offset_v=0.0)
+
+
+def test_lo_products_take_the_mixed_difference():
+    # each single step moves the IM2, and only the combined steps show the product
+    base, lo, gm, load = 1e-6 + 1e-6j, 3e-7, -2e-7j, 5e-8
+    lo_gm, load_gm = 4e-6, -1e-6j
+    pairs = {"base": step_pair(base), "lo": step_pair(base + lo), "gm": step_pair(base + gm),
+             "lo_gm": step_pair(base + lo + gm + lo_gm), "lo_load": step_pair(base + load),
+             "lo_load_gm": step_pair(base + load + gm + load_gm)}
+    products = budget.lo_products(pairs, 0.02)
+    area = 0.02 ** 2
+    assert products["c_lo_gm"] == pytest.approx(lo_gm / (budget.LO_STEP * budget.GM_STEP * area), rel=1e-9)
+    assert products["c_lor_gm"] == pytest.approx(load_gm / (0.02 * budget.GM_STEP * area), rel=1e-9)
+    assert products["gain"] == pytest.approx(3.0)
+    del pairs["lo_load_gm"]
+    with pytest.raises(ValueError, match="lo_load_gm"):
+        budget.lo_products(pairs, 0.02)
+
+
+def test_candidate_line_is_the_worse_corner_in_both_orders():
+    for order in (1, -1):
+        lines = dict(list({"ss_cold": 63.0, "ss_hot": 61.0}.items())[::order])
+        assert budget.candidate_row(60, 0.2, {}, lines)["line"] == 61.0
+        lines = dict(list({"ss_cold": 61.0, "ss_hot": 63.0}.items())[::order])
+        assert budget.candidate_row(60, 0.2, {}, lines)["line"] == 61.0
+
+
+def test_lo_rule_takes_the_first_row_that_reaches_the_aim():
+    aim = budget.LO_PRODUCT_AIM_DBM
+    rows = [dict(w=1.0, l=None), budget.candidate_row(1.5, 1.1, {}, {"ss_cold": aim + 5, "ss_hot": aim - 0.01}),
+            budget.candidate_row(2.0, 1.4, {}, {"ss_cold": aim, "ss_hot": aim + 3}),
+            budget.candidate_row(3.0, 2.3, {}, {"ss_cold": aim + 9, "ss_hot": aim + 9})]
+    assert budget.lo_rule(rows)["w"] == 2.0
+    assert budget.lo_rule(rows[:2]) is None
+
+
+def test_step_pair_deck_sets_the_steps_before_the_first_operating_point(tmp_path):
+    corner = dict(name="ss_cold", **budget.CORNERS["ss_cold"])
+    netlist = tmp_path / "stepped.spice"
+    text = mixer.step_pair_deck(corner, "/kit", netlist, {"step7": 5e-3, "stepgm": 5e-3})
+    lines = text.splitlines()
+    assert f".include {netlist}" in lines
+    control = lines[lines.index(".control"):]
+    first_op = control.index("op")
+    assert control.index("alterparam step7 = 0.005") < first_op
+    assert control.index("alterparam stepgm = 0.005") < first_op
+    assert control.index("reset") < first_op
+    plain = mixer.step_pair_deck(corner, "/kit", netlist, {}).splitlines()
+    control = plain[plain.index(".control"):]
+    assert not any(line.startswith(("alterparam", "reset")) for line in control[:control.index("op")])
+
+
+def test_step_pair_output_missing_or_garbled(tmp_path):
+    with pytest.raises(mixer.RunError, match="missing"):
+        mixer.read_step_pair(tmp_path)
+    shutil.copy(CASES / "bad_garbled.txt", tmp_path / "iip2_pos.txt")
+    shutil.copy(CASES / "bad_garbled.txt", tmp_path / "iip2_neg.txt")
+    with pytest.raises(mixer.RunError):
+        mixer.read_step_pair(tmp_path)
 
 
 # Polarity pair of the common-mode bench, on scaled frequencies
