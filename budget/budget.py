@@ -1132,7 +1132,7 @@ def report(kitdata, corners, design_point, drawn, record, record_note):
     for name in SLOW:
         d = at[name]
         if record is None:
-            beside = f"transistor Monte Carlo: {record_note}"
+            beside = "transistor Monte Carlo: no record"
         else:
             p5, half = record[name]
             beside = (f"transistor Monte Carlo 5th percentile {p5:.2f}, half-normal {half:.2f}"
@@ -1160,16 +1160,21 @@ def report(kitdata, corners, design_point, drawn, record, record_note):
         d = at[name]
         line("every term above, root sum", d.total_iip2, "dBm", name)
     if record is None:
-        print(f"  doc/iip2_mc.rst gives no figure here: {record_note}.")
+        print(f"  The transistor Monte Carlo record doc/iip2_mc.rst is {record_note}, so make iip2-mc must write it.")
     print()
 
+    buffers = [("", at)]
+    if design_point != drawn:
+        buffers.append(("drawn ", {name: Design(corners[name], kitdata, drawn) for name in SLOW}))
     print("LO buffer, 1 sigma of each pair difference")
+    for prefix, designs in buffers:
+        for name in SLOW:
+            d = designs[name]
+            line(f"{prefix}LO pair offset", d.sigma_lo * 1e3, "mV", name, note=parts_text(d.lo_parts))
+            line(f"{prefix}LO load mismatch, dR/R", d.sigma_lor * 100, "%", name,
+                 note=f"body {d.lo_load_share * 100:.0f} % of {d.r_lo:.0f} ohm")
     for name in SLOW:
-        d = at[name]
-        line("LO pair offset", d.sigma_lo * 1e3, "mV", name, note=parts_text(d.lo_parts))
-        line("LO load mismatch, dR/R", d.sigma_lor * 100, "%", name,
-             note=f"body {d.lo_load_share * 100:.0f} % of {d.r_lo:.0f} ohm")
-        line("Gm pair offset", d.sigma_gm * 1e3, "mV", name, note=parts_text(d.gm_parts))
+        line("Gm pair offset", at[name].sigma_gm * 1e3, "mV", name, note=parts_text(at[name].gm_parts))
     print()
 
     print(f"IIP2 of the LO buffer's products at the 95th percentile (IM2 = {P95_PRODUCT:.2f} sigma_a sigma_b)")
@@ -1181,6 +1186,21 @@ def report(kitdata, corners, design_point, drawn, record, record_note):
     print("  c_lo_gm and c_lor_gm are measured on the drawn LO buffer and held for every candidate, and the")
     print("  quad's rule takes its own terms without these.")
     print()
+
+    if design_point != drawn:
+        print("IIP2 lines at the drawn sizes, 95th percentile")
+        for name in SLOW:
+            d = Design(corners[name], kitdata, drawn)
+            for label, value in (("switch offset path", d.switch_path_iip2), ("load offset path", d.load_path_iip2),
+                                 ("offset paths, root sum", d.offset_iip2),
+                                 ("common-mode load path", d.common_load_iip2),
+                                 ("common-mode switch path", d.common_switch_iip2), ("switch beta term", d.iip2_dbm),
+                                 ("every term above, root sum", d.total_iip2),
+                                 ("LO pair offset x Gm offset", d.lo_gm_iip2),
+                                 ("LO load mismatch x Gm offset", d.lor_gm_iip2),
+                                 ("every term with these, root sum", d.with_lo_iip2)):
+                line(f"  {label}", value, "dBm", name)
+        print()
 
     print("compression")
     for name in ("tt", "ss_cold", "ff_cold"):
@@ -1403,9 +1423,9 @@ def main():
     # A record in an older layout than its reader is reported and left out, since no choice
     # depends on it.
     try:
-        record, record_note = monte_carlo_record(), "not run yet (make iip2-mc)"
+        record, record_note = monte_carlo_record(), "not run yet"
     except kit.KitError as error:
-        record, record_note = None, f"unreadable, {error}, so make iip2-mc must write it again"
+        record, record_note = None, f"unreadable ({error})"
     drawn, fingers = mixer.drawn_sizes()
     corners = simulate(kitdata, models, densities, drawn, fingers)
     choices, notes = choose(corners, kitdata, drawn, fingers)

@@ -79,13 +79,15 @@ own.
 ## Sizing from the error budget
 
 `make budget` reads the kit's mismatch sigmas and sheet resistances from its model files,
-characterises single devices at tt, ss_cold, ss_hot and ff_cold, and runs a few short
-matched simulations of the drawn schematics: an operating point with V_LO at each of those
-corners, conv_gain at tt, a forced-offset iip2_pair (10 uA from ifn to ifp) at both slow
-corners, and a common-mode bench of km_gm with km_bias into the quad's input impedance at
-both slow corners. The kit's LO and gain lines are scaled to these runs at the drawn sizes.
-It then chooses the quad, the LO load and the IF load, and a test holds the schematics to
-its choices. The runs take about 4 CPU minutes, four at a time.
+characterises single devices at tt, ss_cold, ss_hot and ff_cold, and runs short matched
+simulations of the drawn schematics: an operating point with V_LO at each of those corners,
+conv_gain at tt, a forced-offset iip2_pair (10 uA from ifn to ifp) at both slow corners, a
+common-mode bench of km_gm with km_bias into the quad's input impedance at both slow corners,
+and six iip2_pair runs of the whole mixer at both slow corners with the IM2 variant's steps
+(none, M7's gate, M1's gate, both gates, the op load, the op load with M1's gate). The kit's LO
+and gain lines are scaled to these runs at the drawn sizes, which the budget reads from the
+netlists in build/. It then chooses the quad, the LO pair, the LO loads and the IF load, and a
+test holds the schematics to its choices. The runs take about 9 CPU minutes, four at a time.
 
 The IIP2 under mismatch is built from what the transistor runs showed. Most of the IM2 is
 k_os times the IF DC offset, so each offset path (the two pairs' VT difference, and the
@@ -95,38 +97,61 @@ common-mode IM2 current k_cm, through the load and switch imbalances, and the sw
 beta term are separate lines. The product of Gm and switch mismatch is left to the
 transistor Monte Carlo. k_os is measured on the drawn quad and held for every candidate.
 
+The LO buffer enters through the products of its pair offset and of its load mismatch with the
+Gm pair's offset, the largest IM2 term with the first-cut buffer (Real-number model, IIP2
+yield). Each pair offset is taken from the kit's mismatch models at the device's own current: VT and
+mobility over the gate area, and the kit's one L draw a device through dVgs/dL from devices
+5 nm shorter and longer, since that draw moves VT and beta together. The loads' mismatch is
+that of the rppd body, as for the IF load. c_lo_gm and c_lor_gm are the mixed differences of
+the step runs, measured on the drawn buffer and held for every candidate. Each product becomes
+an IIP2 line with its IM2 at 2.18 sigma_a sigma_b, the 95th percentile of the product of two
+independent normals.
+
 | Choice | Value | Rule |
 |---|---|---|
 | Quad M3 to M6 | 60 um / 0.18 um, 6 fingers (XMSR 6 um / 0.18 um) | least gate capacitance, at the drawn length, whose IIP2 terms together reach +48 dBm at the 95th percentile at both slow corners (the stretch row plus 3 dB for the product term), whose 3-sigma switch share of the offset is within half the limit, and whose sqrt(2) Vov fits inside V_LO. A narrower quad than the drawn one must clear the aim by 0.5 dB |
-| LO load | rppd 1 um / 0.6 um (224 ohm at tt) | shortest that gives 0.30 V per gate at res bcs on the kit's LO line |
+| LO pair M7, M8 | 80 um / 0.26 um, 8 fingers (XMCR 4 um / 0.26 um) | shortest length, at the drawn W/L in fingers of 10 um, whose offset times the Gm offset reaches +62 dBm at the 95th percentile at both slow corners. That is 10 dB above the untrimmed aim of +48 dBm, where the line costs the whole about 0.4 dB, and 4 dB more for the product's heavy tail, which grows 8.4 dB from the 95th to the 99.9th percentile against 4.5 dB for a normal |
+| LO loads RLOP, RLON | rppd 3 um / 2.6 um (248 ohm at tt) | narrowest width whose mismatch times the Gm offset reaches the same +62 dBm, each width at the shortest length that gives 0.30 V per gate at res bcs on the kit's LO line |
 | IF load | rppd 4 um / 6 um, 1.5 squares (406 ohm at tt) | the squares that put the scaled gain line nearest the gain row plus 1 dB at tt, at the least area whose load path keeps the root sum of both offset paths at +51 dBm or more at both slow corners |
 | cp level | XRSL 13 um, cp 0.289 V at ss_cold | held at the first-cut level, because k_os falls steeply as the quad's Vds grows and a lower cp puts the Gm pair in triode |
 
-The budget's IIP2 lines at the slow corners are given below (`make budget`, from kit runs
-and schematic mixer runs, 95th percentile), beside the transistor Monte Carlo of `make
-iip2-mc`. The root sum of every line lies within 0.7 dB of the Monte Carlo's half-normal
-estimate at both corners. The two offset paths alone read 6 dB high at ss_cold, where the
-beta term sets the figure.
+The drawn LO buffer clears the LO aim by 4.9 dB on the pair (ss_cold) and 4.6 dB on the loads
+(ss_hot). The rules themselves print a LO pair of 60 um / 0.2 um and LO loads of rppd 2 um /
+1.4 um, which give less V_LO, and at those no quad width reaches +48 dBm at ss_hot and no IF
+load keeps the offset paths at +51 dBm, so the drawn quad and IF load are held. The schematics
+therefore do not match the printed LO choices yet.
+
+The budget's IIP2 lines at the drawn sizes are given below (`make budget`, from kit runs and
+schematic mixer runs with the LO buffer at 80 um / 0.26 um and rppd 3 um / 2.6 um, 95th
+percentile). The record of the transistor Monte Carlo was made with the first-cut buffer
+(40 um / 0.13 um, rppd 1 um / 0.6 um), and its table predates the netlist column that the budget
+reads, so the budget prints no Monte Carlo beside its lines until `make iip2-mc` writes it again.
 
 | Line | ss_cold | ss_hot |
 |---|---|---|
-| k_os, from the forced-offset pair | 0.69 uV/mV | 0.94 uV/mV |
+| k_os, from the forced-offset pair | 0.74 uV/mV | 0.90 uV/mV |
 | k_cm, from the km_gm bench | 0.61 mA/V^2 | 0.34 mA/V^2 |
-| Switch offset path | +58.6 dBm | +52.3 dBm |
-| Load offset path | +62.4 dBm | +57.8 dBm |
-| Offset paths, root sum | +57.1 dBm | +51.2 dBm |
-| Common-mode load and switch paths | +70.0 and +66.2 dBm | +73.0 and +67.5 dBm |
-| Switch beta term | +51.2 dBm | +51.0 dBm |
-| Every line, root sum | +50.0 dBm | +48.0 dBm |
-| Transistor Monte Carlo, 5th percentile (half-normal) | +51.1 (+50.7) dBm | +50.3 (+48.6) dBm |
+| Switch offset path | +57.8 dBm | +51.8 dBm |
+| Load offset path | +61.8 dBm | +58.1 dBm |
+| Offset paths, root sum | +56.3 dBm | +50.9 dBm |
+| Common-mode load and switch paths | +69.9 and +65.9 dBm | +72.9 and +66.6 dBm |
+| Switch beta term | +50.9 dBm | +50.2 dBm |
+| Every line above, root sum | +49.7 dBm | +47.5 dBm |
+| c_lo_gm and c_lor_gm, from the step runs | 334 and 11.1 V/V^2 | 151 and 44.3 V/V^2 |
+| LO pair, LO load and Gm pair offsets, 1 sigma | 1.36 mV, 0.80 %, 3.16 mV | 1.24 mV, 0.80 %, 3.36 mV |
+| LO pair offset x Gm offset | +66.9 dBm | +72.0 dBm |
+| LO load mismatch x Gm offset | +81.1 dBm | +66.6 dBm |
+| Every line with the LO products, root sum | +49.6 dBm | +47.4 dBm |
+| Transistor Monte Carlo with the first-cut buffer, 5th percentile (half-normal) | +51.1 (+50.7) dBm | +50.3 (+48.6) dBm |
 
-The simulated V_LO is 0.29 V at ss_cold, about 19 % under the kit's LO line, and the gain line
-reads 0.75 dB above the conv_gain run at tt before it is scaled. The headroom stack at ss_cold
-is printed beside the operating-point run, and every level agrees within 20 mV except ifp,
-v_locm, v_licm and ls, where the run's branch currents are 7 to 10 % under nominal (the
-printout gives each cause). Its window at the RF peak is +29 mV on the kit's Vdsat, but cp sits
-93 mV under it, so the Gm tail is allowed into triode at the compression peak. The compression
-row at ss_cold reads 130.3 mV on the schematic against its limit of 100 mV.
+The simulated V_LO is 0.285 V at ss_cold and 0.249 V at ss_hot, 28 and 33 % under the kit's LO
+line, which fits the larger LO pair less well than it fitted the first cut's, and the gain line
+reads 0.80 dB above the conv_gain run at tt before it is scaled. The headroom stack at ss_cold
+is printed beside the operating-point run, and every level agrees within 20 mV except ifp and
+v_locm, where the run's branch currents are 7 to 8 % under nominal (the printout gives each
+cause). Its window at the RF peak is +29 mV on the kit's Vdsat, but cp sits 93 mV under it, so
+the Gm tail is allowed into triode at the compression peak. The compression row at ss_cold
+reads 130.3 mV on the schematic against its limit of 100 mV.
 
 Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
