@@ -67,10 +67,13 @@ LEVEL_GATE = 0.47
 # resistors (kind, w, l) and the branch currents from the 20 uA reference. The v_locm replica is
 # a tenth of a switch, so its level is read off the quad's own curve, and the v_licm replica XMCR
 # is a one-finger twentieth of the LO pair.
-BIAS_NMOS = {"rfcm_diode": (10, 0.13, 1, LEVEL_SR, 0.73),
+BIAS_NMOS = {"ref_diode": (5, 0.3, 1, 0.0, LEVEL_XT), "rfcm_diode": (10, 0.13, 1, LEVEL_SR, 0.73),
              "gate_diode": (75, 0.3, 15, 0.0, LEVEL_XT), "gate_cascode": (75, 0.3, 15, LEVEL_XT, LEVEL_GATE)}
-BIAS_PMOS = {"pf_diode": (10, 0.3, 2, 0.55), "bleed_diode": (3, 0.3, 1, 0.87), "locm_feed": (20, 0.3, 4, 0.25),
-             "rfcm_feed": (45, 0.3, 9, 0.25), "licm_feed": (40, 0.3, 8, 0.25), "gate_feed": (140, 0.3, 28, 0.5)}
+# The PMOS copies are characterised at their Vsd in the ss_cold run, since their currents fall
+# 5 to 10 % at the low Vsd of the feeds, and the headroom stack takes each branch at that current.
+BIAS_PMOS = {"pf_diode": (10, 0.3, 2, 0.55), "bleed_diode": (3, 0.3, 1, 0.87), "locm_feed": (20, 0.3, 4, 0.26),
+             "rfcm_feed": (45, 0.3, 9, 0.35), "licm_feed": (40, 0.3, 8, 0.35), "gate_feed": (140, 0.3, 28, 0.5),
+             "lo_gate_feed": (140, 0.3, 28, 0.47)}
 BIAS_RESISTORS = {"RSL": ("rppd", 0.5, 13.0), "RSR": ("rsil", 0.5, 12.1), "RTR": ("rppd", 0.5, 2.5),
                   "RSI": ("rppd", 0.5, 3.0), "RCT": ("rppd", 2.0, 2.6), "RCU": ("rppd", 2.0, 3.4)}
 BIAS_CURRENT = {"pf": 20e-6, "bleed": 80e-6, "locm": 40e-6, "rfcm": 90e-6, "licm": 80e-6, "gate": 280e-6}
@@ -455,6 +458,8 @@ def corner_devices(vdd, drawn, fingers):
                          source=LEVEL_TAIL, drain=LEVEL_CP, degeneration=DEGENERATION, vars=()))
     nmos.append(dict(name="tail", model="sg13_lv_nmos", **TAIL_DEVICE, source=0.0, drain=LEVEL_TAIL,
                      degeneration=None, vars=("vdss",)))
+    nmos.append(dict(name="lo_tail", model="sg13_lv_nmos", **TAIL_DEVICE, source=0.0, drain=LEVEL_LS,
+                     degeneration=None, vars=("vdss",)))
     for w, l, ng in lo_pairs(drawn, fingers):
         nmos.append(dict(name=cml_name(w, l), model="sg13_lv_nmos", w=w, l=l, ng=ng, source=LEVEL_LS,
                          drain=LEVEL_LO_OUT, degeneration=None, vars=kit.NMOS_VARS))
@@ -775,6 +780,14 @@ def block_limits(designs):
 
 # Headroom at the slow cold corner, built from both rails
 
+def copied(curve, gate, name):
+    """Drain current of a copy at a gate level, from its own curve."""
+    value = float(curve.current_at(gate))
+    if not math.isfinite(value) or value <= 0:
+        raise kit.KitError(f"the {name} copy's gate level {gate:.3f} V lies outside its sweep")
+    return value
+
+
 class Stack:
     """Node levels of every branch from the kit runs, and the room each device has."""
 
@@ -790,27 +803,49 @@ class Stack:
         def rise(name, current, source):
             return curve(name).gate_at(current) - source
 
-        current = BIAS_CURRENT
+        # The benches' resistor from vdd to iref adds about 2 % to the reference, and every
+        # branch follows it.
+        reference = REFERENCE
+        for _ in range(3):
+            pin = curve("ref_diode").gate_at(reference) + reference * corner.resistance("rppd", *BIAS_RESISTOR)
+            reference = REFERENCE + (vdd - pin) / mixer.reference_shunt()
+        self.reference = reference
+        scale = reference / REFERENCE
+
+        # branch currents from the reference, each copy at its own Vds
+        vsg = curve("pf_diode").gate_at(BIAS_CURRENT["pf"] * scale)
+        current = {name: copied(curve(f"{name}_feed"), vsg, name)
+                   for name in ("locm", "rfcm", "licm", "gate", "lo_gate")}
+        current["bleed"] = BIAS_CURRENT["bleed"] * scale
+        pb_bleed = vdd - curve("bleed_diode").gate_at(current["bleed"])
+        current["bleed_pair"] = copied(curve("bleed"), vdd - pb_bleed, "bleed")
+        gate = curve("gate_diode").gate_at(current["gate"])
+        lo_gate = curve("gate_diode").gate_at(current["lo_gate"])
+        current["tail"] = copied(curve("tail"), gate, "tail")
+        current["lo_tail"] = copied(curve("lo_tail"), lo_gate, "lo_tail")
+        side = current["tail"] / 2
+        current["switch_pair"] = side - current["bleed_pair"]
+        self.current = current
+
         sl = current["locm"] * resistor("RSL")
         v_locm = sl + switch.gate_at(REPLICA_SCALE * current["locm"]) - LEVEL_CP
-        cp = v_locm - (switch.gate_at(SWITCH / 2) - LEVEL_CP)
+        cp = v_locm - (switch.gate_at(current["switch_pair"] / 2) - LEVEL_CP)
         tr = current["rfcm"] * resistor("RTR")
         sr = tr + current["rfcm"] * resistor("RSR")
         v_rfcm = sr + rise("rfcm_diode", current["rfcm"], LEVEL_SR)
-        tail = v_rfcm - rise("gm", GM_SIDE, LEVEL_TAIL)
-        s1 = tail + GM_SIDE * design.r_rsil
-        ifp = vdd - design.drop
+        tail = v_rfcm - rise("gm", side, LEVEL_TAIL)
+        s1 = tail + side * design.r_rsil
+        ifp = vdd - current["switch_pair"] * design.r_if
         si = current["licm"] * resistor("RSI")
         pair = design.sizes.lo_pair_w, design.sizes.lo_pair_l
         v_licm = si + rise(licm_name(pair[0] / LO_REPLICA_SCALE, pair[1]), current["licm"], LEVEL_SI)
-        ls = v_licm - rise(cml_name(*pair), LO_TAIL / 2, LEVEL_LS)
-        pf = vdd - curve("pf_diode").gate_at(current["pf"])
-        pb_bleed = vdd - curve("bleed_diode").gate_at(current["bleed"])
-        gate = curve("gate_diode").gate_at(current["gate"])
+        ls = v_licm - rise(cml_name(*pair), current["lo_tail"] / 2, LEVEL_LS)
+        pf = vdd - vsg
         cascode = rise("gate_cascode", current["gate"], LEVEL_XT)
+        lo_cascode = rise("gate_cascode", current["lo_gate"], LEVEL_XT)
         tt = gate + current["gate"] * resistor("RCT")
-        tu = gate + current["gate"] * resistor("RCU")
-        xt, xu = tt - cascode, tu - cascode
+        tu = lo_gate + current["lo_gate"] * resistor("RCU")
+        xt, xu = tt - cascode, tu - lo_cascode
 
         # group, node, budget level, operating-point name
         self.levels = [
@@ -821,7 +856,7 @@ class Stack:
             ("v_licm replica", "si", si), ("v_licm replica", "v_licm", v_licm), ("LO buffer", "ls", ls),
             ("bleed", "pb_bleed", pb_bleed), ("PMOS reference", "pf", pf),
             ("Gm tail gate", "nb_tail", gate), ("Gm tail gate", "tt", tt), ("Gm tail gate", "xt", xt),
-            ("LO tail gate", "nb_lo", gate), ("LO tail gate", "tu", tu), ("LO tail gate", "xu", xu),
+            ("LO tail gate", "nb_lo", lo_gate), ("LO tail gate", "tu", tu), ("LO tail gate", "xu", xu),
         ]
         level = {node: value for _, node, value in self.levels}
 
@@ -831,8 +866,8 @@ class Stack:
             ("Gm tail XMT, Vds", tail, ("tail", None), design.tail_vdsat),
             ("Gm pair XM1, Vds", cp - s1, ("cp", "s1"), curve("gm").at("vdss", GM_SIDE)),
             ("switch XM3, Vds", ifp - cp, ("ifp", "cp"), design.quad_vds),
-            ("bleed XMBP, Vsd", vdd - cp, (None, "cp"), curve("bleed").at("vdss", BLEED)),
-            ("LO tail XMTL, Vds", ls, ("ls", None), curve("tail").at("vdss", LO_TAIL)),
+            ("bleed XMBP, Vsd", vdd - cp, (None, "cp"), curve("bleed").at("vdss", current["bleed_pair"])),
+            ("LO tail XMTL, Vds", ls, ("ls", None), curve("lo_tail").at("vdss", current["lo_tail"])),
             ("v_locm feed XMPL, Vsd", vdd - v_locm, (None, "v_locm"),
              curve("locm_feed").at("vdss", current["locm"]) + feed),
             ("v_rfcm feed XMPR, Vsd", vdd - v_rfcm, (None, "v_rfcm"),
@@ -840,13 +875,14 @@ class Stack:
             ("v_licm feed XMPI, Vsd", vdd - v_licm, (None, "v_licm"),
              curve("licm_feed").at("vdss", current["licm"]) + feed),
             ("Gm gate feed XMPT, Vsd", vdd - tt, (None, "tt"), curve("gate_feed").at("vdss", current["gate"]) + feed),
-            ("LO gate feed XMPU, Vsd", vdd - tu, (None, "tu"), curve("gate_feed").at("vdss", current["gate"]) + feed),
+            ("LO gate feed XMPU, Vsd", vdd - tu, (None, "tu"),
+             curve("lo_gate_feed").at("vdss", current["lo_gate"]) + feed),
             ("Gm gate diode XMBT, Vds", xt, ("xt", None), curve("gate_diode").at("vdss", current["gate"])),
             ("Gm gate cascode XMCT, Vds", gate - xt, ("nb_tail", "xt"),
              curve("gate_cascode").at("vdss", current["gate"])),
-            ("LO gate diode XMBU, Vds", xu, ("xu", None), curve("gate_diode").at("vdss", current["gate"])),
-            ("LO gate cascode XMCU, Vds", gate - xu, ("nb_lo", "xu"),
-             curve("gate_cascode").at("vdss", current["gate"])),
+            ("LO gate diode XMBU, Vds", xu, ("xu", None), curve("gate_diode").at("vdss", current["lo_gate"])),
+            ("LO gate cascode XMCU, Vds", lo_gate - xu, ("nb_lo", "xu"),
+             curve("gate_cascode").at("vdss", current["lo_gate"])),
         ]
         self.level = level
         self.vdd = vdd
@@ -1267,6 +1303,10 @@ def report_headroom(design, op, drawn):
         print(f"    {node:<10} kit {level:7.3f} V   run {op[node]:7.3f} V   {difference * 1e3:+6.1f} mV{flag}")
         if flag:
             off.append(node)
+    run = run_currents(stack, op)
+    print("  branch currents, kit (each copy at its own Vds) against the run")
+    for branch, label in BRANCHES.items():
+        print(f"    {label:<28} kit {stack.current[branch] * 1e6:7.1f} uA  run {run[branch] * 1e6:7.1f} uA")
     if off:
         print(f"  Off by more than 20 mV: {', '.join(off)}.")
         causes = level_causes(stack, op)
@@ -1305,23 +1345,31 @@ def report_headroom(design, op, drawn):
     print()
 
 
+BRANCHES = {"tail": "Gm tail XMT", "switch_pair": "switch pair", "bleed_pair": "bleed XMBP",
+            "locm": "v_locm feed XMPL", "rfcm": "v_rfcm feed XMPR", "licm": "v_licm feed XMPI",
+            "gate": "Gm gate branch XMBT"}
+NODE_BRANCH = {"tail": "tail", "s1": "tail", "cp": "switch_pair", "ifp": "switch_pair", "sl": "locm",
+               "v_locm": "locm", "tr": "rfcm", "sr": "rfcm", "v_rfcm": "rfcm", "si": "licm", "v_licm": "licm",
+               "ls": "licm", "nb_tail": "gate", "tt": "gate", "xt": "gate"}
+
+
+def run_currents(stack, op):
+    """Branch currents of the operating-point run, by the stack's names."""
+    return {"tail": op["tail_ids"], "switch_pair": 2 * op["switch_ids"], "bleed_pair": op["bleed_ids"],
+            "locm": op["sl"] / stack.resistance("RSL"), "rfcm": op["tr"] / stack.resistance("RTR"),
+            "licm": op["si"] / stack.resistance("RSI"), "gate": op["gate_branch_ids"]}
+
+
 def level_causes(stack, op):
-    """Why a level of the run stands off the kit's, from the run's own branch currents."""
-    vdd = stack.vdd
-    corner_r = stack.resistance
-    locm = op["sl"] / corner_r("RSL")
-    licm = op["si"] / corner_r("RSI")
-    pair = 2 * op["switch_ids"]
-    feed = (f"XMPL carries {locm * 1e6:.1f} uA, not {BIAS_CURRENT['locm'] * 1e6:.0f}, at Vsd "
-            f"{vdd - op['v_locm']:.3f} V against {vdd - op['pf']:.3f} V on XMPF")
-    licm_feed = (f"XMPI carries {licm * 1e6:.1f} uA, not {BIAS_CURRENT['licm'] * 1e6:.0f}, at Vsd "
-                 f"{vdd - op['v_licm']:.3f} V near its Vdsat, against {vdd - op['pf']:.3f} V on XMPF")
-    return {
-        "ifp": (f"the run's tail XMT, in triode, carries {op['tail_ids'] * 1e3:.2f} mA, so each pair carries "
-                f"{pair * 1e3:.3f} mA, not {SWITCH * 1e3:.2f}, and the drop is that much less"),
-        "sl": feed, "v_locm": feed,
-        "si": licm_feed, "v_licm": licm_feed, "ls": f"ls follows v_licm; {licm_feed}",
-    }
+    """Why a level of the run stands off the kit's, from the branch currents of both."""
+    run = run_currents(stack, op)
+    causes = {}
+    for node, branch in NODE_BRANCH.items():
+        kit_current, run_current = stack.current[branch], run[branch]
+        if abs(kit_current / run_current - 1) > 0.02:
+            causes[node] = (f"{BRANCHES[branch]} carries {kit_current * 1e6:.1f} uA on the kit levels and "
+                            f"{run_current * 1e6:.1f} uA in the run")
+    return causes
 
 
 def tail_choice(corners):

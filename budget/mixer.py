@@ -159,6 +159,17 @@ def rf_source_lines(path=PAIR_BENCH):
     return picked
 
 
+def reference_shunt(path=OP_BENCH):
+    """The resistor from vdd to iref that the benches put beside the reference source (ohm)."""
+    found = [line.split() for line in Path(path).read_text().splitlines() if re.match(r"^rref\s", line)]
+    if len(found) != 1 or len(found[0]) != 4 or found[0][1:3] != ["vdd", "iref"]:
+        raise RunError(f"{Path(path).name}: expected one rref from vdd to iref")
+    try:
+        return im2_variant.spice_number(found[0][3])
+    except im2_variant.VariantError as error:
+        raise RunError(f"{Path(path).name}: rref {error}") from None
+
+
 def bleed_lines(path=BUILD / "km_quad.spice"):
     """The quad's bleed devices, whose nodes keep their names in the k_cm bench."""
     text = Path(path).read_text().splitlines()

@@ -318,6 +318,28 @@ def test_step_pair_output_missing_or_garbled(tmp_path):
         mixer.read_step_pair(tmp_path)
 
 
+# Headroom stack
+
+def test_copied_current_refuses_a_gate_outside_the_sweep():
+    curve = square_law_curve()
+    assert budget.copied(curve, 0.5, "test") == pytest.approx(0.5 * 0.075 * 0.2 ** 2 + 1e-9 * math.exp(0.5), rel=1e-4)
+    with pytest.raises(kit.KitError, match="test copy"):
+        budget.copied(curve, 2.5, "test")
+
+
+def test_reference_shunt(tmp_path):
+    deck = tmp_path / "op_point.sp"
+    deck.write_text("iref vdd iref 20u\nrref vdd iref 1Meg\n")
+    assert mixer.reference_shunt(deck) == pytest.approx(1e6)
+    assert mixer.reference_shunt() == pytest.approx(1e6)
+    deck.write_text("iref vdd iref 20u\nrref vdd iref 1M#g\n")
+    with pytest.raises(mixer.RunError, match="rref"):
+        mixer.reference_shunt(deck)
+    deck.write_text("iref vdd iref 20u\n")
+    with pytest.raises(mixer.RunError, match="rref"):
+        mixer.reference_shunt(deck)
+
+
 # Polarity pair of the common-mode bench, on scaled frequencies
 
 PAIR_TONES = (30e6, 35e6)

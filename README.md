@@ -147,9 +147,9 @@ reads, so the budget prints no Monte Carlo beside its lines until `make iip2-mc`
 The simulated V_LO is 0.285 V at ss_cold and 0.249 V at ss_hot, 28 and 33 % under the kit's LO
 line, which fits the larger LO pair less well than it fitted the first cut's, and the gain line
 reads 0.80 dB above the conv_gain run at tt before it is scaled. The headroom stack at ss_cold
-is printed beside the operating-point run, and every level agrees within 20 mV except ifp and
-v_locm, where the run's branch currents are 7 to 8 % under nominal (the printout gives each
-cause). Its window at the RF peak is +29 mV on the kit's Vdsat, but cp sits 93 mV under it, so
+is printed beside the operating-point run. It takes each branch at the current that its copy
+carries at its own Vds in that run, with the reference raised 2 % by the benches' 1 Mohm from
+vdd to iref, and every level agrees within 20 mV (ifp, +14.6 mV, the furthest). Its window at the RF peak is +29 mV on the kit's Vdsat, but cp sits 93 mV under it, so
 the Gm tail is allowed into triode at the compression peak. The compression row at ss_cold
 reads 130.3 mV on the schematic against its limit of 100 mV.
 
