@@ -1275,7 +1275,7 @@ def report(kitdata, corners, design_point, drawn, record, record_note):
     line("sqrt(2) Vov against V_LO", math.sqrt(2) * cold.vov, "V", "ss_cold")
     print()
 
-    report_headroom(cold, corners["ss_cold"]["op"], design_point == drawn)
+    report_headroom(cold, Design(corners["ss_cold"], kitdata, drawn), corners["ss_cold"]["op"])
 
     op = corners["tt"]["op"]
     line("supply current", tt.supply * 1e3, "mA", "tt", f"operating-point run {op['idd'] * 1e3:.2f}",
@@ -1287,11 +1287,11 @@ def parts_text(parts):
     return ", ".join(f"{name} {value * 1e3:.3f}" for name, value in parts.items() if value) + " mV a device"
 
 
-def report_headroom(design, op, drawn):
-    stack = Stack(design)
+def report_headroom(design, drawn, op):
+    stack = Stack(drawn)
     print("headroom at ss_cold, kit levels against the operating-point run")
-    if not drawn:
-        print("  The run is of the drawn sizes, not of the choices, so the levels compare loosely.")
+    if design.sizes != drawn.sizes:
+        print("  The stack is of the drawn sizes, which the run simulates, and the window below of the choices.")
     off = []
     group = None
     for name, node, level in stack.levels:
