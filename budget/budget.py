@@ -16,7 +16,6 @@ import kit  # noqa: E402
 import mixer  # noqa: E402
 from iip2_yield import GM_STEP, LO_LOAD_STEP_OHM, LO_STEP  # noqa: E402
 from measure import figures, im2, yield_fit  # noqa: E402
-from mixer import Sizes  # noqa: E402
 
 SCRATCH = ROOT / "build" / "budget"
 MC_RECORD = ROOT / "doc" / "iip2_mc.rst"

@@ -243,7 +243,7 @@ def test_length_slope():
 
 
 def test_lo_pair_width_keeps_the_drawn_shape_in_whole_fingers():
-    drawn = budget.Sizes(60, 0.18, 80, 0.26, 3, 2.6, 4, 6)
+    drawn = mixer.Sizes(60, 0.18, 80, 0.26, 3, 2.6, 4, 6)
     assert budget.lo_pair_width(0.26, drawn, 8) == pytest.approx(80)
     assert budget.lo_pair_width(0.13, drawn, 8) == pytest.approx(40)
     assert budget.lo_pair_width(0.20, drawn, 8) == pytest.approx(60)
