@@ -33,7 +33,7 @@ SLOW = ("ss_cold", "ss_hot")
 GM_SIDE = 1.5e-3
 BLEED = 0.75e-3
 SWITCH = GM_SIDE - BLEED
-LO_TAIL = 3.0e-3
+LO_TAIL = 3.7e-3
 REFERENCE = 20e-6
 
 # Fixed parts (um, fingers)
@@ -66,16 +66,18 @@ LEVEL_GATE = 0.47
 # resistors (kind, w, l) and the branch currents from the 20 uA reference. The v_locm replica is
 # a tenth of a switch, so its level is read off the quad's own curve, and the v_licm replica XMCR
 # is a one-finger twentieth of the LO pair.
-BIAS_NMOS = {"ref_diode": (5, 0.3, 1, 0.0, LEVEL_XT), "rfcm_diode": (10, 0.13, 1, LEVEL_SR, 0.73),
+BIAS_NMOS = {"ref_diode": (20, 1.2, 4, 0.0, LEVEL_XT), "rfcm_diode": (10, 0.13, 1, LEVEL_SR, 0.73),
              "gate_diode": (75, 0.3, 15, 0.0, LEVEL_XT), "gate_cascode": (75, 0.3, 15, LEVEL_XT, LEVEL_GATE)}
 # The PMOS copies are characterised at their Vsd in the ss_cold run, since their currents fall
 # 5 to 10 % at the low Vsd of the feeds, and the headroom stack takes each branch at that current.
-BIAS_PMOS = {"pf_diode": (10, 0.3, 2, 0.55), "bleed_diode": (3, 0.3, 1, 0.87), "locm_feed": (20, 0.3, 4, 0.26),
+BIAS_PMOS = {"pf_diode": (40, 0.3, 8, 0.55), "bleed_diode": (3, 0.3, 1, 0.87), "locm_feed": (20, 0.3, 4, 0.26),
              "rfcm_feed": (45, 0.3, 9, 0.35), "licm_feed": (40, 0.3, 8, 0.35), "gate_feed": (140, 0.3, 28, 0.5),
-             "lo_gate_feed": (140, 0.3, 28, 0.47)}
+             "lo_gate_feed": (160, 0.3, 32, 0.47)}
 BIAS_RESISTORS = {"RSL": ("rppd", 0.5, 13.0), "RSR": ("rsil", 0.5, 12.1), "RTR": ("rppd", 0.5, 2.5),
-                  "RSI": ("rppd", 0.5, 3.0), "RCT": ("rppd", 2.0, 2.6), "RCU": ("rppd", 2.0, 3.4)}
-BIAS_CURRENT = {"pf": 20e-6, "bleed": 80e-6, "locm": 40e-6, "rfcm": 90e-6, "licm": 80e-6, "gate": 280e-6}
+                  "RSI": ("rppd", 0.5, 3.0), "RCT": ("rppd", 2.0, 2.6), "RCU": ("rppd", 2.0, 3.4),
+                  "RC": ("rppd", 0.5, 19.0)}
+BIAS_CURRENT = {"pf": 80e-6, "bleed": 80e-6, "locm": 40e-6, "rfcm": 90e-6, "licm": 80e-6, "gate": 280e-6,
+                "lo_gate": 320e-6}
 REPLICA_SCALE = 10
 LO_REPLICA_SCALE = 20
 
@@ -116,10 +118,10 @@ P95_PRODUCT = 2.181949
 LO_PRODUCT_AIM_DBM = TOTAL_AIM_DBM + 10.0 + 4.0
 
 # The IF offset shift of a step on one switch over the hard-switching answer drop x step /
-# (pi V_LO), from make offset-step on the drawn quad: 1.50 at tt, 1.59 at ss_cold and 1.54 at
+# (pi V_LO), from make offset-step on the drawn quad: 1.48 at tt, 1.58 at ss_cold and 1.54 at
 # ff_cold. The excess comes from the capacitance on the quad sources, and the slow corners take
 # the ss_cold figure.
-OFFSET_STEP_RATIO = 1.59
+OFFSET_STEP_RATIO = 1.58
 
 # k_os against the cp level at ss_cold, forced-offset pairs on the first cut (V, uV/mV)
 K_OS_TREND = ((0.35, 5.3), (0.28, 1.9), (0.20, 0.6))
@@ -734,8 +736,7 @@ class Design:
         self.cp_low = self.tail_vdsat + self.rsil_drop + self.gm_vdsat + self.cp_dip + MARGIN
         self.quad_vds = switch.at("vdss", SWITCH)
 
-        self.supply = (2 * GM_SIDE + LO_TAIL + REFERENCE + sum(BIAS_CURRENT.values())
-                       + BIAS_CURRENT["gate"])
+        self.supply = 2 * GM_SIDE + LO_TAIL + REFERENCE + sum(BIAS_CURRENT.values())
 
     @property
     def ip1db(self):
@@ -806,7 +807,7 @@ class Stack:
         # branch follows it.
         reference = REFERENCE
         for _ in range(3):
-            pin = curve("ref_diode").gate_at(reference) + reference * corner.resistance("rppd", *BIAS_RESISTOR)
+            pin = curve("ref_diode").gate_at(reference) + reference * corner.resistance(*BIAS_RESISTORS["RC"])
             reference = REFERENCE + (vdd - pin) / mixer.reference_shunt()
         self.reference = reference
         scale = reference / REFERENCE
@@ -969,8 +970,18 @@ def if_load_candidates(corners, kitdata, sizes):
     return sorted(candidates)
 
 
+def drawn_holds(value, aim):
+    """Whether a drawn size's figure stands close enough to its aim to be held."""
+    return value >= aim - REDRAW_MARGIN_DB
+
+
 def choose(corners, kitdata, drawn, fingers):
-    """The sizes the rules settle on, and notes where a rule has no candidate."""
+    """The sizes the rules settle on, and notes where a rule has no candidate.
+
+    Each rule holds the drawn size while its figure lies within REDRAW_MARGIN_DB of the aim,
+    because the figures it reads move by about that much between equivalent netlists (k_os by
+    5 % when the IF cap was split into two halves), which would make a choice flip on noise.
+    """
     sizes = drawn
     for _ in range(5):
         before = sizes
@@ -986,7 +997,11 @@ def choose(corners, kitdata, drawn, fingers):
         # about that much between 56 and 60 um, which made the choice cycle.
         rows = quad_candidates(corners, kitdata, sizes, drawn.quad_l)
         passing = quad_rule(rows, drawn.quad_w)
-        if passing:
+        held = [row for row in rows if row["w"] == drawn.quad_w and drawn_holds(row["total"], TOTAL_AIM_DBM)
+                and row["share"] <= OFFSET_LIMIT / 2 and row["fits"]]
+        if held:
+            quad_w, quad_l = drawn.quad_w, drawn.quad_l
+        elif passing:
             _, quad_l, quad_w = min((Design(corners["tt"], kitdata, sizes._replace(quad_w=row["w"], quad_l=row["l"])).cgg,
                                      row["l"], row["w"]) for row in passing)
         else:
@@ -999,7 +1014,10 @@ def choose(corners, kitdata, drawn, fingers):
         # LO pair: the shortest length, at the drawn W/L in whole fingers, whose offset times the
         # Gm offset reaches LO_PRODUCT_AIM_DBM at both slow corners. c_lo_gm is measured on the
         # drawn buffer and held.
-        row = lo_rule(lo_pair_candidates(corners, kitdata, sizes, drawn, fingers))
+        rows = lo_pair_candidates(corners, kitdata, sizes, drawn, fingers)
+        held = [row for row in rows if (row["w"], row["l"]) == (drawn.lo_pair_w, drawn.lo_pair_l)
+                and drawn_holds(row["line"], LO_PRODUCT_AIM_DBM)]
+        row = held[0] if held else lo_rule(rows)
         if row:
             sizes = sizes._replace(lo_pair_w=row["w"], lo_pair_l=row["l"])
         else:
@@ -1009,8 +1027,15 @@ def choose(corners, kitdata, drawn, fingers):
         # LO load: the narrowest width whose mismatch times the Gm offset reaches the same aim,
         # each width at the shortest length that gives 0.30 V per gate at res bcs on the kit's LO
         # line, since a longer one only lowers the CML output level and its pole.
+        # The drawn load is held at its own length while that gives the swing too.
+        designs = {name: Design(corners[name], kitdata, sizes._replace(lo_load_w=drawn.lo_load_w,
+                                                                      lo_load_l=drawn.lo_load_l)) for name in SLOW}
+        swing = Design(corners["ff_cold"], kitdata, sizes._replace(
+            lo_load_w=drawn.lo_load_w, lo_load_l=drawn.lo_load_l)).v_lo_model >= LO_SWING_MIN
         row = lo_rule(lo_load_candidates(corners, kitdata, sizes))
-        if row:
+        if swing and drawn_holds(worst({name: designs[name].lor_gm_iip2 for name in SLOW})[1], LO_PRODUCT_AIM_DBM):
+            sizes = sizes._replace(lo_load_w=drawn.lo_load_w, lo_load_l=drawn.lo_load_l)
+        elif row:
             sizes = sizes._replace(lo_load_w=row["w"], lo_load_l=row["l"])
         else:
             length = lo_load_length(corners, kitdata, sizes, drawn.lo_load_w)
@@ -1025,7 +1050,12 @@ def choose(corners, kitdata, drawn, fingers):
         # is held.
         limit = offset_limit_for_samples(OFFSET_LIMIT, OFFSET_SAMPLES)
         chosen = None
-        for _, width, length in if_load_candidates(corners, kitdata, sizes):
+        designs = {name: Design(corners[name], kitdata, sizes._replace(if_w=drawn.if_w, if_l=drawn.if_l))
+                   for name in SLOW}
+        if (drawn_holds(worst({name: designs[name].offset_iip2 for name in SLOW})[1], ROOT_SUM_AIM_DBM)
+                and max(3 * designs[name].offset for name in SLOW) <= limit):
+            chosen = (drawn.if_w, drawn.if_l)
+        for _, width, length in ([] if chosen else if_load_candidates(corners, kitdata, sizes)):
             designs = {name: Design(corners[name], kitdata, sizes._replace(if_w=width, if_l=length)) for name in SLOW}
             if (worst({name: designs[name].offset_iip2 for name in SLOW})[1] >= ROOT_SUM_AIM_DBM
                     and max(3 * designs[name].offset for name in SLOW) <= limit):
