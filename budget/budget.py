@@ -14,7 +14,8 @@ for folder in (ROOT, ROOT / "benches", ROOT / "budget"):
     sys.path.insert(0, str(folder))
 import kit  # noqa: E402
 import mixer  # noqa: E402
-from measure import figures, im2  # noqa: E402
+from iip2_yield import GM_STEP, LO_LOAD_STEP_OHM, LO_STEP  # noqa: E402
+from measure import figures, im2, yield_fit  # noqa: E402
 
 SCRATCH = ROOT / "build" / "budget"
 MC_RECORD = ROOT / "doc" / "iip2_mc.rst"
@@ -32,14 +33,13 @@ SLOW = ("ss_cold", "ss_hot")
 GM_SIDE = 1.5e-3
 BLEED = 0.75e-3
 SWITCH = GM_SIDE - BLEED
-LO_TAIL = 3.0e-3
+LO_TAIL = 3.7e-3
 REFERENCE = 20e-6
 
 # Fixed parts (um, fingers)
 GM_DEVICE = dict(w=160, l=0.13, ng=16)
 DEGENERATION = ("rsil", 2, 2)
 TAIL_DEVICE = dict(w=750, l=0.3, ng=150)
-CML_DEVICE = dict(w=40, l=0.13, ng=4)
 BLEED_DEVICE = dict(w=27, l=0.3, ng=9)
 RF_COUPLING = 44.7
 LO_INPUT_COUPLING = 18.0
@@ -58,20 +58,28 @@ LEVEL_LS = 0.16
 LEVEL_LO_OUT = 0.72
 LEVEL_SR = 0.15
 LEVEL_SI = 0.13
+LEVEL_LICM = 0.68
 LEVEL_XT = 0.12
 LEVEL_GATE = 0.47
 
 # Bias branches of km_bias: NMOS (w, l, ng, source, drain), PMOS (w, l, ng, source-drain),
 # resistors (kind, w, l) and the branch currents from the 20 uA reference. The v_locm replica is
-# a tenth of a switch, so its level is read off the quad's own curve.
-BIAS_NMOS = {"rfcm_diode": (10, 0.13, 1, LEVEL_SR, 0.73), "licm_diode": (2, 0.13, 1, LEVEL_SI, 0.87),
+# a tenth of a switch, so its level is read off the quad's own curve, and the v_licm replica XMCR
+# is a one-finger twentieth of the LO pair.
+BIAS_NMOS = {"ref_diode": (20, 1.2, 4, 0.0, LEVEL_XT), "rfcm_diode": (10, 0.13, 1, LEVEL_SR, 0.73),
              "gate_diode": (75, 0.3, 15, 0.0, LEVEL_XT), "gate_cascode": (75, 0.3, 15, LEVEL_XT, LEVEL_GATE)}
-BIAS_PMOS = {"pf_diode": (10, 0.3, 2, 0.55), "bleed_diode": (3, 0.3, 1, 0.87), "locm_feed": (20, 0.3, 4, 0.25),
-             "rfcm_feed": (45, 0.3, 9, 0.25), "licm_feed": (40, 0.3, 8, 0.25), "gate_feed": (140, 0.3, 28, 0.5)}
+# The PMOS copies are characterised at their Vsd in the ss_cold run, since their currents fall
+# 5 to 10 % at the low Vsd of the feeds, and the headroom stack takes each branch at that current.
+BIAS_PMOS = {"pf_diode": (40, 0.3, 8, 0.55), "bleed_diode": (3, 0.3, 1, 0.87), "locm_feed": (20, 0.3, 4, 0.26),
+             "rfcm_feed": (45, 0.3, 9, 0.35), "licm_feed": (40, 0.3, 8, 0.35), "gate_feed": (140, 0.3, 28, 0.5),
+             "lo_gate_feed": (160, 0.3, 32, 0.47)}
 BIAS_RESISTORS = {"RSL": ("rppd", 0.5, 13.0), "RSR": ("rsil", 0.5, 12.1), "RTR": ("rppd", 0.5, 2.5),
-                  "RSI": ("rppd", 0.5, 3.0), "RCT": ("rppd", 2.0, 2.6), "RCU": ("rppd", 2.0, 3.4)}
-BIAS_CURRENT = {"pf": 20e-6, "bleed": 80e-6, "locm": 40e-6, "rfcm": 90e-6, "licm": 80e-6, "gate": 280e-6}
+                  "RSI": ("rppd", 0.5, 3.0), "RCT": ("rppd", 2.0, 2.6), "RCU": ("rppd", 2.0, 3.4),
+                  "RC": ("rppd", 0.5, 19.0)}
+BIAS_CURRENT = {"pf": 80e-6, "bleed": 80e-6, "locm": 40e-6, "rfcm": 90e-6, "licm": 80e-6, "gate": 280e-6,
+                "lo_gate": 320e-6}
 REPLICA_SCALE = 10
+LO_REPLICA_SCALE = 20
 
 # We hold the switches at Vds 0.4 V, as at the slow cold operating point (ifp less cp). At 0.1 V
 # they sit in triode, since their Vdsat is near 0.2 V, and gm/Id falls by a third.
@@ -100,12 +108,20 @@ COMPRESSION_MIN = 125e-3
 MARGIN = 0.02
 FEED_MARGIN = 0.05
 P95 = 1.959964
+# 95th percentile of |x y| for independent standard normals x and y
+P95_PRODUCT = 2.181949
+
+# Each of the LO buffer's products with the Gm offset is held 10 dB above the untrimmed aim for the
+# whole, where it moves the 95th percentile of the sum by about 0.4 dB, and 4 dB more for its tail:
+# from the 95th to the 99.9th percentile a product of two normals grows 8.4 dB against 4.5 dB for a
+# normal, and its coefficient is measured with 5 mV steps, well inside that tail.
+LO_PRODUCT_AIM_DBM = TOTAL_AIM_DBM + 10.0 + 4.0
 
 # The IF offset shift of a step on one switch over the hard-switching answer drop x step /
-# (pi V_LO), from make offset-step on the drawn quad: 1.50 at tt, 1.59 at ss_cold and 1.54 at
+# (pi V_LO), from make offset-step on the drawn quad: 1.48 at tt, 1.58 at ss_cold and 1.54 at
 # ff_cold. The excess comes from the capacitance on the quad sources, and the slow corners take
 # the ss_cold figure.
-OFFSET_STEP_RATIO = 1.59
+OFFSET_STEP_RATIO = 1.58
 
 # k_os against the cp level at ss_cold, forced-offset pairs on the first cut (V, uV/mV)
 K_OS_TREND = ((0.35, 5.3), (0.28, 1.9), (0.20, 0.6))
@@ -119,7 +135,9 @@ QUAD_L = (0.13, 0.15, 0.18, 0.20, 0.22, 0.25, 0.28, 0.30, 0.33, 0.36, 0.40, 0.45
 QUAD_W = (10, 12, 14, 16, 18, 20, 22, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60, 64, 72, 80)
 ROLL_OFF_W = 20
 ROLL_OFF_STEP = 0.005
-LO_LOAD_L = tuple(np.round(np.arange(0.5, 3.01, 0.1), 2))
+LO_PAIR_L = (0.13, 0.15, 0.18, 0.20, 0.22, 0.24, 0.26, 0.28, 0.30, 0.33, 0.36, 0.40)
+LO_LOAD_W = (1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0)
+LO_LOAD_SQUARES = (0.3, 1.3)
 IF_LOAD_W = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0)
 IF_LOAD_SQUARES = tuple(np.round(np.arange(0.8, 2.51, 0.05), 2))
 
@@ -240,6 +258,55 @@ def common_mode_im2(k_cm, amplitude, r_eff, imbalance):
     return k_cm * amplitude ** 2 * r_eff * imbalance
 
 
+# IIP2 of the LO buffer's mismatch times the Gm offset
+#
+# c_lo_gm and c_lor_gm are the mixed second differences of the even IM2 over a step on the
+# gate of M7 (or in series with the op load) and a step on the gate of M1, per A^2 of the
+# per-tone input, as the iip2_yield bench takes them. Each polarity pair runs the whole
+# mixer, matched, with the im2 variant's steps.
+
+LO_STEP_PAIRS = {"base": {}, "lo": {"step7": LO_STEP}, "gm": {"stepgm": GM_STEP},
+                 "lo_gm": {"step7": LO_STEP, "stepgm": GM_STEP}, "lo_load": {"rsteplo": LO_LOAD_STEP_OHM},
+                 "lo_load_gm": {"rsteplo": LO_LOAD_STEP_OHM, "stepgm": GM_STEP}}
+
+
+def lo_products(pairs, lo_share):
+    """c_lo_gm (V/V^2 per V^2) and c_lor_gm (V/V^2 per V), with the baseline's gain and tone."""
+    missing = [stem for stem in LO_STEP_PAIRS if stem not in pairs]
+    if missing:
+        raise ValueError(f"no step pair {', '.join(missing)}")
+    base = pairs["base"]
+    area = base.rf_vpk ** 2
+    return {"c_lo_gm": yield_fit.product_coefficient(base.im2, pairs["lo"].im2, pairs["gm"].im2,
+                                                     pairs["lo_gm"].im2, LO_STEP, GM_STEP) / area,
+            "c_lor_gm": yield_fit.product_coefficient(base.im2, pairs["lo_load"].im2, pairs["gm"].im2,
+                                                      pairs["lo_load_gm"].im2, lo_share, GM_STEP) / area,
+            "gain": 10 ** (base.gain_db / 20), "a": base.rf_vpk, "lo_share": lo_share,
+            "c0": base.im2 / area}
+
+
+def product_iip2(coefficient, sigma_a, sigma_b, gain, quantile=P95_PRODUCT):
+    """IIP2 (dBm) of an IM2 of c x_a x_b per A^2 at the 95th percentile of |x_a x_b|."""
+    return figures.iip2_dbm(1.0, abs(coefficient) * quantile * sigma_a * sigma_b, gain)
+
+
+def device_offset(vt_v_um, beta_um, sigma_l, sigma_w, w_um, l_um, drive, slope, resistor=0.0):
+    """Gate-voltage sigma of one device at a constant current (V), with its parts.
+
+    The kit draws one L a device, which moves VT and beta together, so the L term is the measured
+    dVgs/dL at that current times the kit's L sigma, not a roll-off and a beta part summed apart.
+    """
+    area = math.sqrt(w_um * l_um)
+    parts = {"vt": vt_v_um / area, "mobility": drive * beta_um / area, "length": abs(slope) * sigma_l,
+             "width": drive * sigma_w / (w_um * 1e-6), "resistor": resistor}
+    return root_sum(*parts.values()), parts
+
+
+def length_slope(curve_short, curve_long, current, step=ROLL_OFF_STEP):
+    """dVgs/dL (V/m) at a drain current, from devices step um shorter and longer."""
+    return (curve_long.gate_at(current) - curve_short.gate_at(current)) / (2 * step * 1e-6)
+
+
 # Large signal from a single-device curve
 
 def pair_currents(curve, total, differential):
@@ -343,9 +410,39 @@ def resistor_name(kind, w, l):
     return f"{kind}{int(round(w * 10))}x{int(round(l * 100))}"
 
 
-def corner_devices(vdd, drawn):
-    quad_w, quad_l, lo_l, if_w, if_l = drawn
-    quads = {(w, l) for l in QUAD_L for w in QUAD_W} | {(quad_w, quad_l)}
+def cml_name(w, l, suffix=""):
+    return f"lo{int(round(w * 10))}x{int(round(l * 1000))}{suffix}"
+
+
+def licm_name(w, l):
+    return f"li{int(round(w * 100))}x{int(round(l * 1000))}"
+
+
+def lo_pair_width(length, drawn, fingers):
+    """Width at a length with the drawn W/L, in whole fingers of the drawn finger width."""
+    finger = drawn.lo_pair_w / fingers
+    return finger * max(1, round(length * drawn.lo_pair_w / drawn.lo_pair_l / finger))
+
+
+def lo_pairs(drawn, fingers):
+    """(w, l, ng) of each LO pair candidate and of the drawn pair."""
+    finger = drawn.lo_pair_w / fingers
+    pairs = {(lo_pair_width(l, drawn, fingers), l) for l in LO_PAIR_L} | {(drawn.lo_pair_w, drawn.lo_pair_l)}
+    return sorted((w, l, int(round(w / finger))) for w, l in pairs)
+
+
+def lo_load_lengths(width):
+    low, high = LO_LOAD_SQUARES
+    return tuple(float(l) for l in np.round(np.arange(max(0.5, round(low * width, 1)), high * width + 1e-9, 0.1), 2))
+
+
+def lo_loads(drawn):
+    loads = {(w, l) for w in LO_LOAD_W for l in lo_load_lengths(w)}
+    return sorted(loads | {(drawn.lo_load_w, drawn.lo_load_l)})
+
+
+def corner_devices(vdd, drawn, fingers):
+    quads = {(w, l) for l in QUAD_L for w in QUAD_W} | {(drawn.quad_w, drawn.quad_l)}
     nmos = []
     for w, l in sorted(quads):
         nmos.append(dict(name=quad_name(w, l), model="sg13_lv_nmos", w=w, l=l, ng=max(2, math.ceil(w / 10)),
@@ -357,10 +454,21 @@ def corner_devices(vdd, drawn):
                              ng=2, source=LEVEL_CP, drain=LEVEL_CP + SWITCH_VDS, degeneration=None, vars=("vth",)))
     nmos.append(dict(name="gm", model="sg13_lv_nmos", **GM_DEVICE, source=LEVEL_TAIL, drain=LEVEL_CP,
                      degeneration=DEGENERATION, vars=kit.NMOS_VARS))
+    for suffix, step in (("_short", -ROLL_OFF_STEP), ("_long", ROLL_OFF_STEP)):
+        nmos.append(dict(name=f"gm{suffix}", model="sg13_lv_nmos", **(GM_DEVICE | dict(l=GM_DEVICE["l"] + step)),
+                         source=LEVEL_TAIL, drain=LEVEL_CP, degeneration=DEGENERATION, vars=()))
     nmos.append(dict(name="tail", model="sg13_lv_nmos", **TAIL_DEVICE, source=0.0, drain=LEVEL_TAIL,
                      degeneration=None, vars=("vdss",)))
-    nmos.append(dict(name="cml", model="sg13_lv_nmos", **CML_DEVICE, source=LEVEL_LS, drain=LEVEL_LO_OUT,
-                     degeneration=None, vars=kit.NMOS_VARS))
+    nmos.append(dict(name="lo_tail", model="sg13_lv_nmos", **TAIL_DEVICE, source=0.0, drain=LEVEL_LS,
+                     degeneration=None, vars=("vdss",)))
+    for w, l, ng in lo_pairs(drawn, fingers):
+        nmos.append(dict(name=cml_name(w, l), model="sg13_lv_nmos", w=w, l=l, ng=ng, source=LEVEL_LS,
+                         drain=LEVEL_LO_OUT, degeneration=None, vars=kit.NMOS_VARS))
+        for suffix, step in (("_short", -ROLL_OFF_STEP), ("_long", ROLL_OFF_STEP)):
+            nmos.append(dict(name=cml_name(w, l, suffix), model="sg13_lv_nmos", w=w, l=l + step, ng=ng,
+                             source=LEVEL_LS, drain=LEVEL_LO_OUT, degeneration=None, vars=()))
+        nmos.append(dict(name=licm_name(w / LO_REPLICA_SCALE, l), model="sg13_lv_nmos", w=w / LO_REPLICA_SCALE,
+                         l=l, ng=1, source=LEVEL_SI, drain=LEVEL_LICM, degeneration=None, vars=("vdss",)))
     for name, (w, l, ng, source, drain) in BIAS_NMOS.items():
         nmos.append(dict(name=name, model="sg13_lv_nmos", w=w, l=l, ng=ng, source=source, drain=drain,
                          degeneration=None, vars=("vdss",)))
@@ -370,8 +478,8 @@ def corner_devices(vdd, drawn):
         pmos.append(dict(name=name, w=w, l=l, ng=ng, vsd=vsd, vars=("vdss",)))
 
     resistors = {(DEGENERATION[0], *DEGENERATION[1:]), ("rppd", *BIAS_RESISTOR), *BIAS_RESISTORS.values(),
-                 ("rppd", 1.0, lo_l), ("rppd", if_w, if_l)}
-    resistors |= {("rppd", 1.0, l) for l in LO_LOAD_L}
+                 ("rppd", drawn.if_w, drawn.if_l)}
+    resistors |= {("rppd", w, l) for w, l in lo_loads(drawn)}
     resistors |= {("rppd", w, round(w * squares, 2)) for w in IF_LOAD_W for squares in IF_LOAD_SQUARES}
     resistors = [dict(name=resistor_name(kind, w, l), kind=kind, w=w, l=l) for kind, w, l in sorted(resistors)]
     return nmos, pmos, resistors
@@ -387,9 +495,9 @@ class Corner(dict):
         return self["resistors"][resistor_name(kind, w, l)]
 
 
-def simulate_corner(name, settings, models, densities, drawn):
+def simulate_corner(name, settings, models, densities, drawn, fingers):
     corner = Corner(settings, name=name)
-    nmos, pmos, resistors = corner_devices(settings["vdd"], drawn)
+    nmos, pmos, resistors = corner_devices(settings["vdd"], drawn, fingers)
     text, chunks = kit.deck_text(corner, models, nmos, pmos, resistors, (0.0, 1.8, 0.002))
     gate, table = kit.run_deck(SCRATCH / name, text, chunks)
 
@@ -423,15 +531,20 @@ def run_parallel(tasks):
     return {key: future.result() for key, future in futures.items()}
 
 
-def simulate(kitdata, models, densities, drawn):
+def simulate(kitdata, models, densities, drawn, fingers):
     settings = {name: dict(values, name=name) for name, values in CORNERS.items()}
+    stepped = mixer.stepped_cells(SCRATCH / "stepped_cells.spice")
     tasks = {}
     for name, values in CORNERS.items():
-        tasks[("kit", name)] = (simulate_corner, (name, values, models, densities, drawn))
+        tasks[("kit", name)] = (simulate_corner, (name, values, models, densities, drawn, fingers))
         tasks[("op", name)] = (mixer.operating_point, (SCRATCH / f"op_{name}", settings[name], models))
     for name in SLOW:
         tasks[("forced", name)] = (mixer.forced_offset, (SCRATCH / f"forced_{name}", settings[name], models))
     tasks[("gain", "tt")] = (mixer.conversion_gain, (SCRATCH / "gain_tt", settings["tt"], models))
+    for name in SLOW:
+        for stem, steps in LO_STEP_PAIRS.items():
+            tasks[("step", name, stem)] = (mixer.step_pair, (SCRATCH / f"step_{stem}_{name}", settings[name],
+                                                             models, stepped, steps))
     done = run_parallel(tasks)
 
     corners = {name: done[("kit", name)] for name in CORNERS}
@@ -439,9 +552,12 @@ def simulate(kitdata, models, densities, drawn):
         corner["op"] = done[("op", name)]
         if name in SLOW:
             corner["forced"] = done[("forced", name)]
+            pairs = {stem: done[("step", name, stem)] for stem in LO_STEP_PAIRS}
+            share = LO_LOAD_STEP_OHM / corner.resistance("rppd", drawn.lo_load_w, drawn.lo_load_l)
+            corner["lo_products"] = lo_products(pairs, share)
         # The kit's LO line is scaled to the simulated V_LO at the drawn sizes, because the
         # offset-step ratio was measured against the simulated V_LO.
-        corner["lo_model"] = Design(corner, kitdata, *drawn).v_lo
+        corner["lo_model"] = Design(corner, kitdata, drawn).v_lo
         corner["lo_scale"] = corner["op"]["v_lo"] / corner["lo_model"]
 
         # The gain line likewise, where a mixer run gives the gain
@@ -449,7 +565,7 @@ def simulate(kitdata, models, densities, drawn):
                     corner["forced"]["gain_db"] if name in SLOW else None)
         if measured is not None:
             corner["gain_run_db"] = measured
-            corner["gain_model_db"] = 20 * math.log10(Design(corner, kitdata, *drawn).gain)
+            corner["gain_model_db"] = 20 * math.log10(Design(corner, kitdata, drawn).gain)
             corner["gain_scale"] = 10 ** ((measured - corner["gain_model_db"]) / 20)
 
     # The quad's input is a follower from v_locm: a source behind 1 / (gm + gmb) of a switch
@@ -457,7 +573,7 @@ def simulate(kitdata, models, densities, drawn):
     tasks = {}
     for name in SLOW:
         corner, op = corners[name], corners[name]["op"]
-        resistance = 1 / Design(corner, kitdata, *drawn).g_cp
+        resistance = 1 / Design(corner, kitdata, drawn).g_cp
         level = (op["cp"] + op["cn"]) / 2 + 2 * op["switch_ids"] * resistance
         tasks[name] = (mixer.common_mode, (SCRATCH / f"common_{name}", settings[name], models, level, resistance))
         corner["quad_input"] = (level, resistance)
@@ -469,10 +585,12 @@ def simulate(kitdata, models, densities, drawn):
 # Budget of one design point
 
 class Design:
-    """Quantities of one choice of quad, LO load and IF load at one corner."""
+    """Quantities of one choice of quad, LO buffer and IF load at one corner."""
 
-    def __init__(self, corner, kitdata, quad_w, quad_l, lo_l, if_w, if_l):
+    def __init__(self, corner, kitdata, sizes):
         self.corner = corner
+        self.sizes = sizes
+        quad_w, quad_l, if_w, if_l = sizes.quad_w, sizes.quad_l, sizes.if_w, sizes.if_l
         switch = corner.curve(quad_name(quad_w, quad_l))
         self.switch = switch
         gm = corner.curve("gm")
@@ -499,7 +617,7 @@ class Design:
         self.v_rfcm = gm.gate_at(GM_SIDE)
 
         # loads
-        self.r_lo = corner.resistance("rppd", 1.0, lo_l)
+        self.r_lo = corner.resistance("rppd", sizes.lo_load_w, sizes.lo_load_l)
         self.r_if = corner.resistance("rppd", if_w, if_l)
         self.r_bias = corner.resistance("rppd", *BIAS_RESISTOR)
         self.drop = SWITCH * self.r_if
@@ -508,8 +626,9 @@ class Design:
 
         # LO drive, the kit's line scaled to the simulation at the drawn sizes
         self.c_gate = 2 * self.cgg + WIRE_QUAD_GATE
+        self.cml = corner.curve(cml_name(sizes.lo_pair_w, sizes.lo_pair_l))
         self.v_lo_model, self.cml_swing, self.lo_divider, self.cml_drive = lo_amplitude(
-            corner, corner.curve("cml"), self.r_lo, self.c_gate, self.r_bias)
+            corner, self.cml, self.r_lo, self.c_gate, self.r_bias)
         self.v_lo = self.v_lo_model * corner.get("lo_scale", 1.0)
         self.eta = switching_efficiency(switch, SWITCH, self.v_lo)
 
@@ -584,6 +703,29 @@ class Design:
             self.total_iip2 = root_sum_iip2(self.offset_iip2, self.iip2_dbm, self.common_load_iip2,
                                             self.common_switch_iip2)
 
+        # LO buffer mismatch, and its products with the Gm offset at the drawn buffer's coefficients
+        gm_drive = GM_SIDE / self.gm_intrinsic
+        rsil_sigma, _ = load_sigma(kitdata, *DEGENERATION[1:], self.r_rsil, kind="rsil")
+        gm_device, self.gm_parts = device_offset(
+            nmos["vt_v_um"], nmos["beta_um"], nmos["l_m"], nmos["w_m"], GM_DEVICE["w"], GM_DEVICE["l"], gm_drive,
+            length_slope(corner.curve("gm_short"), corner.curve("gm_long"), GM_SIDE),
+            GM_SIDE * self.r_rsil * rsil_sigma)
+        self.sigma_gm = math.sqrt(2) * gm_device
+        lo_half = LO_TAIL / 2
+        pair = sizes.lo_pair_w, sizes.lo_pair_l
+        lo_device, self.lo_parts = device_offset(
+            nmos["vt_v_um"], nmos["beta_um"], nmos["l_m"], nmos["w_m"], *pair, lo_half / self.cml.gm_at(lo_half),
+            length_slope(corner.curve(cml_name(*pair, "_short")), corner.curve(cml_name(*pair, "_long")), lo_half))
+        self.sigma_lo = math.sqrt(2) * lo_device
+        lo_load, self.lo_load_share = load_sigma(kitdata, sizes.lo_load_w, sizes.lo_load_l, self.r_lo)
+        self.sigma_lor = math.sqrt(2) * lo_load
+        products = corner.get("lo_products")
+        if products:
+            self.lo_gm_iip2 = product_iip2(products["c_lo_gm"], self.sigma_lo, self.sigma_gm, products["gain"])
+            self.lor_gm_iip2 = product_iip2(products["c_lor_gm"], self.sigma_lor, self.sigma_gm, products["gain"])
+            if forced and common:
+                self.with_lo_iip2 = root_sum_iip2(self.total_iip2, self.lo_gm_iip2, self.lor_gm_iip2)
+
         # headroom at the RF peak
         tail = corner.curve("tail")
         peak = GM_SIDE + SWITCH
@@ -594,8 +736,7 @@ class Design:
         self.cp_low = self.tail_vdsat + self.rsil_drop + self.gm_vdsat + self.cp_dip + MARGIN
         self.quad_vds = switch.at("vdss", SWITCH)
 
-        self.supply = (2 * GM_SIDE + LO_TAIL + REFERENCE + sum(BIAS_CURRENT.values())
-                       + BIAS_CURRENT["gate"])
+        self.supply = 2 * GM_SIDE + LO_TAIL + REFERENCE + sum(BIAS_CURRENT.values())
 
     @property
     def ip1db(self):
@@ -620,12 +761,12 @@ class Design:
 ONE_DB = {}
 
 
-def load_sigma(kitdata, w, l, resistance):
-    """Relative sigma of one rppd load as the kit draws it, and the share of R its body carries."""
-    if not kitdata["rppd_mismatch"]:
+def load_sigma(kitdata, w, l, resistance, kind="rppd"):
+    """Relative sigma of one resistor as the kit draws it, and the share of R its body carries."""
+    if not kitdata[f"{kind}_mismatch"]:
         return 0.0, 1.0
-    body, _ = kit.resistor_sigma(kitdata["rppd_geometry"], kitdata["rppd_mismatch"], w, l)
-    share = max(0.0, 1 - kit.end_resistance(kitdata["rppd_geometry"], w) / resistance)
+    body, _ = kit.resistor_sigma(kitdata[f"{kind}_geometry"], kitdata[f"{kind}_mismatch"], w, l)
+    share = max(0.0, 1 - kit.end_resistance(kitdata[f"{kind}_geometry"], w) / resistance)
     return body * share, share
 
 
@@ -638,6 +779,14 @@ def block_limits(designs):
 
 
 # Headroom at the slow cold corner, built from both rails
+
+def copied(curve, gate, name):
+    """Drain current of a copy at a gate level, from its own curve."""
+    value = float(curve.current_at(gate))
+    if not math.isfinite(value) or value <= 0:
+        raise kit.KitError(f"the {name} copy's gate level {gate:.3f} V lies outside its sweep")
+    return value
+
 
 class Stack:
     """Node levels of every branch from the kit runs, and the room each device has."""
@@ -654,26 +803,49 @@ class Stack:
         def rise(name, current, source):
             return curve(name).gate_at(current) - source
 
-        current = BIAS_CURRENT
+        # The benches' resistor from vdd to iref adds about 2 % to the reference, and every
+        # branch follows it.
+        reference = REFERENCE
+        for _ in range(3):
+            pin = curve("ref_diode").gate_at(reference) + reference * corner.resistance(*BIAS_RESISTORS["RC"])
+            reference = REFERENCE + (vdd - pin) / mixer.reference_shunt()
+        self.reference = reference
+        scale = reference / REFERENCE
+
+        # branch currents from the reference, each copy at its own Vds
+        vsg = curve("pf_diode").gate_at(BIAS_CURRENT["pf"] * scale)
+        current = {name: copied(curve(f"{name}_feed"), vsg, name)
+                   for name in ("locm", "rfcm", "licm", "gate", "lo_gate")}
+        current["bleed"] = BIAS_CURRENT["bleed"] * scale
+        pb_bleed = vdd - curve("bleed_diode").gate_at(current["bleed"])
+        current["bleed_pair"] = copied(curve("bleed"), vdd - pb_bleed, "bleed")
+        gate = curve("gate_diode").gate_at(current["gate"])
+        lo_gate = curve("gate_diode").gate_at(current["lo_gate"])
+        current["tail"] = copied(curve("tail"), gate, "tail")
+        current["lo_tail"] = copied(curve("lo_tail"), lo_gate, "lo_tail")
+        side = current["tail"] / 2
+        current["switch_pair"] = side - current["bleed_pair"]
+        self.current = current
+
         sl = current["locm"] * resistor("RSL")
         v_locm = sl + switch.gate_at(REPLICA_SCALE * current["locm"]) - LEVEL_CP
-        cp = v_locm - (switch.gate_at(SWITCH / 2) - LEVEL_CP)
+        cp = v_locm - (switch.gate_at(current["switch_pair"] / 2) - LEVEL_CP)
         tr = current["rfcm"] * resistor("RTR")
         sr = tr + current["rfcm"] * resistor("RSR")
         v_rfcm = sr + rise("rfcm_diode", current["rfcm"], LEVEL_SR)
-        tail = v_rfcm - rise("gm", GM_SIDE, LEVEL_TAIL)
-        s1 = tail + GM_SIDE * design.r_rsil
-        ifp = vdd - design.drop
+        tail = v_rfcm - rise("gm", side, LEVEL_TAIL)
+        s1 = tail + side * design.r_rsil
+        ifp = vdd - current["switch_pair"] * design.r_if
         si = current["licm"] * resistor("RSI")
-        v_licm = si + rise("licm_diode", current["licm"], LEVEL_SI)
-        ls = v_licm - rise("cml", LO_TAIL / 2, LEVEL_LS)
-        pf = vdd - curve("pf_diode").gate_at(current["pf"])
-        pb_bleed = vdd - curve("bleed_diode").gate_at(current["bleed"])
-        gate = curve("gate_diode").gate_at(current["gate"])
+        pair = design.sizes.lo_pair_w, design.sizes.lo_pair_l
+        v_licm = si + rise(licm_name(pair[0] / LO_REPLICA_SCALE, pair[1]), current["licm"], LEVEL_SI)
+        ls = v_licm - rise(cml_name(*pair), current["lo_tail"] / 2, LEVEL_LS)
+        pf = vdd - vsg
         cascode = rise("gate_cascode", current["gate"], LEVEL_XT)
+        lo_cascode = rise("gate_cascode", current["lo_gate"], LEVEL_XT)
         tt = gate + current["gate"] * resistor("RCT")
-        tu = gate + current["gate"] * resistor("RCU")
-        xt, xu = tt - cascode, tu - cascode
+        tu = lo_gate + current["lo_gate"] * resistor("RCU")
+        xt, xu = tt - cascode, tu - lo_cascode
 
         # group, node, budget level, operating-point name
         self.levels = [
@@ -684,7 +856,7 @@ class Stack:
             ("v_licm replica", "si", si), ("v_licm replica", "v_licm", v_licm), ("LO buffer", "ls", ls),
             ("bleed", "pb_bleed", pb_bleed), ("PMOS reference", "pf", pf),
             ("Gm tail gate", "nb_tail", gate), ("Gm tail gate", "tt", tt), ("Gm tail gate", "xt", xt),
-            ("LO tail gate", "nb_lo", gate), ("LO tail gate", "tu", tu), ("LO tail gate", "xu", xu),
+            ("LO tail gate", "nb_lo", lo_gate), ("LO tail gate", "tu", tu), ("LO tail gate", "xu", xu),
         ]
         level = {node: value for _, node, value in self.levels}
 
@@ -694,8 +866,8 @@ class Stack:
             ("Gm tail XMT, Vds", tail, ("tail", None), design.tail_vdsat),
             ("Gm pair XM1, Vds", cp - s1, ("cp", "s1"), curve("gm").at("vdss", GM_SIDE)),
             ("switch XM3, Vds", ifp - cp, ("ifp", "cp"), design.quad_vds),
-            ("bleed XMBP, Vsd", vdd - cp, (None, "cp"), curve("bleed").at("vdss", BLEED)),
-            ("LO tail XMTL, Vds", ls, ("ls", None), curve("tail").at("vdss", LO_TAIL)),
+            ("bleed XMBP, Vsd", vdd - cp, (None, "cp"), curve("bleed").at("vdss", current["bleed_pair"])),
+            ("LO tail XMTL, Vds", ls, ("ls", None), curve("lo_tail").at("vdss", current["lo_tail"])),
             ("v_locm feed XMPL, Vsd", vdd - v_locm, (None, "v_locm"),
              curve("locm_feed").at("vdss", current["locm"]) + feed),
             ("v_rfcm feed XMPR, Vsd", vdd - v_rfcm, (None, "v_rfcm"),
@@ -703,13 +875,14 @@ class Stack:
             ("v_licm feed XMPI, Vsd", vdd - v_licm, (None, "v_licm"),
              curve("licm_feed").at("vdss", current["licm"]) + feed),
             ("Gm gate feed XMPT, Vsd", vdd - tt, (None, "tt"), curve("gate_feed").at("vdss", current["gate"]) + feed),
-            ("LO gate feed XMPU, Vsd", vdd - tu, (None, "tu"), curve("gate_feed").at("vdss", current["gate"]) + feed),
+            ("LO gate feed XMPU, Vsd", vdd - tu, (None, "tu"),
+             curve("lo_gate_feed").at("vdss", current["lo_gate"]) + feed),
             ("Gm gate diode XMBT, Vds", xt, ("xt", None), curve("gate_diode").at("vdss", current["gate"])),
             ("Gm gate cascode XMCT, Vds", gate - xt, ("nb_tail", "xt"),
              curve("gate_cascode").at("vdss", current["gate"])),
-            ("LO gate diode XMBU, Vds", xu, ("xu", None), curve("gate_diode").at("vdss", current["gate"])),
-            ("LO gate cascode XMCU, Vds", gate - xu, ("nb_lo", "xu"),
-             curve("gate_cascode").at("vdss", current["gate"])),
+            ("LO gate diode XMBU, Vds", xu, ("xu", None), curve("gate_diode").at("vdss", current["lo_gate"])),
+            ("LO gate cascode XMCU, Vds", lo_gate - xu, ("nb_lo", "xu"),
+             curve("gate_cascode").at("vdss", current["lo_gate"])),
         ]
         self.level = level
         self.vdd = vdd
@@ -722,19 +895,18 @@ class Stack:
 
 # Choices
 
-def quad_candidates(corners, kitdata, length, lo_l, if_w, if_l):
+def quad_candidates(corners, kitdata, sizes, length):
     """Every quad width's worst IIP2 terms, its 3 sigma share and its Vov test, at one length."""
     rows = []
-    for l in (length,):
-        for w in QUAD_W:
-            designs = {name: Design(corners[name], kitdata, w, l, lo_l, if_w, if_l) for name in SLOW}
-            cold = designs["ss_cold"]
-            rows.append(dict(w=w, l=l,
-                             beta=worst({name: designs[name].iip2_dbm for name in SLOW})[1],
-                             switch=worst({name: designs[name].switch_path_iip2 for name in SLOW})[1],
-                             total=worst({name: designs[name].total_iip2 for name in SLOW})[1],
-                             share=max(3 * designs[name].switch_path for name in SLOW),
-                             fits=math.sqrt(2) * cold.vov <= cold.v_lo))
+    for w in QUAD_W:
+        designs = {name: Design(corners[name], kitdata, sizes._replace(quad_w=w, quad_l=length)) for name in SLOW}
+        cold = designs["ss_cold"]
+        rows.append(dict(w=w, l=length,
+                         beta=worst({name: designs[name].iip2_dbm for name in SLOW})[1],
+                         switch=worst({name: designs[name].switch_path_iip2 for name in SLOW})[1],
+                         total=worst({name: designs[name].total_iip2 for name in SLOW})[1],
+                         share=max(3 * designs[name].switch_path for name in SLOW),
+                         fits=math.sqrt(2) * cold.vov <= cold.v_lo))
     return rows
 
 
@@ -743,12 +915,54 @@ def quad_rule(rows, drawn_w):
             and row["share"] <= OFFSET_LIMIT / 2 and row["fits"]]
 
 
-def if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
+def candidate_row(w, l, sigmas, lines):
+    """One LO candidate: its sigma and product line by corner, and the worst line."""
+    return dict(w=w, l=l, sigma=sigmas, lines=lines, line=worst(lines)[1])
+
+
+def lo_pair_candidates(corners, kitdata, sizes, drawn, fingers):
+    """Each LO pair length at the drawn W/L: its pair sigma and its product line at both slow corners."""
+    rows = []
+    for l in LO_PAIR_L:
+        w = lo_pair_width(l, drawn, fingers)
+        designs = {name: Design(corners[name], kitdata, sizes._replace(lo_pair_w=w, lo_pair_l=l)) for name in SLOW}
+        rows.append(candidate_row(w, l, {name: designs[name].sigma_lo for name in SLOW},
+                                  {name: designs[name].lo_gm_iip2 for name in SLOW}))
+    return rows
+
+
+def lo_load_length(corners, kitdata, sizes, width):
+    """The shortest LO load at a width that gives LO_SWING_MIN per gate at res bcs on the kit's LO line."""
+    return next((l for l in lo_load_lengths(width)
+                 if Design(corners["ff_cold"], kitdata, sizes._replace(lo_load_w=width, lo_load_l=l)).v_lo_model
+                 >= LO_SWING_MIN), None)
+
+
+def lo_load_candidates(corners, kitdata, sizes):
+    """Each LO load width at its swing length: its pair sigma and its product line at both slow corners."""
+    rows = []
+    for w in LO_LOAD_W:
+        l = lo_load_length(corners, kitdata, sizes, w)
+        if l is None:
+            rows.append(dict(w=w, l=None))
+            continue
+        designs = {name: Design(corners[name], kitdata, sizes._replace(lo_load_w=w, lo_load_l=l)) for name in SLOW}
+        rows.append(candidate_row(w, l, {name: designs[name].sigma_lor for name in SLOW},
+                                  {name: designs[name].lor_gm_iip2 for name in SLOW}))
+    return rows
+
+
+def lo_rule(rows):
+    """The first row, in the order given, whose product line reaches the aim at both slow corners."""
+    return next((row for row in rows if row.get("l") is not None and row["line"] >= LO_PRODUCT_AIM_DBM), None)
+
+
+def if_load_candidates(corners, kitdata, sizes):
     """For each width, the squares whose scaled typical gain line lands nearest the aim, by area."""
     candidates = []
     for width in IF_LOAD_W:
-        gains = [(abs(20 * math.log10(Design(corners["tt"], kitdata, quad_w, quad_l, lo_l, width,
-                                             round(width * squares, 2)).gain / GAIN_AIM)), squares)
+        gains = [(abs(20 * math.log10(Design(corners["tt"], kitdata, sizes._replace(
+                     if_w=width, if_l=round(width * squares, 2))).gain / GAIN_AIM)), squares)
                  for squares in IF_LOAD_SQUARES]
         squares = min(gains)[1]
         length = round(width * squares, 2)
@@ -756,11 +970,21 @@ def if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
     return sorted(candidates)
 
 
-def choose(corners, kitdata, drawn):
-    """The sizes the rules settle on, and notes where a rule has no candidate."""
-    quad_w, quad_l, lo_l, if_w, if_l = drawn
+def drawn_holds(value, aim):
+    """Whether a drawn size's figure stands close enough to its aim to be held."""
+    return value >= aim - REDRAW_MARGIN_DB
+
+
+def choose(corners, kitdata, drawn, fingers):
+    """The sizes the rules settle on, and notes where a rule has no candidate.
+
+    Each rule holds the drawn size while its figure lies within REDRAW_MARGIN_DB of the aim,
+    because the figures it reads move by about that much between equivalent netlists (k_os by
+    5 % when the IF cap was split into two halves), which would make a choice flip on noise.
+    """
+    sizes = drawn
     for _ in range(5):
-        before = (quad_w, quad_l, lo_l, if_w, if_l)
+        before = sizes
         notes = []
 
         # Quad: the least gate capacitance whose every term, root sum, reaches the stretch row
@@ -771,25 +995,54 @@ def choose(corners, kitdata, drawn):
         # doubled when the quad was redrawn at 48/0.2 um). A narrower quad replaces the drawn one
         # only with 0.5 dB to spare, because k_os is measured again on every drawn quad and moved
         # about that much between 56 and 60 um, which made the choice cycle.
-        rows = quad_candidates(corners, kitdata, drawn[1], lo_l, if_w, if_l)
-        passing = quad_rule(rows, drawn[0])
-        if passing:
-            _, quad_l, quad_w = min((Design(corners["tt"], kitdata, row["w"], row["l"], lo_l, if_w, if_l).cgg,
+        rows = quad_candidates(corners, kitdata, sizes, drawn.quad_l)
+        passing = quad_rule(rows, drawn.quad_w)
+        held = [row for row in rows if row["w"] == drawn.quad_w and drawn_holds(row["total"], TOTAL_AIM_DBM)
+                and row["share"] <= OFFSET_LIMIT / 2 and row["fits"]]
+        if held:
+            quad_w, quad_l = drawn.quad_w, drawn.quad_l
+        elif passing:
+            _, quad_l, quad_w = min((Design(corners["tt"], kitdata, sizes._replace(quad_w=row["w"], quad_l=row["l"])).cgg,
                                      row["l"], row["w"]) for row in passing)
         else:
             best = max(rows, key=lambda row: row["total"])
             notes.append(f"no quad candidate meets the rule: every term, root sum, reaches {best['total']:.2f} dBm "
                          f"at most ({best['w']:g}/{best['l']:g} um), so the drawn quad is held")
-            quad_w, quad_l = drawn[:2]
+            quad_w, quad_l = drawn.quad_w, drawn.quad_l
+        sizes = sizes._replace(quad_w=quad_w, quad_l=quad_l)
 
-        # LO load: the shortest w=1u rppd that gives 0.30 V per gate at res bcs, because a longer
-        # one only lowers the CML output level and its pole. The aim was set on the kit's LO
-        # line, and it is kept there.
-        lo_l = next((l for l in LO_LOAD_L
-                     if Design(corners["ff_cold"], kitdata, quad_w, quad_l, l, if_w, if_l).v_lo_model >= LO_SWING_MIN),
-                    None)
-        if lo_l is None:
-            raise kit.KitError("no LO load reaches the LO swing at res bcs")
+        # LO pair: the shortest length, at the drawn W/L in whole fingers, whose offset times the
+        # Gm offset reaches LO_PRODUCT_AIM_DBM at both slow corners. c_lo_gm is measured on the
+        # drawn buffer and held.
+        rows = lo_pair_candidates(corners, kitdata, sizes, drawn, fingers)
+        held = [row for row in rows if (row["w"], row["l"]) == (drawn.lo_pair_w, drawn.lo_pair_l)
+                and drawn_holds(row["line"], LO_PRODUCT_AIM_DBM)]
+        row = held[0] if held else lo_rule(rows)
+        if row:
+            sizes = sizes._replace(lo_pair_w=row["w"], lo_pair_l=row["l"])
+        else:
+            notes.append("no LO pair candidate meets the rule, so the drawn LO pair is held")
+            sizes = sizes._replace(lo_pair_w=drawn.lo_pair_w, lo_pair_l=drawn.lo_pair_l)
+
+        # LO load: the narrowest width whose mismatch times the Gm offset reaches the same aim,
+        # each width at the shortest length that gives 0.30 V per gate at res bcs on the kit's LO
+        # line, since a longer one only lowers the CML output level and its pole.
+        # The drawn load is held at its own length while that gives the swing too.
+        designs = {name: Design(corners[name], kitdata, sizes._replace(lo_load_w=drawn.lo_load_w,
+                                                                      lo_load_l=drawn.lo_load_l)) for name in SLOW}
+        swing = Design(corners["ff_cold"], kitdata, sizes._replace(
+            lo_load_w=drawn.lo_load_w, lo_load_l=drawn.lo_load_l)).v_lo_model >= LO_SWING_MIN
+        row = lo_rule(lo_load_candidates(corners, kitdata, sizes))
+        if swing and drawn_holds(worst({name: designs[name].lor_gm_iip2 for name in SLOW})[1], LO_PRODUCT_AIM_DBM):
+            sizes = sizes._replace(lo_load_w=drawn.lo_load_w, lo_load_l=drawn.lo_load_l)
+        elif row:
+            sizes = sizes._replace(lo_load_w=row["w"], lo_load_l=row["l"])
+        else:
+            length = lo_load_length(corners, kitdata, sizes, drawn.lo_load_w)
+            if length is None:
+                raise kit.KitError("no LO load at the drawn width reaches the LO swing at res bcs")
+            notes.append("no LO load candidate meets the rule, so the drawn width is held")
+            sizes = sizes._replace(lo_load_w=drawn.lo_load_w, lo_load_l=length)
 
         # IF load: the squares that put the gain line nearest the gain row plus 1 dB at tt, at the
         # least area whose load path keeps the root sum of both offset paths at +51 dBm at both
@@ -797,18 +1050,23 @@ def choose(corners, kitdata, drawn):
         # is held.
         limit = offset_limit_for_samples(OFFSET_LIMIT, OFFSET_SAMPLES)
         chosen = None
-        for _, width, length in if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
-            designs = {name: Design(corners[name], kitdata, quad_w, quad_l, lo_l, width, length) for name in SLOW}
+        designs = {name: Design(corners[name], kitdata, sizes._replace(if_w=drawn.if_w, if_l=drawn.if_l))
+                   for name in SLOW}
+        if (drawn_holds(worst({name: designs[name].offset_iip2 for name in SLOW})[1], ROOT_SUM_AIM_DBM)
+                and max(3 * designs[name].offset for name in SLOW) <= limit):
+            chosen = (drawn.if_w, drawn.if_l)
+        for _, width, length in ([] if chosen else if_load_candidates(corners, kitdata, sizes)):
+            designs = {name: Design(corners[name], kitdata, sizes._replace(if_w=width, if_l=length)) for name in SLOW}
             if (worst({name: designs[name].offset_iip2 for name in SLOW})[1] >= ROOT_SUM_AIM_DBM
                     and max(3 * designs[name].offset for name in SLOW) <= limit):
                 chosen = (width, length)
                 break
         if chosen is None:
             notes.append("no IF load candidate meets the rule, so the drawn IF load is held")
-            chosen = drawn[3:]
-        if_w, if_l = chosen
-        if (quad_w, quad_l, lo_l, if_w, if_l) == before:
-            return before, notes
+            chosen = (drawn.if_w, drawn.if_l)
+        sizes = sizes._replace(if_w=chosen[0], if_l=chosen[1])
+        if sizes == before:
+            return sizes, notes
     raise kit.KitError("choices do not settle")
 
 
@@ -837,15 +1095,18 @@ def line(label, value, unit, corner="", beside=None, note=""):
     print(text.rstrip())
 
 
-def report(kitdata, corners, design_point, drawn, record):
-    at = {name: Design(corners[name], kitdata, *design_point) for name in CORNERS}
+def sizes_text(sizes):
+    return (f"quad {sizes.quad_w:g}/{sizes.quad_l:g} um, LO pair {sizes.lo_pair_w:g}/{sizes.lo_pair_l:g} um, "
+            f"LO load rppd {sizes.lo_load_w:g}/{sizes.lo_load_l:g} um, IF load rppd {sizes.if_w:g}/{sizes.if_l:g} um")
+
+
+def report(kitdata, corners, design_point, drawn, record, record_note):
+    at = {name: Design(corners[name], kitdata, design_point) for name in CORNERS}
     tt, cold, fast = at["tt"], at["ss_cold"], at["ff_cold"]
     nmos, pmos = kitdata["nmos"], kitdata["pmos"]
-    quad_w, quad_l, lo_l, if_w, if_l = design_point
 
-    print(f"budget of quad {quad_w:g}/{quad_l:g} um, LO load rppd 1/{lo_l:g} um, IF load rppd {if_w:g}/{if_l:g} um")
-    print(f"mixer runs on the drawn quad {drawn[0]:g}/{drawn[1]:g} um, LO load 1/{drawn[2]:g} um, "
-          f"IF load {drawn[3]:g}/{drawn[4]:g} um (schematic netlists in build/)")
+    print(f"budget of {sizes_text(design_point)}")
+    print(f"mixer runs on the drawn {sizes_text(drawn)} (schematic netlists in build/)")
     print()
     print("kit sigmas")
     for device, sigmas in (("sg13_lv_nmos", nmos), ("sg13_lv_pmos", pmos)):
@@ -880,6 +1141,17 @@ def report(kitdata, corners, design_point, drawn, record):
         line("  quad input: 1/(gm + gmb) of a switch at I_sw", resistance, "ohm", name,
              note=f"source {level:.3f} V, cp {common['cp_level']:.4f} V against {op['cp']:.4f} V in the mixer")
         line("k_cm, common-mode IM2 current per A^2", common["k_cm"] * 1e3, "mA/V^2", name)
+    for name in SLOW:
+        products = corners[name]["lo_products"]
+        line("stepped mixer baseline, gain", 20 * math.log10(products["gain"]), "dB", name,
+             note=f"A {products['a'] * 1e3:.2f} mV, matched IIP2 "
+                  f"{figures.iip2_dbm(1.0, abs(products['c0']), products['gain']):.1f} dBm")
+        line("c_lo_gm per V^2, M7 and M1 gate steps", abs(products["c_lo_gm"]), "V/V^2", name,
+             note=f"{math.degrees(np.angle(products['c_lo_gm'])):.0f} deg, steps {LO_STEP * 1e3:g} and "
+                  f"{GM_STEP * 1e3:g} mV")
+        line("c_lor_gm per V, op load and M1 gate steps", abs(products["c_lor_gm"]), "V/V^2", name,
+             note=f"{math.degrees(np.angle(products['c_lor_gm'])):.0f} deg, {LO_LOAD_STEP_OHM:g} ohm is "
+                  f"{products['lo_share'] * 100:.2f} % of the load")
     print()
 
     print("operating point")
@@ -925,7 +1197,7 @@ def report(kitdata, corners, design_point, drawn, record):
     for name in SLOW:
         d = at[name]
         if record is None:
-            beside = "transistor Monte Carlo: not run yet"
+            beside = "transistor Monte Carlo: no record"
         else:
             p5, half = record[name]
             beside = (f"transistor Monte Carlo 5th percentile {p5:.2f}, half-normal {half:.2f}"
@@ -953,8 +1225,47 @@ def report(kitdata, corners, design_point, drawn, record):
         d = at[name]
         line("every term above, root sum", d.total_iip2, "dBm", name)
     if record is None:
-        print("  doc/iip2_mc.rst is not there yet, so the transistor Monte Carlo is not run yet (make iip2-mc).")
+        print(f"  The transistor Monte Carlo record doc/iip2_mc.rst is {record_note}, so make iip2-mc must write it.")
     print()
+
+    buffers = [("", at)]
+    if design_point != drawn:
+        buffers.append(("drawn ", {name: Design(corners[name], kitdata, drawn) for name in SLOW}))
+    print("LO buffer, 1 sigma of each pair difference")
+    for prefix, designs in buffers:
+        for name in SLOW:
+            d = designs[name]
+            line(f"{prefix}LO pair offset", d.sigma_lo * 1e3, "mV", name, note=parts_text(d.lo_parts))
+            line(f"{prefix}LO load mismatch, dR/R", d.sigma_lor * 100, "%", name,
+                 note=f"body {d.lo_load_share * 100:.0f} % of {d.r_lo:.0f} ohm")
+    for name in SLOW:
+        line("Gm pair offset", at[name].sigma_gm * 1e3, "mV", name, note=parts_text(at[name].gm_parts))
+    print()
+
+    print(f"IIP2 of the LO buffer's products at the 95th percentile (IM2 = {P95_PRODUCT:.2f} sigma_a sigma_b)")
+    for name in SLOW:
+        d = at[name]
+        line("LO pair offset x Gm offset", d.lo_gm_iip2, "dBm", name, note=f"aim {LO_PRODUCT_AIM_DBM:g}")
+        line("LO load mismatch x Gm offset", d.lor_gm_iip2, "dBm", name, note=f"aim {LO_PRODUCT_AIM_DBM:g}")
+        line("every term above with these, root sum", d.with_lo_iip2, "dBm", name)
+    print("  c_lo_gm and c_lor_gm are measured on the drawn LO buffer and held for every candidate, and the")
+    print("  quad's rule takes its own terms without these.")
+    print()
+
+    if design_point != drawn:
+        print("IIP2 lines at the drawn sizes, 95th percentile")
+        for name in SLOW:
+            d = Design(corners[name], kitdata, drawn)
+            for label, value in (("switch offset path", d.switch_path_iip2), ("load offset path", d.load_path_iip2),
+                                 ("offset paths, root sum", d.offset_iip2),
+                                 ("common-mode load path", d.common_load_iip2),
+                                 ("common-mode switch path", d.common_switch_iip2), ("switch beta term", d.iip2_dbm),
+                                 ("every term above, root sum", d.total_iip2),
+                                 ("LO pair offset x Gm offset", d.lo_gm_iip2),
+                                 ("LO load mismatch x Gm offset", d.lor_gm_iip2),
+                                 ("every term with these, root sum", d.with_lo_iip2)):
+                line(f"  {label}", value, "dBm", name)
+        print()
 
     print("compression")
     for name in ("tt", "ss_cold", "ff_cold"):
@@ -993,7 +1304,7 @@ def report(kitdata, corners, design_point, drawn, record):
     line("sqrt(2) Vov against V_LO", math.sqrt(2) * cold.vov, "V", "ss_cold")
     print()
 
-    report_headroom(cold, corners["ss_cold"]["op"], design_point == drawn)
+    report_headroom(cold, Design(corners["ss_cold"], kitdata, drawn), corners["ss_cold"]["op"])
 
     op = corners["tt"]["op"]
     line("supply current", tt.supply * 1e3, "mA", "tt", f"operating-point run {op['idd'] * 1e3:.2f}",
@@ -1001,11 +1312,15 @@ def report(kitdata, corners, design_point, drawn, record):
     print()
 
 
-def report_headroom(design, op, drawn):
-    stack = Stack(design)
+def parts_text(parts):
+    return ", ".join(f"{name} {value * 1e3:.3f}" for name, value in parts.items() if value) + " mV a device"
+
+
+def report_headroom(design, drawn, op):
+    stack = Stack(drawn)
     print("headroom at ss_cold, kit levels against the operating-point run")
-    if not drawn:
-        print("  The run is of the drawn sizes, not of the choices, so the levels compare loosely.")
+    if design.sizes != drawn.sizes:
+        print("  The stack is of the drawn sizes, which the run simulates, and the window below of the choices.")
     off = []
     group = None
     for name, node, level in stack.levels:
@@ -1017,6 +1332,10 @@ def report_headroom(design, op, drawn):
         print(f"    {node:<10} kit {level:7.3f} V   run {op[node]:7.3f} V   {difference * 1e3:+6.1f} mV{flag}")
         if flag:
             off.append(node)
+    run = run_currents(stack, op)
+    print("  branch currents, kit (each copy at its own Vds) against the run")
+    for branch, label in BRANCHES.items():
+        print(f"    {label:<28} kit {stack.current[branch] * 1e6:7.1f} uA  run {run[branch] * 1e6:7.1f} uA")
     if off:
         print(f"  Off by more than 20 mV: {', '.join(off)}.")
         causes = level_causes(stack, op)
@@ -1055,23 +1374,31 @@ def report_headroom(design, op, drawn):
     print()
 
 
+BRANCHES = {"tail": "Gm tail XMT", "switch_pair": "switch pair", "bleed_pair": "bleed XMBP",
+            "locm": "v_locm feed XMPL", "rfcm": "v_rfcm feed XMPR", "licm": "v_licm feed XMPI",
+            "gate": "Gm gate branch XMBT"}
+NODE_BRANCH = {"tail": "tail", "s1": "tail", "cp": "switch_pair", "ifp": "switch_pair", "sl": "locm",
+               "v_locm": "locm", "tr": "rfcm", "sr": "rfcm", "v_rfcm": "rfcm", "si": "licm", "v_licm": "licm",
+               "ls": "licm", "nb_tail": "gate", "tt": "gate", "xt": "gate"}
+
+
+def run_currents(stack, op):
+    """Branch currents of the operating-point run, by the stack's names."""
+    return {"tail": op["tail_ids"], "switch_pair": 2 * op["switch_ids"], "bleed_pair": op["bleed_ids"],
+            "locm": op["sl"] / stack.resistance("RSL"), "rfcm": op["tr"] / stack.resistance("RTR"),
+            "licm": op["si"] / stack.resistance("RSI"), "gate": op["gate_branch_ids"]}
+
+
 def level_causes(stack, op):
-    """Why a level of the run stands off the kit's, from the run's own branch currents."""
-    vdd = stack.vdd
-    corner_r = stack.resistance
-    locm = op["sl"] / corner_r("RSL")
-    licm = op["si"] / corner_r("RSI")
-    pair = 2 * op["switch_ids"]
-    feed = (f"XMPL carries {locm * 1e6:.1f} uA, not {BIAS_CURRENT['locm'] * 1e6:.0f}, at Vsd "
-            f"{vdd - op['v_locm']:.3f} V against {vdd - op['pf']:.3f} V on XMPF")
-    licm_feed = (f"XMPI carries {licm * 1e6:.1f} uA, not {BIAS_CURRENT['licm'] * 1e6:.0f}, at Vsd "
-                 f"{vdd - op['v_licm']:.3f} V near its Vdsat, against {vdd - op['pf']:.3f} V on XMPF")
-    return {
-        "ifp": (f"the run's tail XMT, in triode, carries {op['tail_ids'] * 1e3:.2f} mA, so each pair carries "
-                f"{pair * 1e3:.3f} mA, not {SWITCH * 1e3:.2f}, and the drop is that much less"),
-        "sl": feed, "v_locm": feed,
-        "si": licm_feed, "v_licm": licm_feed, "ls": f"ls follows v_licm; {licm_feed}",
-    }
+    """Why a level of the run stands off the kit's, from the branch currents of both."""
+    run = run_currents(stack, op)
+    causes = {}
+    for node, branch in NODE_BRANCH.items():
+        kit_current, run_current = stack.current[branch], run[branch]
+        if abs(kit_current / run_current - 1) > 0.02:
+            causes[node] = (f"{BRANCHES[branch]} carries {kit_current * 1e6:.1f} uA on the kit levels and "
+                            f"{run_current * 1e6:.1f} uA in the run")
+    return causes
 
 
 def tail_choice(corners):
@@ -1089,9 +1416,9 @@ def tail_choice(corners):
     print()
 
 
-def report_choices(corners, kitdata, choices, notes):
-    quad_w, quad_l, lo_l, if_w, if_l = choices
-    at = {name: Design(corners[name], kitdata, *choices) for name in CORNERS}
+def report_choices(corners, kitdata, choices, notes, drawn, fingers):
+    at = {name: Design(corners[name], kitdata, choices) for name in CORNERS}
+    quad_w, quad_l = choices.quad_w, choices.quad_l
     print("choices")
     print(f"  quad M3 to M6: {quad_w:g} um / {quad_l:g} um, {max(2, math.ceil(quad_w / 10))} fingers, replica XMSR "
           f"{quad_w / REPLICA_SCALE:g} um / {quad_l:g} um")
@@ -1107,19 +1434,46 @@ def report_choices(corners, kitdata, choices, notes):
               f"switch path {d.switch_path_iip2:.2f} dBm, "
               f"3 sigma share {3 * d.switch_path * 1e3:.2f} mV, sqrt(2) Vov {math.sqrt(2) * d.vov:.3f} V "
               f"against V_LO {d.v_lo:.3f} V")
-    print(f"  LO load RLOP, RLON: rppd 1 um / {lo_l:g} um, {at['tt'].r_lo:.0f} ohm at tt")
-    print(f"    the shortest that gives {LO_SWING_MIN:.2f} V per gate at res bcs on the kit's LO line: "
-          f"{at['ff_cold'].v_lo_model:.3f} V at ff_cold, {at['ff_cold'].v_lo:.3f} V in the run")
+
+    pair_w, pair_l = choices.lo_pair_w, choices.lo_pair_l
+    print(f"  LO pair M7, M8: {pair_w:g} um / {pair_l:g} um, {int(round(pair_w * fingers / drawn.lo_pair_w))} "
+          f"fingers, replica XMCR {pair_w / LO_REPLICA_SCALE:g} um / {pair_l:g} um")
+    print(f"    the shortest, at the drawn W/L in fingers of {drawn.lo_pair_w / fingers:g} um, whose offset times the "
+          f"Gm offset reaches +{LO_PRODUCT_AIM_DBM:g} dBm")
+    print("    at the 95th percentile at both slow corners (10 dB above the untrimmed aim for the whole, 4 dB more for")
+    print("    the product's heavy tail)")
+    for row in lo_pair_candidates(corners, kitdata, choices, drawn, fingers):
+        mark = "  chosen" if (row["w"], row["l"]) == (pair_w, pair_l) else ""
+        mark += "  drawn" if (row["w"], row["l"]) == (drawn.lo_pair_w, drawn.lo_pair_l) else ""
+        print(f"    {row['w']:g} / {row['l']:g} um: sigma " + ", ".join(
+            f"{name} {row['sigma'][name] * 1e3:.2f} mV {row['lines'][name]:.2f} dBm" for name in SLOW) + mark)
+    load_w, load_l = choices.lo_load_w, choices.lo_load_l
+    print(f"  LO load RLOP, RLON: rppd {load_w:g} um / {load_l:g} um, {at['tt'].r_lo:.0f} ohm at tt")
+    print(f"    the narrowest whose mismatch times the Gm offset reaches +{LO_PRODUCT_AIM_DBM:g} dBm at both slow "
+          "corners, each width at")
+    print(f"    the shortest length that gives {LO_SWING_MIN:.2f} V per gate at res bcs on the kit's LO line: "
+          f"{at['ff_cold'].v_lo_model:.3f} V at ff_cold, {at['ff_cold'].v_lo:.3f} V scaled")
+    for row in lo_load_candidates(corners, kitdata, choices):
+        if row["l"] is None:
+            print(f"    {row['w']:g} um: no length up to {LO_LOAD_SQUARES[1]:g} squares reaches the swing")
+            continue
+        mark = "  chosen" if (row["w"], row["l"]) == (load_w, load_l) else ""
+        mark += "  drawn" if (row["w"], row["l"]) == (drawn.lo_load_w, drawn.lo_load_l) else ""
+        print(f"    {row['w']:g} / {row['l']:g} um: sigma " + ", ".join(
+            f"{name} {row['sigma'][name] * 100:.2f} % {row['lines'][name]:.2f} dBm" for name in SLOW) + mark)
+
+    if_w, if_l = choices.if_w, choices.if_l
     print(f"  IF load RLP, RLN: rppd {if_w:g} um / {if_l:g} um, {if_l / if_w:.2f} squares, {at['tt'].r_if:.0f} ohm at tt")
     print("    the squares that put the scaled gain line nearest the gain row plus 1 dB at tt, at the least area")
     print(f"    whose load path keeps the root sum of both offset paths at +{ROOT_SUM_AIM_DBM:g} dBm at both slow corners")
-    for area, width, length in if_load_candidates(corners, kitdata, quad_w, quad_l, lo_l):
-        designs = {name: Design(corners[name], kitdata, quad_w, quad_l, lo_l, width, length) for name in CORNERS}
+    for area, width, length in if_load_candidates(corners, kitdata, choices):
+        designs = {name: Design(corners[name], kitdata, choices._replace(if_w=width, if_l=length)) for name in CORNERS}
         sums = ", ".join(f"{name} {designs[name].offset_iip2:.2f}" for name in SLOW)
         mark = "  chosen" if (width, length) == (if_w, if_l) else ""
         print(f"    {width:g} / {length:g} um, {area:.1f} um^2: gain {20 * math.log10(designs['tt'].gain):.2f} dB "
               f"at tt, root sum {sums} dBm{mark}")
-    print("  k_os is taken at the drawn quad and does not move with the candidates.")
+    print("  k_os is taken at the drawn quad, and c_lo_gm and c_lor_gm at the drawn LO buffer, and they do not")
+    print("  move with the candidates.")
     for note in notes:
         print(f"  Note: {note}.")
     print()
@@ -1136,24 +1490,30 @@ def read_kit():
     return models, kitdata
 
 
-CHOICES = ("quad_w_um", "quad_l_um", "lo_load_l_um", "if_load_w_um", "if_load_l_um")
+CHOICES = {"quad_w_um": "quad_w", "quad_l_um": "quad_l", "lo_pair_w_um": "lo_pair_w", "lo_pair_l_um": "lo_pair_l",
+           "lo_load_w_um": "lo_load_w", "lo_load_l_um": "lo_load_l", "if_load_w_um": "if_w", "if_load_l_um": "if_l"}
 
 
 def main():
     models, kitdata = read_kit()
     densities = kit.cmim_density(models)
-    record = monte_carlo_record()
-    drawn = mixer.drawn_sizes()
-    corners = simulate(kitdata, models, densities, drawn)
-    choices, notes = choose(corners, kitdata, drawn)
-    report(kitdata, corners, choices, drawn, record)
-    report_choices(corners, kitdata, choices, notes)
+    # A record in an older layout than its reader is reported and left out, since no choice
+    # depends on it.
+    try:
+        record, record_note = monte_carlo_record(), "not run yet"
+    except kit.KitError as error:
+        record, record_note = None, f"unreadable ({error})"
+    drawn, fingers = mixer.drawn_sizes()
+    corners = simulate(kitdata, models, densities, drawn, fingers)
+    choices, notes = choose(corners, kitdata, drawn, fingers)
+    report(kitdata, corners, choices, drawn, record, record_note)
+    report_choices(corners, kitdata, choices, notes, drawn, fingers)
     tail_choice(corners)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU time of the kit and mixer runs: {(usage.ru_utime + usage.ru_stime) / 60:.2f} minutes")
     print()
-    for name, value in zip(CHOICES, choices):
-        print(f"choice {name} {value:g}")
+    for name, field in CHOICES.items():
+        print(f"choice {name} {getattr(choices, field):g}")
     print(f"choice cp_resistor_l_um {BIAS_RESISTORS['RSL'][2]:g}")
 
 
