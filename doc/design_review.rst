@@ -182,8 +182,9 @@ Review of the first cut
        third-order term acts on the offset (failure note "Raising cp cost IIP2"). cp stays at the
        first-cut level, and the Gm tail is allowed into triode at the compression peak.
      - make budget prints the stack against the operating-point run and names the tail.
-       Compression in CI: 130.3 mV at ss_cold. The stack's level agreement is an open item
-       (headroom_window)
+       Compression in CI: 130.3 mV at ss_cold. make budget now takes each bias branch at its
+       own current and Vds, and every level of the stack at ss_cold agrees with the run within
+       20 mV
    * - R4
      - The bias copies sat at Vds 0.11 V, so the LO tail carried 3.4 mA against 3.0 mA.
      - low
@@ -241,6 +242,78 @@ Review of the first cut
        4 um by 6 um).
      - tests/test_budget.py. iip2_yield draws dVT and dbeta/beta apart, from each copy
        measured at two currents
+
+Review after the model and the drawn core
+-----------------------------------------
+
+The fourth revision of the plan was reviewed after the model and the drawn core had landed.
+The review ran a transistor Monte Carlo on seeds outside the project's set, on the schematic
+and on the netlist that the rows simulate, and then read the revised plan by hand. R11 is the
+Monte Carlo's finding; R12 to R16 concern the trim DAC and its calibration logic, which are not
+built yet, so their rows give the planned fix and no covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - The model that judges row 5 was 7 to 9 dB optimistic against the extracted transistors:
+       +41.8 dBm at ss_cold on 64 seeds outside the project's set, with one seed at +33.8 dBm,
+       against +51.1 dBm from the model.
+     - high
+     - Replaying the worst seeds' own draws found two products: the bias block's current
+       error times the switch and load mismatch, and the Gm pair's L mismatch times the LO
+       buffer's asymmetry, and at ss_hot the switches' own L mismatch (failure note "Heavy IIP2
+       tail on the extracted core"). The LO pair went to 80 um by 0.26 um and its loads to
+       3 um by 2.6 um, the bias mirror units to 1.2 um with four times the area, the LO tail to
+       3.7 mA, and the IF cap into two cross-connected halves with every differential pair's
+       wiring within 0.5 fF. The model gained the bias current's term with its products and the
+       switches' length term, each stepped on the netlist that the configuration simulates.
+       The ss_hot aim is not met yet; it needs a longer switch.
+     - make iip2-mc, 40 seeds a corner: extracted +52.6 dBm at ss_cold (half-normal +51.4) and
+       +44.9 dBm at ss_hot (+44.6), no seed under +44.2 dBm; schematic +56.2 (+54.7) and +50.4
+       (+48.6). MODEL_CHECK_R11
+   * - R12
+     - With knobs only 30 degrees apart a clamped knob leaves the other at the unclamped
+       target, and full-scale codes add about 26 mV of IF offset.
+     - high
+     - Planned: knobs at least 60 degrees apart, full scale from the extracted seeds, a clamped
+       knob hands the other its own dot-product decisions, row 4 at code zero only. Not built
+       yet.
+     - none yet (trim_dac in signoff/pending)
+   * - R13
+     - A gate-bias knob's leverage depends on the sample and can be nine times its matched
+       value.
+     - medium
+     - Planned: knob 2 judged across the extracted seeds, each knob an added mismatch in the
+       model's phasor sum, no-leverage keeps a one-knob result. Not built yet.
+     - none yet (trim_dac)
+   * - R14
+     - Bit-by-bit leverage cannot be resolved on transistors below about 1 uV, and full-scale
+       codes cost 0.37 dB of gain.
+     - medium
+     - Planned: the DAC modelled as g / (1 + g), large-code transistor pairs, small bits from
+       the model, the model's load following the code. Not built yet.
+     - none yet (trim_dac)
+   * - R15
+     - The revision's CPU budget does not close with iip2_yield's pairs run in series.
+     - medium
+     - iip2_yield now runs 28 step transients in series, about 13 CPU minutes a sample; the
+       split into parallel sessions comes with the trim's large-code pairs. Each bench's CPU is
+       tabulated in the closing note of every change.
+     - CI wall time, recorded in the closing note
+   * - R16
+     - A calibration bench that requires the exhaustive optimum cannot pass with detector
+       noise.
+     - medium
+     - Planned: noise-free sets match exactly, noisy samples are judged against the optimum
+       plus one step and 3 sigma of the noise, with named cases. Not built yet.
+     - none yet (calibration_logic in signoff/pending)
 
 Known answer of the offset step
 -------------------------------

@@ -23,8 +23,11 @@ The model steps every 1 ps from its present inputs. With v_rf = rfp - rfn:
   / V_LO is added.
 - The IM2 of the sample is |c| v_rf^2, with c the phasor sum
   c0 + c_r dR/R + c_vt dVT_diff + c_beta d(dbeta/beta) + c_gm Vos_gm + c_prod Vos_gm (Voff_A + Voff_B)
-  + c_lo Vos_LO + c_lor dR_LO/R + c_lo_gm Vos_LO Vos_gm + c_lor_gm (dR_LO/R) Vos_gm,
-  where Vos_LO is the LO buffer's input offset and dR_LO/R its load mismatch.
+  + c_lo Vos_LO + c_lor dR_LO/R + c_lo_gm Vos_LO Vos_gm + c_lor_gm (dR_LO/R) Vos_gm
+  + dI/I (c_ib + c_ib_vt dVT_diff + c_ib_beta d(dbeta/beta) + c_ib_r dR/R) + c_l dL/L,
+  where Vos_LO is the LO buffer's input offset, dR_LO/R its load mismatch, dI/I the deviation
+  of the quad's DC current that the bias block's mismatch sets, and dL/L the switches' length
+  mismatch, (L3 - L4) - (L6 - L5) over L.
 - The IF voltage is r_eff times the current, plus the IM2, through a one-pole network at f_if.
 
 For a small RF tone the gain is (1/2) b1 gm_s r_eff, with b1 the fundamental of s over one LO
@@ -214,12 +217,17 @@ device stepped: a 10 mV gate step on M3 (c_vt), a 2 % width step on M3 (c_beta),
 with the ifp load (c_r), a 5 mV gate step on M1 (c_gm), and M1 and M3 stepped together, whose
 change less the two single changes gives c_prod. The LO buffer gets the same treatment: a 5 mV
 gate step on M7 (c_lo), 4 ohm in series with the op load (c_lor), and each of them together with
-the M1 step for c_lo_gm and c_lor_gm. The baseline gives c0, so a systematic IM2 of
+the M1 step for c_lo_gm and c_lor_gm. A 2 mV gate step on MB2, which moves the PMOS reference
+and with it every copied current, gives c_ib per unit of the quad current's change in the same
+run (about 7 %), and the same step together with the M3 gate, M3 width and load steps gives
+c_ib_vt, c_ib_beta and c_ib_r. A 2 % length step on M3 gives c_l. The sigma of dI/I comes from
+40 copies of the whole bias block, each feeding a Gm tail device and two bleed devices of the
+drawn sizes at their levels at ss_cold, and the sigma of dL/L from the drawn lengths of the
+switch copies. The baseline gives c0, so a systematic IM2 of
 the wiring is never cancelled. The M3 step also moves the IF offset, and that shift over the
 hard-switching answer must equal the ratio recorded by ``make offset-step`` at the corner within
 15 %, or the run fails. The ratio is recorded on the schematic, whose source capacitance is an
-estimate, and the extracted core reads 1.74 at ss_cold against 1.59 recorded, and 1.48 at
-ss_hot against 1.39. 2,000 model samples are then drawn with numpy's generator seeded by the
+estimate, and the extracted core reads 1.70 at ss_cold against 1.58 recorded. 2,000 model samples are then drawn with numpy's generator seeded by the
 run's seed, and the bench prints the IIP2 that 95 % of them exceed.
 
 The block decomposition of the plan (k_cm from km_gm, the conversion of common-mode current

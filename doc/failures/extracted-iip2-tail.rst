@@ -55,3 +55,22 @@ Fix
 
 The Gm pair was not lengthened, because its larger gate would cost about 1 dB of gain through
 the coupling divider and conv_gain_tt has 0.8 dB to spare.
+
+What is left at ss_hot
+----------------------
+
+After the fix the extracted core reads +52.6 dBm at ss_cold (half-normal +51.4 dBm) but
++44.9 dBm at ss_hot (half-normal +44.6 dBm) on 40 seeds (``make iip2-mc``, doc/iip2_mc.rst).
+Replaying the three worst seeds at ss_hot (17, 6 and 5, 11 to 12 uV each) showed a third
+mechanism. The switches' L draws alone, on an otherwise matched mixer, give 7.1, 8.5 and
+12.3 uV, 60 to 106 % of each seed's IM2, while their VT and mobility draws give little. A few
+nm of L difference within a pair (3.5 % in seed 6) give about 2.6 uV of IM2 per mV of the IF
+offset that they cause, against 0.6 to 1.6 uV per mV for the VT and load mismatch, so it is
+not the offset path alone. At ss_hot the switches have the least headroom (0.43 V of Vds against
+0.49 V at ss_cold), and the matched mixer's own IM2 (2.7 uV) lies in phase with these seeds.
+The bias product is still there at 2 to 3 uV a seed.
+
+The model now carries the switches' length mismatch as its own term from a length step on M3.
+The circuit fix, a longer switch (0.18 to about 0.25 um with the width scaled up) or more
+switch headroom at ss_hot, needs the quad redrawn and the budget's quad lines run again, and
+was not made here.

@@ -186,8 +186,8 @@ Other targets: `make netlists`, `make budget` (the error budget and its size cho
 doc/offset_step.rst), `make iip2-mc`, `make model-check` (the model's IIP2 against each
 transistor seed, written to doc/model_check.rst), `make model-tb` (the model's testbenches, also
 run by `make check`), `make datasheet-plots` (the datasheet's curves from the sign-off runs),
-`make crossings`, and for the drawn core `make layout`, `make extract`, `make pictures`,
-`make crossings-extracted` and `make iip2-extracted`.
+`make crossings`, and for the drawn core `make layout`, `make extract` (which prints the wiring
+balance of every differential pair), `make pictures` and `make crossings-extracted`.
 
 ## The model
 
@@ -220,8 +220,9 @@ LO buffer's differential LO at the quad gates), with limits from the budget.
 ![km_quad](doc/km_quad_layout.png)
 ![km_lobuf](doc/km_lobuf_layout.png)
 
-`make iip2-mc` runs the transistor Monte Carlo of IIP2 (20 seeds at ss_cold and ss_hot, about
-30 CPU minutes) into doc/iip2_mc.rst, and `make iip2-mc SAMPLES=2 CORNERS=ss_cold` only prints.
+`make iip2-mc` runs the transistor Monte Carlo of IIP2 on the schematic and on the extracted
+netlist (40 seeds at ss_cold and ss_hot each, 112 CPU minutes) into doc/iip2_mc.rst, and
+`make iip2-mc SAMPLES=2 CORNERS=ss_cold MC_NETLISTS=extracted` only prints.
 
 The specification's ranges allow corners that CI never runs, such as slow devices with
 best-case passives at 85 C and 1.08 V. `make crossings` runs conv_gain, compression, a nominal
