@@ -308,24 +308,29 @@ def if_offset(folder, rows):
     return rendered(fig, f"{shown(folder)}/{corner}_sample_{{1..{samples}}}/post.log")
 
 
+NETLIST_COLOURS = {"schematic": "grey", "extracted": "black"}
+
+
 def iip2_distribution(folder, record, rows):
     row = rows["iip2_yield"]
     stretch = rows["iip2_yield_stretch"]["min"]
     corners = row["corners"]
     model = {corner: [read_model_run(Path(folder) / f"{corner}_sample_{seed}")
                       for seed in range(1, row["samples"] + 1)] for corner in corners}
-    transistors = {corner: read_seed_table(record, corner) for corner in corners}
+    transistors = {(corner, netlist): read_seed_table(record, corner, netlist)
+                   for corner in corners for netlist in NETLIST_COLOURS}
 
     fig, axes = new_figure(
         "IIP2 under mismatch, model beside transistors",
-        f"Model from {run_name(folder)}. Transistors (schematic) from make iip2-mc. "
+        f"Model from {run_name(folder)}. Transistors from make iip2-mc. "
         f"Circles mark each set's 5th percentile.", panels=len(corners))
     for axis, corner in zip(axes, corners):
         for seed, values in enumerate(model[corner], 1):
             curve(axis, values, f"model, seed {seed}, {values.size} draws", MODEL_COLOURS[(seed - 1) % 2])
-        seeds = transistors[corner]
-        measured = sum(value is not None for value in seeds)
-        curve(axis, seeds, f"transistors, {measured} of {len(seeds)} seeds", "black")
+        for netlist, colour in NETLIST_COLOURS.items():
+            seeds = transistors[(corner, netlist)]
+            measured = sum(value is not None for value in seeds)
+            curve(axis, seeds, f"transistors, {netlist}, {measured} of {len(seeds)} seeds", colour)
         axis.axvline(row["min"], color=LIMIT_COLOUR, linestyle="--", linewidth=1,
                      label=f"limit, +{row['min']:g} dBm")
         axis.axvline(stretch, color=STRETCH_COLOUR, linestyle="--", linewidth=1,

@@ -66,6 +66,7 @@ def seed_table(corner, seeds, matched, header="IIP2 (dBm)", netlist="schematic")
 def record(corners, header="IIP2 (dBm)"):
     text = "\nIIP2 under mismatch on the transistors\n======================================\n\n"
     text += seed_table("ss_cold", EXTRACTED_SEEDS, 64.59, header, "extracted")
+    text += seed_table("ss_hot", EXTRACTED_SEEDS[::-1], 57.92, header, "extracted")
     for corner in corners:
         text += seed_table(corner, RECORD_SEEDS[corner], RECORD_MATCHED[corner], header)
     return text
