@@ -316,48 +316,53 @@ well hot, so that figure carries the method's error as well as the kit's.
 The model against the transistor seeds
 --------------------------------------
 
-``make model-check`` predicts each seed of ``make iip2-mc`` from that seed's own draws and
-writes doc/model_check.rst. The iip2_readback deck holds the iip2_pair circuit line for line,
-so a seed draws there what it drew in the Monte Carlo, and prints the draws of M1 to M8 and the
-operating point of the IF and LO loads. Each device is measured again as a matched surrogate
-carrying its own draws at the copies run's currents, which gives the seed's offsets as the
-sigmas are measured. The coefficients come from one iip2_yield run on the same schematic at
-the corner. No transistor IIP2 is used to fit anything. The comparison took 36 CPU minutes.
-
-The draws are the Monte Carlo's own. A least-squares line through each seed's load mismatch
-and switch offset difference reproduces the recorded IF offsets of the 20 seeds with a
-correlation of 0.998 at both corners.
+``make model-check`` predicts each seed of ``make iip2-mc`` on both netlists from that seed's
+own draws and writes doc/model_check.rst. The iip2_readback deck holds the iip2_pair circuit
+line for line, so a seed draws there what it drew in the Monte Carlo, and prints the draws of
+M1 to M8, the switches' drawn lengths, their currents and the operating point of the IF and LO
+loads. Each device is measured again as a matched surrogate carrying its own draws at the
+copies run's currents, which gives the seed's offsets as the sigmas are measured, and a
+matched readback gives the nominal quad current. The coefficients come from one iip2_yield
+run on the same netlist at the corner. No transistor IIP2 is used to fit anything. The
+comparison at commit 74e6b35 took 100 CPU minutes, the four netlist and corner cases side by
+side.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (schematic)
-     - ss_cold
-     - ss_hot
-   * - 5th percentile of the 20 seeds, model
-     - +50.6 dBm
-     - +48.9 dBm
-   * - 5th percentile of the 20 seeds, transistors
-     - +51.1 dBm
-     - +50.3 dBm
-   * - Model Monte Carlo on the schematic, seeds 1 and 2
-     - +54.4, +56.3 dBm
-     - +48.6, +49.5 dBm
-   * - Correlation of the seeds' IIP2, model with transistors
-     - 0.80
-     - 0.38
-   * - Seeds within 3 dB
-     - 11 of 20
-     - 7 of 20
-   * - Model less transistors, seed by seed
-     - -18.8 to +4.1 dB
-     - -12.1 to +8.8 dB
+   * - Netlist, corner
+     - Model Monte Carlo, seeds 1 and 2
+     - Transistors, 5th percentile and half-normal
+     - Model less transistors
+     - Model from the seeds' own draws
+   * - extracted, ss_cold
+     - +50.97, +51.32 dBm
+     - +52.61, +51.36 dBm
+     - -1.64, -0.39 dB
+     - +48.34 dBm
+   * - extracted, ss_hot
+     - +47.96, +48.00 dBm
+     - +44.91, +44.63 dBm
+     - +3.05, +3.33 dB
+     - +44.92 dBm
+   * - schematic, ss_cold
+     - +54.84, +55.00 dBm
+     - +56.15, +54.68 dBm
+     - -1.31, +0.16 dB
+     - +51.65 dBm
+   * - schematic, ss_hot
+     - +46.30, +46.45 dBm
+     - +50.40, +48.61 dBm
+     - -4.10, -2.31 dB
+     - +47.49 dBm
 
-The model gets the 5th percentile of the seeds within 1.4 dB at both corners. It gets single
-seeds wrong by up to 19 dB, mostly where the transistors read a high IIP2 (seed 19 at ss_cold,
-+76.0 dBm against +57.2 dBm), which is where terms of similar size cancel and the IM2 is a few
-tenths of a microvolt, near the solver's error. At ss_hot the seed-by-seed agreement is weaker
-(correlation 0.38); the worst miss on the low side is seed 16, +59.2 dBm against +50.4 dBm.
+On the extracted netlist the model predicts the 40 seeds' own 5th percentile within 0.01 dB at
+ss_hot, from their read-back draws, while its Monte Carlo from the copies' sigmas reads 3 dB
+higher. The difference lies in the draws, not in the coefficients: the 5th percentile of 40 seeds
+rests on their two lowest, and the copies' sigmas and the seeds' draws are
+different samples of the kit's models. At ss_cold the model reads lower than the transistors.
+Before the bias and switch-length terms the model read +52.5 dBm at ss_cold against +45.1 dBm
+on the extracted seeds of the earlier circuit (doc/failures/extracted-iip2-tail.rst).
 
 The first model had no LO buffer terms and read +61.2 and +55.1 dBm for the seeds' 5th
 percentile. Seed 11 at ss_cold showed why (doc/failures/lo-buffer-im2.rst).

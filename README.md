@@ -198,11 +198,15 @@ writes per corner from block runs (km_gm into the quad's input, km_quad with its
 km_lobuf, each with km_bias). model/km_mixer_run.sv drives it with sines for the benches. The
 iip2_yield bench measures the kit's sigmas on 40 unsplit copies of each matched pair, takes
 the IM2 coefficients from single-device steps of the whole mixer with mismatch off, and draws
-2,000 model samples. doc/model.rst gives the equations, where each parameter comes from, and
-the figures. `make model-check` predicts each transistor seed of `make iip2-mc` from that
-seed's own draws (doc/model_check.rst): over the 20 seeds the model's 5th percentile reads
-+50.6 dBm against +51.1 dBm at ss_cold and +48.9 against +50.3 dBm at ss_hot on the schematic.
-The largest term is the product of the LO buffer's offset with the Gm's.
+2,000 model samples. Besides the pairs' offsets and the loads' mismatch it draws the quad
+current's deviation that the bias block's mismatch sets, from 40 copies of the bias block,
+and the switches' length mismatch, each with its own IM2 terms. doc/model.rst gives the
+equations, where each parameter comes from, and the figures. `make model-check` predicts each
+transistor seed of `make iip2-mc` from that seed's own draws on both netlists
+(doc/model_check.rst, 100 CPU minutes). The model's Monte Carlo lies within 3 dB of the
+extracted transistors' 5th percentile at ss_cold (-1.6 dB against the empirical estimate, -0.4
+dB against the half-normal one) and 3.05 and 3.33 dB above it at ss_hot, an open item. On the
+schematic it reads -1.3 and +0.2 dB at ss_cold and -4.1 and -2.3 dB at ss_hot.
 
 ## Layout
 
