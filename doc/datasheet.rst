@@ -26,10 +26,11 @@ Block diagram
 
 km_gm is an rsil-degenerated NMOS pair on one tail device, 1.5 mA a side, with 3 pF cap_cmim
 input coupling. km_quad holds the four 60 um by 0.18 um switches, a PMOS bleed that takes half
-of each side's current, rppd loads of 4 um by 6 um and a 1 pF cap_cmim across the IF. km_lobuf
-is one CML stage with rppd loads, AC-coupled onto the quad gates. km_bias mirrors the 20 uA
-reference into every tail and builds the replica levels, all open-loop, so there is no loop to
-stabilise and nothing to start.
+of each side's current, rppd loads of 4 um by 6 um and 1 pF of cap_cmim across the IF, drawn
+as two cross-connected halves. km_lobuf is one CML stage, an 80 um by 0.26 um pair on 3.7 mA
+into 3 um by 2.6 um rppd loads, AC-coupled onto the quad gates. km_bias mirrors the 20 uA
+reference into every tail through 1.2 um mirror units and builds the replica levels, all
+open-loop, so there is no loop to stabilise and nothing to start.
 
 Ports
 -----
@@ -100,9 +101,9 @@ untrimmed. The supply current is 7.47 mA at tt.
 Performance
 -----------
 
-Every figure below comes from ``signoff run`` as CI runs it. "Extracted" means km_gm and
-km_quad simulated from their layouts (capacitance only) with km_bias and km_lobuf as
-schematics (signoff/kokanee.toml). "Schematic" means every block as a schematic with estimated
+Every figure below comes from ``signoff run`` as CI runs it. "Extracted" means km_gm, km_quad
+and km_lobuf simulated from their layouts (capacitance only) with km_bias as a schematic
+(signoff/kokanee.toml). "Schematic" means every block as a schematic with estimated
 wire loads (signoff/kokanee_schematic.toml). "Model" means the real-number model's Monte Carlo,
 whose sigmas come from transistor copies and whose coefficients come from the extracted core.
 
@@ -232,13 +233,15 @@ iip2_yield --corner ss_cold,ss_hot --samples 2``, extracted core) beside the 20 
 Layout
 ------
 
-km_gm (134.6 by 52.6 um) and km_quad (29.0 by 74.1 um) are drawn in Magic Tcl, common-centroid
-with dummies, clean in the kit's DRC and in LVS (doc/layout.rst). km_bias and km_lobuf are not
-drawn yet.
+km_gm (134.6 by 52.6 um), km_quad (29.0 by 74.1 um) and km_lobuf (81.2 by 80.1 um) are drawn
+in Magic Tcl, common-centroid with dummies, clean in the kit's DRC and in LVS, with the wiring
+of every differential pair equal within 0.5 fF (doc/layout.rst). km_bias is not drawn yet.
 
 .. image:: km_gm_layout.png
 
 .. image:: km_quad_layout.png
+
+.. image:: km_lobuf_layout.png
 
 The model
 ---------
