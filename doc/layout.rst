@@ -120,23 +120,23 @@ column that holds, from the bottom, the tail, the pair and the loads. Apart from
 its two gate straps, the image about the vertical centre line swaps every p net with its n
 net (lop, ip, op, gp with lon, in, on, gn), so both outputs see the same wiring.
 
-Each pair device is four one-finger segments of 10 um in the order M7 M8 M8 M7 M8 M7 M7 M8,
-which gives both devices one centroid, with a 2-finger dummy on vss at each end. The left
+Each pair device is eight one-finger segments of 10 um at 0.26 um, sixteen in the order
+M7 M8 M8 M7 M7 M8 M8 M7 M8 M7 M7 M8 M8 M7 M7 M8, which gives both devices one centroid, with a
+2-finger dummy on vss at each end. The left
 half has its sources on the left and the right half on the right, so each device has two
 segments of each orientation. M7's gates meet on a Metal2 strap above the row and M8's on
 one below it. The op, ls and on buses lie over the fingers in that order from the bottom, so
 that a half turn of the row about its centre swaps M7 with M8, op with on and ip with in.
 
-Each load is two 0.5 um by 0.6 um rppd segments in parallel, in the order P N P N between
-dummy resistors shorted to vdd, and LVS matches each pair to the schematic's 1 um by 0.6 um.
+Each load is two 1.5 um by 2.6 um rppd segments in parallel, in the order P N P N between
+dummy resistors shorted to vdd, and LVS matches each pair to the schematic's 3 um by 2.6 um.
 A Metal3 line drops from every load segment across all three buses, and the outer two rise
 to the output caps' top plates on TopMetal1. The tail is drawn as in km_gm, three rows of 50
 fingers of 5 um between two tie rows. The input bias resistors RIP and RIN sit under the
 input caps, with v_licm on a Metal4 line across the cell.
 
-The wiring on each pair of nets, from the merged extraction of `make extract`, is given
-below. The gates differ more than the outputs because the load lines cross the ip strap
-above the row and nothing crosses the in strap.
+The wiring on each pair of nets, from the merged extraction of `make extract` (layout/balance.py,
+which `make extract` runs on op/on and gp/gn), is given below.
 
 .. list-table::
    :header-rows: 1
@@ -146,17 +146,17 @@ above the row and nothing crosses the in strap.
      - n side
      - Difference
    * - op, on
-     - 29.90 fF
-     - 29.81 fF
-     - 0.09 fF
+     - 38.77 fF
+     - 38.67 fF
+     - 0.10 fF
    * - gp, gn
-     - 17.70 fF
      - 17.71 fF
+     - 17.72 fF
      - 0.01 fF
    * - ip, in
-     - 12.71 fF
-     - 12.51 fF
-     - 0.20 fF
+     - 16.92 fF
+     - 16.81 fF
+     - 0.11 fF
 
 The block's row drives the buffer alone from bench bias currents with the mixer's LO, 400 mV
 differential peak through 50 ohm a side, into 121 fF a side, the gate load of the extracted
@@ -204,12 +204,12 @@ extraction with netgen, and Magic's capacitance extraction.
    * - Size
      - 134.6 um x 52.6 um
      - 29.0 um x 74.1 um
-     - 81.2 um x 78.1 um
+     - 81.2 um x 80.1 um
      -
    * - Area
      - 7080 um2
      - 2149 um2
-     - 6338 um2
+     - 6501 um2
      -
    * - Largest distance of N+ outside a well to a substrate tie
      - 10.77 um
@@ -249,7 +249,7 @@ extraction with netgen, and Magic's capacitance extraction.
    * - Extracted fingers, merged devices
      - 188 fingers, 4 transistors
      - 54 fingers, 8 transistors
-     - 162 fingers, 4 transistors
+     - 170 fingers, 4 transistors
      -
 
 Sign-off DRC runs the kit's deck and remains the judge of both rules; the figures above are
