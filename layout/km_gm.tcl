@@ -40,31 +40,6 @@ proc gate_bus {net side} {
     return $bus2
 }
 
-# One segment of a MOS row; returns its left edge, the gate pitch and the width
-proc segment {name x y w l nf} {
-    device sg13_lv_nmos $name $x $y w $w l $l nf $nf m 1 guard 0 \
-        viasrc 0 viadrn 0 viagate 0
-    set pitch [expr {$l + 0.38}]
-    set width [expr {0.3 + $nf * $pitch}]
-    nplus_area $x [expr {$y + 0.37}] [expr {$x + $width}] [expr {$y + 0.37 + $w}]
-    return [list $x $pitch $width]
-}
-
-# Via1 on every drain (even) or source (odd) column at height y
-proc columns {seg parity y} {
-    lassign $seg x pitch width
-    set count [expr {round(($width - 0.3) / $pitch)}]
-    for {set k $parity} {$k <= $count} {incr k 2} {
-        via via1 [expr {$x + 0.15 + $k * $pitch}] $y
-    }
-}
-
-# Metal1 over the gate heads of a segment, from y1 to y2
-proc gates {seg y1 y2} {
-    lassign $seg x pitch width
-    rect metal1 [expr {$x + $pitch / 2 + 0.02}] $y1 [expr {$x + $width - $pitch / 2 - 0.02}] $y2
-}
-
 # Substrate tie row with Metal1 ends that drop onto the vss verticals
 proc tie_row {y} {
     global xc core

@@ -56,31 +56,6 @@ proc place {gencell name x1 y1 width height args} {
     }
 }
 
-# One tail row; returns its left edge, gate pitch and width
-proc segment {name x y w l nf} {
-    device sg13_lv_nmos $name $x $y w $w l $l nf $nf m 1 guard 0 \
-        viasrc 0 viadrn 0 viagate 0
-    set pitch [expr {$l + 0.38}]
-    set width [expr {0.3 + $nf * $pitch}]
-    nplus_area $x [expr {$y + 0.37}] [expr {$x + $width}] [expr {$y + 0.37 + $w}]
-    return [list $x $pitch $width]
-}
-
-# Via1 on drain (even) or source (odd) columns
-proc columns {seg parity y} {
-    lassign $seg x pitch width
-    set count [expr {round(($width - 0.3) / $pitch)}]
-    for {set k $parity} {$k <= $count} {incr k 2} {
-        via via1 [expr {$x + 0.15 + $k * $pitch}] $y
-    }
-}
-
-# Metal1 over a row's gate heads
-proc gates {seg y1 y2} {
-    lassign $seg x pitch width
-    rect metal1 [expr {$x + $pitch / 2 + 0.02}] $y1 [expr {$x + $width - $pitch / 2 - 0.02}] $y2
-}
-
 # Tie row dropping onto the vss verticals
 proc tie_row {y} {
     global core
