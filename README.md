@@ -27,54 +27,57 @@ on the kit's mismatch sigmas (`make budget`).
 km_gm, km_quad and km_lobuf are drawn (doc/layout.rst), and every row of `signoff run
 signoff/kokanee.toml` simulates them as extracted from their layouts (capacitance only), with
 the bias block still a schematic. signoff's table calls such runs "met on the schematic"
-because not every cell has a layout. The figures marked "core extracted" below were recorded
-with km_gm and km_quad extracted and the LO buffer as a schematic. With km_lobuf extracted as
-well, `signoff sim signoff/kokanee.toml conv_gain --corner tt` reads 8.82 dB, and the
-op_point bench run the same way reads 296 mV of LO a gate. Rows 1 and 4 of the specification ask for the
-schematic, so `signoff run signoff/kokanee_schematic.toml` keeps conv_gain_tt and dc_offset
-gating on the schematic netlists (junction areas from the kit's device models, estimated wire
-loads). The corners are those of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot
-(1.08 V, -20 and 85 C, slow devices, worst-case passives), ff_cold and ff_hot (1.32 V, fast
-devices, best-case passives). The IIP2 row of the specification is judged on the
-real-number model's Monte Carlo (doc/model.rst), and the transistor Monte Carlo of IIP2
-(`make iip2-mc`) stands beside it as a recorded figure of the schematic. The datasheet is
-doc/datasheet.rst.
+because not every cell has a layout. Rows 1 and 4 of the specification ask for the schematic,
+so `signoff run signoff/kokanee_schematic.toml` keeps conv_gain_tt and dc_offset gating on the
+schematic netlists (junction areas from the kit's device models, estimated wire loads). The
+corners are those of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -20 and
+85 C, slow devices, worst-case passives), ff_cold and ff_hot (1.32 V, fast devices, best-case
+passives). The IIP2 row of the specification is judged on the real-number model's Monte Carlo
+(doc/model.rst), and the transistor Monte Carlo of IIP2 (`make iip2-mc`) stands beside it as a
+recorded figure of both netlists. The figures below come from `bash .ci/run` on a clean clone
+of commit 493979f (the circuit as it stands; later commits change documents and scripts only).
+The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
-| Conversion gain at typical | at least 8 dB | 8.98 dB | tt | schematic (kokanee_schematic) |
-| | | 8.81 dB | tt | core extracted (kokanee) |
-| Conversion gain at every corner | at least 5 dB | 7.62 dB worst (7.62 to 9.94) | ff_hot | core extracted |
-| Input 1 dB compression | at least 100 mV | 126.0 mV worst (126.0 to 187.8) | ss_cold | core extracted |
-| IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 6.70 mV (mean 0.16, sigma 2.18 mV) | ss_cold | schematic (kokanee_schematic) |
-| | | 9.03 mV (mean -1.10, sigma 2.64 mV) | ss_cold | core extracted |
-| IIP2, 5th percentile of the model Monte Carlo (2,000 samples a run, two seeded runs a corner) | at least +35 dBm (stretch +45 dBm) | +51.1 dBm at ss_cold, +48.9 dBm at ss_hot, the lower run of each | ss_cold, ss_hot | model, coefficients from the core extracted |
-| IIP2, transistor Monte Carlo of 20 seeds a corner, recorded by `make iip2-mc` | (judged on the model) | +51.1 dBm (half-normal +50.7) at ss_cold, +50.3 dBm (half-normal +48.6) at ss_hot | ss_cold, ss_hot | schematic |
-| Supply current | at most 10 mA | 7.47 mA | tt | core extracted |
-| DSB noise figure (stretch), an estimate from .noise | at most 12 dB | 5.60 dB | tt | core extracted |
-| Model gain against the transistors | within 0.5 dB | 0.139 dB worst (0.001 to 0.139) | ss_cold | model against core extracted |
+| Conversion gain at typical | at least 8 dB | 8.96 dB | tt | schematic (kokanee_schematic) |
+| | | 8.79 dB | tt | drawn cells extracted (kokanee) |
+| Conversion gain at every corner | at least 5 dB | 7.57 dB worst (7.57 to 9.95) | ff_hot | extracted |
+| Input 1 dB compression | at least 100 mV | 125.1 mV worst (125.1 to 186.0) | ss_cold | extracted |
+| IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 7.60 mV (mean -0.14, sigma 2.48 mV) | ss_cold | schematic (kokanee_schematic) |
+| | | 8.05 mV (mean -0.71, sigma 2.45 mV) | ss_cold | extracted |
+| IIP2, 5th percentile of the model Monte Carlo (2,000 samples a run, two seeded runs a corner) | at least +35 dBm (stretch +45 dBm) | +51.0 dBm at ss_cold, +48.0 dBm at ss_hot, the lower run of each | ss_cold, ss_hot | model, coefficients from the extracted netlist |
+| IIP2, transistor Monte Carlo of 40 seeds a corner, recorded by `make iip2-mc` | (judged on the model) | +52.6 dBm (half-normal +51.4) at ss_cold, +44.9 dBm (half-normal +44.6) at ss_hot | ss_cold, ss_hot | extracted |
+| | | +56.2 dBm (half-normal +54.7) at ss_cold, +50.4 dBm (half-normal +48.6) at ss_hot | ss_cold, ss_hot | schematic |
+| Supply current | at most 10 mA | 7.87 mA | tt | extracted |
+| DSB noise figure (stretch), an estimate from .noise | at most 12 dB | 5.60 dB | tt | extracted |
+| Model gain against the transistors | within 0.5 dB | 0.202 dB worst (0.041 to 0.202) | ss_cold | model against extracted |
 
-With the core extracted, the conversion gain is 8.81 dB at tt, 9.94 at ss_cold, 7.96 at
-ss_hot, 9.35 at ff_cold and 7.62 at ff_hot, and the 1 dB point is 151.9 mV at tt, 126.0 at
-ss_cold, 151.3 at ss_hot, 143.0 at ff_cold and 187.8 at ff_hot. On the schematic they were
-0.1 to 0.2 dB and 4 to 9 mV higher. `make crossings` meets every row at the four crossings
-that no sign-off corner has, on the schematic (doc/crossings.rst, 6.82 dB of gain at worst)
-and with the core extracted (doc/crossings_extracted.rst, 6.63 dB at worst, both with slow
-devices and best-case passives at 85 C and 1.08 V).
+With the drawn cells extracted, the conversion gain is 8.79 dB at tt, 9.95 at ss_cold, 7.90 at
+ss_hot, 9.31 at ff_cold and 7.57 at ff_hot, and the 1 dB point is 151.2 mV at tt, 125.1 at
+ss_cold, 150.6 at ss_hot, 142.8 at ff_cold and 186.0 at ff_hot. The transistor Monte Carlo on
+the extracted netlist meets the project's untrimmed aim of +48 dBm at ss_cold and misses it at
+ss_hot, where its 5th percentile lies under the stretch row's +45 dBm while the model that
+judges the row reads +48.0 dBm. No extracted seed lies under +44.2 dBm. The crossings records
+(doc/crossings.rst, doc/crossings_extracted.rst) are of the circuit before the LO buffer and
+the bias block were redrawn and were not run again.
 
-The matched runs of `make iip2-mc` read +79.1 dBm at ss_cold and +70.0 dBm at ss_hot on the
-schematic, which is the floor of the method. With the core extracted the matched mixer reads
-+64.6 and +57.9 dBm (`make iip2-extracted`, doc/iip2_matched_extracted.rst), above the +55 dBm
-that the wiring may cost. Its IF offset is -1.0 and -0.8 mV there, and the IF cap's bottom
-plate loads ifn with about 5 fF more than ifp, so the wiring adds a systematic IM2 of 1.5 and
-2.5 uV, which the model carries in its constant term c0 (+66.3 and +57.5 dBm alone).
+The matched runs of `make iip2-mc` read +75.2 dBm at ss_cold and +100.6 dBm at ss_hot on the
+schematic, above the method's floor. With the drawn cells extracted the matched mixer reads
++69.7 and +57.4 dBm, above the +55 dBm that the wiring may cost, with an IF offset of -1.1 and
+-0.7 mV. Splitting the IF cap into two cross-connected halves balanced ifp and ifn within
+0.1 fF but left this systematic IM2 where it was, so it does not come from the IF nodes'
+wiring. The model carries it in its constant term c0.
 
-The IM2 that is left has three sources of similar weight in the worst seeds. The first is the
-IF DC offset acting on the quad's output-side third-order term, about 0.7 to 0.9 uV of IM2 per
-mV of offset at 18.8 mV tones. The others are the switches' beta mismatch and the product of
-Gm and switch mismatch. The first cut's common-mode IM2 came from the bias network, whose tail
-gates were high-impedance nodes at baseband, so each tail gate now has a cascode diode of its
-own.
+The worst extracted seeds were analysed by reading each seed's draws back and replaying them
+on a matched netlist (doc/failures/extracted-iip2-tail.rst). At ss_cold the tail came from
+two products, the bias block's current error times the switch and load mismatch and the Gm
+pair's L mismatch times the LO buffer's asymmetry; the LO buffer and the bias mirror were
+redrawn for it. At ss_hot the switches' own L mismatch dominates, which a longer switch would
+reduce.
+
+The first cut's common-mode IM2 came from the bias network, whose tail gates were
+high-impedance nodes at baseband, so each tail gate has a cascode diode of its own.
 
 ## Sizing from the error budget
 
@@ -92,7 +95,7 @@ test holds the schematics to its choices. The runs take about 9 CPU minutes, fou
 The IIP2 under mismatch is built from what the transistor runs showed. Most of the IM2 is
 k_os times the IF DC offset, so each offset path (the two pairs' VT difference, and the
 loads' mismatch) becomes an IIP2 line with the IM2 at 1.96 sigma. The switch path carries
-the offset-step ratio of 1.59 that `make offset-step` measured at ss_cold. The transconductor's
+the offset-step ratio of 1.58 that `make offset-step` measured at ss_cold. The transconductor's
 common-mode IM2 current k_cm, through the load and switch imbalances, and the switches'
 beta term are separate lines. The product of Gm and switch mismatch is left to the
 transistor Monte Carlo. k_os is measured on the drawn quad and held for every candidate.
@@ -109,49 +112,49 @@ independent normals.
 
 | Choice | Value | Rule |
 |---|---|---|
-| Quad M3 to M6 | 60 um / 0.18 um, 6 fingers (XMSR 6 um / 0.18 um) | least gate capacitance, at the drawn length, whose IIP2 terms together reach +48 dBm at the 95th percentile at both slow corners (the stretch row plus 3 dB for the product term), whose 3-sigma switch share of the offset is within half the limit, and whose sqrt(2) Vov fits inside V_LO. A narrower quad than the drawn one must clear the aim by 0.5 dB |
+| Quad M3 to M6 | 60 um / 0.18 um, 6 fingers (XMSR 6 um / 0.18 um) | least gate capacitance, at the drawn length, whose IIP2 terms together reach +48 dBm at the 95th percentile at both slow corners (the stretch row plus 3 dB for the product term), whose 3-sigma switch share of the offset is within half the limit, and whose sqrt(2) Vov fits inside V_LO. A narrower quad than the drawn one must clear the aim by 0.5 dB, and the drawn quad is held while it lies within 0.5 dB under the aim |
 | LO pair M7, M8 | 80 um / 0.26 um, 8 fingers (XMCR 4 um / 0.26 um) | shortest length, at the drawn W/L in fingers of 10 um, whose offset times the Gm offset reaches +62 dBm at the 95th percentile at both slow corners. That is 10 dB above the untrimmed aim of +48 dBm, where the line costs the whole about 0.4 dB, and 4 dB more for the product's heavy tail, which grows 8.4 dB from the 95th to the 99.9th percentile against 4.5 dB for a normal |
-| LO loads RLOP, RLON | rppd 3 um / 2.6 um (248 ohm at tt) | narrowest width whose mismatch times the Gm offset reaches the same +62 dBm, each width at the shortest length that gives 0.30 V per gate at res bcs on the kit's LO line |
-| IF load | rppd 4 um / 6 um, 1.5 squares (406 ohm at tt) | the squares that put the scaled gain line nearest the gain row plus 1 dB at tt, at the least area whose load path keeps the root sum of both offset paths at +51 dBm or more at both slow corners |
+| LO loads RLOP, RLON | rppd 3 um / 2.6 um (248 ohm at tt) | narrowest width whose mismatch times the Gm offset reaches the same +62 dBm, each width at the shortest length that gives 0.30 V per gate at res bcs on the kit's LO line. The drawn load is held at its own length while its line reaches the aim and it gives the swing |
+| IF load | rppd 4 um / 6 um, 1.5 squares (406 ohm at tt) | the squares that put the scaled gain line nearest the gain row plus 1 dB at tt, at the least area whose load path keeps the root sum of both offset paths at +51 dBm or more at both slow corners; the drawn load is held while it lies within 0.5 dB under that |
 | cp level | XRSL 13 um, cp 0.289 V at ss_cold | held at the first-cut level, because k_os falls steeply as the quad's Vds grows and a lower cp puts the Gm pair in triode |
 
-The drawn LO buffer clears the LO aim by 4.9 dB on the pair (ss_cold) and 4.6 dB on the loads
-(ss_hot). The rules themselves print a LO pair of 60 um / 0.2 um and LO loads of rppd 2 um /
-1.4 um, which give less V_LO, and at those no quad width reaches +48 dBm at ss_hot and no IF
-load keeps the offset paths at +51 dBm, so the drawn quad and IF load are held. The schematics
-therefore do not match the printed LO choices yet.
+Every rule holds the drawn size while its figure lies within 0.5 dB of its aim, because the
+figures that the rules read move by about that much between equivalent netlists: k_os moved by
+5 % when the IF cap was split into two halves, which flipped the quad and IF load choices on
+noise. The LO pair and loads were sized from the extracted transistor Monte Carlo
+(doc/failures/extracted-iip2-tail.rst), and the budget shows them 4.5 and 7.8 dB above the LO
+aim; on its own the rule would print a LO pair of 60 um / 0.2 um and LO loads of rppd 2 um /
+1.4 um, which give less V_LO.
 
 The budget's IIP2 lines at the drawn sizes are given below (`make budget`, from kit runs and
-schematic mixer runs with the LO buffer at 80 um / 0.26 um and rppd 3 um / 2.6 um, 95th
-percentile). The record of the transistor Monte Carlo was made with the first-cut buffer
-(40 um / 0.13 um, rppd 1 um / 0.6 um), and its table predates the netlist column that the budget
-reads, so the budget prints no Monte Carlo beside its lines until `make iip2-mc` writes it again.
+schematic mixer runs, 95th percentile), beside the transistor Monte Carlo of `make iip2-mc` on
+the schematic.
 
 | Line | ss_cold | ss_hot |
 |---|---|---|
-| k_os, from the forced-offset pair | 0.74 uV/mV | 0.90 uV/mV |
-| k_cm, from the km_gm bench | 0.61 mA/V^2 | 0.34 mA/V^2 |
-| Switch offset path | +57.8 dBm | +51.8 dBm |
-| Load offset path | +61.8 dBm | +58.1 dBm |
-| Offset paths, root sum | +56.3 dBm | +50.9 dBm |
-| Common-mode load and switch paths | +69.9 and +65.9 dBm | +72.9 and +66.6 dBm |
-| Switch beta term | +50.9 dBm | +50.2 dBm |
-| Every line above, root sum | +49.7 dBm | +47.5 dBm |
-| c_lo_gm and c_lor_gm, from the step runs | 334 and 11.1 V/V^2 | 151 and 44.3 V/V^2 |
-| LO pair, LO load and Gm pair offsets, 1 sigma | 1.36 mV, 0.80 %, 3.16 mV | 1.24 mV, 0.80 %, 3.36 mV |
-| LO pair offset x Gm offset | +66.9 dBm | +72.0 dBm |
-| LO load mismatch x Gm offset | +81.1 dBm | +66.6 dBm |
-| Every line with the LO products, root sum | +49.6 dBm | +47.4 dBm |
-| Transistor Monte Carlo with the first-cut buffer, 5th percentile (half-normal) | +51.1 (+50.7) dBm | +50.3 (+48.6) dBm |
+| k_os, from the forced-offset pair | 0.72 uV/mV | 0.87 uV/mV |
+| k_cm, from the km_gm bench | 0.62 mA/V^2 | 0.34 mA/V^2 |
+| Switch offset path | +58.4 dBm | +52.4 dBm |
+| Load offset path | +62.1 dBm | +58.5 dBm |
+| Offset paths, root sum | +56.9 dBm | +51.5 dBm |
+| Common-mode load and switch paths | +69.9 and +66.3 dBm | +73.1 and +67.1 dBm |
+| Switch beta term | +51.3 dBm | +50.4 dBm |
+| Every line above, root sum | +50.1 dBm | +47.8 dBm |
+| c_lo_gm and c_lor_gm, from the step runs | 358 and 30.7 V/V^2 | 249 and 30.9 V/V^2 |
+| LO pair, LO load and Gm pair offsets, 1 sigma | 1.34 mV, 0.80 %, 3.16 mV | 1.23 mV, 0.80 %, 3.36 mV |
+| LO pair offset x Gm offset | +66.5 dBm | +67.9 dBm |
+| LO load mismatch x Gm offset | +72.3 dBm | +69.8 dBm |
+| Every line with the LO products, root sum | +49.9 dBm | +47.8 dBm |
+| Transistor Monte Carlo on the schematic, 5th percentile (half-normal) | +56.2 (+54.7) dBm | +50.4 (+48.6) dBm |
 
-The simulated V_LO is 0.285 V at ss_cold and 0.249 V at ss_hot, 28 and 33 % under the kit's LO
-line, which fits the larger LO pair less well than it fitted the first cut's, and the gain line
-reads 0.80 dB above the conv_gain run at tt before it is scaled. The headroom stack at ss_cold
+The simulated V_LO is 0.296 V at ss_cold, 38 % under the kit's LO line, which fits the larger LO
+pair less well than it fitted the first cut's, and the gain line reads 0.76 dB above the
+conv_gain run at tt before it is scaled. The headroom stack at ss_cold
 is printed beside the operating-point run. It takes each branch at the current that its copy
 carries at its own Vds in that run, with the reference raised 2 % by the benches' 1 Mohm from
-vdd to iref, and every level agrees within 20 mV (ifp, +14.6 mV, the furthest). Its window at the RF peak is +29 mV on the kit's Vdsat, but cp sits 93 mV under it, so
-the Gm tail is allowed into triode at the compression peak. The compression row at ss_cold
-reads 130.3 mV on the schematic against its limit of 100 mV.
+vdd to iref, and every level agrees within 20 mV (ifp, +12.5 mV, the furthest). Its window at the RF peak is +28 mV on the kit's Vdsat, but cp sits under it, so the Gm tail
+is allowed into triode at the compression peak. The compression row at ss_cold reads 125.1 mV
+with the drawn cells extracted against its limit of 100 mV.
 
 Rows that are not met or not built yet are in signoff/pending, which CI prints.
 
