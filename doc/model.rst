@@ -234,9 +234,9 @@ The block decomposition of the plan (k_cm from km_gm, the conversion of common-m
 from km_quad) was built first and read the IM2 of a VT step ten times too low at ss_cold.
 doc/failures/im2-block-coefficients.rst gives the figures and the cause.
 
-From ``signoff sim signoff/kokanee.toml iip2_yield --corner ss_cold,ss_hot --samples 2`` on
-the extracted core at commit edee312 (one run takes about 12 CPU minutes). Coefficients are
-those of seed 1; they come from mismatch-free runs, so seed 2 repeats them.
+From ``signoff run signoff/kokanee.toml`` in CI, on a clean clone of commit 493979f, with
+km_gm, km_quad and km_lobuf extracted (one run takes about 14 CPU minutes). Coefficients
+are those of seed 1; they come from mismatch-free runs, so seed 2 repeats them.
 
 .. list-table::
    :header-rows: 1
@@ -245,20 +245,23 @@ those of seed 1; they come from mismatch-free runs, so seed 2 repeats them.
      - ss_cold
      - ss_hot
    * - 5th percentile of the model's IIP2, seeds 1 and 2
-     - +51.10, +52.47 dBm
-     - +48.97, +48.85 dBm
+     - +50.97, +51.32 dBm
+     - +47.96, +48.00 dBm
    * - IIP2 with mismatch off (c0)
-     - +66.3 dBm
-     - +57.5 dBm
+     - +69.8 dBm
+     - +58.0 dBm
    * - Conversion gain of the baseline
-     - 9.68 dB
-     - 7.72 dB
+     - 9.67 dB
+     - 7.65 dB
    * - sigma of dVT, switch pair, seed 1
      - 2.84 mV
      - 2.93 mV
    * - sigma of dbeta/beta, switch pair
      - 0.18 %
      - 0.65 %
+   * - sigma of dL/L, switch pair
+     - 1.68 %
+     - 1.68 %
    * - sigma of Vos, Gm pair
      - 2.91 mV
      - 3.10 mV
@@ -266,48 +269,69 @@ those of seed 1; they come from mismatch-free runs, so seed 2 repeats them.
      - 0.39 %
      - 0.40 %
    * - sigma of Vos, LO pair
-     - 3.62 mV
-     - 3.31 mV
+     - 1.18 mV
+     - 0.96 mV
    * - sigma of dR/R, LO load pair
-     - 3.10 %
-     - 3.20 %
+     - 0.84 %
+     - 0.85 %
+   * - sigma of dI/I, quad current from the bias block
+     - 4.06 %
+     - 2.77 %
    * - abs(c_vt), per volt
-     - 1.69 V/V^2 at 17 degrees
-     - 1.30 V/V^2 at 25 degrees
+     - 1.78 V/V^2 at 18 degrees
+     - 0.59 V/V^2 at 90 degrees
    * - abs(c_r)
-     - 0.46 V/V^2 at 44 degrees
-     - 0.99 V/V^2 at 13 degrees
+     - 0.63 V/V^2 at 33 degrees
+     - 0.70 V/V^2 at 26 degrees
    * - abs(c_beta)
-     - 0.09 V/V^2
-     - 0.14 V/V^2
+     - 0.10 V/V^2
+     - 0.26 V/V^2
+   * - abs(c_l)
+     - 0.23 V/V^2 at 21 degrees
+     - 0.21 V/V^2 at 4 degrees
    * - abs(c_gm), per volt
-     - 0.23 V/V^2
-     - 0.29 V/V^2
+     - 0.30 V/V^2
+     - 1.23 V/V^2
    * - abs(c_prod), per volt squared
-     - 150 V/V^2
-     - 130 V/V^2
+     - 108 V/V^2
+     - 224 V/V^2
    * - abs(c_lo), per volt
-     - 0.07 V/V^2
-     - 0.25 V/V^2
+     - 0.33 V/V^2
+     - 0.69 V/V^2
    * - abs(c_lor)
-     - 0.020 V/V^2
-     - 0.069 V/V^2
+     - 0.14 V/V^2
+     - 0.41 V/V^2
    * - abs(c_lo_gm), per volt squared
-     - 459 V/V^2 at -19 degrees
-     - 178 V/V^2 at -27 degrees
+     - 461 V/V^2 at -30 degrees
+     - 381 V/V^2 at -43 degrees
    * - abs(c_lor_gm), per volt
-     - 38.9 V/V^2
-     - 16.8 V/V^2
+     - 42.1 V/V^2
+     - 85.9 V/V^2
+   * - abs(c_ib), per unit of dI/I
+     - 0.020 V/V^2
+     - 0.036 V/V^2
+   * - abs(c_ib_vt), per volt
+     - 13.4 V/V^2 at 1 degree
+     - 22.5 V/V^2 at -12 degrees
+   * - abs(c_ib_beta)
+     - 0.33 V/V^2
+     - 1.70 V/V^2
+   * - abs(c_ib_r)
+     - 12.0 V/V^2 at 2 degrees
+     - 13.5 V/V^2 at -8 degrees
    * - Offset step over the hard-switching answer (recorded)
-     - 1.74 (1.59)
-     - 1.48 (1.39)
+     - 1.73 (1.58)
+     - 1.41 (1.34)
 
-The LO buffer's pair offset and the Gm's offset together set the largest term: at ss_cold,
-one sigma of each gives 459 x 3.6 mV x 2.9 mV = 4.8e-3 V/V^2, more than every first-order term.
+The LO buffer's pair offset and the Gm's offset still set the largest single product: at
+ss_cold one sigma of each gives 461 x 1.18 mV x 2.91 mV = 1.6e-3 V/V^2, against 4.8e-3 V/V^2
+with the first cut's 40 um by 0.13 um pair. The bias term's product with the switch VT gives
+13.4 x 4.1 % x 4.0 mV = 2.2e-3 V/V^2 at one sigma of each.
+
 Note that the coefficients from small steps carry the solver's error. An earlier run of the same
 corners, on a netlist without the LO buffer's zero-valued step elements, read c_vt 1.65 V/V^2
-and c_gm 0.65 V/V^2 at ss_hot, against 1.30 and 0.29 here, while the 5th percentile moved by
-less than 0.6 dB.
+and c_gm 0.65 V/V^2 at ss_hot, against 1.30 and 0.29 in the run beside it, while the 5th
+percentile moved by less than 0.6 dB.
 
 The switches' beta sigma from the two-current split reads three times higher at 85 C than at
 -20 C. The split takes the overdrive from the square law on a matched device, which holds less
