@@ -101,8 +101,8 @@ untrimmed. The supply current is 7.47 mA at tt.
 Performance
 -----------
 
-Every figure below comes from ``signoff run`` as CI runs it. "Extracted" means km_gm, km_quad
-and km_lobuf simulated from their layouts (capacitance only) with km_bias as a schematic
+Every figure below comes from ``signoff run`` as CI runs it, on a clean clone of commit
+493979f. "Extracted" means km_gm, km_quad and km_lobuf simulated from their layouts (capacitance only) with km_bias as a schematic
 (signoff/kokanee.toml). "Schematic" means every block as a schematic with estimated
 wire loads (signoff/kokanee_schematic.toml). "Model" means the real-number model's Monte Carlo,
 whose sigmas come from transistor copies and whose coefficients come from the extracted core.
@@ -121,66 +121,66 @@ whose sigmas come from transistor copies and whose coefficients come from the ex
      - Where
    * - Conversion gain at typical
      - at least 8 dB
-     - 8.98 dB
+     - 8.96 dB
      -
      -
      -
      -
-     - 0.98 dB
+     - 0.96 dB
      - schematic
    * - Conversion gain
      - at least 5 dB
-     - 8.81 dB
-     - 9.94 dB
-     - 7.96 dB
-     - 9.35 dB
-     - 7.62 dB
-     - 2.62 dB
+     - 8.79 dB
+     - 9.95 dB
+     - 7.90 dB
+     - 9.31 dB
+     - 7.57 dB
+     - 2.57 dB
      - extracted
    * - Input 1 dB compression, differential peak
      - at least 100 mV
-     - 151.9 mV
-     - 126.0 mV
-     - 151.3 mV
-     - 143.0 mV
-     - 187.8 mV
-     - 26.0 mV
+     - 151.2 mV
+     - 125.1 mV
+     - 150.6 mV
+     - 142.8 mV
+     - 186.0 mV
+     - 25.1 mV
      - extracted
    * - IF DC offset, mean +/- 3 sigma, 50 seeds
      - within 25 mV
      -
-     - 6.70 mV
+     - 7.60 mV
      -
      -
      -
-     - 18.3 mV
+     - 17.4 mV
      - schematic
    * - IIP2, 5th percentile of 2,000 model samples, two seeds
      - at least +35 dBm
      -
-     - +51.1 dBm
-     - +48.9 dBm
+     - +51.0 dBm
+     - +48.0 dBm
      -
      -
-     - 13.9 dB
+     - 13.0 dB
      - model
    * - IIP2 stretch goal
      - at least +45 dBm
      -
-     - +51.1 dBm
-     - +48.9 dBm
+     - +51.0 dBm
+     - +48.0 dBm
      -
      -
-     - 3.9 dB
+     - 3.0 dB
      - model
    * - Supply current
      - at most 10 mA
-     - 7.47 mA
+     - 7.87 mA
      -
      -
      -
      -
-     - 2.53 mA
+     - 2.13 mA
      - extracted
    * - DSB noise figure, an estimate from .noise
      - at most 12 dB (stretch)
@@ -193,19 +193,22 @@ whose sigmas come from transistor copies and whose coefficients come from the ex
      - extracted
    * - Model gain less transistor gain, magnitude
      - at most 0.5 dB
-     - 0.058 dB
-     - 0.139 dB
+     - 0.096 dB
+     - 0.202 dB
+     - 0.107 dB
+     - 0.041 dB
      - 0.070 dB
-     - 0.001 dB
-     - 0.098 dB
-     - 0.361 dB
+     - 0.298 dB
      - model against extracted
 
-With the core extracted the IF offset reads 9.03 mV at 3 sigma (mean -1.10 mV, sigma 2.64 mV),
-and the transistor Monte Carlo of IIP2 on the schematic (``make iip2-mc``, 20 seeds a corner,
-doc/iip2_mc.rst) reads +51.1 dBm at ss_cold and +50.3 dBm at ss_hot at the 5th percentile.
-Predicted seed by seed from the seeds' own draws on the same schematic, the model reads +50.6
-and +48.9 dBm over those 20 seeds (``make model-check``, doc/model_check.rst).
+With the drawn cells extracted the IF offset reads 8.05 mV at 3 sigma (mean -0.71 mV, sigma
+2.45 mV). The transistor Monte Carlo of IIP2 (``make iip2-mc``, 40 seeds a corner,
+doc/iip2_mc.rst) reads +52.6 dBm at ss_cold (half-normal +51.4 dBm) and +44.9 dBm at ss_hot
+(half-normal +44.6 dBm) with the drawn cells extracted, and +56.2 and +50.4 dBm on the
+schematic. At ss_hot the extracted transistors lie under the stretch goal that the model meets,
+because of the switches' length mismatch (doc/failures/extracted-iip2-tail.rst). The model's
+Monte Carlo lies within 3 dB of the extracted transistors at ss_cold and 3.05 and 3.33 dB above
+them at ss_hot (``make model-check``, doc/model_check.rst).
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise: the Gm
 side at 2.445 GHz into the quad's input, folded by the LO, and the quad and loads at 5 MHz at 16
@@ -227,8 +230,8 @@ signoff/kokanee_schematic.toml dc_offset --samples 50``, the dc_offset row's own
 .. image:: iip2_distribution.png
 
 IIP2 of the 2,000 model samples of each iip2_yield run (``signoff sim signoff/kokanee.toml
-iip2_yield --corner ss_cold,ss_hot --samples 2``, extracted core) beside the 20 transistor seeds of
-``make iip2-mc`` (schematic).
+iip2_yield --corner ss_cold,ss_hot --samples 2``, extracted) beside the 40 transistor seeds of
+``make iip2-mc`` on each netlist.
 
 Layout
 ------

@@ -338,7 +338,7 @@ def iip2_distribution(folder, record, rows):
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("IIP2 (dBm)", fontsize=8)
         # headroom above the curves keeps the legend off them
-        axis.set_ylim(0, 1.45)
+        axis.set_ylim(0, 1.8)
         axis.set_yticks(np.linspace(0, 1, 6))
         axis.legend(fontsize=6, loc="upper left", framealpha=0.9)
     axes[0].set_ylabel("Share of samples at or below", fontsize=8)
