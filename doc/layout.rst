@@ -163,8 +163,8 @@ differential peak through 50 ohm a side, into 121 fF a side, the gate load of th
 km_quad at 0.3 V of LO a gate. Its limit is twice the quad's sqrt(2) Vov at ss_cold in `make
 budget`, since V_LO must hold it for the switches to steer fully. The budget's aim of 0.30 V
 a gate at res bcs is set on the kit's LO line, which the runs read lower, and the row gives
-0.27 V a gate at ff_cold. The figures are from ``signoff run signoff/km_lobuf.toml``, on the
-extracted netlist.
+0.26 V a gate at ff_cold. The figures are from ``signoff run signoff/km_lobuf.toml`` in CI on a
+clean clone of commit 493979f, on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +177,11 @@ extracted netlist.
      - ff_hot
      - Limit
    * - lobuf_block
-     - 0.546 V
-     - 0.577 V
-     - 0.528 V
-     - 0.541 V
-     - 0.503 V
+     - 0.509 V
+     - 0.496 V
+     - 0.428 V
+     - 0.527 V
+     - 0.458 V
      - at least 0.225 V
 
 Figures
@@ -244,7 +244,7 @@ extraction with netgen, and Magic's capacitance extraction.
    * - Wiring capacitance, extracted
      - 358.3 fF
      - 206.9 fF
-     - 319.8 fF
+     - 346.8 fF
      -
    * - Extracted fingers, merged devices
      - 188 fingers, 4 transistors
@@ -274,8 +274,9 @@ The block rows of km_gm, km_quad and km_lobuf simulate signoff's own extraction,
 finger, while the mixer configurations simulate the merged netlist. The kit's model card
 divides the outer fringe capacitance by ng (cfrw = 2e-16 / ng), so a merged device of ng
 fingers carries 1/ng of the fringe that its fingers carry as separate devices. In km_lobuf
-that is about 6 fF less gate-to-drain capacitance on each pair device, and the block row at
-tt reads 0.546 V on signoff's netlist against 0.561 V on the merged one (benches/lobuf_block.sp
-run once in ngspice on build/merged/km_lobuf.spice). The merged netlist
-keeps the schematic's form, in which the pair is one device of four fingers, so the mixer
-runs compare with the schematic runs on the same model terms.
+that was about 6 fF less gate-to-drain capacitance on each pair device of the first buffer,
+and its block row at tt read 0.546 V on signoff's netlist against 0.561 V on the merged one
+(benches/lobuf_block.sp run once in ngspice on build/merged/km_lobuf.spice, not repeated on
+the redrawn buffer). The merged netlist keeps the schematic's form, in which the pair is one
+device of eight fingers, so the mixer runs compare with the schematic runs on the same model
+terms.
