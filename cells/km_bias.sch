@@ -50,8 +50,8 @@ T {cascode diode of 15 units: a
 low impedance at baseband keeps
 the tail gate quiet at the IM2
 frequency} -540 1220 0 0 0.2 0.2 {}
-T {32 fingers, 320 uA, a tenth of
-the LO tail: the longer LO pair
+T {32 fingers, about 320 uA, a tenth
+of the LO tail: the longer LO pair
 needs 3.7 mA for its swing} -220 830 0 0 0.2 0.2 {}
 T {440 ohm, lifts xu to the
 LO tail Vds (0.15 V)} -100 1000 0 0 0.2 0.2 {}

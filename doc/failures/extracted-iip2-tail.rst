@@ -43,7 +43,7 @@ Fix
 ---
 
 - The LO pair is 80 um by 0.26 um (1.5 mV pair sigma) and its loads 3 um by 2.6 um (0.8 %).
-  The v_licm replica follows the pair, and the LO tail copy gained four fingers (3.7 mA at tt),
+  The v_licm replica follows the pair, and the LO tail copy gained four fingers (about 3.7 mA at tt),
   because the longer pair lowered V_LO by about 10 % and with it doubled the matched mixer's IM2
   at ss_hot.
 - The bias mirror units MB0, MB1 and MB2 are four 5 um fingers at 1.2 um, MB2 carries four
@@ -53,8 +53,8 @@ Fix
   and bleed devices it sets, and carries its own IM2 term and its products with the switch VT,
   beta and load mismatch, each from a step on the gate of MB2 combined with the single steps.
 
-The Gm pair was not lengthened, because its larger gate would cost about 1 dB of gain through
-the coupling divider and conv_gain_tt has 0.8 dB to spare.
+The Gm pair was not lengthened. We estimate that its larger gate would cost about 1 dB of gain
+through the coupling divider (not simulated), and conv_gain_tt has 0.8 dB to spare.
 
 What is left at ss_hot
 ----------------------
