@@ -40,6 +40,44 @@ proc device {gencell name x y args} {
     return $box
 }
 
+# Via area over a rectangle, not recorded: Magic fills it with cuts
+proc cut {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Vias at one point, with pads on the metals between
+proc via_stack {x y from to {half 0.13}} {
+    set pad [expr {$half + 0.1}]
+    for {set level [expr {$from + 1}]} {$level < $to} {incr level} {
+        rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y $half
+    }
+}
+
+# Metal from level `from` up to level `to` (1 is Metal1) over one area, with the vias between
+proc landing {from to x1 y1 x2 y2} {
+    set layers {metal1 metal2 metal3 metal4 metal5}
+    set cuts {via1 via2 via3 via4}
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $layers [expr {$level - 1}]] $x1 $y1 $x2 $y2
+        cut [lindex $cuts [expr {$level - 1}]] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+    rect [lindex $layers [expr {$to - 1}]] $x1 $y1 $x2 $y2
+}
+
+# Every wire below is placed from the device's box, so a generator that
+# draws another size must stop the script.
+proc place {gencell name x1 y1 width height args} {
+    set box [device $gencell $name $x1 $y1 {*}$args]
+    set size [list [expr {[lindex $box 2] - [lindex $box 0]}] [expr {[lindex $box 3] - [lindex $box 1]}]]
+    if {abs([lindex $size 0] - $width) > 0.001 || abs([lindex $size 1] - $height) > 0.001} {
+        error "$name is $size um, expected $width x $height"
+    }
+}
+
 # One segment of a MOS row; returns its left edge, the gate pitch and the width
 proc segment {name x y w l nf} {
     device sg13_lv_nmos $name $x $y w $w l $l nf $nf m 1 guard 0 \

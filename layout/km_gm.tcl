@@ -14,17 +14,6 @@ set tie_rows {0.3 20.6 26.3}
 set bus1 38.8
 set bus2 39.8
 
-# Vias with pads on the metals between them
-proc stack {x y from to {half 0.13}} {
-    set pad [expr {$half + 0.1}]
-    for {set level [expr {$from + 1}]} {$level < $to} {incr level} {
-        rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        via via$level $x $y $half
-    }
-}
-
 proc mirror {x} {
     global xc
     return [expr {2 * $xc - $x}]
@@ -48,7 +37,7 @@ proc tie_row {y} {
     foreach side {-1 1} {
         set x [expr {$xc + $side * ($core - 1.25)}]
         rect metal1 [expr {$x - 1.25}] [expr {$y - 0.2}] [expr {$x + 1.25}] [expr {$y + 0.7}]
-        stack $x [expr {$y + 0.25}] 1 3 0.35
+        via_stack $x [expr {$y + 0.25}] 1 3 0.35
     }
 }
 
@@ -217,7 +206,7 @@ foreach side {-1 1} name {XRB1 XRB2} net {g1 g2} {
     device rppd $name [expr {$x - 0.25}] $rb_y w 0.5 l 10 m 1 guard 0 bar 0 vias 0
     rect metal1 [expr {$x - 0.25}] [expr {$rb_y - 0.25}] [expr {$x + 0.25}] [expr {$rb_y + 0.23}]
     rect metal1 [expr {$x - 0.25}] [expr {$rb_y + 10.63}] [expr {$x + 0.25}] [expr {$rb_y + 11.11}]
-    stack $x $rb_low 1 4
+    via_stack $x $rb_low 1 4
     rect metal3 [expr {$x - 0.5}] [expr {$bus1 - 0.5}] [expr {$x + 0.5}] [expr {$rb_low + 0.5}]
     via via2 $x $bus
     via via1 $x $rb_high

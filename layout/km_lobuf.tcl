@@ -20,42 +20,6 @@ set output_cap 36.5
 
 # Cell's own procs
 
-# Via area over a rectangle, not recorded: Magic fills it with cuts
-proc cut {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Vias at one point, with pads on the metals between
-proc stack {x y from to {half 0.13}} {
-    set pad [expr {$half + 0.1}]
-    for {set level [expr {$from + 1}]} {$level < $to} {incr level} {
-        rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        via via$level $x $y $half
-    }
-}
-
-# Metal and vias over one area
-proc landing {from to x1 y1 x2 y2} {
-    for {set level $from} {$level < $to} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-        cut via$level [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-    rect metal$to $x1 $y1 $x2 $y2
-}
-
-# Every wire below is placed from the device's box, so a generator that
-# draws another size must stop the script.
-proc place {gencell name x1 y1 width height args} {
-    set box [device $gencell $name $x1 $y1 {*}$args]
-    set size [list [expr {[lindex $box 2] - [lindex $box 0]}] [expr {[lindex $box 3] - [lindex $box 1]}]]
-    if {abs([lindex $size 0] - $width) > 0.001 || abs([lindex $size 1] - $height) > 0.001} {
-        error "$name is $size um, expected $width x $height"
-    }
-}
-
 # Tie row dropping onto the vss verticals
 proc tie_row {y} {
     global core
@@ -64,7 +28,7 @@ proc tie_row {y} {
     foreach side {-1 1} {
         set x [expr {$side * ($core - 1.25)}]
         rect metal1 [expr {$x - 1.25}] [expr {$y - 0.2}] [expr {$x + 1.25}] [expr {$y + 0.7}]
-        stack $x [expr {$y + 0.25}] 1 3 0.35
+        via_stack $x [expr {$y + 0.25}] 1 3 0.35
     }
 }
 
@@ -234,7 +198,7 @@ foreach x $load_x name $load_names net $load_nets {
         rect metal1 $x1 $load_y $x2 $load_top
         continue
     }
-    stack $x [expr {$load_y - 0.1}] 1 3
+    via_stack $x [expr {$load_y - 0.1}] 1 3
     set bus [expr {$net eq "op" ? $op_bus : $on_bus}]
     rect metal3 [expr {$x - 0.5}] [lindex $op_bus 0] [expr {$x + 0.5}] [expr {$load_y + 0.2}]
     via via2 $x [expr {([lindex $bus 0] + [lindex $bus 1]) / 2}] 0.35
@@ -276,7 +240,7 @@ foreach side {-1 1} name {xrop xron} {
     place rppd $name [expr {$x - $bias_w / 2}] $bias_y $bias_w $bias_height w $bias_w l $bias_l guard 0 bar 0 vias 0
     rect metal1 [expr {$x - $bias_w / 2}] [expr {$bias_y - 0.25}] [expr {$x + $bias_w / 2}] [expr {$bias_y + 0.23}]
     rect metal1 [expr {$x - $bias_w / 2}] [expr {$bias_top - 0.23}] [expr {$x + $bias_w / 2}] [expr {$bias_top + 0.25}]
-    stack $x [expr {$bias_y - 0.01}] 1 5
+    via_stack $x [expr {$bias_y - 0.01}] 1 5
     set plate [expr {$side * ($middle + 0.1)}]
     rect metal5 [expr {min($plate, $x - $side * 0.3)}] [expr {$bias_y - 0.5}] \
         [expr {max($plate, $x - $side * 0.3)}] [expr {$bias_y + 0.5}]
@@ -299,7 +263,7 @@ foreach side {-1 1} net {lop lon} strap [list $ip_strap $in_strap] {
     set x [expr {$edge - $side * 0.7}]
     rect metal5 [expr {min($edge + $side * 0.2, $x - $side * 0.5)}] [expr {$y - 0.5}] \
         [expr {max($edge + $side * 0.2, $x - $side * 0.5)}] [expr {$y + 0.5}]
-    stack $x $y 2 5
+    via_stack $x $y 2 5
 }
 
 # Input bias resistors, v_licm across the cell
@@ -311,9 +275,9 @@ foreach side {-1 1} name {xrip xrin} {
     place rppd $name [expr {$x - $bias_w / 2}] $bias_y $bias_w $bias_height w $bias_w l $bias_l guard 0 bar 0 vias 0
     rect metal1 [expr {$x - $bias_w / 2}] [expr {$bias_y - 0.25}] [expr {$x + $bias_w / 2}] [expr {$bias_y + 0.23}]
     rect metal1 [expr {$x - $bias_w / 2}] [expr {$bias_top - 0.23}] [expr {$x + $bias_w / 2}] [expr {$bias_top + 0.25}]
-    stack $x [expr {$bias_top + 0.01}] 1 5
+    via_stack $x [expr {$bias_top + 0.01}] 1 5
     rect metal5 [expr {$x - 0.5}] [expr {$bias_top - 0.3}] [expr {$x + 0.5}] [expr {$input_y + 0.2}]
-    stack $x $licm_y 1 4
+    via_stack $x $licm_y 1 4
 }
 rect metal4 $left [expr {$licm_y - 0.5}] $right [expr {$licm_y + 0.5}]
 pin v_licm metal4 $left [expr {$licm_y - 0.5}] [expr {$left + 1.0}] [expr {$licm_y + 0.5}]

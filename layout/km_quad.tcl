@@ -3,23 +3,6 @@ load km_quad
 
 # Cell's own procs
 
-# Via area over a rectangle, not recorded: Magic fills it with cuts
-proc cut {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Metal from level `from` up to level `to` (1 is Metal1) over one area, with the vias between
-proc stack {from to x1 y1 x2 y2} {
-    set layers {metal1 metal2 metal3 metal4 metal5}
-    set cuts {via1 via2 via3 via4}
-    for {set level $from} {$level < $to} {incr level} {
-        rect [lindex $layers [expr {$level - 1}]] $x1 $y1 $x2 $y2
-        cut [lindex $cuts [expr {$level - 1}]] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-    rect [lindex $layers [expr {$to - 1}]] $x1 $y1 $x2 $y2
-}
-
 proc via2_across {x1 x2 span} {
     cut via2 [expr {$x1 + 0.1}] [expr {[lindex $span 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $span 1] - 0.1}]
 }
@@ -30,16 +13,6 @@ proc well_tap {x1 y1 x2 y2} {
     box [expr {$x1 - 0.07}]um [expr {$y1 - 0.07}]um [expr {$x2 + 0.07}]um [expr {$y2 + 0.07}]um
     paint nsd
     rect metal1 $x1 $y1 $x2 $y2
-}
-
-# Every wire below is placed from the device's box, so a generator that
-# draws another size must stop the script.
-proc place {gencell name x1 y1 width height args} {
-    set box [device $gencell $name $x1 $y1 {*}$args]
-    set size [list [expr {[lindex $box 2] - [lindex $box 0]}] [expr {[lindex $box 3] - [lindex $box 1]}]]
-    if {abs([lindex $size 0] - $width) > 0.001 || abs([lindex $size 1] - $height) > 0.001} {
-        error "$name is $size um, expected $width x $height"
-    }
 }
 
 # Cell outline
@@ -184,7 +157,7 @@ proc bleed_bus {net x} {
 box -11.6um -19.7um 11.6um -14.0um
 paint nwell
 well_tap -11.0 -14.84 11.0 -14.48
-stack 1 2 $left [lindex $rail 0] $right [lindex $rail 1]
+landing 1 2 $left [lindex $rail 0] $right [lindex $rail 1]
 
 foreach x $bleed_x device $bleed_devices position {0 1 2 3 4 5} {
     place sg13_lv_pmos x${device}_$position [expr {$x - 1.48}] [expr {$bleed_y - 1.775}] 2.96 3.68 \
@@ -281,7 +254,7 @@ foreach side {-1 1} outer {ifp ifn} inner {ifn ifp} cap {xcifp xcifn} {
     lassign [half $side -12.2 -10.2] x1 x2
     rect metal3 $x1 -11.65 $x2 25.9
     foreach span [list [track 1 $outer] [track -1 $outer] {15.1 16.1}] { via2_across $x1 $x2 $span }
-    stack 3 5 $x1 23.9 $x2 25.9
+    landing 3 5 $x1 23.9 $x2 25.9
     cut via5 [expr {$x1 + 0.35}] 24.25 [expr {$x2 - 0.35}] 25.55
     rect metal6 $x1 23.9 $x2 29.4
 
@@ -289,14 +262,14 @@ foreach side {-1 1} outer {ifp ifn} inner {ifn ifp} cap {xcifp xcifn} {
     lassign [half $side -9.6 -7.6] x1 x2
     rect metal3 $x1 7.15 $x2 29.0
     foreach span [list [track 1 $inner] {13.7 14.7}] { via2_across $x1 $x2 $span }
-    stack 3 5 $x1 27.0 $x2 29.0
+    landing 3 5 $x1 27.0 $x2 29.0
 }
 
 # vdd on Metal4 at both edges, from the bleed rail to the load bus
 foreach x1 [list $left [expr {$right - 1.8}]] {
     set x2 [expr {$x1 + 1.8}]
-    stack 1 4 $x1 [lindex $rail 0] $x2 [lindex $rail 1]
-    stack 2 4 $x1 [expr {$load_y + 3.055}] $x2 [expr {$load_y + 4.5}]
+    landing 1 4 $x1 [lindex $rail 0] $x2 [lindex $rail 1]
+    landing 2 4 $x1 [expr {$load_y + 3.055}] $x2 [expr {$load_y + 4.5}]
     rect metal4 $x1 [lindex $rail 0] $x2 [expr {$load_y + 4.5}]
 }
 
