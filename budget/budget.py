@@ -1032,8 +1032,10 @@ def choose(corners, kitdata, drawn, fingers):
                                                                       lo_load_l=drawn.lo_load_l)) for name in SLOW}
         swing = Design(corners["ff_cold"], kitdata, sizes._replace(
             lo_load_w=drawn.lo_load_w, lo_load_l=drawn.lo_load_l)).v_lo_model >= LO_SWING_MIN
-        row = lo_rule(lo_load_candidates(corners, kitdata, sizes))
-        if swing and drawn_holds(worst({name: designs[name].lor_gm_iip2 for name in SLOW})[1], LO_PRODUCT_AIM_DBM):
+        held = swing and drawn_holds(worst({name: designs[name].lor_gm_iip2 for name in SLOW})[1],
+                                     LO_PRODUCT_AIM_DBM)
+        row = None if held else lo_rule(lo_load_candidates(corners, kitdata, sizes))
+        if held:
             sizes = sizes._replace(lo_load_w=drawn.lo_load_w, lo_load_l=drawn.lo_load_l)
         elif row:
             sizes = sizes._replace(lo_load_w=row["w"], lo_load_l=row["l"])
