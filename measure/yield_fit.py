@@ -194,8 +194,8 @@ def draw(sigmas, count=2000, *, seed):
     beta_a, beta_b = rng.normal(0, scale["sigma_beta_pair"], (2, count))
     vos_gm = rng.normal(0, scale["sigma_gm_pair"], count)
 
-    # The LO buffer's draws, then the bias current's, come last so that every earlier key
-    # keeps its values at a seed.
+    # The LO buffer's draws, then the bias current's and the switch lengths', come last so that
+    # every earlier key keeps its values at a seed.
     vos_lo = rng.normal(0, scale["sigma_lo_pair"], count)
     dr_lo = rng.normal(0, scale["sigma_lor_pair"], count)
     dib = rng.normal(0, scale["sigma_ib"], count)
