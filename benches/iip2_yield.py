@@ -21,7 +21,7 @@ TONES = (2.460e9, 2.465e9)
 LO_HZ = 2.44e9
 START = 30e-9
 WINDOW = 200e-9
-COPIES = 40
+COPIES = 200
 MODEL_SAMPLES = 2000
 OFFSET_RECORD = ROOT / "doc" / "offset_step.rst"
 IF_OHM = 10e3
@@ -70,9 +70,8 @@ LOAD_VOLTS = 0.34
 # LO buffer copies at its pair's design current and its loads' drop
 LO_PAIR_CURRENT = 1.6e-3
 LO_LOAD_VOLTS = 0.36
-# Bias copies: each km_bias with the Gm tail and the two bleed devices it feeds, the tail
-# drain and the quad sources held at their levels at ss_cold
-TAIL_DRAIN = 0.11
+# Bias copies: each km_bias with the whole Gm and the two bleed devices it feeds, the quad
+# sources held at their level at ss_cold
 SOURCE_LEVEL = 0.29
 
 
@@ -177,35 +176,32 @@ def sigmas(folder, switch_current, gm_current):
     return result, {"vov_lo": vov_lo, "vov_hi": 2 * vov_lo, "lo_load_ohm": float(np.mean(lo_loads))}
 
 
-def bias_deck(tail, bleed):
-    """COPIES bias blocks, each with the tail and bleed devices that it sets, typed out here."""
+def bias_deck(bleed):
+    """COPIES bias blocks, each with the whole Gm and the two bleed devices it sets, typed out here."""
     lines = ["* kokanee-quad bias blocks as independent copies, written by benches/iip2_yield.py",
              ".include header.spice", ".include cells.spice",
-             "vdd vdd 0 {vdd}", f"vtd td 0 {TAIL_DRAIN}", f"vsrc src 0 {SOURCE_LEVEL}"]
-    tail_size = "w={w} l={l} ng={ng}".format(**tail)
+             "vdd vdd 0 {vdd}", f"vsrc src 0 {SOURCE_LEVEL}"]
     bleed_size = "w={w} l={l} ng={ng}".format(**bleed)
     prints = []
     for k in range(1, COPIES + 1):
         lines += [f"ir{k} vdd iref{k} 20u", f"rr{k} vdd iref{k} 1Meg",
                   f"xb{k} vdd 0 iref{k} nbt{k} nbl{k} pbb{k} vrf{k} vli{k} vlo{k} km_bias",
-                  f"vt{k} td t{k} 0", f"xt{k} t{k} nbt{k} 0 0 sg13_lv_nmos {tail_size}",
-                  f"vp{k} p{k} src 0", f"xp{k} p{k} pbb{k} vdd vdd sg13_lv_pmos {bleed_size}",
-                  f"vn{k} n{k} src 0", f"xn{k} n{k} pbb{k} vdd vdd sg13_lv_pmos {bleed_size}"]
-        # the quad's DC current a side: half the tail less the bleed
-        prints += [f"let iq_{k} = (i(vt{k}) - i(vp{k}) - i(vn{k})) / 2", f"print iq_{k}"]
+                  f"xg{k} 0 0 0 vrf{k} nbt{k} cp{k} cn{k} km_gm",
+                  f"vp{k} src cp{k} 0", f"xp{k} cp{k} pbb{k} vdd vdd sg13_lv_pmos {bleed_size}",
+                  f"vn{k} src cn{k} 0", f"xn{k} cn{k} pbb{k} vdd vdd sg13_lv_pmos {bleed_size}"]
+        # the quad's DC current a side: what the held sources give the Gm beyond the bleed
+        prints += [f"let iq_{k} = (i(vp{k}) + i(vn{k})) / 2", f"print iq_{k}"]
     lines += [".option method=gear reltol=1e-4", ".control", "op", *prints, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def bias_sigma(folder):
-    """Relative sigma of the quad's DC current that the bias block's mismatch sets."""
-    schematic = {cell: (ROOT / "build" / f"{cell}.spice").read_text() for cell in ("km_gm", "km_quad")}
-    tail = device(schematic["km_gm"], "km_gm", "XMT")
-    bleed = device(schematic["km_quad"], "km_quad", "XMBP")
-    for sizes in (tail, bleed):
-        sizes.setdefault("ng", "1")
+    """Relative sigma of the quad's DC current that the bias block's and the Gm's mismatch set."""
+    schematic = (ROOT / "build" / "km_quad.spice").read_text()
+    bleed = device(schematic, "km_quad", "XMBP")
+    bleed.setdefault("ng", "1")
     path = folder / "bias_copies.sp"
-    path.write_text(bias_deck(tail, bleed))
+    path.write_text(bias_deck(bleed))
     found = command.values(command.ngspice(folder, path), [f"iq_{k}" for k in range(1, COPIES + 1)])
     currents = np.array([found[f"iq_{k}"] for k in range(1, COPIES + 1)])
     if np.any(currents <= 0):

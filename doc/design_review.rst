@@ -274,7 +274,9 @@ built yet, so their rows give the planned fix and no covering run.
        3.7 mA, and the IF cap into two cross-connected halves with every differential pair's
        wiring within 0.5 fF. The model gained the bias current's term with its products and the
        switches' length term, each stepped on the netlist that the configuration simulates.
-       The ss_hot aim is not met yet; it needs a longer switch.
+       The ss_hot aim is not met after three recorded attempts: a longer switch (84 um by
+       0.25 um) read +42.7 dBm and smaller ones (42 um at 0.18 and 0.13 um) up to +47.5 dBm with
+       the matched run under +55 dBm; the best figure is the drawn design's.
      - make iip2-mc, 40 seeds a corner: extracted +52.6 dBm at ss_cold (half-normal +51.4) and
        +44.9 dBm at ss_hot (+44.6), no seed under +44.2 dBm; schematic +56.2 (+54.7) and +50.4
        (+48.6).

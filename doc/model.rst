@@ -205,7 +205,7 @@ IIP2 yield
 ----------
 
 The iip2_yield bench runs at ss_cold and ss_hot with two seeds each. It measures the kit's
-sigmas on 40 independent copies of each matched pair (a switch pair of M3's size, a Gm pair of
+sigmas on 200 independent copies of each matched pair (a switch pair of M3's size, a Gm pair of
 M1's size with its rsil, a load pair of XRLP's size, the LO buffer's pair of M7's size and its
 load pair of XRLOP's size), each drawn as one unsplit device of the schematic's size, in one
 ngspice run at the seed. The kit's mm_ok switches every draw of a
@@ -221,8 +221,9 @@ the M1 step for c_lo_gm and c_lor_gm. A 2 mV gate step on MB2, which moves the P
 and with it every copied current, gives c_ib per unit of the quad current's change in the same
 run (about 7 %), and the same step together with the M3 gate, M3 width and load steps gives
 c_ib_vt, c_ib_beta and c_ib_r. A 2 % length step on M3 gives c_l. The sigma of dI/I comes from
-40 copies of the whole bias block, each feeding a Gm tail device and two bleed devices of the
-drawn sizes at their levels at ss_cold, and the sigma of dL/L from the drawn lengths of the
+200 copies of the whole bias block, each feeding a whole km_gm of the netlist that the
+configuration simulates and two bleed devices, with the quad's sources held at their level at
+ss_cold, and the sigma of dL/L from the drawn lengths of the
 switch copies. The baseline gives c0, so a systematic IM2 of
 the wiring is never cancelled. The M3 step also moves the IF offset, and that shift over the
 hard-switching answer must equal the ratio recorded by ``make offset-step`` at the corner within

@@ -71,6 +71,64 @@ not the offset path alone. At ss_hot the switches have the least headroom (0.43 
 The bias product is still there at 2 to 3 uV a seed.
 
 The model now carries the switches' length mismatch as its own term from a length step on M3.
-The circuit fix, a longer switch (0.18 to about 0.25 um with the width scaled up) or more
-switch headroom at ss_hot, needs the quad redrawn and the budget's quad lines run again, and
-was not made here.
+
+Switch size studies at ss_hot
+-----------------------------
+
+Three sizes of the switches were tried on the extracted core, each by resizing M3 to M6 in both
+the schematic and the extracted netlist of km_quad and running
+``python3 benches/iip2_mc.py --samples 40 --corners ss_hot --netlists extracted --jobs 3``
+(seeds 1 to 40, polarity pairs). The quad was not redrawn for them, so each keeps the drawn
+core's wiring parasitics; the figures are therefore extracted-wiring estimates, not a new
+layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switches, each of M3 to M6
+     - 5th percentile
+     - half-normal
+     - matched run
+   * - 60 um by 0.18 um, drawn (first recorded attempt)
+     - +44.91 dBm
+     - +44.63 dBm
+     - +57.35 dBm
+   * - 84 um by 0.25 um (second recorded attempt)
+     - +42.74 dBm
+     - +42.03 dBm
+     - +56.12 dBm (3.0 uV)
+   * - 42 um by 0.18 um (third recorded attempt)
+     - +46.52 dBm
+     - +45.31 dBm
+     - +52.27 dBm (4.6 uV)
+   * - 42 um by 0.13 um (third recorded attempt, second size)
+     - +47.48 dBm
+     - +45.36 dBm
+     - +54.76 dBm (3.5 uV)
+   * - 60 um by 0.18 um, LO loads 3.3 um long instead of 2.6 um (more V_LO)
+     - +45.76 dBm
+     - +44.97 dBm
+     - +53.78 dBm (4.0 uV)
+
+The longer switch, which the length term suggested, made the tail worse: its ratio of L
+mismatch fell, but its gate and source capacitance on cp and cn grew, the switching slowed at
+the low headroom of ss_hot (conversion gain 7.4 dB against 7.9 dB), and every seed's IM2 per
+unit of mismatch grew. Smaller switches go the other way and do lift the 5th percentile, but
+the matched mixer's own IM2 rises with them to 3.5 to 4.6 uV, under the +55 dBm that the
+wiring may cost, and the half-normal estimate, which weighs every seed, stays near +45.3 dBm.
+A larger LO swing through longer LO loads also raised the matched IM2 and gained under 1 dB.
+
+In the studies the worst seeds' IM2 phasors lie within about 15 degrees of 0 or 180 degrees,
+in phase with the matched extracted mixer's IM2 of about 3 uV, so the drawn core's own
+asymmetry adds a systematic part to each seed's random part rather than a quadrature one.
+The extracted wiring of the differential pairs is equal within 0.1 fF on cp/cn and ifp/ifn,
+but km_lobuf's input nodes carry caps to ground that differ by 0.4 to 0.8 fF a pair (in to
+vss 10.0 fF against ip to vss 9.2 fF), which is the asymmetry left that these runs did not
+remove.
+
+Result: no switch size of this topology reaches the aim of +48 dBm at ss_hot by both
+estimates while the matched run stays above +55 dBm. The best figure is the drawn design's,
++44.91 dBm at the 5th percentile and +44.63 dBm by the half-normal estimate. The row stays
+open as unmet after three recorded attempts, with that figure. The IIP2 trim DAC of the
+specification's later work, which is set per part against that part's own IM2 whatever mix of
+random and systematic parts it holds, is the remedy left; it is not built yet.

@@ -73,8 +73,11 @@ The worst extracted seeds were analysed by reading each seed's draws back and re
 on a matched netlist (doc/failures/extracted-iip2-tail.rst). At ss_cold the tail came from
 two products, the bias block's current error times the switch and load mismatch and the Gm
 pair's L mismatch times the LO buffer's asymmetry; the LO buffer and the bias mirror were
-redrawn for it. At ss_hot the switches' own L mismatch dominates, which a longer switch would
-reduce.
+redrawn for it. At ss_hot the switches' own L mismatch dominates. Three recorded switch sizes
+on the extracted wiring (84 um by 0.25 um, 42 um by 0.18 um and by 0.13 um) did not reach
++48 dBm by both estimates with the matched run above +55 dBm: the longer switch read +42.7 dBm
+and the smaller ones at most +47.5 dBm (half-normal +45.4 dBm), so the aim stays open with the
+drawn design's +44.9 dBm as its best figure.
 
 The first cut's common-mode IM2 came from the bias network, whose tail gates were
 high-impedance nodes at baseband, so each tail gate has a cascode diode of its own.
@@ -199,10 +202,10 @@ simulations in Icarus Verilog, with real ports rfp, rfn, lop, lon, ifp and ifn. 
 its parameters from a file named by `+km_mixer_params=FILE`, which the model_gain bench
 writes per corner from block runs (km_gm into the quad's input, km_quad with its loads and
 km_lobuf, each with km_bias). model/km_mixer_run.sv drives it with sines for the benches. The
-iip2_yield bench measures the kit's sigmas on 40 unsplit copies of each matched pair, takes
+iip2_yield bench measures the kit's sigmas on 200 unsplit copies of each matched pair, takes
 the IM2 coefficients from single-device steps of the whole mixer with mismatch off, and draws
 2,000 model samples. Besides the pairs' offsets and the loads' mismatch it draws the quad
-current's deviation that the bias block's mismatch sets, from 40 copies of the bias block,
+current's deviation that the bias block's mismatch sets, from 200 copies of the bias block with the whole Gm,
 and the switches' length mismatch, each with its own IM2 terms. doc/model.rst gives the
 equations, where each parameter comes from, and the figures. `make model-check` predicts each
 transistor seed of `make iip2-mc` from that seed's own draws on both netlists
