@@ -105,7 +105,9 @@ Every figure below comes from ``signoff run`` as CI runs it, on a clean clone of
 493979f. "Extracted" means km_gm, km_quad and km_lobuf simulated from their layouts (capacitance only) with km_bias as a schematic
 (signoff/kokanee.toml). "Schematic" means every block as a schematic with estimated
 wire loads (signoff/kokanee_schematic.toml). "Model" means the real-number model's Monte Carlo,
-whose sigmas come from transistor copies and whose coefficients come from the extracted core.
+whose sigmas come from transistor copies and whose coefficients come from the extracted core;
+its IIP2 rows come from the iip2_yield runs of ``make model-check`` at commit eacb93b, after
+the sigmas were taken from 200 copies.
 
 .. list-table::
    :header-rows: 1
@@ -158,20 +160,20 @@ whose sigmas come from transistor copies and whose coefficients come from the ex
    * - IIP2, 5th percentile of 2,000 model samples, two seeds
      - at least +35 dBm
      -
-     - +51.0 dBm
-     - +48.0 dBm
+     - +51.2 dBm
+     - +47.5 dBm
      -
      -
-     - 13.0 dB
+     - 12.5 dB
      - model
    * - IIP2 stretch goal
      - at least +45 dBm
      -
-     - +51.0 dBm
-     - +48.0 dBm
+     - +51.2 dBm
+     - +47.5 dBm
      -
      -
-     - 3.0 dB
+     - 2.5 dB
      - model
    * - Supply current
      - at most 10 mA
@@ -207,8 +209,9 @@ doc/iip2_mc.rst) reads +52.6 dBm at ss_cold (half-normal +51.4 dBm) and +44.9 dB
 (half-normal +44.6 dBm) with the drawn cells extracted, and +56.2 and +50.4 dBm on the
 schematic. At ss_hot the extracted transistors lie under the stretch goal that the model meets,
 because of the switches' length mismatch (doc/failures/extracted-iip2-tail.rst). The model's
-Monte Carlo lies within 3 dB of the extracted transistors at ss_cold and 3.05 and 3.33 dB above
-them at ss_hot (``make model-check``, doc/model_check.rst).
+Monte Carlo lies within 3 dB of the extracted transistors at both slow corners: -1.44 and -0.19
+dB at ss_cold and +2.54 and +2.82 dB at ss_hot against the empirical and half-normal estimates
+(``make model-check``, doc/model_check.rst).
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise: the Gm
 side at 2.445 GHz into the quad's input, folded by the LO, and the quad and loads at 5 MHz at 16

@@ -280,8 +280,9 @@ built yet, so their rows give the planned fix and no covering run.
      - make iip2-mc, 40 seeds a corner: extracted +52.6 dBm at ss_cold (half-normal +51.4) and
        +44.9 dBm at ss_hot (+44.6), no seed under +44.2 dBm; schematic +56.2 (+54.7) and +50.4
        (+48.6).
-       make model-check: model less extracted transistors -1.64 and -0.39 dB at ss_cold,
-       +3.05 and +3.33 dB at ss_hot (open item model_check_extracted)
+       make model-check, after the model's sigmas came from 200 copies and the bias current's
+       from the bias block with the whole Gm (third recorded attempt): model less extracted
+       transistors -1.44 and -0.19 dB at ss_cold, +2.54 and +2.82 dB at ss_hot
    * - R12
      - With knobs only 30 degrees apart a clamped knob leaves the other at the unclamped
        target, and full-scale codes add about 26 mV of IF offset.

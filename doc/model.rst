@@ -235,9 +235,10 @@ The block decomposition of the plan (k_cm from km_gm, the conversion of common-m
 from km_quad) was built first and read the IM2 of a VT step ten times too low at ss_cold.
 doc/failures/im2-block-coefficients.rst gives the figures and the cause.
 
-From ``signoff run signoff/kokanee.toml`` in CI, on a clean clone of commit 493979f, with
-km_gm, km_quad and km_lobuf extracted (one run takes about 14 CPU minutes). Coefficients
-are those of seed 1; they come from mismatch-free runs, so seed 2 repeats them.
+From the iip2_yield runs of ``make model-check`` at commit eacb93b, on the netlist of
+signoff/kokanee.toml with km_gm, km_quad and km_lobuf extracted (each run took 13 to 15
+minutes, with eight runs sharing eight cores). Coefficients are those of seed 1; they come from mismatch-free runs,
+so seed 2 repeats them. The sigmas are seed 1's.
 
 .. list-table::
    :header-rows: 1
@@ -246,8 +247,8 @@ are those of seed 1; they come from mismatch-free runs, so seed 2 repeats them.
      - ss_cold
      - ss_hot
    * - 5th percentile of the model's IIP2, seeds 1 and 2
-     - +50.97, +51.32 dBm
-     - +47.96, +48.00 dBm
+     - +51.17, +51.18 dBm
+     - +47.63, +47.45 dBm
    * - IIP2 with mismatch off (c0)
      - +69.8 dBm
      - +58.0 dBm
@@ -255,29 +256,29 @@ are those of seed 1; they come from mismatch-free runs, so seed 2 repeats them.
      - 9.67 dB
      - 7.65 dB
    * - sigma of dVT, switch pair, seed 1
-     - 2.84 mV
-     - 2.93 mV
+     - 2.55 mV
+     - 2.65 mV
    * - sigma of dbeta/beta, switch pair
-     - 0.18 %
-     - 0.65 %
+     - 0.19 %
+     - 0.67 %
    * - sigma of dL/L, switch pair
-     - 1.68 %
-     - 1.68 %
+     - 1.69 %
+     - 1.69 %
    * - sigma of Vos, Gm pair
-     - 2.91 mV
-     - 3.10 mV
+     - 3.19 mV
+     - 3.38 mV
    * - sigma of dR/R, load pair
-     - 0.39 %
-     - 0.40 %
+     - 0.45 %
+     - 0.45 %
    * - sigma of Vos, LO pair
-     - 1.18 mV
-     - 0.96 mV
+     - 1.28 mV
+     - 1.12 mV
    * - sigma of dR/R, LO load pair
-     - 0.84 %
-     - 0.85 %
+     - 0.77 %
+     - 0.77 %
    * - sigma of dI/I, quad current from the bias block
-     - 4.06 %
-     - 2.77 %
+     - 4.68 %
+     - 3.53 %
    * - abs(c_vt), per volt
      - 1.78 V/V^2 at 18 degrees
      - 0.59 V/V^2 at 90 degrees
@@ -325,9 +326,10 @@ are those of seed 1; they come from mismatch-free runs, so seed 2 repeats them.
      - 1.41 (1.34)
 
 The LO buffer's pair offset and the Gm's offset still set the largest single product: at
-ss_cold one sigma of each gives 461 x 1.18 mV x 2.91 mV = 1.6e-3 V/V^2, against 4.8e-3 V/V^2
+ss_cold one sigma of each gives 461 x 1.28 mV x 3.19 mV = 1.9e-3 V/V^2, against 4.8e-3 V/V^2
 with the first cut's 40 um by 0.13 um pair. The bias term's product with the switch VT gives
-13.4 x 4.1 % x 4.0 mV = 2.2e-3 V/V^2 at one sigma of each.
+13.4 x 4.7 % x 3.6 mV = 2.3e-3 V/V^2 at one sigma of each, dVT_diff's sigma being
+sqrt(2) times the switch pair's.
 
 Note that the coefficients from small steps carry the solver's error. An earlier run of the same
 corners, on a netlist without the LO buffer's zero-valued step elements, read c_vt 1.65 V/V^2
@@ -349,7 +351,7 @@ loads. Each device is measured again as a matched surrogate carrying its own dra
 copies run's currents, which gives the seed's offsets as the sigmas are measured, and a
 matched readback gives the nominal quad current. The coefficients come from one iip2_yield
 run on the same netlist at the corner. No transistor IIP2 is used to fit anything. The
-comparison at commit 74e6b35 took 100 CPU minutes, the four netlist and corner cases side by
+comparison at commit eacb93b took 98 CPU minutes, the four netlist and corner cases side by
 side.
 
 .. list-table::
@@ -361,31 +363,33 @@ side.
      - Model less transistors
      - Model from the seeds' own draws
    * - extracted, ss_cold
-     - +50.97, +51.32 dBm
+     - +51.17, +51.18 dBm
      - +52.61, +51.36 dBm
-     - -1.64, -0.39 dB
+     - -1.44, -0.19 dB
      - +48.34 dBm
    * - extracted, ss_hot
-     - +47.96, +48.00 dBm
+     - +47.63, +47.45 dBm
      - +44.91, +44.63 dBm
-     - +3.05, +3.33 dB
+     - +2.54, +2.82 dB
      - +44.92 dBm
    * - schematic, ss_cold
-     - +54.84, +55.00 dBm
+     - +54.14, +54.29 dBm
      - +56.15, +54.68 dBm
-     - -1.31, +0.16 dB
+     - -2.01, -0.54 dB
      - +51.65 dBm
    * - schematic, ss_hot
-     - +46.30, +46.45 dBm
+     - +46.20, +46.47 dBm
      - +50.40, +48.61 dBm
-     - -4.10, -2.31 dB
+     - -4.20, -2.41 dB
      - +47.49 dBm
 
 On the extracted netlist the model predicts the 40 seeds' own 5th percentile within 0.01 dB at
-ss_hot, from their read-back draws, while its Monte Carlo from the copies' sigmas reads 3 dB
-higher. The difference lies in the draws, not in the coefficients: the 5th percentile of 40 seeds
-rests on their two lowest, and the copies' sigmas and the seeds' draws are
-different samples of the kit's models. At ss_cold the model reads lower than the transistors.
+ss_hot, from their read-back draws, while its Monte Carlo from the copies' sigmas reads 2.5 to
+2.8 dB higher. The difference lies in the draws, not in the coefficients: the 5th percentile of
+40 seeds rests on their two lowest, and the copies' sigmas and the seeds' draws are different
+samples of the kit's models. With sigmas from 40 copies and the bias current's sigma from a Gm
+tail device alone the Monte Carlo read 3.05 and 3.33 dB higher
+(doc/failures/model-sigma-copies.rst). At ss_cold the model reads lower than the transistors.
 Before the bias and switch-length terms the model read +52.5 dBm at ss_cold against +45.1 dBm
 on the extracted seeds of the earlier circuit (doc/failures/extracted-iip2-tail.rst).
 

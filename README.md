@@ -35,8 +35,10 @@ corners are those of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.
 passives). The IIP2 row of the specification is judged on the real-number model's Monte Carlo
 (doc/model.rst), and the transistor Monte Carlo of IIP2 (`make iip2-mc`) stands beside it as a
 recorded figure of both netlists. The figures below come from `bash .ci/run` on a clean clone
-of commit 493979f (the circuit as it stands; later commits change documents and scripts only).
-The datasheet is doc/datasheet.rst.
+of commit 493979f (the circuit as it stands; later commits change documents and scripts only),
+except the model's IIP2 row, which comes from the iip2_yield runs of `make model-check` at commit
+eacb93b on the extracted core, after the model's sigmas were taken from 200 copies. The
+datasheet is doc/datasheet.rst.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -46,7 +48,7 @@ The datasheet is doc/datasheet.rst.
 | Input 1 dB compression | at least 100 mV | 125.1 mV worst (125.1 to 186.0) | ss_cold | extracted |
 | IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 7.60 mV (mean -0.14, sigma 2.48 mV) | ss_cold | schematic (kokanee_schematic) |
 | | | 8.05 mV (mean -0.71, sigma 2.45 mV) | ss_cold | extracted |
-| IIP2, 5th percentile of the model Monte Carlo (2,000 samples a run, two seeded runs a corner) | at least +35 dBm (stretch +45 dBm) | +51.0 dBm at ss_cold, +48.0 dBm at ss_hot, the lower run of each | ss_cold, ss_hot | model, coefficients from the extracted netlist |
+| IIP2, 5th percentile of the model Monte Carlo (2,000 samples a run, two seeded runs a corner) | at least +35 dBm (stretch +45 dBm) | +51.2 dBm at ss_cold, +47.5 dBm at ss_hot, the lower run of each | ss_cold, ss_hot | model, coefficients from the extracted netlist |
 | IIP2, transistor Monte Carlo of 40 seeds a corner, recorded by `make iip2-mc` | (judged on the model) | +52.6 dBm (half-normal +51.4) at ss_cold, +44.9 dBm (half-normal +44.6) at ss_hot | ss_cold, ss_hot | extracted |
 | | | +56.2 dBm (half-normal +54.7) at ss_cold, +50.4 dBm (half-normal +48.6) at ss_hot | ss_cold, ss_hot | schematic |
 | Supply current | at most 10 mA | 7.87 mA | tt | extracted |
@@ -58,7 +60,7 @@ ss_hot, 9.31 at ff_cold and 7.57 at ff_hot, and the 1 dB point is 151.2 mV at tt
 ss_cold, 150.6 at ss_hot, 142.8 at ff_cold and 186.0 at ff_hot. The transistor Monte Carlo on
 the extracted netlist meets the project's untrimmed aim of +48 dBm at ss_cold and misses it at
 ss_hot, where its 5th percentile lies under the stretch row's +45 dBm while the model that
-judges the row reads +48.0 dBm. No extracted seed lies under +44.2 dBm. The crossings records
+judges the row reads +47.5 dBm. No extracted seed lies under +44.2 dBm. The crossings records
 (doc/crossings.rst, doc/crossings_extracted.rst) are of the circuit before the LO buffer and
 the bias block were redrawn and were not run again.
 
@@ -205,14 +207,15 @@ km_lobuf, each with km_bias). model/km_mixer_run.sv drives it with sines for the
 iip2_yield bench measures the kit's sigmas on 200 unsplit copies of each matched pair, takes
 the IM2 coefficients from single-device steps of the whole mixer with mismatch off, and draws
 2,000 model samples. Besides the pairs' offsets and the loads' mismatch it draws the quad
-current's deviation that the bias block's mismatch sets, from 200 copies of the bias block with the whole Gm,
-and the switches' length mismatch, each with its own IM2 terms. doc/model.rst gives the
-equations, where each parameter comes from, and the figures. `make model-check` predicts each
+current's deviation that the bias block's mismatch sets, from 200 copies of the bias block
+with the whole Gm, and the switches' length mismatch, each with its own IM2 terms.
+doc/model.rst gives the equations, where each parameter comes from, and the figures.
+`make model-check` predicts each
 transistor seed of `make iip2-mc` from that seed's own draws on both netlists
-(doc/model_check.rst, 100 CPU minutes). The model's Monte Carlo lies within 3 dB of the
-extracted transistors' 5th percentile at ss_cold (-1.6 dB against the empirical estimate, -0.4
-dB against the half-normal one) and 3.05 and 3.33 dB above it at ss_hot, an open item. On the
-schematic it reads -1.3 and +0.2 dB at ss_cold and -4.1 and -2.3 dB at ss_hot.
+(doc/model_check.rst, 98 CPU minutes). The model's Monte Carlo lies within 3 dB of the
+extracted transistors' 5th percentile at both slow corners: -1.44 dB against the empirical
+estimate and -0.19 dB against the half-normal one at ss_cold, +2.54 and +2.82 dB at ss_hot. On
+the schematic it reads -2.01 and -0.54 dB at ss_cold and -4.20 and -2.41 dB at ss_hot.
 
 ## Layout
 
