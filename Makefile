@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := km_bias km_gm km_quad km_lobuf
+CELLS := km_bias km_gm km_quad km_lobuf km_trim
 NETLISTS := $(CELLS:%=build/%.spice)
-WIRED := build/wired/km_gm.spice build/wired/km_quad.spice build/wired/km_lobuf.spice
+WIRED := build/wired/km_gm.spice build/wired/km_quad.spice build/wired/km_lobuf.spice build/wired/km_trim.spice
 VARIANTS := build/km_quad_step.spice build/km_mixer_step.spice
 TYPICAL := conv_gain compression supply noise
 CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
@@ -28,8 +28,9 @@ build/%.spice: cells/%.sch cells/%.sym
 	  -o $(CURDIR)/build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/$*.xschem.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# The drawn cells' schematics with their estimated wire loads, for the schematic configuration
-$(WIRED) &: build/km_gm.spice build/km_quad.spice build/km_lobuf.spice benches/wired_variant.py
+# The drawn cells' schematics with their estimated wire loads, for the schematic configuration,
+# and km_trim's, which both configurations simulate until it is drawn
+$(WIRED) &: build/km_gm.spice build/km_quad.spice build/km_lobuf.spice build/km_trim.spice benches/wired_variant.py
 	$(PYTHON) benches/wired_variant.py
 
 # Bench-only variants with a DC step on the gate of M3

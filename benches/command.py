@@ -83,12 +83,18 @@ def deck(folder, source, name, params=None, netlist="cells.spice", mixer=False, 
     """Write FOLDER/NAME.sp from a deck in benches/ on signoff's header and cell netlist.
 
     The bench deck's own include of the mixer's top level is replaced by a copy in the run
-    folder, so that it sits beside the netlist it is simulated with. Lines in control go at
-    the end of the deck's .control section.
+    folder, so that it sits beside the netlist it is simulated with, and so is its include
+    of the trim code sources. Lines in control go at the end of the deck's .control section.
     """
     lines = (ROOT / "benches" / source).read_text().splitlines()
     title, body = lines[0], lines[1:]
     body = [line for line in body if not re.match(r"(?i)\.include\s+\S*km_mixer\w*\.spice", line)]
+    codes = [index for index, line in enumerate(body) if re.match(r"(?i)\.include\s+\S*trim_codes\.inc\s*$", line)]
+    if len(codes) > 1:
+        raise RunError(f"{source} includes the trim codes {len(codes)} times")
+    if codes:
+        shutil.copy(ROOT / "benches" / "trim_codes.inc", folder / "trim_codes.inc")
+        body[codes[0]] = ".include trim_codes.inc"
     head = [title, ".include header.spice", f".include {netlist}"]
     if mixer:
         shutil.copy(ROOT / "spice" / "km_mixer.spice", folder / "km_mixer.spice")

@@ -1,5 +1,6 @@
 * kokanee-quad two-tone IM2 at 5 MHz, RF as drawn and reversed in one run
 .include ../spice/km_mixer.spice
+.include trim_codes.inc
 
 .param polarity=1
 
@@ -22,7 +23,9 @@ vlon sln 0 dc 0 sin(0 -0.2 2.44G)
 rlp slp lop 50
 rln sln lon 50
 
-xdut vdd 0 iref rfp rfn lop lon ifp ifn km_mixer
+xdut vdd 0 iref rfp rfn lop lon ifp ifn
++ trim_load0 trim_load1 trim_load2 trim_load3 trim_load4 trim_load5 trim_load6
++ trim_phase0 trim_phase1 trim_phase2 trim_phase3 trim_phase4 trim_phase5 trim_phase6 km_mixer
 
 * IF load
 rif ifp ifn 10k

@@ -61,7 +61,7 @@ STEPPED = {
     "c_ib_beta": (("km_bias", "XMB2"), ("km_quad", "XM3")),
     "c_ib_r": (("km_bias", "XMB2"), ("km_quad", "XRLP")),
 }
-CELLS = ("km_bias", "km_gm", "km_quad", "km_lobuf")
+CELLS = ("km_bias", "km_gm", "km_quad", "km_lobuf", "km_trim")
 
 # Switch copies: drain and gate held, current drawn out of the source at two levels
 SWITCH_DRAIN = 0.9

@@ -91,7 +91,7 @@ def main():
         raise RunError(f"{OFFSET_RECORD.name} has no source-capacitance ratio at {corner}")
 
     kinds = command.netlist_kinds((folder / "cells.spice").read_text(),
-                                  ("km_bias", "km_gm", "km_quad", "km_lobuf"))
+                                  ("km_bias", "km_gm", "km_quad", "km_lobuf", "km_trim"))
     gm = gm_block(folder)
     quad = quad_block(folder, gm)
     corner_keys = model_fit.corner_parameters(

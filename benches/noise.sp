@@ -1,5 +1,6 @@
 * kokanee-quad DSB noise figure at 5 MHz IF, an estimate from .noise
 .include ../spice/km_mixer.spice
+.include trim_codes.inc
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -16,7 +17,9 @@ vlop slp 0 dc 0 sin(0 0.2 2.44G)
 vlon sln 0 dc 0 sin(0 -0.2 2.44G)
 rlp slp lop 50
 rln sln lon 50
-xmix vdd 0 irefl rfpl rfnl lop lon ifpl ifnl km_mixer
+xmix vdd 0 irefl rfpl rfnl lop lon ifpl ifnl
++ trim_load0 trim_load1 trim_load2 trim_load3 trim_load4 trim_load5 trim_load6
++ trim_phase0 trim_phase1 trim_phase2 trim_phase3 trim_phase4 trim_phase5 trim_phase6 km_mixer
 rifl ifpl ifnl 10k
 cifpl ifpl 0 2p
 cifnl ifnl 0 2p

@@ -3,7 +3,9 @@
 The drawn cells' schematics carry no wire capacitance, since LVS compares them
 with the layout. The schematic configuration and the budget simulate these
 variants instead, so that their runs still carry the loads that the first cut
-estimated before anything was drawn. Output: build/wired/CELL.spice, generated.
+estimated before anything was drawn. km_trim is not drawn yet, and both
+configurations take its variant, so that its schematic stays fit for LVS.
+Output: build/wired/CELL.spice, generated.
 """
 
 import sys
@@ -29,6 +31,10 @@ LOADS = {
         ("CWON", "on", "15f"),
         ("CWGP", "gp", "20f"),   # output coupling cap across to the quad gates
         ("CWGN", "gn", "20f"),
+    ],
+    "km_trim": [
+        ("CWTP", "ifp", "15f"),  # the legs' common end across to the quad's ifp, about 80 um of Metal2
+        ("CWTN", "ifn", "15f"),
     ],
 }
 

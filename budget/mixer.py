@@ -16,13 +16,15 @@ from post_op_point import lo_figures
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 
-CELLS = ("km_bias", "km_gm", "km_quad", "km_lobuf")
+CELLS = ("km_bias", "km_gm", "km_quad", "km_lobuf", "km_trim")
 PAIR_BENCH = ROOT / "benches" / "iip2_pair.sp"
 GAIN_BENCH = ROOT / "benches" / "conv_gain.sp"
 OP_BENCH = ROOT / "benches" / "op_point.sp"
 MIXER = ROOT / "spice" / "km_mixer.spice"
-WIRED = ("km_gm", "km_quad", "km_lobuf")
+WIRED = ("km_gm", "km_quad", "km_lobuf", "km_trim")
 MIXER_INCLUDE = ".include ../spice/km_mixer.spice"
+CODES = ROOT / "benches" / "trim_codes.inc"
+CODES_INCLUDE = ".include trim_codes.inc"
 
 TONES = (2.460e9, 2.465e9)
 RF = 2.445e9
@@ -103,15 +105,18 @@ def header(title, corner, models, cells=CELLS, netlists=None):
 
 
 def bench_lines(path):
-    """A bench deck without its title, with the mixer included from the project, split at .control."""
+    """A bench deck without its title, with the mixer and the trim codes included from the
+    project, split at .control."""
     text = Path(path).read_text().splitlines()
     if sum(line.strip() == MIXER_INCLUDE for line in text) != 1:
         raise RunError(f"{path.name}: expected one '{MIXER_INCLUDE}' line")
     controls = [index for index, line in enumerate(text) if line.strip().lower() == ".control"]
     if len(controls) != 1:
         raise RunError(f"{path.name}: expected one .control line")
-    body = [f".include {MIXER}" if line.strip() == MIXER_INCLUDE else line
-            for line in text[1:controls[0]]]
+    if sum(line.strip() == CODES_INCLUDE for line in text) != 1:
+        raise RunError(f"{path.name}: expected one '{CODES_INCLUDE}' line")
+    paths = {MIXER_INCLUDE: f".include {MIXER}", CODES_INCLUDE: f".include {CODES}"}
+    body = [paths.get(line.strip(), line) for line in text[1:controls[0]]]
     return body, text[controls[0]:]
 
 
@@ -289,7 +294,7 @@ def drawn_sizes():
 
 
 def stepped_cells(path):
-    """The four cells as the mixer runs take them, with the IM2 variant's bench-only steps."""
+    """The cells as the mixer runs take them, with the IM2 variant's bench-only steps."""
     text = "".join(cell_netlist(cell).read_text() for cell in CELLS)
     try:
         stepped = im2_variant.stepped(text)
