@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,8 @@ START = 30e-9
 WINDOW = 200e-9
 COPIES = 200
 MODEL_SAMPLES = 2000
+# Step pairs run in this many ngspice sessions at once, one thread each.
+SESSIONS = 4
 OFFSET_RECORD = ROOT / "doc" / "offset_step.rst"
 IF_OHM = 10e3
 # The ratio is recorded on the schematic with its estimated wire loads, and the drawn quad's
@@ -240,9 +243,7 @@ def mixer_steps(folder, netlist):
             "let iload = (@n.xdut.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]"
             " + @n.xdut.xquad.xm5.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm6.nsg13_lv_nmos[ids]) / 2"]
     vectors = ["vrf", "vif", "vlo", "drop", "iload"]
-    control = command.transients(runs, lets, vectors)
-    command.ngspice(folder, command.deck(folder, "im2_mixer.sp", "im2_mixer", netlist=netlist,
-                                         mixer=True, control=control), minutes=40)
+    sessions(folder, netlist, runs, lets, vectors)
     pairs = {}
     for stem in steps:
         drawn, reversed_ = (im2.Run(waves.read(folder / name, vectors), TONES, LO_HZ, START, WINDOW)
@@ -254,6 +255,20 @@ def mixer_steps(folder, netlist):
     shift, expected, _, _, load_ohm = offset_step(base, stepped, LO_HZ, START, periods, GATE_STEP, IF_OHM)
     bias_share = quad_current(waves.read(folder / "mixer_ib_pos.txt", vectors)) / quad_current(base) - 1
     return pairs, shift, expected, load_ohm, bias_share
+
+
+def sessions(folder, netlist, runs, lets, vectors, count=SESSIONS):
+    """Pairs shared out over parallel ngspice sessions, each pair kept in one session."""
+    pairs = [runs[index:index + 2] for index in range(0, len(runs), 2)]
+    decks = []
+    for number in range(min(count, len(pairs))):
+        share = [run for pair in pairs[number::count] for run in pair]
+        control = command.transients(share, lets, vectors)
+        decks.append(command.deck(folder, "im2_mixer.sp", f"im2_mixer_{number}", netlist=netlist,
+                                  mixer=True, control=control))
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        for _ in pool.map(lambda path: command.ngspice(folder, path, minutes=25), decks):
+            pass
 
 
 def quad_current(wave):

@@ -12,6 +12,10 @@ IM2_KEYS = ["c0", "c_r", "c_vt", "c_beta", "c_gm", "c_prod", "c_lo", "c_lor", "c
             "c_lor_gm", "c_ib", "c_ib_vt", "c_ib_beta", "c_ib_r", "c_l"]
 SAMPLE_KEYS = ["dr_rel", "dvt_v", "dbeta_rel", "vos_gm_v", "voff_a_v", "voff_b_v", "vos_lo_v",
                "dr_lo_rel", "dib_rel", "dl_rel"]
+# the trim: each knob's six legs and its transistor-over-model leverage
+LEGS = 6
+TRIM_KEYS = ([f"load_leg{leg}_rel" for leg in range(LEGS)] + [f"phase_leg{leg}" for leg in range(LEGS)]
+             + ["load_scale_re", "load_scale_im", "phase_scale_re", "phase_scale_im"])
 HARD_SWITCH_B1 = 4 / math.pi
 # V_LO over v_sw of the sharpest pair that the fit gives
 SHARPEST_RATIO = 20.0
@@ -124,10 +128,12 @@ def corner_parameters(gm_s, z_conv_ohm, v_lo_v, lo_pin_v, z_if_ohm, f_test_hz, i
     }
 
 
-def write_params(path, corner, im2=None, sample=None, header=()):
-    """Write the model's parameter file; IM2 terms and mismatch default to zero."""
+def write_params(path, corner, im2=None, sample=None, trim=None, header=()):
+    """Write the model's parameter file; IM2 terms and mismatch default to zero, and the trim
+    to legs of nothing with unit scales, which the codes then cannot move."""
     im2 = {key: 0j for key in IM2_KEYS} | dict(im2 or {})
     sample = {key: 0.0 for key in SAMPLE_KEYS} | dict(sample or {})
+    trim = {key: 0.0 for key in TRIM_KEYS} | {"load_scale_re": 1.0, "phase_scale_re": 1.0} | dict(trim or {})
     lines = [f"# {line}" for line in header]
     for key in CORNER_KEYS:
         lines.append(f"{key} {_finite(key, corner[key]):.9g}")
@@ -137,7 +143,10 @@ def write_params(path, corner, im2=None, sample=None, header=()):
         lines.append(f"{key}_im {_finite(key, value.imag):.9g}")
     for key in SAMPLE_KEYS:
         lines.append(f"{key} {_finite(key, sample[key]):.9g}")
-    unknown = (set(corner) - set(CORNER_KEYS)) | (set(im2) - set(IM2_KEYS)) | (set(sample) - set(SAMPLE_KEYS))
+    for key in TRIM_KEYS:
+        lines.append(f"{key} {_finite(key, trim[key]):.9g}")
+    unknown = ((set(corner) - set(CORNER_KEYS)) | (set(im2) - set(IM2_KEYS)) | (set(sample) - set(SAMPLE_KEYS))
+               | (set(trim) - set(TRIM_KEYS)))
     if unknown:
         raise FitError(f"unknown model keys {sorted(unknown)}")
     path.write_text("\n".join(lines) + "\n")

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "km_mixer.sv", ROOT / "model" / "km_mixer_run.sv"]
 IMAGE = "km_mixer_run.vvp"
 REQUIRED = ("rf_amp", "rf_f1", "lo_amp", "lo_f", "stop_ns", "write_ps")
-OPTIONAL = ("rf_f2", "start_ns")
+OPTIONAL = ("rf_f2", "start_ns", "trim_load", "trim_phase")
+CODES = ("trim_load", "trim_phase")
 OUTPUT_TAIL = 20
 
 
@@ -53,6 +54,11 @@ def _plusargs(stimulus):
 
     plusargs = []
     for name, value in stimulus.items():
+        if name in CODES:
+            if isinstance(value, bool) or not isinstance(value, int) or not -63 <= value <= 63:
+                raise ModelError(f"{name} must be a whole code from -63 to 63, got {value!r}")
+            plusargs.append(f"+{name}={value}")
+            continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"stimulus {name} must be a finite number, got {value!r}")
         plusargs.append(f"+{name}={float(value):.17g}")

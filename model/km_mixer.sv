@@ -2,13 +2,16 @@
 // The Gm turns the RF voltage into a current with a third-order term and a clip, and a
 // square-law switch pair commutates it at the LO rate, scaled by the gain loss from switch offset.
 // The switches' DC feedthrough and the IM2 of the mismatch sample are added before a one-pole
-// IF network, and the model steps every 1 ps from its present inputs.
+// IF network, and the model steps every 1 ps from its present inputs. The two trim codes add
+// their own mismatch to the sample, so the IM2, the gain and the IF offset follow them.
 
 module km_mixer (
   input  real rfp,
   input  real rfn,
   input  real lop,
   input  real lon,
+  input  logic [6:0] trim_load,
+  input  logic [6:0] trim_phase,
   output real ifp,
   output real ifn
 );
@@ -17,7 +20,8 @@ module km_mixer (
 
   localparam real STEP_S = 1e-12;
   localparam real PI = 3.14159265358979323846;
-  localparam int KEYS = 50;
+  localparam int KEYS = 66;
+  localparam int LEGS = 6;
 
   // parameter file keys
   string names [0:KEYS-1] = '{
@@ -29,7 +33,10 @@ module km_mixer (
     "c_ib_vt_re", "c_ib_vt_im", "c_ib_beta_re", "c_ib_beta_im", "c_ib_r_re", "c_ib_r_im",
     "c_l_re", "c_l_im",
     "dr_rel", "dvt_v", "dbeta_rel", "vos_gm_v", "voff_a_v", "voff_b_v", "vos_lo_v", "dr_lo_rel",
-    "dib_rel", "dl_rel"
+    "dib_rel", "dl_rel",
+    "load_leg0_rel", "load_leg1_rel", "load_leg2_rel", "load_leg3_rel", "load_leg4_rel", "load_leg5_rel",
+    "phase_leg0", "phase_leg1", "phase_leg2", "phase_leg3", "phase_leg4", "phase_leg5",
+    "load_scale_re", "load_scale_im", "phase_scale_re", "phase_scale_im"
   };
   real values [0:KEYS-1];
   bit  seen [0:KEYS-1];
@@ -37,11 +44,22 @@ module km_mixer (
   real gm_s, a3_per_v2, i_sw_a, lo_gain, v_lo_v, v_sw_v, r_eff_ohm, f_if_hz, k_src, vcm_if_v;
   real dr_rel, dvt_v, dbeta_rel, vos_gm_v, voff_a_v, voff_b_v, vos_lo_v, dr_lo_rel, dib_rel, dl_rel;
 
+  real load_leg [0:LEGS-1];
+  real phase_leg [0:LEGS-1];
+  real load_scale_re, load_scale_im, phase_scale_re, phase_scale_im;
+
   // derived at time 0
-  real i_clip, g_loss, i_ft, c_mag, alpha;
+  real i_clip, g_loss, i_ft, alpha;
+
+  // derived from the trim codes
+  real c_mag, r_trim_ohm, v_trim_v;
 
   // IF state
   real v_if;
+
+  // codes of the last trim derivation
+  logic [6:0] load_seen, phase_seen;
+  bit trim_derived;
 
   function automatic bit finite(real value);
     return value == value && value - value == 0.0;
@@ -181,6 +199,16 @@ module km_mixer (
     dr_lo_rel = value_of("dr_lo_rel");
     dib_rel = value_of("dib_rel");
     dl_rel = value_of("dl_rel");
+    for (int leg = 0; leg < LEGS; leg++) begin
+      load_leg[leg] = value_of($sformatf("load_leg%0d_rel", leg));
+      phase_leg[leg] = value_of($sformatf("phase_leg%0d", leg));
+      if (load_leg[leg] < 0.0)
+        $fatal(1, "km_mixer: load_leg%0d_rel must not be negative, got %g", leg, load_leg[leg]);
+    end
+    load_scale_re = value_of("load_scale_re");
+    load_scale_im = value_of("load_scale_im");
+    phase_scale_re = value_of("phase_scale_re");
+    phase_scale_im = value_of("phase_scale_im");
 
     // One side's switch current reaches zero when the differential Gm current is 2 i_sw_a.
     i_clip = 2.0 * i_sw_a;
@@ -196,31 +224,91 @@ module km_mixer (
     i_ft = -k_src * i_sw_a * (2.0 / PI) * (voff_a_v - voff_b_v) / v_lo_v;
     check_finite("i_ft", i_ft);
 
-    // IM2 coefficient of the sample, summed as phasors
-    c_re = value_of("c0_re") + value_of("c_r_re") * dr_rel + value_of("c_vt_re") * dvt_v
+    alpha = 1.0 - $exp(-STEP_S * 2.0 * PI * f_if_hz);
+  endtask
+
+
+  // IM2 coefficient of the sample, summed as phasors, with the load's dR/R and the LO
+  // pair's offset given, so that each knob can move its own term
+  task automatic im2_sum(input real dr, input real vos_lo, output real c_re, output real c_im);
+    c_re = value_of("c0_re") + value_of("c_r_re") * dr + value_of("c_vt_re") * dvt_v
          + value_of("c_beta_re") * dbeta_rel + value_of("c_gm_re") * vos_gm_v
          + value_of("c_prod_re") * vos_gm_v * (voff_a_v + voff_b_v)
-         + value_of("c_lo_re") * vos_lo_v + value_of("c_lor_re") * dr_lo_rel
-         + value_of("c_lo_gm_re") * vos_lo_v * vos_gm_v + value_of("c_lor_gm_re") * dr_lo_rel * vos_gm_v
+         + value_of("c_lo_re") * vos_lo + value_of("c_lor_re") * dr_lo_rel
+         + value_of("c_lo_gm_re") * vos_lo * vos_gm_v + value_of("c_lor_gm_re") * dr_lo_rel * vos_gm_v
          + dib_rel * (value_of("c_ib_re") + value_of("c_ib_vt_re") * dvt_v
-                      + value_of("c_ib_beta_re") * dbeta_rel + value_of("c_ib_r_re") * dr_rel)
+                      + value_of("c_ib_beta_re") * dbeta_rel + value_of("c_ib_r_re") * dr)
          + value_of("c_l_re") * dl_rel;
-    c_im = value_of("c0_im") + value_of("c_r_im") * dr_rel + value_of("c_vt_im") * dvt_v
+    c_im = value_of("c0_im") + value_of("c_r_im") * dr + value_of("c_vt_im") * dvt_v
          + value_of("c_beta_im") * dbeta_rel + value_of("c_gm_im") * vos_gm_v
          + value_of("c_prod_im") * vos_gm_v * (voff_a_v + voff_b_v)
-         + value_of("c_lo_im") * vos_lo_v + value_of("c_lor_im") * dr_lo_rel
-         + value_of("c_lo_gm_im") * vos_lo_v * vos_gm_v + value_of("c_lor_gm_im") * dr_lo_rel * vos_gm_v
+         + value_of("c_lo_im") * vos_lo + value_of("c_lor_im") * dr_lo_rel
+         + value_of("c_lo_gm_im") * vos_lo * vos_gm_v + value_of("c_lor_gm_im") * dr_lo_rel * vos_gm_v
          + dib_rel * (value_of("c_ib_im") + value_of("c_ib_vt_im") * dvt_v
-                      + value_of("c_ib_beta_im") * dbeta_rel + value_of("c_ib_r_im") * dr_rel)
+                      + value_of("c_ib_beta_im") * dbeta_rel + value_of("c_ib_r_im") * dr)
          + value_of("c_l_im") * dl_rel;
+  endtask
+
+  // magnitude bits of a sign-magnitude code, each leg's value summed
+  function automatic real load_legs_on(logic [6:0] code);
+    real sum = 0.0;
+    for (int leg = 0; leg < LEGS; leg++)
+      if (code[leg]) sum += load_leg[leg];
+    return sum;
+  endfunction
+
+  function automatic real phase_legs_on(logic [6:0] code);
+    real sum = 0.0;
+    for (int leg = 0; leg < LEGS; leg++)
+      if (code[leg]) sum += phase_leg[leg];
+    return sum;
+  endfunction
+
+  // Knob 1 adds a leg of conductance g (over the load's) beside one load, so that side's
+  // dR/R is -g / (1 + g). Knob 2 adds its legs to the LO pair's offset. Each knob's change of
+  // the IM2 is scaled by the transistors' large-code leverage over the model's.
+  task automatic derive_trim();
+    real g, dr_trim, lo_trim, base_re, base_im, load_re, load_im, phase_re, phase_im, c_re, c_im;
+    bit side_n;
+
+    if ($isunknown(trim_load) || $isunknown(trim_phase))
+      $fatal(1, "km_mixer: trim code unknown at %0t (load %b, phase %b)", $realtime, trim_load, trim_phase);
+
+    g = load_legs_on(trim_load);
+    side_n = trim_load[6];
+    dr_trim = side_n ? g / (1.0 + g) : -g / (1.0 + g);
+    lo_trim = trim_phase[6] ? -phase_legs_on(trim_phase) : phase_legs_on(trim_phase);
+
+    im2_sum(dr_rel, vos_lo_v, base_re, base_im);
+    im2_sum(dr_rel + dr_trim, vos_lo_v, load_re, load_im);
+    im2_sum(dr_rel, vos_lo_v + lo_trim, phase_re, phase_im);
+    load_re -= base_re;
+    load_im -= base_im;
+    phase_re -= base_re;
+    phase_im -= base_im;
+    c_re = base_re + load_scale_re * load_re - load_scale_im * load_im
+         + phase_scale_re * phase_re - phase_scale_im * phase_im;
+    c_im = base_im + load_scale_re * load_im + load_scale_im * load_re
+         + phase_scale_re * phase_im + phase_scale_im * phase_re;
     c_mag = complex_magnitude(c_re, c_im);
     check_finite("|c|", c_mag);
 
-    alpha = 1.0 - $exp(-STEP_S * 2.0 * PI * f_if_hz);
+    // The leg lowers one side's resistance, so the mean IF resistance falls and that side's
+    // DC level rises by its share of the load current (i_sw_a a side).
+    r_trim_ohm = r_eff_ohm * (1.0 + 1.0 / (1.0 + g)) / 2.0;
+    v_trim_v = (side_n ? -1.0 : 1.0) * i_sw_a * r_eff_ohm * g / (1.0 + g);
   endtask
 
   task automatic step();
     real v_rf, i_d, x, s, i_if, v_in;
+
+    // Codes may change during a run, as the calibration logic drives them.
+    if (!trim_derived || trim_load !== load_seen || trim_phase !== phase_seen) begin
+      derive_trim();
+      load_seen = trim_load;
+      phase_seen = trim_phase;
+      trim_derived = 1;
+    end
 
     // Gm with its third-order term and clip. The cubic turns back past
     // v_rf = 1 / sqrt(3 a3_per_v2) and the clip hides that only until it falls under
@@ -237,7 +325,7 @@ module km_mixer (
     else s = x * $sqrt(2.0 - x * x);
 
     i_if = g_loss * i_d * s + i_ft;
-    v_in = -r_eff_ohm * i_if + c_mag * v_rf * v_rf;
+    v_in = -r_trim_ohm * i_if + v_trim_v + c_mag * v_rf * v_rf;
 
     // one-pole IF network, exact for an input held over the step
     v_if = v_if + (v_in - v_if) * alpha;

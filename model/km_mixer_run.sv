@@ -9,7 +9,10 @@ module km_mixer_run;
   real rfp, rfn, lop, lon;
   wire real ifp, ifn;
 
-  km_mixer mixer (.rfp(rfp), .rfn(rfn), .lop(lop), .lon(lon), .ifp(ifp), .ifn(ifn));
+  logic [6:0] trim_load = 7'd0, trim_phase = 7'd0;
+
+  km_mixer mixer (.rfp(rfp), .rfn(rfn), .lop(lop), .lon(lon), .trim_load(trim_load), .trim_phase(trim_phase),
+                  .ifp(ifp), .ifn(ifn));
 
   real rf_amp, rf_f1, rf_f2, lo_amp, lo_f, start_ns, stop_ns, write_ps;
   bit two_tones;
@@ -21,6 +24,19 @@ module km_mixer_run;
   task automatic require(string name, output real value);
     if (!$value$plusargs({name, "=%f"}, value))
       $fatal(1, "km_mixer_run: give +%s", name);
+  endtask
+
+  // a signed code from -63 to 63 as the DAC's sign and magnitude
+  function automatic logic [6:0] sign_magnitude(int value);
+    return value < 0 ? {1'b1, 6'(-value)} : {1'b0, 6'(value)};
+  endfunction
+
+  task automatic code(string name, output logic [6:0] bits);
+    int value;
+    if (!$value$plusargs({name, "=%d"}, value)) value = 0;
+    if (value < -63 || value > 63)
+      $fatal(1, "km_mixer_run: %s must lie in -63 .. 63, got %0d", name, value);
+    bits = sign_magnitude(value);
   endtask
 
   task automatic drive(longint now_ps);
@@ -46,6 +62,8 @@ module km_mixer_run;
     require("stop_ns", stop_ns);
     require("write_ps", write_ps);
     if (!$value$plusargs("start_ns=%f", start_ns)) start_ns = 0.0;
+    code("trim_load", trim_load);
+    code("trim_phase", trim_phase);
 
     if (!(rf_amp >= 0.0 && rf_f1 > 0.0 && lo_amp > 0.0 && lo_f > 0.0))
       $fatal(1, "km_mixer_run: amplitudes and frequencies must be positive");

@@ -16,7 +16,7 @@ module km_mixer_reset_tb;
   real rfp = 0.0, rfn = 0.0, lop = 0.0, lon = 0.0;
   wire real ifp, ifn;
 
-  km_mixer mixer (.rfp(rfp), .rfn(rfn), .lop(lop), .lon(lon), .ifp(ifp), .ifn(ifn));
+  km_mixer mixer (.rfp(rfp), .rfn(rfn), .lop(lop), .lon(lon), .trim_load(7'd0), .trim_phase(7'd0), .ifp(ifp), .ifn(ifn));
 
   function automatic bit broken(real value);
     return $isunknown($realtobits(value)) || value != value || value - value != 0.0;

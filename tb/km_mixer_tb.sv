@@ -32,11 +32,27 @@ module km_mixer_tb;
   real small_p, small_n, large_p, large_n, tones_p, tones_n;
   real zero = 0.0;
   wire real small_ifp, small_ifn, large_ifp, large_ifn, tones_ifp, tones_ifn, dc_ifp, dc_ifn;
+  wire real trim_small_ifp, trim_small_ifn, trim_tones_ifp, trim_tones_ifn, trim_dc_ifp, trim_dc_ifn;
 
-  km_mixer small_mixer (.rfp(small_p), .rfn(small_n), .lop(lop), .lon(lon), .ifp(small_ifp), .ifn(small_ifn));
-  km_mixer large_mixer (.rfp(large_p), .rfn(large_n), .lop(lop), .lon(lon), .ifp(large_ifp), .ifn(large_ifn));
-  km_mixer tones_mixer (.rfp(tones_p), .rfn(tones_n), .lop(lop), .lon(lon), .ifp(tones_ifp), .ifn(tones_ifn));
-  km_mixer dc_mixer (.rfp(zero), .rfn(zero), .lop(lop), .lon(lon), .ifp(dc_ifp), .ifn(dc_ifn));
+  // Trimmed copies: 45 codes of load leg on ifn, and 27 codes of LO offset with sign 0
+  localparam logic [6:0] NONE = 7'd0;
+  localparam logic [6:0] LOAD_CODE = {1'b1, 6'd45};
+  localparam logic [6:0] PHASE_CODE = {1'b0, 6'd27};
+
+  km_mixer small_mixer (.rfp(small_p), .rfn(small_n), .lop(lop), .lon(lon), .trim_load(NONE), .trim_phase(NONE),
+                        .ifp(small_ifp), .ifn(small_ifn));
+  km_mixer large_mixer (.rfp(large_p), .rfn(large_n), .lop(lop), .lon(lon), .trim_load(NONE), .trim_phase(NONE),
+                        .ifp(large_ifp), .ifn(large_ifn));
+  km_mixer tones_mixer (.rfp(tones_p), .rfn(tones_n), .lop(lop), .lon(lon), .trim_load(NONE), .trim_phase(NONE),
+                        .ifp(tones_ifp), .ifn(tones_ifn));
+  km_mixer dc_mixer (.rfp(zero), .rfn(zero), .lop(lop), .lon(lon), .trim_load(NONE), .trim_phase(NONE),
+                     .ifp(dc_ifp), .ifn(dc_ifn));
+  km_mixer trim_small_mixer (.rfp(small_p), .rfn(small_n), .lop(lop), .lon(lon), .trim_load(LOAD_CODE),
+                             .trim_phase(PHASE_CODE), .ifp(trim_small_ifp), .ifn(trim_small_ifn));
+  km_mixer trim_tones_mixer (.rfp(tones_p), .rfn(tones_n), .lop(lop), .lon(lon), .trim_load(LOAD_CODE),
+                             .trim_phase(PHASE_CODE), .ifp(trim_tones_ifp), .ifn(trim_tones_ifn));
+  km_mixer trim_dc_mixer (.rfp(zero), .rfn(zero), .lop(lop), .lon(lon), .trim_load(LOAD_CODE),
+                          .trim_phase(PHASE_CODE), .ifp(trim_dc_ifp), .ifn(trim_dc_ifn));
 
   int failures = 0;
 
@@ -89,6 +105,22 @@ module km_mixer_tb;
     return 2.0 * sum / POINTS / (4.0 / PI);
   endfunction
 
+  // the sample's IM2 phasor with the load's dR/R and the LO pair's offset given
+  task automatic im2_phasor(input real dr, input real vos_lo, output real c_re, output real c_im);
+    c_re = c0_re + c_r_re * dr + c_vt_re * dvt_v + c_beta_re * dbeta_rel + c_gm_re * vos_gm_v
+         + c_prod_re * vos_gm_v * (voff_a_v + voff_b_v)
+         + c_lo_re * vos_lo + c_lor_re * dr_lo_rel
+         + c_lo_gm_re * vos_lo * vos_gm_v + c_lor_gm_re * dr_lo_rel * vos_gm_v
+         + dib_rel * (c_ib_re + c_ib_vt_re * dvt_v + c_ib_beta_re * dbeta_rel + c_ib_r_re * dr)
+         + c_l_re * dl_rel;
+    c_im = c0_im + c_r_im * dr + c_vt_im * dvt_v + c_beta_im * dbeta_rel + c_gm_im * vos_gm_v
+         + c_prod_im * vos_gm_v * (voff_a_v + voff_b_v)
+         + c_lo_im * vos_lo + c_lor_im * dr_lo_rel
+         + c_lo_gm_im * vos_lo * vos_gm_v + c_lor_gm_im * dr_lo_rel * vos_gm_v
+         + dib_rel * (c_ib_im + c_ib_vt_im * dvt_v + c_ib_beta_im * dbeta_rel + c_ib_r_im * dr)
+         + c_l_im * dl_rel;
+  endtask
+
   function automatic real db(real ratio);
     return 20.0 * $log10(ratio);
   endfunction
@@ -106,6 +138,7 @@ module km_mixer_tb;
 
   real small_re = 0.0, small_im = 0.0, large_re = 0.0, large_im = 0.0;
   real tones_re = 0.0, tones_im = 0.0, dc_sum = 0.0;
+  real trim_small_re = 0.0, trim_small_im = 0.0, trim_tones_re = 0.0, trim_tones_im = 0.0, trim_dc_sum = 0.0;
 
   task automatic drive(longint now_ps);
     real time_s = now_ps * 1e-12;
@@ -135,12 +168,19 @@ module km_mixer_tb;
     tones_re += (tones_ifp - tones_ifn) * c;
     tones_im -= (tones_ifp - tones_ifn) * s;
     dc_sum += dc_ifp - dc_ifn;
+    trim_small_re += (trim_small_ifp - trim_small_ifn) * c;
+    trim_small_im -= (trim_small_ifp - trim_small_ifn) * s;
+    trim_tones_re += (trim_tones_ifp - trim_tones_ifn) * c;
+    trim_tones_im -= (trim_tones_ifp - trim_tones_ifn) * s;
+    trim_dc_sum += trim_dc_ifp - trim_dc_ifn;
   endtask
 
   initial begin
     real b1, g_loss, i_ft, c_re, c_im, c_mag, scale;
     real small_gain, large_gain, small_expected, large_expected, drop, drop_expected;
     real dc, dc_expected, im2, im2_expected;
+    real g, dr_trim, lo_trim, load_re, load_im, phase_re, phase_im, trim_re, trim_im, r_ratio;
+    real trim_gain, trim_gain_expected, trim_dc, trim_dc_expected, trim_im2, trim_im2_expected;
 
     // Inputs for each picosecond are set half a step early, so every model's step at
     // n ps sees them without a race, and the outputs of that step are read half a step after.
@@ -165,22 +205,35 @@ module km_mixer_tb;
     i_ft = -k_src * 2.0 / (2.0 * PI * v_lo_v) * (2.0 * i_sw_a) * (voff_a_v - voff_b_v);
     dc_expected = -r_eff_ohm * i_ft;
 
-    c_re = c0_re + c_r_re * dr_rel + c_vt_re * dvt_v + c_beta_re * dbeta_rel + c_gm_re * vos_gm_v
-         + c_prod_re * vos_gm_v * (voff_a_v + voff_b_v)
-         + c_lo_re * vos_lo_v + c_lor_re * dr_lo_rel
-         + c_lo_gm_re * vos_lo_v * vos_gm_v + c_lor_gm_re * dr_lo_rel * vos_gm_v
-         + dib_rel * (c_ib_re + c_ib_vt_re * dvt_v + c_ib_beta_re * dbeta_rel + c_ib_r_re * dr_rel)
-         + c_l_re * dl_rel;
-    c_im = c0_im + c_r_im * dr_rel + c_vt_im * dvt_v + c_beta_im * dbeta_rel + c_gm_im * vos_gm_v
-         + c_prod_im * vos_gm_v * (voff_a_v + voff_b_v)
-         + c_lo_im * vos_lo_v + c_lor_im * dr_lo_rel
-         + c_lo_gm_im * vos_lo_v * vos_gm_v + c_lor_gm_im * dr_lo_rel * vos_gm_v
-         + dib_rel * (c_ib_im + c_ib_vt_im * dvt_v + c_ib_beta_im * dbeta_rel + c_ib_r_im * dr_rel)
-         + c_l_im * dl_rel;
+    im2_phasor(dr_rel, vos_lo_v, c_re, c_im);
     c_mag = $sqrt(c_re * c_re + c_im * c_im);
     im2_expected = c_mag * TONE_V * TONE_V * pole(IF_F);
 
+    // trimmed: the load leg on ifn and the LO offset, each change scaled by its own phasor
+    g = 0.0;
+    lo_trim = 0.0;
+    for (int leg = 0; leg < 6; leg++) begin
+      if (LOAD_CODE[leg]) g += 2.0 ** leg * load_leg0_rel;
+      if (PHASE_CODE[leg]) lo_trim += 2.0 ** leg * phase_leg0;
+    end
+    dr_trim = g / (1.0 + g);
+    im2_phasor(dr_rel + dr_trim, vos_lo_v, load_re, load_im);
+    im2_phasor(dr_rel, vos_lo_v + lo_trim, phase_re, phase_im);
+    load_re -= c_re;
+    load_im -= c_im;
+    phase_re -= c_re;
+    phase_im -= c_im;
+    trim_re = c_re + load_scale_re * load_re - load_scale_im * load_im + phase_scale_re * phase_re - phase_scale_im * phase_im;
+    trim_im = c_im + load_scale_re * load_im + load_scale_im * load_re + phase_scale_re * phase_im + phase_scale_im * phase_re;
+    trim_im2_expected = $sqrt(trim_re * trim_re + trim_im * trim_im) * TONE_V * TONE_V * pole(IF_F);
+    r_ratio = (1.0 + 1.0 / (1.0 + g)) / 2.0;
+    trim_gain_expected = small_expected + db(r_ratio);
+    trim_dc_expected = dc_expected * r_ratio - i_sw_a * r_eff_ohm * g / (1.0 + g);
+
     // measured
+    trim_gain = db(2.0 * $sqrt(trim_small_re ** 2 + trim_small_im ** 2) / SAMPLES / SMALL_V);
+    trim_im2 = 2.0 * $sqrt(trim_tones_re ** 2 + trim_tones_im ** 2) / SAMPLES;
+    trim_dc = trim_dc_sum / SAMPLES;
     small_gain = db(2.0 * $sqrt(small_re ** 2 + small_im ** 2) / SAMPLES / SMALL_V);
     large_gain = db(2.0 * $sqrt(large_re ** 2 + large_im ** 2) / SAMPLES / LARGE_V);
     drop = small_gain - large_gain;
@@ -201,9 +254,20 @@ module km_mixer_tb;
             $sformatf("compression at %.0f mV (clip onset %.0f mV): gain falls %.3f dB, expected %.3f dB within %.1f dB",
                       LARGE_V * 1e3, 2.0 * i_sw_a / gm_s * 1e3, drop, drop_expected, COMPRESSION_TOLERANCE_DB));
 
+    verdict(near(trim_gain, trim_gain_expected, GAIN_TOLERANCE_DB),
+            $sformatf("conversion gain at load code %b: %.4f dB, expected %.4f dB within %.2f dB",
+                      LOAD_CODE, trim_gain, trim_gain_expected, GAIN_TOLERANCE_DB));
+    verdict(near(trim_dc, trim_dc_expected, DC_TOLERANCE * (trim_dc_expected < 0 ? -trim_dc_expected : trim_dc_expected)),
+            $sformatf("IF DC offset at load code %b: %.4f mV, expected %.4f mV within %.1f %%",
+                      LOAD_CODE, trim_dc * 1e3, trim_dc_expected * 1e3, DC_TOLERANCE * 100));
+    verdict(near(db(trim_im2), db(trim_im2_expected), IM2_TOLERANCE_DB),
+            $sformatf("IM2 at load code %b and phase code %b: %.4f uV, expected %.4f uV (untrimmed %.4f uV) within %.2f dB",
+                      LOAD_CODE, PHASE_CODE, trim_im2 * 1e6, trim_im2_expected * 1e6, im2_expected * 1e6,
+                      IM2_TOLERANCE_DB));
+
     if (failures > 0)
-      $fatal(1, "km_mixer_tb: %0d of 4 checks failed", failures);
-    $display("km_mixer_tb: all 4 checks passed");
+      $fatal(1, "km_mixer_tb: %0d of 7 checks failed", failures);
+    $display("km_mixer_tb: all 7 checks passed");
     $finish;
   end
 endmodule

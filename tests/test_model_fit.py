@@ -195,12 +195,16 @@ def parsed(path):
     return values
 
 
-def expected(corner, im2, sample):
+# no legs and unit scales, which the codes cannot move
+NO_TRIM = {key: 0.0 for key in model_fit.TRIM_KEYS} | {"load_scale_re": 1.0, "phase_scale_re": 1.0}
+
+
+def expected(corner, im2, sample, trim=NO_TRIM):
     values = dict(corner)
     for key, value in im2.items():
         values[f"{key}_re"] = value.real
         values[f"{key}_im"] = value.imag
-    return values | sample
+    return values | sample | trim
 
 
 def test_write_params_round_trip(tmp_path):
@@ -221,10 +225,23 @@ def test_write_params_writes_the_lo_buffer_keys(tmp_path):
                "c_lor_gm_re", "c_lor_gm_im"]
     names = list(found)
     assert names[names.index("c_prod_im") + 1:names.index("c_ib_re")] == lo_keys
-    assert names[-4:] == ["vos_lo_v", "dr_lo_rel", "dib_rel", "dl_rel"]
+    sample_end = names.index("load_leg0_rel")
+    assert names[sample_end - 4:sample_end] == ["vos_lo_v", "dr_lo_rel", "dib_rel", "dl_rel"]
     assert found["c_lo_gm_re"] == 45.0 and found["c_lo_gm_im"] == -12.0
     assert found["c_lor_re"] == -0.03 and found["c_lor_im"] == 0.07
     assert found["vos_lo_v"] == -0.0025 and found["dr_lo_rel"] == 0.009
+
+
+def test_write_params_writes_the_trim_keys_last(tmp_path):
+    path = tmp_path / "km_mixer.params"
+    legs = {f"load_leg{leg}_rel": 2**leg * 1e-3 for leg in range(6)} | {"phase_scale_im": -0.25}
+    model_fit.write_params(path, CORNER, IM2, SAMPLE, trim=legs)
+    found = parsed(path)
+    assert list(found)[-len(model_fit.TRIM_KEYS):] == model_fit.TRIM_KEYS
+    assert found["load_leg5_rel"] == 0.032 and found["load_leg0_rel"] == 0.001
+    assert found["phase_scale_im"] == -0.25 and found["phase_scale_re"] == 1.0
+    with pytest.raises(model_fit.FitError, match="phase_leg9"):
+        model_fit.write_params(path, CORNER, trim={"phase_leg9": 1e-3})
 
 
 def test_write_params_writes_the_bias_keys(tmp_path):
@@ -244,7 +261,8 @@ def test_write_params_defaults_to_matched(tmp_path):
     model_fit.write_params(path, CORNER)
     found = parsed(path)
     assert len(found) == len(model_fit.CORNER_KEYS) + 2 * len(model_fit.IM2_KEYS) + len(
-        model_fit.SAMPLE_KEYS)
+        model_fit.SAMPLE_KEYS) + len(model_fit.TRIM_KEYS)
+    assert [found[key] for key in model_fit.TRIM_KEYS] == [NO_TRIM[key] for key in model_fit.TRIM_KEYS]
     for key in model_fit.IM2_KEYS:
         assert found[f"{key}_re"] == 0 and found[f"{key}_im"] == 0
     for key in model_fit.SAMPLE_KEYS:

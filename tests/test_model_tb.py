@@ -9,7 +9,8 @@ from model import icarus
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "model" / "km_mixer.sv"
-CHECKS = ("conversion gain", "IF DC offset", "IM2", "compression")
+CHECKS = ("conversion gain at 10", "IF DC offset from", "IM2 at 5 MHz", "compression",
+          "conversion gain at load code", "IF DC offset at load code", "IM2 at load code")
 SHORT_RUN = dict(rf_amp=0.01, rf_f1=2.445e9, lo_amp=0.8, lo_f=2.44e9, stop_ns=1, write_ps=10)
 
 
@@ -59,18 +60,20 @@ def test_testbench_passes_on_its_sample(testbench):
 
 
 @pytest.mark.parametrize("params, failing", [
-    ("km_mixer_wrong_gm.params", {"conversion gain", "compression"}),
+    ("km_mixer_wrong_gm.params", {"conversion gain at 10", "compression", "conversion gain at load code"}),
     ("km_mixer_wrong_a3.params", {"compression"}),
-    ("km_mixer_wrong_voff.params", {"IF DC offset"}),
-    ("km_mixer_wrong_c_vt.params", {"IM2"}),
-    ("km_mixer_wrong_c_lo_gm.params", {"IM2"}),
-    ("km_mixer_wrong_c_ib_vt.params", {"IM2"}),
+    ("km_mixer_wrong_voff.params", {"IF DC offset from", "IF DC offset at load code"}),
+    ("km_mixer_wrong_c_vt.params", {"IM2 at 5 MHz", "IM2 at load code"}),
+    ("km_mixer_wrong_c_lo_gm.params", {"IM2 at 5 MHz", "IM2 at load code"}),
+    ("km_mixer_wrong_c_ib_vt.params", {"IM2 at 5 MHz", "IM2 at load code"}),
+    ("km_mixer_wrong_load_leg.params", {"IM2 at load code", "conversion gain at load code", "IF DC offset at load code"}),
+    ("km_mixer_wrong_phase_scale.params", {"IM2 at load code"}),
 ])
 def test_testbench_rejects_a_wrong_sample(testbench, params, failing):
     result = simulate(testbench, params)
     assert result.returncode != 0, result.stdout
     assert failed_checks(result.stdout) == failing
-    assert f"{len(failing)} of 4 checks failed" in result.stdout + result.stderr
+    assert f"{len(failing)} of 7 checks failed" in result.stdout + result.stderr
 
 
 # start-up testbench
@@ -102,7 +105,7 @@ def runner(folder):
 @pytest.mark.parametrize("params, message", [
     ("km_mixer_absent.params", "cannot open parameter file"),
     ("km_mixer_bad_missing_key.params", "lacks keys: k_src dr_lo_rel"),
-    ("km_mixer_bad_garbled.params", ":51: expected 'name value', found 'gm_s = 0.012'"),
+    ("km_mixer_bad_garbled.params", ":67: expected 'name value', found 'gm_s = 0.012'"),
     ("km_mixer_bad_number.params", "found 'gm_s 0.01.2'"),
     ("km_mixer_bad_nan.params", "found 'gm_s nan'"),
     ("km_mixer_bad_unknown_key.params", "unknown key 'gm_a'"),

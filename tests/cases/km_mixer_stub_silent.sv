@@ -4,6 +4,8 @@ module km_mixer (
   input  real rfn,
   input  real lop,
   input  real lon,
+  input  logic [6:0] trim_load,
+  input  logic [6:0] trim_phase,
   output real ifp,
   output real ifn
 );

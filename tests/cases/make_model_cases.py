@@ -67,6 +67,17 @@ SAMPLE = {
     "dl_rel": 0.02,
 }
 
+# Trim legs as drawn (full scale 5 % of the load's conductance, and 31.5 mV on the LO pair), and
+# scales away from 1 so that a model which drops either scale or its phase cannot pass.
+TRIM = {
+    **{f"load_leg{leg}_rel": 2**leg * 0.05 / 63 for leg in range(6)},
+    **{f"phase_leg{leg}": 2**leg * 0.5e-3 for leg in range(6)},
+    "load_scale_re": 0.9,
+    "load_scale_im": 0.2,
+    "phase_scale_re": 1.1,
+    "phase_scale_im": -0.3,
+}
+
 MATCHED = {key: 0.0 for key in SAMPLE}
 
 
@@ -81,7 +92,7 @@ def write(name, text):
 
 
 def changed(**updates):
-    values = {**CORNER, **SAMPLE}
+    values = {**CORNER, **SAMPLE, **TRIM}
     for key, value in updates.items():
         assert key in values, key
         values[key] = value
@@ -89,7 +100,7 @@ def changed(**updates):
 
 
 def without(*keys):
-    values = {**CORNER, **SAMPLE}
+    values = {**CORNER, **SAMPLE, **TRIM}
     for key in keys:
         del values[key]
     return values
@@ -102,7 +113,7 @@ def header(comment):
 def expected_include():
     """The sample's values for the testbenches, as SystemVerilog localparams."""
     lines = [header("//")]
-    lines += [f"localparam real {key} = {value!r};\n" for key, value in {**CORNER, **SAMPLE}.items()]
+    lines += [f"localparam real {key} = {value!r};\n" for key, value in {**CORNER, **SAMPLE, **TRIM}.items()]
     return "".join(lines)
 
 
@@ -113,6 +124,8 @@ def stub(body):
         "  input  real rfn,\n"
         "  input  real lop,\n"
         "  input  real lon,\n"
+        "  input  logic [6:0] trim_load,\n"
+        "  input  logic [6:0] trim_phase,\n"
         "  output real ifp,\n"
         "  output real ifn\n"
         ");\n"
@@ -123,8 +136,8 @@ def stub(body):
 
 
 def main():
-    write("km_mixer_sample.params", params_text({**CORNER, **SAMPLE}))
-    write("km_mixer_matched.params", params_text({**CORNER, **MATCHED}))
+    write("km_mixer_sample.params", params_text({**CORNER, **SAMPLE, **TRIM}))
+    write("km_mixer_matched.params", params_text({**CORNER, **MATCHED, **TRIM}))
     write("km_mixer_sample.svh", expected_include())
 
     # a sample that the testbench must reject, one check each at least
@@ -135,14 +148,16 @@ def main():
     write("km_mixer_wrong_c_vt.params", params_text(changed(c_vt_im=-CORNER["c_vt_im"])))
     write("km_mixer_wrong_c_lo_gm.params", params_text(changed(c_lo_gm_im=-CORNER["c_lo_gm_im"])))
     write("km_mixer_wrong_c_ib_vt.params", params_text(changed(c_ib_vt_im=-CORNER["c_ib_vt_im"])))
+    write("km_mixer_wrong_load_leg.params", params_text(changed(load_leg5_rel=2 * TRIM["load_leg5_rel"])))
+    write("km_mixer_wrong_phase_scale.params", params_text(changed(phase_scale_im=-TRIM["phase_scale_im"])))
 
     # files that the model must refuse
     write("km_mixer_bad_missing_key.params", params_text(without("k_src", "dr_lo_rel")))
     write("km_mixer_bad_garbled.params", params_text(without("gm_s"), ["gm_s = 0.012"]))
     write("km_mixer_bad_number.params", params_text(without("gm_s"), ["gm_s 0.01.2"]))
     write("km_mixer_bad_nan.params", params_text(without("gm_s"), ["gm_s nan"]))
-    write("km_mixer_bad_unknown_key.params", params_text({**CORNER, **SAMPLE}, ["gm_a 0.012"]))
-    write("km_mixer_bad_repeated_key.params", params_text({**CORNER, **SAMPLE}, ["gm_s 0.012"]))
+    write("km_mixer_bad_unknown_key.params", params_text({**CORNER, **SAMPLE, **TRIM}, ["gm_a 0.012"]))
+    write("km_mixer_bad_repeated_key.params", params_text({**CORNER, **SAMPLE, **TRIM}, ["gm_s 0.012"]))
     write("km_mixer_bad_negative.params", params_text(changed(f_if_hz=-100e6)))
     write("km_mixer_bad_offset.params", params_text(changed(voff_a_v=0.7)))
 
