@@ -1,0 +1,449 @@
+"""The model's IIP2 trim terms, the calibration samples, and the km_cal harness in Icarus."""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure import yield_fit
+
+ROOT = Path(__file__).resolve().parent.parent
+HARNESS_SOURCES = (ROOT / "rtl" / "km_cal.sv", ROOT / "tb" / "km_cal_tb.sv")
+HARNESS_IMAGE = "km_cal_tb.vvp"
+
+PHASE_KEYS = ("dr_rel", "dvt_v", "vos_gm_v", "vos_lo_v", "voff_a_v")
+TRIM_NUMBERS = ("tone_v", "load_g_lsb", "load_leg_sigma", "phase_lsb", "phase_leg_sigma")
+TRIM_PHASORS = ("load_scale", "phase_scale")
+# iip2_yield writes these beside the sigmas; they are read and not used here
+MODEL_EXTRAS = ("vov_lo", "vov_hi", "lo_load_ohm", "side_a", "switch_a")
+
+BITS = 6
+FULL_SCALE = 2**BITS - 1
+SIGN = 2**BITS
+VALUES = np.arange(-FULL_SCALE, FULL_SCALE + 1)
+# The leg errors come from a stream of their own, so that a seed draws the same mismatch
+# here as in iip2_yield.
+LEG_STREAM = 1
+READING_LIMIT = 2**15 - 1
+
+STATUS_NAMES = ("ok", "range", "no-leverage", "timeout")
+KINDS = {"sample": 0, "plain": 0, "timeout": 1, "start_held": 2, "start_busy": 3, "reset_mid": 4}
+MAX_MEASUREMENTS = 24
+
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Record:
+    gain: float
+    coefficients: dict
+    sigmas: dict
+    tone_v: float
+    load_g_lsb: float
+    load_leg_sigma: float
+    phase_key: str
+    phase_lsb: float
+    phase_leg_sigma: float
+    load_scale: complex
+    phase_scale: complex
+
+
+@dataclass(frozen=True)
+class Samples:
+    """Calibration samples: IM2 at code zero and each knob's leverage, in volts at the IF
+    for the record's tones, and each knob's six leg weights."""
+    m0: np.ndarray
+    l1: np.ndarray
+    l2: np.ndarray
+    load_weights: np.ndarray
+    phase_weights: np.ndarray
+    draws: dict
+    im2: np.ndarray
+
+    def __len__(self):
+        return len(self.m0)
+
+
+@dataclass(frozen=True)
+class Case:
+    """A named harness case: how the bench runs it and what it must end with (None: the optimum)."""
+    name: str
+    kind: str
+    status: str = None
+    load: int = None
+    phase: int = None
+
+
+# Trim record
+
+def _finite(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TrimError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_record(path):
+    """A trim record of 'key value' or 'key re im' lines with '#' comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"no trim record: {path} is missing")
+    shapes = {"gain": 1, "phase_key": "word"}
+    shapes.update({key: 2 for key in yield_fit.COEFFICIENT_KEYS + TRIM_PHASORS})
+    shapes.update({key: 1 for key in yield_fit.SIGMA_KEYS + TRIM_NUMBERS + MODEL_EXTRAS})
+
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        where = f"{path.name} line {number}"
+        key, values = fields[0], fields[1:]
+        if key not in shapes:
+            raise TrimError(f"{where}: unknown key {key!r}")
+        if key in found:
+            raise TrimError(f"{where}: {key} is repeated")
+        shape = shapes[key]
+        if shape == "word":
+            if len(values) != 1 or values[0] not in PHASE_KEYS:
+                raise TrimError(f"{where}: phase_key must be one of {', '.join(PHASE_KEYS)}, got {values}")
+            found[key] = values[0]
+        elif len(values) != shape:
+            raise TrimError(f"{where}: {key} takes {shape} value{'s' if shape > 1 else ''}, got {len(values)}")
+        elif shape == 2:
+            found[key] = complex(_finite(values[0], where), _finite(values[1], where))
+        else:
+            found[key] = _finite(values[0], where)
+
+    missing = [key for key in shapes if key not in MODEL_EXTRAS and key not in found]
+    if missing:
+        raise TrimError(f"{path.name}: missing {', '.join(missing)}")
+    for key in ("gain", "tone_v", "load_g_lsb", "phase_lsb"):
+        if not found[key] > 0:
+            raise TrimError(f"{path.name}: {key} must be positive, got {found[key]}")
+    negative = [key for key in yield_fit.SIGMA_KEYS + ("load_leg_sigma", "phase_leg_sigma") if found[key] < 0]
+    if negative:
+        raise TrimError(f"{path.name}: negative sigma {', '.join(negative)}")
+    for key in TRIM_PHASORS:
+        if found[key] == 0:
+            raise TrimError(f"{path.name}: {key} is zero")
+
+    return Record(gain=found["gain"],
+                  coefficients={key: found[key] for key in yield_fit.COEFFICIENT_KEYS},
+                  sigmas={key: found[key] for key in yield_fit.SIGMA_KEYS},
+                  **{key: found[key] for key in TRIM_NUMBERS + TRIM_PHASORS + ("phase_key",)})
+
+
+# Codes
+
+def code_of(value):
+    """Sign-magnitude code (bit 6 the sign) of a signed value -63 to +63."""
+    value = np.asarray(value)
+    if np.any(np.abs(value) > FULL_SCALE) or np.any(value != np.round(value)):
+        raise TrimError(f"code values must be whole numbers within +-{FULL_SCALE}")
+    value = value.astype(int)
+    return np.where(value < 0, SIGN - value, value)
+
+
+def value_of(code):
+    code = np.asarray(code)
+    if np.any((code < 0) | (code > 2 * SIGN - 1)) or np.any(code != np.round(code)):
+        raise TrimError("codes must be whole numbers from 0 to 127")
+    code = code.astype(int)
+    magnitude = code & FULL_SCALE
+    return np.where(code & SIGN, -magnitude, magnitude)
+
+
+def _set_bits(code):
+    """Magnitude bits of each code as a (..., 6) array of 0 and 1, and the sign bit."""
+    code = np.asarray(code).astype(int)
+    if np.any((code < 0) | (code > 2 * SIGN - 1)):
+        raise TrimError("codes must lie from 0 to 127")
+    bits = (code[..., None] >> np.arange(BITS)) & 1
+    return bits, (code & SIGN) != 0
+
+
+# Knob transfers
+
+def leg_weights(unit, leg_sigma, count, rng):
+    """Each sample's six leg weights: 2^k units with a relative error of sigma / sqrt(2^k)."""
+    sizes = 2.0 ** np.arange(BITS)
+    errors = rng.normal(0.0, 1.0, (count, BITS)) * leg_sigma / np.sqrt(sizes)
+    return unit * sizes * (1 + errors)
+
+
+def load_shift(code, weights):
+    """dR/R that knob 1 adds: legs of conductance g on ifp (sign 0) or ifn (sign 1)."""
+    bits, negative = _set_bits(code)
+    g = np.sum(bits * weights, axis=-1)
+    compressed = g / (1 + g)
+    return np.where(negative, compressed, -compressed)
+
+
+def phase_shift(code, weights):
+    bits, negative = _set_bits(code)
+    total = np.sum(bits * weights, axis=-1)
+    return np.where(negative, -total, total)
+
+
+def gain_ratio(code, weights):
+    """The load code's legs sit beside one load, so the mean load is R (1 + 1 / (1 + g)) / 2."""
+    bits, _ = _set_bits(code)
+    g = np.sum(bits * weights, axis=-1)
+    return (1 + 1 / (1 + g)) / 2
+
+
+# Calibration samples
+
+def leverage(coefficients, draws, key):
+    """dIM2/dkey of each sample (V/V^2 per unit of the key); exact, since the model is linear in each key."""
+    if key not in draws:
+        raise TrimError(f"the model has no key {key!r}")
+    moved = dict(draws)
+    moved[key] = draws[key] + 1.0
+    return yield_fit.im2_per_a2(coefficients, moved) - yield_fit.im2_per_a2(coefficients, draws)
+
+
+def draw_samples(record, count, seed):
+    """Samples drawn as iip2_yield draws them, with each knob's leg errors from their own stream."""
+    draws = yield_fit.draw(record.sigmas, count, seed=seed)
+    im2 = yield_fit.im2_per_a2(record.coefficients, draws)
+    tone2 = record.tone_v**2
+    rng = np.random.default_rng([seed, LEG_STREAM])
+    load_weights = leg_weights(record.load_g_lsb, record.load_leg_sigma, count, rng)
+    phase_weights = leg_weights(record.phase_lsb, record.phase_leg_sigma, count, rng)
+    return Samples(m0=tone2 * im2,
+                   l1=tone2 * record.load_scale * leverage(record.coefficients, draws, "dr_rel"),
+                   l2=tone2 * record.phase_scale * leverage(record.coefficients, draws, record.phase_key),
+                   load_weights=load_weights, phase_weights=phase_weights, draws=draws, im2=im2)
+
+
+def residual(samples, load_codes, phase_codes):
+    """IM2 phasor (V at the IF) of each sample at its codes."""
+    return (samples.m0 + samples.l1 * load_shift(load_codes, samples.load_weights)
+            + samples.l2 * phase_shift(phase_codes, samples.phase_weights))
+
+
+def trimmed_iip2(record, samples, load_codes, residuals):
+    """IIP2 (dBm) of each sample from its trimmed residual and its gain at the load code."""
+    residuals = np.asarray(residuals)
+    if residuals.shape != (len(samples),):
+        raise TrimError(f"need one residual for each of {len(samples)} samples, got shape {residuals.shape}")
+    gains = record.gain * gain_ratio(load_codes, samples.load_weights)
+    per_a2 = residuals / record.tone_v**2
+    return np.array([yield_fit.iip2_dbm(gain, [value])[0] for gain, value in zip(gains, per_a2)])
+
+
+def readings(phasors, lsb):
+    """The detector's quantised reading, rounded half away from zero as Verilog rounds a real,
+    and held within 16 bits."""
+    scaled = np.asarray(phasors) / lsb
+    parts = [np.sign(part) * np.floor(np.abs(part) + 0.5) for part in (scaled.real, scaled.imag)]
+    return [np.clip(part, -READING_LIMIT - 1, READING_LIMIT) for part in parts]
+
+
+def optimum(samples, index, lsb, knob=None):
+    """Clamped exhaustive optimum of one sample on the quantised reading: (load code, phase code,
+    squared reading). knob 1 or 2 holds the other knob at zero."""
+    codes = code_of(VALUES)
+    shift1 = load_shift(codes, samples.load_weights[index])
+    shift2 = phase_shift(codes, samples.phase_weights[index])
+    if knob == 1:
+        shift2 = np.zeros(1)
+    elif knob == 2:
+        shift1 = np.zeros(1)
+    elif knob is not None:
+        raise TrimError(f"knob must be 1, 2 or None, got {knob!r}")
+    grid = samples.m0[index] + samples.l1[index] * shift1[:, None] + samples.l2[index] * shift2[None, :]
+    real, imag = readings(grid, lsb)
+    squared = real**2 + imag**2
+    first, second = np.unravel_index(np.argmin(squared), squared.shape)
+    load = codes[first] if knob != 2 else 0
+    phase = codes[second] if knob != 1 else 0
+    return int(load), int(phase), float(squared[first, second])
+
+
+# Harness input and output
+
+def write_harness_input(path, samples, cases=None):
+    """One row a sample: name, kind, expected status and codes (-1 for none), then m0, L1 and
+    L2 (re, im) and the twelve leg weights."""
+    cases = list(cases) if cases is not None else [Case(f"s{index}", "sample") for index in range(len(samples))]
+    if len(cases) != len(samples):
+        raise TrimError(f"{len(cases)} cases for {len(samples)} samples")
+    rows = [f"samples {len(samples)}"]
+    for index, case in enumerate(cases):
+        if not re.fullmatch(r"[A-Za-z]\w{0,30}", case.name):
+            raise TrimError(f"case name {case.name!r} must be a word of at most 31 characters")
+        if case.kind not in KINDS:
+            raise TrimError(f"unknown case kind {case.kind!r}")
+        status = -1 if case.status is None else STATUS_NAMES.index(case.status)
+        load = -1 if case.load is None else int(code_of(case.load))
+        phase = -1 if case.phase is None else int(code_of(case.phase))
+        numbers = [samples.m0[index].real, samples.m0[index].imag, samples.l1[index].real,
+                   samples.l1[index].imag, samples.l2[index].real, samples.l2[index].imag,
+                   *samples.load_weights[index], *samples.phase_weights[index]]
+        if not all(math.isfinite(number) for number in numbers):
+            raise TrimError(f"sample {index} has a non-finite value")
+        rows.append(" ".join([case.name, str(KINDS[case.kind]), str(status), str(load), str(phase)]
+                             + [repr(float(number)) for number in numbers]))
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def _tool(command, folder, what):
+    try:
+        return subprocess.run([str(part) for part in command], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise TrimError(f"{command[0]} is not installed, cannot {what}") from None
+
+
+def build_harness(folder, sources=HARNESS_SOURCES):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / HARNESS_IMAGE
+    image.unlink(missing_ok=True)
+    done = _tool(["iverilog", "-g2012", "-o", image, *sources], folder, "build the km_cal harness")
+    if done.returncode != 0 or not image.is_file():
+        raise TrimError(f"iverilog failed on the harness (exit {done.returncode}):\n{done.stdout}{done.stderr}")
+    return image
+
+
+def run_harness(folder, *, lsb, noise, seed, clean=None, noisy=None, cases=None, samples=None, record=None,
+                sources=HARNESS_SOURCES):
+    """Build the harness in folder and run it; returns its standard output.
+
+    clean, noisy and cases are input files checked against the optimum (noisy with detector
+    noise); samples with record runs each sample once and writes codes, status, measurement
+    count and noise-free residual to record.
+    """
+    if (record is None) != (samples is None):
+        raise TrimError("a record run takes both samples and record")
+    if record is not None and any(path is not None for path in (clean, noisy, cases)):
+        raise TrimError("a record run takes no checked sets")
+    if record is None and all(path is None for path in (clean, noisy, cases)):
+        raise TrimError("nothing to run: give clean, noisy or cases, or samples with record")
+    for name, value in (("lsb", lsb), ("noise", noise)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise TrimError(f"{name} must be a finite number of at least 0, got {value!r}")
+    if not lsb > 0:
+        raise TrimError("lsb must be positive")
+    if not (isinstance(seed, int) and 0 < seed < 2**31):
+        raise TrimError(f"seed must be a positive 31-bit integer, got {seed!r}")
+
+    folder = Path(folder)
+    image = build_harness(folder, sources)
+    plusargs = [f"+lsb={lsb:.17g}", f"+noise={noise:.17g}", f"+seed={seed}"]
+    for name, path in (("clean", clean), ("noisy", noisy), ("cases", cases), ("samples", samples),
+                       ("record", record)):
+        if path is not None:
+            path = Path(path).resolve()
+            if name != "record" and not path.is_file():
+                raise TrimError(f"harness input {path} is missing")
+            plusargs.append(f"+{name}={path}")
+    if record is not None:
+        Path(record).unlink(missing_ok=True)
+    done = _tool(["vvp", "-n", image.name, *plusargs], folder, "run the km_cal harness")
+    output = done.stdout + done.stderr
+    if done.returncode != 0:
+        raise TrimError(f"harness exited {done.returncode}:\n{output[-4000:]}")
+    return output
+
+
+CHECK_LINE = re.compile(r"(section (clean|noisy|cases|record): (\d+) samples, (\d+) failed\b[^=]*"
+                        r"|case (\w+): (pass|failed)\b[^=]*|FAIL [^=]*|failures = (\d+))")
+
+
+@dataclass(frozen=True)
+class CheckOutput:
+    failures: int
+    sections: dict
+    cases: dict
+    lines: list
+
+
+def parse_check(output, sections, cases=()):
+    """Read the harness's check output: every line must parse, each asked section must report
+    its full sample count, each named case its line, and the failure count must match the
+    FAIL lines."""
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    found_sections, found_cases, fails, totals = {}, {}, 0, []
+    for line in lines:
+        match = CHECK_LINE.fullmatch(line)
+        if not match:
+            raise TrimError(f"unparsed harness line: {line!r}")
+        if match.group(2):
+            if match.group(2) in found_sections:
+                raise TrimError(f"section {match.group(2)} reported twice")
+            found_sections[match.group(2)] = (int(match.group(3)), int(match.group(4)))
+        elif match.group(5):
+            if match.group(5) in found_cases:
+                raise TrimError(f"case {match.group(5)} reported twice")
+            found_cases[match.group(5)] = match.group(6) == "pass"
+        elif line.startswith("FAIL "):
+            fails += 1
+        else:
+            totals.append(int(match.group(7)))
+    if len(totals) != 1:
+        raise TrimError(f"expected one 'failures = N' line, found {len(totals)}")
+    if not lines[-1].startswith("failures = "):
+        raise TrimError("the harness did not end on its failure count")
+    for name, count in sections.items():
+        if name not in found_sections:
+            raise TrimError(f"the harness reported no {name} section")
+        if found_sections[name][0] != count:
+            raise TrimError(f"section {name} ran {found_sections[name][0]} of {count} samples")
+    extra = set(found_sections) - set(sections)
+    if extra:
+        raise TrimError(f"unexpected sections {sorted(extra)}")
+    if sorted(found_cases) != sorted(cases):
+        raise TrimError(f"cases reported {sorted(found_cases)}, expected {sorted(cases)}")
+    if totals[0] != fails:
+        raise TrimError(f"failures = {totals[0]} but {fails} FAIL lines")
+    return CheckOutput(failures=totals[0], sections=found_sections, cases=found_cases, lines=lines)
+
+
+RECORD_HEADER = "index load phase status count residual_re residual_im"
+
+
+def read_record_output(path, count):
+    """Codes, status, measurement count and noise-free residual (V) of each sample of a record run."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"the harness wrote no {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != RECORD_HEADER:
+        raise TrimError(f"{path.name}: first line must be {RECORD_HEADER!r}")
+    rows = lines[1:]
+    if len(rows) != count:
+        raise TrimError(f"{path.name}: {len(rows)} rows for {count} samples")
+    table = {key: [] for key in ("load", "phase", "status", "count", "residual")}
+    for number, row in enumerate(rows):
+        fields = row.split()
+        if len(fields) != 7:
+            raise TrimError(f"{path.name} row {number}: {len(fields)} fields, expected 7")
+        try:
+            index, load, phase, status, measured = (int(field) for field in fields[:5])
+        except ValueError:
+            raise TrimError(f"{path.name} row {number}: {row!r} is garbled") from None
+        real = _finite(fields[5], f"{path.name} row {number}")
+        imag = _finite(fields[6], f"{path.name} row {number}")
+        if index != number:
+            raise TrimError(f"{path.name} row {number} has index {index}")
+        if not (0 <= load < 2 * SIGN and 0 <= phase < 2 * SIGN):
+            raise TrimError(f"{path.name} row {number}: codes {load}, {phase} out of range")
+        if not 0 <= status < len(STATUS_NAMES):
+            raise TrimError(f"{path.name} row {number}: status {status} unknown")
+        if not 1 <= measured <= MAX_MEASUREMENTS:
+            raise TrimError(f"{path.name} row {number}: {measured} measurements")
+        for key, value in (("load", load), ("phase", phase), ("status", status), ("count", measured),
+                           ("residual", complex(real, imag))):
+            table[key].append(value)
+    return {key: np.array(values) for key, values in table.items()}
