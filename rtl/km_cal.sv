@@ -264,7 +264,7 @@ module km_cal #(
 
   logic [31:0]           best_mag;
   logic signed [6:0]     best1, best2;
-  logic [2:0]            best_j;
+  logic [3:0]            best_j;
 
   logic [5:0]            reduce_count;
   logic                  reduce_last, hex_negative;
@@ -274,8 +274,8 @@ module km_cal #(
   logic                  round_negative, round_second;
 
   logic signed [6:0]     centre1, centre2;
-  logic [5:0]            skip;
-  logic [2:0]            hex_j;
+  logic [9:0]            skip;
+  logic [3:0]            hex_j;
 
   // Reading decisions
   logic [31:0] read_mag;
@@ -322,34 +322,53 @@ module km_cal #(
   assign sum_1 = hex_negative ? (b1_1 + b2_1) : (b2_1 - b1_1);
   assign sum_2 = hex_negative ? (b1_2 + b2_2) : (b2_2 - b1_2);
 
+  // Neighbours 6 to 9 are unit steps of each knob. They are tried only at a full-scale
+  // code, where the hexagon's steps that leave the range may include no step along the edge.
   always_comb
     case (hex_j)
-      3'd0:    begin step_1 = b1_1; step_2 = b1_2; end
-      3'd1:    begin step_1 = hex_negative ? sum_1 : b2_1;  step_2 = hex_negative ? sum_2 : b2_2; end
-      3'd2:    begin step_1 = hex_negative ? b2_1 : sum_1;  step_2 = hex_negative ? b2_2 : sum_2; end
-      3'd3:    begin step_1 = -b1_1; step_2 = -b1_2; end
-      3'd4:    begin step_1 = hex_negative ? -sum_1 : -b2_1; step_2 = hex_negative ? -sum_2 : -b2_2; end
-      default: begin step_1 = hex_negative ? -b2_1 : -sum_1; step_2 = hex_negative ? -b2_2 : -sum_2; end
+      4'd0:    begin step_1 = b1_1; step_2 = b1_2; end
+      4'd1:    begin step_1 = hex_negative ? sum_1 : b2_1;  step_2 = hex_negative ? sum_2 : b2_2; end
+      4'd2:    begin step_1 = hex_negative ? b2_1 : sum_1;  step_2 = hex_negative ? b2_2 : sum_2; end
+      4'd3:    begin step_1 = -b1_1; step_2 = -b1_2; end
+      4'd4:    begin step_1 = hex_negative ? -sum_1 : -b2_1; step_2 = hex_negative ? -sum_2 : -b2_2; end
+      4'd5:    begin step_1 = hex_negative ? -b2_1 : -sum_1; step_2 = hex_negative ? -b2_2 : -sum_2; end
+      4'd6:    begin step_1 = 11'sd1;  step_2 = 11'sd0; end
+      4'd7:    begin step_1 = -11'sd1; step_2 = 11'sd0; end
+      4'd8:    begin step_1 = 11'sd0;  step_2 = 11'sd1; end
+      default: begin step_1 = 11'sd0;  step_2 = -11'sd1; end
     endcase
+
+  // A unit step that is one of the hexagon's was measured in the same round.
+  function automatic logic same_step(input logic signed [10:0] x1, input logic signed [10:0] x2,
+                                     input logic signed [10:0] y1, input logic signed [10:0] y2);
+    return (x1 == y1 && x2 == y2) || (x1 == -y1 && x2 == -y2);
+  endfunction
+
+  logic on_edge, unit_step_new;
+  assign on_edge = (centre1 == 7'sd63) || (centre1 == -7'sd63) || (centre2 == 7'sd63) || (centre2 == -7'sd63);
+  assign unit_step_new = !same_step(step_1, step_2, 11'(b1_1), 11'(b1_2)) &&
+                         !same_step(step_1, step_2, 11'(b2_1), 11'(b2_2)) &&
+                         !same_step(step_1, step_2, sum_1, sum_2);
 
   logic signed [11:0] candidate1, candidate2;
   logic               candidate_ok;
-  logic [5:0]         hex_valid;
+  logic [9:0]         hex_valid;
   assign candidate1   = centre1 + step_1;
   assign candidate2   = centre2 + step_2;
   assign candidate_ok = (candidate1 >= -12'sd63) && (candidate1 <= 12'sd63) &&
                         (candidate2 >= -12'sd63) && (candidate2 <= 12'sd63);
-  assign hex_valid    = one_knob ? 6'b001001 : 6'b111111;
+  assign hex_valid    = one_knob ? 10'b0000001001 : {{4{on_edge && unit_step_new}}, 6'b111111};
 
   // After a move along neighbour m the neighbours m+2 to m+4 were measured in the last round.
-  function automatic logic [5:0] measured_after(input logic [2:0] m);
+  function automatic logic [9:0] measured_after(input logic [3:0] m);
     case (m)
-      3'd0:    return 6'b011100;
-      3'd1:    return 6'b111000;
-      3'd2:    return 6'b110001;
-      3'd3:    return 6'b100011;
-      3'd4:    return 6'b000111;
-      default: return 6'b001110;
+      4'd0:    return 10'b0000011100;
+      4'd1:    return 10'b0000111000;
+      4'd2:    return 10'b0000110001;
+      4'd3:    return 10'b0000100011;
+      4'd4:    return 10'b0000000111;
+      4'd5:    return 10'b0000001110;
+      default: return 10'b0000000000;
     endcase
   endfunction
 
@@ -685,7 +704,7 @@ module km_cal #(
             end
 
             default: begin
-              hex_j <= hex_j + 3'd1;
+              hex_j <= hex_j + 4'd1;
               state <= S_LOCAL;
             end
           endcase
@@ -845,7 +864,7 @@ module km_cal #(
 
         // One round of neighbours; move to the best one and go again while it improves
         S_LOCAL:
-          if (hex_j == 3'd6) begin
+          if (hex_j == 4'd10) begin
             if (best1 != centre1 || best2 != centre2) begin
               skip <= measured_after(best_j);
               centre1 <= best1;
@@ -863,7 +882,7 @@ module km_cal #(
               state <= S_LAUNCH;
             end
           end else begin
-            hex_j <= hex_j + 3'd1;
+            hex_j <= hex_j + 4'd1;
           end
 
         S_FINISH: begin

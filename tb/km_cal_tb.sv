@@ -38,6 +38,8 @@ module km_cal_tb;
   real    lsb, noise_sigma, sigma_now;
   integer seed, noise_seed, latency_seed, base_latency;
   integer failures = 0;
+  integer trace_row = -1;
+  logic   tracing = 1'b0;
 
   // Trim model
 
@@ -129,6 +131,9 @@ module km_cal_tb;
         noise_im = sigma_now * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
         reading_i = quantise(part_re(trim_load, trim_phase) + noise_re);
         reading_q = quantise(part_im(trim_load, trim_phase) + noise_im);
+        if (tracing)
+          $display("trace %0d: load %0d phase %0d reading %0d %0d", meas_number, value_of(trim_load),
+                   value_of(trim_phase), reading_i, reading_q);
         if (meas_number <= 3) begin
           lever_i[meas_number] = reading_i;
           lever_q[meas_number] = reading_q;
@@ -410,7 +415,9 @@ module km_cal_tb;
     for (int row = 0; row < rows; row++) begin
       if (!read_row(path, row)) break;
       sample_failures = 0;
+      tracing = (row == trace_row);
       search(0, 0, SEARCH_CLOCKS, finished);
+      tracing = 1'b0;
       check_search($sformatf("%0s sample %0d", section, row), sigma != 0.0, finished);
       if (sample_failures != 0) failed = failed + 1;
       total_measurements = total_measurements + meas_number;
@@ -589,6 +596,7 @@ module km_cal_tb;
     if (!$value$plusargs("noise=%f", noise_sigma)) noise_sigma = 0.0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("latency=%d", base_latency)) base_latency = 3;
+    if (!$value$plusargs("trace=%d", trace_row)) trace_row = -1;
     noise_seed = seed;
     latency_seed = seed + 7919;
     sigma_now = 0.0;
