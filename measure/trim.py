@@ -30,8 +30,13 @@ LEG_STREAM = 1
 READING_LIMIT = 2**15 - 1
 
 STATUS_NAMES = ("ok", "range", "no-leverage", "timeout")
-KINDS = {"sample": 0, "plain": 0, "timeout": 1, "start_held": 2, "start_busy": 3, "reset_mid": 4}
+KINDS = {"sample": 0, "timeout": 1, "start_held": 2, "start_busy": 3, "reset_mid": 4}
 MAX_MEASUREMENTS = 24
+
+# The receiver's detector: one LSB of a reading, and its noise on each part
+DETECTOR_LSB_V = 10e-9
+DETECTOR_NOISE_V = 50e-9
+TRIMMED_FILE = "trimmed.txt"
 
 
 class TrimError(ValueError):
@@ -271,6 +276,89 @@ def optimum(samples, index, lsb, knob=None):
     return int(load), int(phase), float(squared[first, second])
 
 
+# Named cases
+
+def _one(samples, index, m0=None, l2=None):
+    """Sample index of samples, with its IM2 at code zero or its knob-2 leverage replaced."""
+    pick = slice(index, index + 1)
+    return Samples(m0=np.array([samples.m0[index] if m0 is None else m0]), l1=samples.l1[pick],
+                   l2=np.array([samples.l2[index] if l2 is None else l2]),
+                   load_weights=samples.load_weights[pick], phase_weights=samples.phase_weights[pick],
+                   draws={key: value[pick] for key, value in samples.draws.items()},
+                   im2=samples.im2[pick])
+
+
+def _join(parts):
+    return Samples(m0=np.concatenate([part.m0 for part in parts]),
+                   l1=np.concatenate([part.l1 for part in parts]),
+                   l2=np.concatenate([part.l2 for part in parts]),
+                   load_weights=np.concatenate([part.load_weights for part in parts]),
+                   phase_weights=np.concatenate([part.phase_weights for part in parts]),
+                   draws={key: np.concatenate([part.draws[key] for part in parts]) for key in parts[0].draws},
+                   im2=np.concatenate([part.im2 for part in parts]))
+
+
+def _status(load, phase):
+    return "range" if FULL_SCALE in (abs(int(value_of(load))), abs(int(value_of(phase)))) else "ok"
+
+
+def named_cases(record, seed, lsb=DETECTOR_LSB_V):
+    """The bench's named cases, each with its expected codes (as signed values) and status.
+
+    All are built on one drawn sample whose knobs lie between 60 and 120 degrees apart and
+    whose optimum lies inside the range. The IM2 at code zero is replaced to reach the range
+    exactly, to go beyond it on one knob and on both, or to vanish, and knob 2's leverage is
+    made parallel to knob 1's for the no-leverage cases.
+    """
+    pool = draw_samples(record, 200, seed)
+    base = None
+    for index in range(len(pool)):
+        sine = abs(np.sin(np.angle(pool.l2[index] / pool.l1[index])))
+        if sine < math.sin(math.radians(60)):
+            continue
+        load, phase, _ = optimum(pool, index, lsb)
+        if 8 <= abs(value_of(load)) < FULL_SCALE - 8 and 8 <= abs(value_of(phase)) < FULL_SCALE - 8:
+            base = index
+            break
+    if base is None:
+        raise TrimError(f"no sample of seed {seed} suits the named cases")
+
+    weights1 = pool.load_weights[base]
+    weights2 = pool.phase_weights[base]
+    l1, l2 = pool.l1[base], pool.l2[base]
+
+    def shift1(value):
+        return load_shift(code_of(value), weights1)
+
+    def shift2(value):
+        return phase_shift(code_of(value), weights2)
+
+    # knob 2's leverage along knob 1's, scaled to a given strength at half scale
+    along = l1 * abs(shift1(32)) / abs(shift2(32))
+    parts, cases = [], []
+
+    def add(name, kind, sample, knob=None, status=None, codes=True):
+        load, phase, _ = optimum(sample, 0, lsb, knob)
+        parts.append(sample)
+        if not codes:
+            cases.append(Case(name, kind, status))
+            return
+        cases.append(Case(name, kind, status or _status(load, phase), int(value_of(load)), int(value_of(phase))))
+
+    add("zero_im2", "sample", _one(pool, base, m0=0j))
+    add("inside", "sample", _one(pool, base))
+    add("at_range", "sample", _one(pool, base, m0=-(l1 * shift1(FULL_SCALE) + l2 * shift2(-20))))
+    add("beyond_load", "sample", _one(pool, base, m0=-(1.5 * l1 * shift1(FULL_SCALE) + l2 * shift2(-20))))
+    add("beyond_both", "sample", _one(pool, base, m0=-2 * (l1 * shift1(-FULL_SCALE) + l2 * shift2(FULL_SCALE))))
+    add("collinear_phase", "sample", _one(pool, base, l2=1.5 * along), knob=2, status="no-leverage")
+    add("collinear_load", "sample", _one(pool, base, l2=-0.5 * along), knob=1, status="no-leverage")
+    add("timeout", "timeout", _one(pool, base), status="timeout", codes=False)
+    add("start_held", "start_held", _one(pool, base))
+    add("start_busy", "start_busy", _one(pool, base))
+    add("reset_mid", "reset_mid", _one(pool, base), codes=False)
+    return _join(parts), cases
+
+
 # Harness input and output
 
 def write_harness_input(path, samples, cases=None):
@@ -355,6 +443,39 @@ def run_harness(folder, *, lsb, noise, seed, clean=None, noisy=None, cases=None,
     if done.returncode != 0:
         raise TrimError(f"harness exited {done.returncode}:\n{output[-4000:]}")
     return output
+
+
+def trimmed(record, samples, folder, seed, *, lsb=DETECTOR_LSB_V, noise=DETECTOR_NOISE_V):
+    """Trim every sample with km_cal itself, in one Icarus run without the optimum.
+
+    record is a trim record (read_record); samples is a Samples set or a count, in which case
+    the samples are drawn from the record at seed as iip2_yield draws its own. The detector
+    reads each phasor with noise of the given sigma on each part (seeded by seed) and
+    quantises it to lsb volts. The run works in folder and leaves its table there in
+    TRIMMED_FILE, which read_record_output reads with each sample's status and measurement
+    count.
+
+    Returns (codes, residuals): codes is an integer array of shape (N, 2) holding each
+    sample's load and phase codes as km_cal drives them (sign-magnitude, bit 6 the sign), and
+    residuals is the noise-free IM2 phasor (V at the IF, for the record's tones) at those codes.
+    trimmed_iip2(record, samples, codes[:, 0], residuals) turns them into IIP2. A run with any
+    failed sample (no done, a timeout, more than MAX_MEASUREMENTS readings) raises TrimError.
+    """
+    if isinstance(samples, (int, np.integer)) and not isinstance(samples, bool):
+        samples = draw_samples(record, int(samples), seed)
+    if not isinstance(samples, Samples):
+        raise TrimError(f"samples must be a Samples set or a count, got {type(samples).__name__}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    inputs = folder / "trim_samples.txt"
+    table = folder / TRIMMED_FILE
+    write_harness_input(inputs, samples)
+    output = run_harness(folder, lsb=lsb, noise=noise, seed=seed, samples=inputs, record=table)
+    check = parse_check(output, {"record": len(samples)})
+    if check.failures:
+        raise TrimError(f"{check.failures} samples failed in km_cal:\n" + "\n".join(check.lines[:20]))
+    found = read_record_output(table, len(samples))
+    return np.stack([found["load"], found["phase"]], axis=1), found["residual"]
 
 
 CHECK_LINE = re.compile(r"(section (clean|noisy|cases|record): (\d+) samples, (\d+) failed\b[^=]*"

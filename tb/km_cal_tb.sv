@@ -419,6 +419,14 @@ module km_cal_tb;
       search(0, 0, SEARCH_CLOCKS, finished);
       tracing = 1'b0;
       check_search($sformatf("%0s sample %0d", section, row), sigma != 0.0, finished);
+
+      // The optimum handed in with a noise-free sample must be the bench's own.
+      if (finished && sigma == 0.0 && expected_load >= 0 && expected_phase >= 0 &&
+          reading_squared(expected_load[6:0], expected_phase[6:0]) != best_2d)
+        fail($sformatf("%0s sample %0d", section, row),
+             $sformatf("the given optimum at load %0d phase %0d reads %0d, the bench's optimum %0d",
+                       value_of(expected_load[6:0]), value_of(expected_phase[6:0]),
+                       reading_squared(expected_load[6:0], expected_phase[6:0]), best_2d));
       if (sample_failures != 0) failed = failed + 1;
       total_measurements = total_measurements + meas_number;
       if (meas_number > most) most = meas_number;
