@@ -478,8 +478,22 @@ def trimmed(record, samples, folder, seed, *, lsb=DETECTOR_LSB_V, noise=DETECTOR
     return np.stack([found["load"], found["phase"]], axis=1), found["residual"]
 
 
-CHECK_LINE = re.compile(r"(section (clean|noisy|cases|record): (\d+) samples, (\d+) failed\b[^=]*"
-                        r"|case (\w+): (pass|failed)\b[^=]*|FAIL [^=]*|failures = (\d+))")
+SECTION_LINE = re.compile(r"section (clean|noisy|cases|record): (\d+) samples, (\d+) failed"
+                          r"(?:, (\d+\.\d+) mean and (\d+) most measurements(?:, (\d+) no-leverage, (\d+) range)?)?")
+CASE_LINE = re.compile(r"case (\w+): (pass|failed), load (-?\d+) phase (-?\d+), status (ok|range|no-leverage|timeout), "
+                       r"(\d+) measurements")
+FAIL_LINE = re.compile(r"FAIL [^=]*")
+TOTAL_LINE = re.compile(r"failures = (\d+)")
+
+
+@dataclass(frozen=True)
+class Section:
+    samples: int
+    failed: int
+    mean: float = None
+    most: int = None
+    no_leverage: int = None
+    at_range: int = None
 
 
 @dataclass(frozen=True)
@@ -493,34 +507,38 @@ class CheckOutput:
 def parse_check(output, sections, cases=()):
     """Read the harness's check output: every line must parse, each asked section must report
     its full sample count, each named case its line, and the failure count must match the
-    FAIL lines."""
+    FAIL lines. sections maps each section's name to its sample count; the result's sections
+    map it to a Section and its cases map each case's name to whether it passed."""
     lines = [line.strip() for line in output.splitlines() if line.strip()]
     found_sections, found_cases, fails, totals = {}, {}, 0, []
     for line in lines:
-        match = CHECK_LINE.fullmatch(line)
-        if not match:
-            raise TrimError(f"unparsed harness line: {line!r}")
-        if match.group(2):
-            if match.group(2) in found_sections:
-                raise TrimError(f"section {match.group(2)} reported twice")
-            found_sections[match.group(2)] = (int(match.group(3)), int(match.group(4)))
-        elif match.group(5):
-            if match.group(5) in found_cases:
-                raise TrimError(f"case {match.group(5)} reported twice")
-            found_cases[match.group(5)] = match.group(6) == "pass"
-        elif line.startswith("FAIL "):
+        if match := SECTION_LINE.fullmatch(line):
+            name = match.group(1)
+            if name in found_sections:
+                raise TrimError(f"section {name} reported twice")
+            numbers = match.groups()[1:]
+            found_sections[name] = Section(
+                int(numbers[0]), int(numbers[1]),
+                *(None if value is None else (float(value) if "." in value else int(value)) for value in numbers[2:]))
+        elif match := CASE_LINE.fullmatch(line):
+            if match.group(1) in found_cases:
+                raise TrimError(f"case {match.group(1)} reported twice")
+            found_cases[match.group(1)] = match.group(2) == "pass"
+        elif FAIL_LINE.fullmatch(line):
             fails += 1
+        elif match := TOTAL_LINE.fullmatch(line):
+            totals.append(int(match.group(1)))
         else:
-            totals.append(int(match.group(7)))
+            raise TrimError(f"unparsed harness line: {line!r}")
     if len(totals) != 1:
         raise TrimError(f"expected one 'failures = N' line, found {len(totals)}")
-    if not lines[-1].startswith("failures = "):
+    if not TOTAL_LINE.fullmatch(lines[-1]):
         raise TrimError("the harness did not end on its failure count")
     for name, count in sections.items():
         if name not in found_sections:
             raise TrimError(f"the harness reported no {name} section")
-        if found_sections[name][0] != count:
-            raise TrimError(f"section {name} ran {found_sections[name][0]} of {count} samples")
+        if found_sections[name].samples != count:
+            raise TrimError(f"section {name} ran {found_sections[name].samples} of {count} samples")
     extra = set(found_sections) - set(sections)
     if extra:
         raise TrimError(f"unexpected sections {sorted(extra)}")
