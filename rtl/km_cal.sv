@@ -69,11 +69,11 @@ module km_cal #(
   // Product engine: one 20 x 20 multiplier, each operation a0 * b0 +- a1 * b1
   typedef enum logic [4:0] {
     OP_MAG, OP_C1, OP_C2, OP_D1, OP_D2, OP_DET, OP_P, OP_Q,
-    OP_V11, OP_V22, OP_V12, OP_VDET, OP_TEST, OP_N1, OP_N2, OP_JX, OP_JY
+    OP_V11, OP_V22, OP_V12, OP_VDET, OP_TEST, OP_N1, OP_N2, OP_JX, OP_JY, OP_WALK
   } op_t;
 
   typedef enum logic [2:0] {
-    JOB_READ, JOB_LEVER, JOB_NORM, JOB_REDUCE, JOB_BABAI, JOB_JUMP
+    JOB_READ, JOB_LEVER, JOB_NORM, JOB_REDUCE, JOB_BABAI, JOB_JUMP, JOB_WALK
   } job_t;
 
   job_t        job;
@@ -99,6 +99,10 @@ module km_cal #(
   logic signed [17:0] v1_i, v1_q, v2_i, v2_q;
   logic signed [9:0]  b1_1, b1_2, b2_1, b2_2;
   logic signed [6:0]  k1, k2;
+  logic signed [25:0] trial_i, trial_q;
+  logic signed [19:0] trial_low_i, trial_low_q;
+  assign trial_low_i = trial_i[19:0];
+  assign trial_low_q = trial_q[19:0];
 
   always_comb begin
     case (job)
@@ -107,6 +111,7 @@ module km_cal #(
       JOB_NORM:   job_last = 3'd3;
       JOB_REDUCE: job_last = 3'd2;
       JOB_BABAI:  job_last = 3'd2;
+      JOB_WALK:   job_last = 3'd0;
       default:    job_last = 3'd1;
     endcase
 
@@ -140,6 +145,7 @@ module km_cal #(
                     3'd1: op = OP_N2;
                     default: op = OP_VDET;
                   endcase
+      JOB_WALK:   op = OP_WALK;
       default:    if (job_index == 3'd0) op = OP_JX;
                   else op = OP_JY;
     endcase
@@ -180,6 +186,7 @@ module km_cal #(
       OP_N1:   begin mul_a = second ? best_i : best_q; mul_b = second ? v2_q : v2_i; subtract = 1'b1; end
       OP_N2:   begin mul_a = second ? v1_i : v1_q;     mul_b = second ? best_q : best_i; subtract = 1'b1; end
       OP_JX:   begin mul_a = second ? k2 : k1;         mul_b = second ? b2_1 : b1_1; end
+      OP_WALK: begin mul_a = second ? trial_low_q : trial_low_i; mul_b = mul_a; end
       default: begin mul_a = second ? k2 : k1;         mul_b = second ? b2_2 : b1_2; end
     endcase
   end
@@ -236,14 +243,14 @@ module km_cal #(
     end
 
   // Search sequencer
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     S_IDLE, S_LAUNCH, S_WAIT, S_READ, S_STEP, S_LEVER, S_SHIFT, S_NORM, S_SIGNS,
-    S_REDUCE, S_BABAI, S_ROUND, S_JUMP, S_LOCAL, S_FINISH
+    S_REDUCE, S_BABAI, S_ROUND, S_JUMP, S_LOCAL, S_WALK, S_WALK_EVAL, S_MEASURE_WALK, S_FINISH
   } state_t;
 
   // What the reading in flight is for
   typedef enum logic [3:0] {
-    PH_ZERO, PH_LEVER1, PH_LEVER2, PH_CORNER, PH_SAR2, PH_SAR1, PH_RESULT, PH_JUMP, PH_LOCAL
+    PH_ZERO, PH_LEVER1, PH_LEVER2, PH_CORNER, PH_SAR2, PH_SAR1, PH_RESULT, PH_JUMP, PH_LOCAL, PH_WALK
   } phase_t;
 
   state_t state;
@@ -276,6 +283,14 @@ module km_cal #(
   logic signed [6:0]     centre1, centre2;
   logic [9:0]            skip;
   logic [3:0]            hex_j;
+
+  logic                  walked, walk_knob2, walk_second, walk_moved;
+  logic [1:0]            walk_step;
+  logic [6:0]            walk_k;
+  logic signed [7:0]     walk_j, trial_j;
+  logic signed [25:0]    point_i, point_q;
+  logic [41:0]           line_mag, walk_mag;
+  logic signed [6:0]     walk1, walk2;
 
   // Reading decisions
   logic [31:0] read_mag;
@@ -427,6 +442,39 @@ module km_cal #(
                    (jump1 >= -12'sd63) && (jump1 <= 12'sd63) && (jump2 >= -12'sd63) && (jump2 <= 12'sd63) &&
                    ((res0 != '0) || (res1 != '0));
 
+  // Edge walk. With a code at full scale the clamped optimum can lie several codes inside
+  // the edge, off every neighbour of the edge point, when the knobs are nearly parallel.
+  // The clamped knob then steps inward line by line, the free knob's best step on each line
+  // is found on the leverage vectors' prediction (in 1/32 LSB), and the best predicted
+  // point is measured.
+  localparam logic [1:0] WALK_CENTRE = 2'd0;
+  localparam logic [1:0] WALK_UP     = 2'd1;
+  localparam logic [1:0] WALK_DOWN   = 2'd2;
+  localparam logic signed [25:0] WALK_LIMIT = 26'sd524287;
+
+  logic signed [17:0] clamp_i, clamp_q, free_i, free_q;
+  logic signed [6:0]  walk_clamped, walk_free;
+  logic signed [7:0]  walk_trial_free, walk_inward;
+  logic               trial_ok, trial_better, walk_last_line, walk_worth;
+  logic [41:0]        walk_value, scaled_best;
+
+  assign walk_clamped = walk_knob2 ? best2 : best1;
+  assign walk_free    = walk_knob2 ? best1 : best2;
+  assign clamp_i = walk_knob2 ? (best2[6] ? 18'(l2_i) : -18'(l2_i)) : (best1[6] ? 18'(l1_i) : -18'(l1_i));
+  assign clamp_q = walk_knob2 ? (best2[6] ? 18'(l2_q) : -18'(l2_q)) : (best1[6] ? 18'(l1_q) : -18'(l1_q));
+  assign free_i  = walk_knob2 ? 18'(l1_i) : 18'(l2_i);
+  assign free_q  = walk_knob2 ? 18'(l1_q) : 18'(l2_q);
+  assign walk_trial_free = 8'(walk_free) + trial_j;
+  assign walk_inward = walk_clamped[6] ? 8'(walk_clamped) + 8'(walk_k) : 8'(walk_clamped) - 8'(walk_k);
+  assign trial_ok = (walk_trial_free >= -8'sd63) && (walk_trial_free <= 8'sd63) &&
+                    (trial_i <= WALK_LIMIT) && (trial_i >= -WALK_LIMIT) &&
+                    (trial_q <= WALK_LIMIT) && (trial_q >= -WALK_LIMIT);
+  assign walk_value     = res0;
+  assign trial_better   = trial_ok && (walk_value < line_mag);
+  assign walk_last_line = (walk_k == 7'd126);
+  assign scaled_best    = {best_mag, 10'd0} + {1'b0, best_mag, 9'd0};
+  assign walk_worth     = (walk_mag < scaled_best) && (walk1 != best1 || walk2 != best2);
+
   // Start on a rising edge only
   logic start_edge;
   assign start_edge = start && !start_seen;
@@ -499,6 +547,22 @@ module km_cal #(
       centre2 <= '0;
       skip <= '0;
       hex_j <= '0;
+      walked <= 1'b0;
+      walk_knob2 <= 1'b0;
+      walk_second <= 1'b0;
+      walk_moved <= 1'b0;
+      walk_step <= WALK_CENTRE;
+      walk_k <= '0;
+      walk_j <= '0;
+      trial_j <= '0;
+      trial_i <= '0;
+      trial_q <= '0;
+      point_i <= '0;
+      point_q <= '0;
+      line_mag <= '0;
+      walk_mag <= '0;
+      walk1 <= '0;
+      walk2 <= '0;
     end else begin
       start_seen <= start;
       job_start <= 1'b0;
@@ -511,6 +575,7 @@ module km_cal #(
             saved_load <= trim_load;
             saved_phase <= trim_phase;
             timed_out <= 1'b0;
+            walked <= 1'b0;
             count <= '0;
             code1 <= '0;
             code2 <= '0;
@@ -703,6 +768,19 @@ module km_cal #(
               state <= S_LOCAL;
             end
 
+            // The walk's point was better: search its neighbours, else end
+            PH_WALK:
+              if (best1 != centre1 || best2 != centre2) begin
+                centre1 <= best1;
+                centre2 <= best2;
+                skip <= '0;
+                hex_j <= '0;
+                phase <= PH_LOCAL;
+                state <= S_LOCAL;
+              end else begin
+                state <= S_FINISH;
+              end
+
             default: begin
               hex_j <= hex_j + 4'd1;
               state <= S_LOCAL;
@@ -870,6 +948,13 @@ module km_cal #(
               centre1 <= best1;
               centre2 <= best2;
               hex_j <= '0;
+            end else if (!walked && !one_knob && on_edge) begin
+              walked <= 1'b1;
+              walk_mag <= '1;
+              walk_knob2 <= (centre2 == 7'sd63) || (centre2 == -7'sd63);
+              walk_second <= ((centre2 == 7'sd63) || (centre2 == -7'sd63)) &&
+                             ((centre1 == 7'sd63) || (centre1 == -7'sd63));
+              state <= S_WALK;
             end else begin
               state <= S_FINISH;
             end
@@ -883,6 +968,113 @@ module km_cal #(
             end
           end else begin
             hex_j <= hex_j + 4'd1;
+          end
+
+        // First line of a walk, one code inside the edge, at the free knob's code
+        S_WALK: begin
+          walk_k <= 7'd1;
+          walk_j <= '0;
+          trial_j <= '0;
+          trial_i <= {{5{best_i[15]}}, best_i, 5'd0} + 26'(clamp_i);
+          trial_q <= {{5{best_q[15]}}, best_q, 5'd0} + 26'(clamp_q);
+          walk_step <= WALK_CENTRE;
+          walk_moved <= 1'b0;
+          job_next <= JOB_WALK;
+          job_start <= 1'b1;
+          state <= S_WALK_EVAL;
+        end
+
+        // On each line the free knob walks up while it improves, else down; a line's best is
+        // kept when it beats every earlier line's.
+        S_WALK_EVAL:
+          if (job_done) begin
+            job_next <= JOB_WALK;
+            case (walk_step)
+              WALK_CENTRE: begin
+                line_mag <= trial_ok ? walk_value : '1;
+                point_i <= trial_i;
+                point_q <= trial_q;
+                trial_i <= trial_i + 26'(free_i);
+                trial_q <= trial_q + 26'(free_q);
+                trial_j <= walk_j + 8'sd1;
+                walk_step <= WALK_UP;
+                job_start <= 1'b1;
+              end
+
+              WALK_UP:
+                if (trial_better) begin
+                  line_mag <= walk_value;
+                  walk_j <= trial_j;
+                  walk_moved <= 1'b1;
+                  point_i <= trial_i;
+                  point_q <= trial_q;
+                  trial_i <= trial_i + 26'(free_i);
+                  trial_q <= trial_q + 26'(free_q);
+                  trial_j <= trial_j + 8'sd1;
+                  job_start <= 1'b1;
+                end else if (!walk_moved) begin
+                  trial_i <= point_i - 26'(free_i);
+                  trial_q <= point_q - 26'(free_q);
+                  trial_j <= walk_j - 8'sd1;
+                  walk_step <= WALK_DOWN;
+                  job_start <= 1'b1;
+                end else begin
+                  walk_step <= 2'd3;
+                end
+
+              WALK_DOWN:
+                if (trial_better) begin
+                  line_mag <= walk_value;
+                  walk_j <= trial_j;
+                  point_i <= trial_i;
+                  point_q <= trial_q;
+                  trial_i <= trial_i - 26'(free_i);
+                  trial_q <= trial_q - 26'(free_q);
+                  trial_j <= trial_j - 8'sd1;
+                  job_start <= 1'b1;
+                end else begin
+                  walk_step <= 2'd3;
+                end
+
+              default: ;
+            endcase
+          end else if (walk_step == 2'd3 && !job_active && !job_start) begin
+            if (line_mag < walk_mag) begin
+              walk_mag <= line_mag;
+              if (walk_knob2) begin
+                walk1 <= (walk_free + walk_j[6:0]);
+                walk2 <= walk_inward[6:0];
+              end else begin
+                walk1 <= walk_inward[6:0];
+                walk2 <= (walk_free + walk_j[6:0]);
+              end
+            end
+            if (!walk_last_line) begin
+              walk_k <= walk_k + 7'd1;
+              trial_i <= point_i + 26'(clamp_i);
+              trial_q <= point_q + 26'(clamp_q);
+              trial_j <= walk_j;
+              walk_step <= WALK_CENTRE;
+              walk_moved <= 1'b0;
+              job_next <= JOB_WALK;
+              job_start <= 1'b1;
+            end else if (walk_second) begin
+              walk_second <= 1'b0;
+              walk_knob2 <= 1'b0;
+              state <= S_WALK;
+            end else begin
+              state <= S_MEASURE_WALK;
+            end
+          end
+
+        S_MEASURE_WALK:
+          if (walk_worth && count != MEASUREMENT_BUDGET) begin
+            code1 <= walk1;
+            code2 <= walk2;
+            phase <= PH_WALK;
+            state <= S_LAUNCH;
+          end else begin
+            state <= S_FINISH;
           end
 
         S_FINISH: begin
