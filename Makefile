@@ -15,7 +15,7 @@ PICTURES := $(DRAWN:%=doc/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check test model-tb check clean
+.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check test model-tb cal-bench cal-reset cal-trimmed check clean
 
 all: netlists
 
@@ -108,6 +108,20 @@ model-tb:
 	vvp -n build/tb/km_mixer_tb.vvp +km_mixer_params=tests/cases/km_mixer_sample.params
 	iverilog -g2012 -I tests/cases -o build/tb/km_mixer_reset_tb.vvp model/km_mixer.sv tb/km_mixer_reset_tb.sv
 	vvp -n build/tb/km_mixer_reset_tb.vvp +km_mixer_params=tests/cases/km_mixer_matched.params
+
+# km_cal's self-checking bench and reset test in Icarus, as signoff runs them
+cal-bench:
+	signoff sim signoff/kokanee_cal.toml cal_bench
+
+cal-reset:
+	signoff sim signoff/kokanee_cal.toml cal_reset
+
+# The first-estimate record's model samples trimmed by km_cal, untrimmed and trimmed 5th percentile
+TRIM_RECORD ?= model/trim_ss_cold.txt
+TRIM_SEED ?= 1
+
+cal-trimmed:
+	$(PYTHON) benches/cal_trimmed.py --record $(TRIM_RECORD) --samples 2000 --seed $(TRIM_SEED)
 
 # Known answer of the offset model at every corner, recorded in doc/offset_step.rst
 offset-step: netlists
