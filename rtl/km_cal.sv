@@ -2,8 +2,9 @@
 // at half scale, which gives both knobs' leverage vectors, then decide both codes by an
 // interleaved successive approximation on the signs of cross products with those vectors
 // (dot products with its own vector for a knob whose partner is clamped at full scale).
-// A jump in a reduced basis of the code lattice and a neighbour search on the squared
-// magnitude finish the search, and the best code pair measured is kept.
+// A jump in a reduced basis of the code lattice, a neighbour search on the squared magnitude
+// and, from a full-scale edge, a walk inward on the predicted phasor finish the search, and
+// the best code pair measured is kept.
 module km_cal #(
   parameter int unsigned TIMEOUT = 2**20
 ) (
