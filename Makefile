@@ -15,7 +15,7 @@ PICTURES := $(DRAWN:%=doc/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check test model-tb check clean
+.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check trim-leverage test model-tb check clean
 
 all: netlists
 
@@ -97,6 +97,11 @@ iip2-mc: netlists extract
 # The model's IIP2 against each seed of make iip2-mc, recorded in doc/model_check.rst
 model-check: netlists
 	$(PYTHON) benches/model_check.py --jobs $(JOBS)
+
+# IM2 leverage of the trim's knob candidates on the extracted core, recorded in doc/trim.rst.
+# Finished runs are kept in build/trim_leverage, so a second call resumes.
+trim-leverage: netlists extract
+	$(PYTHON) benches/trim_leverage.py --jobs $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -79,7 +79,8 @@ def transients(runs, lets, vectors, tran="tran 10p 230n 0 10p"):
     return lines
 
 
-def deck(folder, source, name, params=None, netlist="cells.spice", mixer=False, control=()):
+def deck(folder, source, name, params=None, netlist="cells.spice", mixer=False, control=(),
+         header="header.spice"):
     """Write FOLDER/NAME.sp from a deck in benches/ on signoff's header and cell netlist.
 
     The bench deck's own include of the mixer's top level is replaced by a copy in the run
@@ -89,7 +90,7 @@ def deck(folder, source, name, params=None, netlist="cells.spice", mixer=False, 
     lines = (ROOT / "benches" / source).read_text().splitlines()
     title, body = lines[0], lines[1:]
     body = [line for line in body if not re.match(r"(?i)\.include\s+\S*km_mixer\w*\.spice", line)]
-    head = [title, ".include header.spice", f".include {netlist}"]
+    head = [title, f".include {header}", f".include {netlist}"]
     if mixer:
         shutil.copy(ROOT / "spice" / "km_mixer.spice", folder / "km_mixer.spice")
         head.append(".include km_mixer.spice")

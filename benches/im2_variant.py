@@ -7,6 +7,9 @@ series with the gate of M1, in the LO buffer step7 (V) in series with the gate o
 rsteplo (ohm) in series with the op load, and in the bias block stepb2 (V) in series with the
 gate of MB2, which moves the PMOS reference and every current copied from it. The subcircuit
 names stay, so the mixer's top level and the block decks take the variant as they are.
+
+step4 (V) in series with the gate of M4 is added only when asked for, because even a source of
+zero volts moves the solver's time steps, and the existing runs keep their netlist.
 """
 
 import re
@@ -72,7 +75,7 @@ def _gate_step(lines, start, end, device, gate, source, parameter):
     return f"{source} {fields[2]} {gate} dc {{{parameter}}}"
 
 
-def stepped(text):
+def stepped(text, m4_step=False):
     """The steps described above, in km_quad, km_gm, km_lobuf and km_bias."""
     lines = text.splitlines()
     added = {}
@@ -80,6 +83,8 @@ def stepped(text):
     start, end = _blocks(lines, "km_quad")
     quad = [_gate_step(lines, start, end, "XM3", "gp", "vstep3", "step3"),
             _gate_step(lines, start, end, "XM6", "gp", "vstep6", "step6")]
+    if m4_step:
+        quad.append(_gate_step(lines, start, end, "XM4", "gn", "vstep4", "step4"))
     m3 = [index for index in range(start, end) if lines[index].split()[:1] == ["XM3"]][0]
     width = re.search(r"\bw=(\S+)", lines[m3])
     if not width:
@@ -130,7 +135,8 @@ def stepped(text):
         if index in added:
             out += ["* bench-only steps"] + added[index]
         out.append(line)
-    return DEFAULTS + "\n" + "\n".join(out) + "\n"
+    defaults = DEFAULTS + (" step4=0" if m4_step else "")
+    return defaults + "\n" + "\n".join(out) + "\n"
 
 
 def variant(text):
