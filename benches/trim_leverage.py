@@ -33,13 +33,10 @@ CORNERS = ["tt", "ss_cold", "ss_hot"]
 SLOW = ["ss_cold", "ss_hot"]
 SEEDS_PER_CORNER = 4
 
-# 20 mV a side per tone at the sources, about 38 mV per tone at the pins; the low level is the
-# Monte Carlo record's
+# 20 mV a side per tone at the sources, about 38 mV per tone at the pins
 TONE = 0.02
-LOW_TONE = 0.01
 SECOND_TONE = {"f5": 2.465e9, "f10": 2.470e9}
-FREQUENCY_WORDS = {"f5": "5 MHz", "f10": "10 MHz", "f5_low": "5 MHz, low tones"}
-LINEARITY_CORNER = "ss_cold"
+FREQUENCY_WORDS = {"f5": "5 MHz", "f10": "10 MHz"}
 
 # Knob 1 as a share g of the ifp load's conductance. The null leg (g = 1e-6) moves the IM2 by
 # a thousandth of a microvolt, so what it reads is the solver's floor.
@@ -79,46 +76,30 @@ FLOOR_RATIO = 5.0
 
 # plan
 
-def main_steps(with_knob1_pair=True):
-    steps = {"base": {}, "null": dict(NULL)}
-    steps |= KNOB1 if with_knob1_pair else {"leg5": KNOB1["leg5"]}
+def knob_steps(null=True, knob1_pair=True, halves=False):
+    steps = {"base": {}} | ({"null": dict(NULL)} if null else {})
+    steps |= KNOB1 if knob1_pair else {"leg5": KNOB1["leg5"]}
     steps |= {candidate.key: candidate.step() for candidate in CANDIDATES}
+    if halves:
+        steps |= {f"{candidate.key}_half": candidate.step(candidate.size / 2) for candidate in CANDIDATES}
     return steps
 
 
-def half_steps():
-    return {f"{candidate.key}_half": candidate.step(candidate.size / 2) for candidate in CANDIDATES}
-
-
-def low_steps(full):
-    if not full:
-        return {"base": {}}
-    return {"base": {}, "leg5": KNOB1["leg5"]} | {candidate.key: candidate.step() for candidate in CANDIDATES}
-
-
 def condition(name, steps, tone=TONE):
-    second = SECOND_TONE[name.removesuffix("_low")]
-    return {"name": name, "second": second, "tone": tone, "steps": steps}
+    return {"name": name, "second": SECOND_TONE[name], "tone": tone, "steps": steps}
 
 
 def build_plan(seeds):
-    """Every run by corner and sample. The seed nearest the percentile at each slow corner and
-    the matched mixer at the linearity corner carry the half steps and the low-tone steps."""
+    """Every run by corner and sample. The mismatch-free mixer carries the linearity steps and
+    the floor at both frequencies; each seed carries the floor at 5 MHz only."""
     runs = {}
     for corner in CORNERS:
-        checks = corner == LINEARITY_CORNER
-        runs[f"{corner}/matched"] = [
-            condition("f5", main_steps() | (half_steps() if checks else {})),
-            condition("f10", main_steps()),
-        ] + ([condition("f5_low", low_steps(True), LOW_TONE)] if checks else [])
+        runs[f"{corner}/matched"] = [condition("f5", knob_steps(halves=True)),
+                                     condition("f10", knob_steps(knob1_pair=False))]
     for corner, chosen in seeds.items():
-        for index, seed in enumerate(chosen):
-            nearest = index == 0
-            runs[f"{corner}/seed{seed}"] = [
-                condition("f5", main_steps(nearest) | (half_steps() if nearest else {})),
-                condition("f10", main_steps(nearest)),
-                condition("f5_low", low_steps(nearest), LOW_TONE),
-            ]
+        for seed in chosen:
+            runs[f"{corner}/seed{seed}"] = [condition("f5", knob_steps(knob1_pair=False)),
+                                            condition("f10", knob_steps(null=False, knob1_pair=False))]
     return {"tone": TONE, "seeds": seeds, "runs": runs}
 
 

@@ -36,6 +36,7 @@ cknob ifp 0 {cknob}
 .option method=gear reltol=1e-4
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 .endc

@@ -151,15 +151,20 @@ def test_draws_that_differ_are_listed():
     assert "not read back" in failures[0]
 
 
-def test_plan_puts_the_checks_on_the_nearest_seed():
+def test_plan_puts_the_linearity_steps_on_the_matched_runs():
     plan = trim.build_plan({"ss_cold": [14, 36], "ss_hot": [5, 6]})
-    nearest = {condition["name"]: condition for condition in plan["runs"]["ss_cold/seed14"]}
-    other = {condition["name"]: condition for condition in plan["runs"]["ss_cold/seed36"]}
-    assert "a_half" in nearest["f5"]["steps"] and "a_half" not in other["f5"]["steps"]
-    assert nearest["f5_low"]["tone"] == trim.LOW_TONE and other["f5_low"]["steps"] == {"base": {}}
-    assert nearest["f10"]["second"] == 2.470e9
-    assert "a_half" in plan["runs"]["ss_cold/matched"][0]["steps"]
-    assert "a_half" not in plan["runs"]["tt/matched"][0]["steps"]
+    assert set(plan["runs"]) == {"tt/matched", "ss_cold/matched", "ss_hot/matched", "ss_cold/seed14",
+                                 "ss_cold/seed36", "ss_hot/seed5", "ss_hot/seed6"}
+    for corner in trim.CORNERS:
+        low, high = plan["runs"][f"{corner}/matched"]
+        assert {"a_half", "d_half", "leg2", "leg5", "null"} <= set(low["steps"])
+        assert "null" in high["steps"] and "leg2" not in high["steps"]
+        assert (low["second"], high["second"]) == (2.465e9, 2.470e9)
+    low, high = plan["runs"]["ss_hot/seed6"]
+    assert set(low["steps"]) == {"base", "null", "leg5", "a", "b", "c", "d"}
+    assert set(high["steps"]) == {"base", "leg5", "a", "b", "c", "d"}
+    assert low["steps"]["b"] == {"step3": 0.02, "step4": 0.02}
+    assert low["steps"]["leg5"] == {"g": 0.05}
 
 
 RECORD = """Seeds at ss_cold, extracted
