@@ -168,6 +168,23 @@ def record_table(text, corner, netlist="extracted"):
     return lev.seed_phasors(header, rows)
 
 
+def record_matched(text, corner, netlist="extracted"):
+    """IM2 / A^2 of the record's mismatch-free run at a corner."""
+    heading = f"Seeds at {corner}, {netlist}"
+    match = re.search(rf"^{re.escape(heading)}\n-+\n(.*?)(?=^\S[^\n]*\n[-=]+\n|\Z)", text, re.M | re.S)
+    if not match:
+        raise LeverageError(f"the Monte Carlo record has no table '{heading}'")
+    header, *rows = list_table(match.group(1), heading)
+    found = [row for row in rows if row[:1] == ["matched"]]
+    if len(found) != 1:
+        raise LeverageError(f"'{heading}' holds {len(found)} matched rows")
+    try:
+        values = {name: float(found[0][header.index(name)]) for name in ("IIP2 (dBm)", "IM2 (deg)", "Gain (dB)")}
+    except ValueError as error:
+        raise LeverageError(f"'{heading}': the matched row is garbled ({error})") from None
+    return lev.record_phasor(values["IIP2 (dBm)"], values["Gain (dB)"], values["IM2 (deg)"])
+
+
 def record_commit(text):
     found = re.search(r"at commit\s+(\w+)", text)
     return found[1] if found else "unknown"
@@ -517,6 +534,7 @@ class Campaign:
     percentiles: dict
     record: dict
     record_commit: str
+    recorded: dict
     levers: dict
     bases: dict
     ranges: list
@@ -733,18 +751,16 @@ def write_doc(campaign):
     lines += write_table(["Corner", "Run", "Knob", "Magnitude ratio", "Turn (deg)"], rows)
     rows = []
     for (corner, label), own in sorted(campaign.bases.items()):
-        if "f5" in own and "f5_low" in own:
-            ratio, turn = lev.linearity(own["f5_low"], own["f5"])
-            rows.append([corner, label.replace("seed", "seed "), "base IM2 / A^2", f"{ratio:.3f}", f"{turn:+.1f}"])
-        low = campaign.levers.get((corner, label, "f5_low"), {})
-        high = campaign.levers.get((corner, label, "f5"), {})
-        for knob in ["1"] + list(BY_KEY):
-            if knob in low and knob in high and low[knob].per_unit != 0:
-                ratio, turn = lev.linearity(low[knob].per_unit, high[knob].per_unit)
-                rows.append([corner, label.replace("seed", "seed "), knob_words(knob), f"{ratio:.3f}", f"{turn:+.1f}"])
-    lines += paragraph("Tone level: each figure at 38 mV tones over the same figure at 19 mV, the "
-                       "Monte Carlo record's level, at 5 MHz.")
-    lines += write_table(["Corner", "Run", "Figure", "Magnitude ratio", "Turn (deg)"], rows)
+        recorded = campaign.recorded.get((corner, label))
+        if "f5" in own and recorded:
+            ratio, turn = lev.linearity(recorded, own["f5"])
+            rows.append([corner, label.replace("seed", "seed "), f"{ratio:.3f}", f"{turn:+.1f}"])
+    lines += paragraph(
+        "Tone level: the base pair's IM2 / A^2 at 38 mV tones over the Monte Carlo record's for the "
+        "same seed at 19 mV, at 5 MHz. A seed whose mismatch sets its IM2 should read near 1 and "
+        "0 degrees. The mismatch-free mixer's IM2 is near the method's floor, so its ratio says "
+        "little.")
+    lines += write_table(["Corner", "Run", "Magnitude ratio", "Turn (deg)"], rows)
 
     lines += heading("Leverage across the seeds")
     rows = [lever_row(found[knob], with_sample=True) for corner in SLOW for seed in campaign.seeds[corner]
@@ -828,7 +844,13 @@ def main():
     choice = choose(levers, found_verdicts)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    campaign = Campaign(plan, seeds, percentiles, record, record_commit(record_text), levers, bases,
+    recorded = {(corner, f"seed{seed}"): record[corner][seed]["phasor"] for corner in SLOW for seed in seeds[corner]}
+    for corner in SLOW:
+        try:
+            recorded[(corner, "matched")] = record_matched(record_text, corner)
+        except LeverageError as error:
+            failures.append(str(error))
+    campaign = Campaign(plan, seeds, percentiles, record, record_commit(record_text), recorded, levers, bases,
                         found_ranges, one_knob(record, levers), transfer(levers, bases, seeds), full_plan,
                         skipped, full_levers, base_gains(full_results), found_verdicts, choice, commands,
                         cpu_minutes(results), cpu_minutes(full_results),
