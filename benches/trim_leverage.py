@@ -775,7 +775,7 @@ def write_doc(campaign):
         f"runs {campaign.cpu_full_scale:.1f}, as each run recorded them. The last invocation of "
         f"`make trim-leverage` used {campaign.cpu_total:.1f} CPU minutes in all, runs kept from an "
         "earlier invocation not counted. The commands were:")
-    lines += [f"- ``{command}``" for command in campaign.commands] + [""]
+    lines += [f"- ``{command.replace(str(ROOT) + '/', '')}``" for command in campaign.commands] + [""]
     if campaign.failures:
         lines += paragraph("These runs failed or could not be judged:")
         lines += [f"- {failure}" for failure in campaign.failures] + [""]
