@@ -35,6 +35,8 @@ LOADS = {
     "km_trim": [
         ("CWTP", "ifp", "15f"),  # the legs' common end across to the quad's ifp, about 80 um of Metal2
         ("CWTN", "ifn", "15f"),
+        ("CWCP", "ifp", "15f"),  # knob 2's top-plate bus over its cap array and across to ifp
+        ("CWCN", "ifn", "15f"),
     ],
 }
 

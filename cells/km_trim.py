@@ -1,10 +1,12 @@
-"""Write cells/km_trim.sch and cells/km_trim.sym, the load trim DAC (python3 cells/km_trim.py).
+"""Write cells/km_trim.sch and cells/km_trim.sym, the IIP2 trim DAC (python3 cells/km_trim.py).
 
-The schematic is regular enough to type out: twelve legs of series rppd units, a PMOS
-switch on each and a NAND2 that decodes its bit with the sign. The full scale is set here
-alone, and the unit length follows from it and from the load that km_quad draws.
+The schematic is regular enough to type out. Knob 1 (the load code) is twelve legs of series
+rppd units from vdd, a PMOS switch on each and a NAND2 that decodes its bit with the sign.
+Knob 2 (the phase code) is twelve legs of cap_cmim units to vss, an NMOS switch on each and
+a NAND2 with an inverter. Each full scale is set here alone, and the unit sizes follow from it.
 """
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -27,6 +29,20 @@ LENGTH_GRID_UM = 0.01
 # One 0.5 um finger of sg13_lv_pmos at 0.13 um, fully on at tt (Vgs -1.2 V), from a DC run
 FINGER_W_UM = 0.5
 FINGER_OHM_TT = 3670.0
+
+# Full scale of the phase code (63) in pF added to one IF node
+FULL_SCALE_PF = 4.0
+
+# cap_cmim from the kit's model card (area and fringe terms of cmim_core), the kit's least
+# MIM width, and the IM2 frequency at which knob 2 must look like a capacitor
+CMIM_FF_PER_UM2 = 1.5
+CMIM_FF_PER_UM = 0.04
+CMIM_MIN_UM = 1.14
+IM2_HZ = 5e6
+
+# One 0.5 um finger of sg13_lv_nmos at 0.13 um, fully on at ss_cold (Vgs 1.08 V), from a DC
+# run. It is the weakest corner for the switch, so the leg's loss below is its worst.
+NMOS_FINGER_OHM_SS_COLD = 1896.0
 
 # NAND2 and sign inverter devices
 LOGIC_W = "0.5u"
@@ -80,6 +96,32 @@ def sizing(load_w_um, load_l_um, full_scale=FULL_SCALE):
             "unit_l_um": length, "switch_share": FINGER_OHM_TT / top / msb_leg}
 
 
+def cmim_ff(side_um):
+    """Capacitance of one square cap_cmim at typical."""
+    return CMIM_FF_PER_UM2 * side_um**2 + CMIM_FF_PER_UM * 4 * side_um
+
+
+def cap_sizing(full_scale_pf=FULL_SCALE_PF):
+    """The unit cap's side and the figures that the schematic's notes give.
+
+    Leg k holds 2^k units in parallel above a switch of 2^k fingers, so every leg has the
+    same R C product, and the code's 63 units make the full scale.
+    """
+    if not full_scale_pf > 0:
+        raise SizingError(f"knob 2's full scale {full_scale_pf} pF is not positive")
+    units = 2 ** MAGNITUDE_BITS - 1
+    target = 1e3 * full_scale_pf / units
+    # root of the area and fringe terms, then the nearest grid step
+    side = (-4 * CMIM_FF_PER_UM + (16 * CMIM_FF_PER_UM**2 + 4 * CMIM_FF_PER_UM2 * target) ** 0.5) / (2 * CMIM_FF_PER_UM2)
+    side = round(side / LENGTH_GRID_UM) * LENGTH_GRID_UM
+    if side < CMIM_MIN_UM:
+        raise SizingError(f"a unit of {target:.2f} fF is under the kit's least MIM of {CMIM_MIN_UM} um")
+    unit = cmim_ff(side)
+    reactance = 1 / (2 * math.pi * IM2_HZ * unit * 1e-15)
+    return {"unit_target_ff": target, "unit_side_um": side, "unit_ff": unit, "full_scale_pf": units * unit / 1e3,
+            "unit_reactance_ohm": reactance, "switch_loss": NMOS_FINGER_OHM_SS_COLD / reactance}
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -107,6 +149,13 @@ class Sheet:
         self.label(x - 20, y, gate, flip=0)
         self.label(x + 20, y, body)
         self.label(x + 20, y + 30, bottom)
+
+    def cmim(self, x, y, name, top, bottom, side_um):
+        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}\n"
+                          f"model=cap_cmim\nw={number(side_um)}u\nl={number(side_um)}u\nm=1\n"
+                          f"spiceprefix=X\n}}")
+        self.label(x, y - 30, top)
+        self.label(x, y + 30, bottom)
 
     def rppd(self, x, y, name, top, bottom, length_um):
         self.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name}\n"
@@ -140,9 +189,24 @@ def leg(sheet, x, y, tag, side, bit_index, drive, length_um):
         upper = lower
 
 
-def schematic(sizes):
+def inverter(sheet, x, y, name, output, source):
+    sheet.mos("pmos", x, y, f"M{name}P", output, source, "vdd", "vdd", LOGIC_W, LOGIC_L)
+    sheet.mos("nmos", x, y + 100, f"M{name}N", output, source, "vss", "vss", LOGIC_W, LOGIC_L)
+
+
+def cap_leg(sheet, x, y, tag, side, bit_index, drive, side_um):
+    """2^k units from the IF node down to one node, then the switch to vss."""
+    count = 2 ** bit_index
+    bottom = f"plate_{tag}"
+    for unit in range(1, count + 1):
+        sheet.cmim(x + 20, y + 80 * (unit - 1), f"C{tag.upper()}_{unit}", side, bottom, side_um)
+    sheet.mos("nmos", x, y + 80 * count + 20, f"MS{tag.upper()}", bottom, drive, "vss", "vss",
+              f"{number(FINGER_W_UM * count)}u", LOGIC_L, count)
+
+
+def schematic(sizes, caps):
     sheet = Sheet()
-    sheet.text(-900, -1200, "Load trim DAC, knob 1", 0.4)
+    sheet.text(-900, -1200, "IIP2 trim DAC: load conductance (knob 1) and IF capacitance (knob 2)", 0.4)
     sheet.text(-900, -1130,
                f"Full scale is {100 * FULL_SCALE:g} % of one load's conductance "
                f"({sizes['load_ohm']:.0f} ohm at tt).\n"
@@ -157,7 +221,6 @@ def schematic(sizes):
         x = -900 if index < 4 else -880
         sheet.lines.append(f"C {{{symbol}.sym}} {x} {-1000 + 30 * index} 0 {1 if index < 4 else 0} "
                            f"{{name=p{index + 1} lab={port}}}")
-    sheet.text(-860, -1000 + 30 * 11, "trim_phase0..6 are reserved for the\nsecond knob and go nowhere yet")
 
     # sign inverter
     sheet.text(-700, -640, "sign and its complement,\nsmallest contactable devices:\n"
@@ -178,6 +241,34 @@ def schematic(sizes):
             tag = f"{side[-1]}{bit}"
             drive = nand(sheet, x, -900, tag, f"trim_load{bit}", select)
             leg(sheet, x, -400, tag, side, bit, drive, sizes["unit_l_um"])
+
+    # knob 2
+    left = 2900
+    sheet.text(left - 100, -1200, "Phase trim, knob 2", 0.4)
+    sheet.text(left - 100, -1130,
+               f"Full scale is {caps['full_scale_pf']:.3f} pF on one IF node, a unit of cap_cmim "
+               f"{number(caps['unit_side_um'])} um square ({caps['unit_ff']:.2f} fF at tt).\n"
+               f"Leg k is 2^k units in parallel over a switch of 2^k fingers, so every leg has the same RC.\n"
+               f"Sign 0 puts the legs on ifp, sign 1 on ifn.")
+    sheet.text(left - 100, -980, "NAND2 of bit and side select, then an inverter:\nthe switch gate is high to conduct")
+    sheet.text(left - 700, -640, "phase sign and its complement")
+    inverter(sheet, left - 600, -500, "PS", "phase_sign_n", "trim_phase6")
+    sheet.text(left - 100, -560,
+               f"The switch sits at the vss end and the unit's PLUS plate on the IF node, so that the\n"
+               f"bottom plate's parasitic and the switch's junction stay behind an open switch.\n"
+               f"2^k fingers of {number(FINGER_W_UM)} um: one finger is {NMOS_FINGER_OHM_SS_COLD / 1e3:.1f} kohm "
+               f"at ss_cold against the unit's {caps['unit_reactance_ohm'] / 1e3:.0f} kohm at 5 MHz,\n"
+               f"a loss of {100 * caps['switch_loss']:.2f} %, so the knob stays a capacitance at the IM2 frequency.\n"
+               f"The unit is the largest square that gives the full scale from 63 units, far above the kit's\n"
+               f"least MIM of {CMIM_MIN_UM} um; units alike keep the fringe share equal in every leg.")
+    for side_index, (side, select) in enumerate((("ifp", "phase_sign_n"), ("ifn", "trim_phase6"))):
+        for bit in range(MAGNITUDE_BITS):
+            x = left + side_index * 1400 + bit * 220
+            tag = f"c{side[-1]}{bit}"
+            enable = nand(sheet, x, -900, tag, f"trim_phase{bit}", select)
+            drive = f"gate_{tag}"
+            inverter(sheet, x, -680, f"I{tag.upper()}", drive, enable)
+            cap_leg(sheet, x, -400, tag, side, bit, drive, caps["unit_side_um"])
 
     head = [XSCHEM_VERSION, GENERATED + "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     return "\n".join(head + sheet.lines) + "\n"
@@ -216,10 +307,13 @@ def symbol():
 
 def main():
     sizes = sizing(*load_size((HERE / "km_quad.sch").read_text()))
-    (HERE / "km_trim.sch").write_text(schematic(sizes))
+    caps = cap_sizing()
+    (HERE / "km_trim.sch").write_text(schematic(sizes, caps))
     (HERE / "km_trim.sym").write_text(symbol())
-    print(f"unit {UNIT_W_UM} um by {sizes['unit_l_um']:.2f} um, {sizes['unit_ohm']:.0f} ohm; "
+    print(f"knob 1: unit {UNIT_W_UM} um by {sizes['unit_l_um']:.2f} um, {sizes['unit_ohm']:.0f} ohm; "
           f"load {sizes['load_ohm']:.1f} ohm; switch share at tt {100 * sizes['switch_share']:.2f} %")
+    print(f"knob 2: unit {caps['unit_side_um']:.2f} um square, {caps['unit_ff']:.2f} fF; "
+          f"full scale {caps['full_scale_pf']:.3f} pF; switch loss at ss_cold {100 * caps['switch_loss']:.2f} %")
 
 
 if __name__ == "__main__":
