@@ -194,6 +194,15 @@ def inverter(sheet, x, y, name, output, source):
     sheet.mos("nmos", x, y + 100, f"M{name}N", output, source, "vss", "vss", LOGIC_W, LOGIC_L)
 
 
+def steer(sheet, x, y, tag, bit, select, deselect):
+    """Transmission gate from the bit to the switch gate, and a pull-down while the other side is chosen."""
+    drive = f"gate_{tag}"
+    sheet.mos("nmos", x, y, f"MT{tag.upper()}N", bit, select, drive, "vss", LOGIC_W, LOGIC_L)
+    sheet.mos("pmos", x + 120, y, f"MT{tag.upper()}P", drive, deselect, bit, "vdd", LOGIC_W, LOGIC_L)
+    sheet.mos("nmos", x, y + 100, f"MK{tag.upper()}", drive, deselect, "vss", "vss", LOGIC_W, LOGIC_L)
+    return drive
+
+
 def cap_leg(sheet, x, y, tag, side, bit_index, drive, side_um):
     """2^k units from the IF node down to one node, then the switch to vss."""
     count = 2 ** bit_index
@@ -250,7 +259,10 @@ def schematic(sizes, caps):
                f"{number(caps['unit_side_um'])} um square ({caps['unit_ff']:.2f} fF at tt).\n"
                f"Leg k is 2^k units in parallel over a switch of 2^k fingers, so every leg has the same RC.\n"
                f"Sign 0 puts the legs on ifp, sign 1 on ifn.")
-    sheet.text(left - 100, -980, "NAND2 of bit and side select, then an inverter:\nthe switch gate is high to conduct")
+    sheet.text(left - 100, -980,
+               "The bit passes to the switch gate of the chosen side and the other side's gate is held low.\n"
+               "Three devices a leg, not a NAND2 and an inverter, because every device is evaluated\n"
+               "at each time step of the mixer's transients and the codes never change during one.")
     sheet.text(left - 700, -640, "phase sign and its complement")
     inverter(sheet, left - 600, -500, "PS", "phase_sign_n", "trim_phase6")
     sheet.text(left - 100, -560,
@@ -259,15 +271,14 @@ def schematic(sizes, caps):
                f"2^k fingers of {number(FINGER_W_UM)} um: one finger is {NMOS_FINGER_OHM_SS_COLD / 1e3:.1f} kohm "
                f"at ss_cold against the unit's {caps['unit_reactance_ohm'] / 1e3:.0f} kohm at 5 MHz,\n"
                f"a loss of {100 * caps['switch_loss']:.2f} %, so the knob stays a capacitance at the IM2 frequency.\n"
-               f"The unit is the largest square that gives the full scale from 63 units, far above the kit's\n"
-               f"least MIM of {CMIM_MIN_UM} um; units alike keep the fringe share equal in every leg.")
-    for side_index, (side, select) in enumerate((("ifp", "phase_sign_n"), ("ifn", "trim_phase6"))):
+               f"The unit is the square whose 63 copies give the full scale, well above the kit's least MIM\n"
+               f"of {CMIM_MIN_UM} um, and equal units keep the fringe share the same in every leg.")
+    sides = (("ifp", "phase_sign_n", "trim_phase6"), ("ifn", "trim_phase6", "phase_sign_n"))
+    for side_index, (side, select, deselect) in enumerate(sides):
         for bit in range(MAGNITUDE_BITS):
             x = left + side_index * 1400 + bit * 220
             tag = f"c{side[-1]}{bit}"
-            enable = nand(sheet, x, -900, tag, f"trim_phase{bit}", select)
-            drive = f"gate_{tag}"
-            inverter(sheet, x, -680, f"I{tag.upper()}", drive, enable)
+            drive = steer(sheet, x, -900, tag, f"trim_phase{bit}", select, deselect)
             cap_leg(sheet, x, -400, tag, side, bit, drive, caps["unit_side_um"])
 
     head = [XSCHEM_VERSION, GENERATED + "}", "G {}", "K {}", "V {}", "S {}", "E {}"]

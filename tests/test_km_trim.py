@@ -83,9 +83,15 @@ def test_load_leg_ratio(side, bit):
     assert int(PARTS[f"MS{tag}"]["ng"]) == 2**bit
 
 
-def test_phase_sides_follow_the_sign():
-    # NAND2 of each leg takes the bit and its side's select: sign 0 enables ifp
-    assert PARTS["MBCP0"]["nets"][1] == "phase_sign_n"
-    assert PARTS["MBCN0"]["nets"][1] == "trim_phase6"
-    assert PARTS["MACP3"]["nets"][1] == "trim_phase3"
-    assert PARTS["MPSP"]["nets"][1] == "trim_phase6"
+@pytest.mark.parametrize("side, select, deselect", [("p", "phase_sign_n", "trim_phase6"),
+                                                    ("n", "trim_phase6", "phase_sign_n")])
+def test_phase_sides_follow_the_sign(side, select, deselect):
+    # sign 0 passes the bits to ifp's switches and holds ifn's low
+    for bit in range(6):
+        tag = f"C{side.upper()}{bit}"
+        gate = f"gate_c{side}{bit}"
+        assert PARTS[f"MT{tag}N"]["nets"] == [f"trim_phase{bit}", select, "vss", gate]
+        assert PARTS[f"MT{tag}P"]["nets"] == [f"trim_phase{bit}", deselect, "vdd", gate]
+        assert PARTS[f"MK{tag}"]["nets"] == [gate, deselect, "vss", "vss"]
+        assert PARTS[f"MS{tag}"]["nets"][1] == gate
+    assert PARTS["MPSP"]["nets"] == ["vdd", "trim_phase6", "vdd", "phase_sign_n"]
