@@ -3,7 +3,8 @@
 The schematic is regular enough to type out. Knob 1 (the load code) is twelve legs of series
 rppd units from vdd, a PMOS switch on each and a NAND2 that decodes its bit with the sign.
 Knob 2 (the phase code) is twelve legs of cap_cmim units to vss, an NMOS switch on each and
-a NAND2 with an inverter. Each full scale is set here alone, and the unit sizes follow from it.
+a transmission gate that steers its bit by the sign. Each full scale is set here alone, and
+the unit sizes follow from it.
 """
 
 import math
@@ -44,7 +45,7 @@ IM2_HZ = 5e6
 # run. It is the weakest corner for the switch, so the leg's loss below is its worst.
 NMOS_FINGER_OHM_SS_COLD = 1896.0
 
-# NAND2 and sign inverter devices
+# Decode and sign inverter devices
 LOGIC_W = "0.5u"
 LOGIC_L = "0.13u"
 
@@ -209,6 +210,9 @@ def cap_leg(sheet, x, y, tag, side, bit_index, drive, side_um):
     bottom = f"plate_{tag}"
     for unit in range(1, count + 1):
         sheet.cmim(x + 20, y + 80 * (unit - 1), f"C{tag.upper()}_{unit}", side, bottom, side_um)
+
+    # The switch's resistance falls with the leg's reactance, so every leg keeps the same
+    # small loss at the IM2 frequency (switch_loss in cap_sizing).
     sheet.mos("nmos", x, y + 80 * count + 20, f"MS{tag.upper()}", bottom, drive, "vss", "vss",
               f"{number(FINGER_W_UM * count)}u", LOGIC_L, count)
 
