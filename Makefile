@@ -6,6 +6,7 @@ CELLS := km_bias km_gm km_quad km_lobuf km_trim
 NETLISTS := $(CELLS:%=build/%.spice)
 WIRED := build/wired/km_gm.spice build/wired/km_quad.spice build/wired/km_lobuf.spice build/wired/km_trim.spice
 VARIANTS := build/km_quad_step.spice build/km_mixer_step.spice
+TRIM_VARIANTS := build/wired/km_trim_zero.spice build/wired/km_trim_full.spice
 TYPICAL := conv_gain compression supply noise
 CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 DRAWN := km_gm km_quad km_lobuf
@@ -19,7 +20,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 all: netlists
 
-netlists: $(NETLISTS) $(WIRED) $(VARIANTS)
+netlists: $(NETLISTS) $(WIRED) $(TRIM_VARIANTS) $(VARIANTS)
 
 # xschem needs a writable home folder, and memory undo so that parallel runs do not collide.
 build/%.spice: cells/%.sch cells/%.sym
@@ -32,6 +33,11 @@ build/%.spice: cells/%.sch cells/%.sym
 # and km_trim's, which both configurations simulate until it is drawn
 $(WIRED) &: build/km_gm.spice build/km_quad.spice build/km_lobuf.spice build/km_trim.spice benches/wired_variant.py
 	$(PYTHON) benches/wired_variant.py
+
+# km_trim at code zero with its switches open, for every run of the specification's rows,
+# and the full DAC under its own name for the trim benches
+$(TRIM_VARIANTS) &: build/wired/km_trim.spice benches/trim_variants.py
+	$(PYTHON) benches/trim_variants.py
 
 # Bench-only variants with a DC step on the gate of M3
 $(VARIANTS) &: build/wired/km_quad.spice spice/km_mixer.spice benches/step_variant.py

@@ -80,12 +80,14 @@ def transients(runs, lets, vectors, tran="tran 10p 230n 0 10p"):
 
 
 def deck(folder, source, name, params=None, netlist="cells.spice", mixer=False, control=(),
-         header="header.spice"):
+         header="header.spice", full_trim=False):
     """Write FOLDER/NAME.sp from a deck in benches/ on signoff's header and cell netlist.
 
     The bench deck's own include of the mixer's top level is replaced by a copy in the run
     folder, so that it sits beside the netlist it is simulated with, and so is its include
     of the trim code sources. Lines in control go at the end of the deck's .control section.
+    With full_trim the mixer takes the whole trim DAC (km_trim_full) in place of the code-zero
+    km_trim that the configuration's cells carry, so that the codes act.
     """
     lines = (ROOT / "benches" / source).read_text().splitlines()
     title, body = lines[0], lines[1:]
@@ -100,6 +102,11 @@ def deck(folder, source, name, params=None, netlist="cells.spice", mixer=False, 
     if mixer:
         shutil.copy(ROOT / "spice" / "km_mixer.spice", folder / "km_mixer.spice")
         head.append(".include km_mixer.spice")
+    if full_trim:
+        if not mixer:
+            raise RunError(f"{name}: the full trim DAC goes into the mixer's top level, so it needs mixer")
+        full_trim_mixer(folder)
+        head.insert(-1, ".include km_trim_full.spice")
 
     # Parameters go after the deck's own defaults, because the last .param wins.
     tail = [f".param {key}={value:.12g}" for key, value in (params or {}).items()]
@@ -115,6 +122,26 @@ def deck(folder, source, name, params=None, netlist="cells.spice", mixer=False, 
     path = folder / f"{name}.sp"
     path.write_text(text)
     return path
+
+
+def full_trim_mixer(folder):
+    """Point the run folder's copy of the mixer at km_trim_full, with that netlist beside it."""
+    source = ROOT / "build" / "wired" / "km_trim_full.spice"
+    if not source.is_file():
+        raise RunError(f"no {source}, run make netlists")
+    shutil.copy(source, folder / "km_trim_full.spice")
+    path = folder / "km_mixer.spice"
+    lines = path.read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["xtrim"]]
+    if len(found) != 1:
+        raise RunError(f"{path} has {len(found)} xtrim instances")
+    end = found[0]
+    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+        end += 1
+    if lines[end].split()[-1] != "km_trim":
+        raise RunError(f"{path}: xtrim does not end in km_trim")
+    lines[end] = lines[end].rsplit(" ", 1)[0] + " km_trim_full"
+    path.write_text("\n".join(lines) + "\n")
 
 
 def ngspice(folder, path, minutes=20):

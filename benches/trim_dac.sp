@@ -1,5 +1,6 @@
 * kokanee-quad trim DAC alone, each knob's added conductance and capacitance on ifp and ifn by code
 .include trim_codes.inc
+.include ../build/wired/km_trim_full.spice
 
 * The IF nodes sit at the mixer's DC level, about 0.3 V under vdd at tt.
 .param drop=0.3
@@ -10,7 +11,7 @@ vifn ifn 0 dc {vdd - drop} ac 1
 
 xdut vdd 0 ifp ifn
 + trim_load0 trim_load1 trim_load2 trim_load3 trim_load4 trim_load5 trim_load6
-+ trim_phase0 trim_phase1 trim_phase2 trim_phase3 trim_phase4 trim_phase5 trim_phase6 km_trim
++ trim_phase0 trim_phase1 trim_phase2 trim_phase3 trim_phase4 trim_phase5 trim_phase6 km_trim_full
 
 .option method=gear reltol=1e-4
 

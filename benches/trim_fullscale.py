@@ -51,12 +51,14 @@ def tagged(path, tag):
 
 
 def decks(folder, tag, load, phase):
-    """The conversion gain, compression and operating-point decks at one pair of codes."""
+    """The compression and operating-point decks at one pair of codes. The gain is the
+    compression run's first level (20 mV differential peak, 0.1 dB or less from the conv_gain
+    deck's 10 mV), which saves one transient of the whole DAC a pair."""
     params = {"load_code": load, "phase_code": phase}
     return [
-        tagged(command.deck(folder, "conv_gain.sp", f"conv_gain_{tag}", params, mixer=True), tag),
-        tagged(command.deck(folder, "compression.sp", f"compression_{tag}", params, mixer=True), tag),
-        tagged(command.deck(folder, "op_point.sp", f"op_point_{tag}", params, mixer=True, control=room_control()), tag),
+        tagged(command.deck(folder, "compression.sp", f"compression_{tag}", params, mixer=True, full_trim=True), tag),
+        tagged(command.deck(folder, "op_point.sp", f"op_point_{tag}", params, mixer=True, full_trim=True,
+                                    control=room_control()), tag),
     ]
 
 
@@ -67,7 +69,6 @@ def session(folder, paths):
 
 def figures_of(folder, tag, log, rf=RF_HZ, lo=LO_HZ):
     """Gain, 1 dB point, rooms and IF offset at one pair of codes."""
-    gain, _, _ = measure_gain(folder / f"conv_gain_{tag}.txt", rf, lo, START, WINDOW)
     levels, gains = [], []
     for number in range(1, LEVELS + 1):
         level_gain, rf_mv, _ = measure_gain(folder / f"compression_{number}_{tag}.txt", rf, lo, START, WINDOW)
@@ -76,7 +77,7 @@ def figures_of(folder, tag, log, rf=RF_HZ, lo=LO_HZ):
     names = [room_name(path) for paths in ROOM.values() for path in paths] + ["if_offset"]
     found = command.values(log, names)
     rooms = {group: min(found[room_name(path)] for path in paths) for group, paths in ROOM.items()}
-    return {"gain_db": gain, "ip1db_mv": figures.input_1db(levels, gains), "switch_room_mv": 1e3 * rooms["switch"],
+    return {"gain_db": gains[0], "ip1db_mv": figures.input_1db(levels, gains), "switch_room_mv": 1e3 * rooms["switch"],
             "gm_room_mv": 1e3 * rooms["gm"], "if_offset_mv": 1e3 * found["if_offset"]}
 
 

@@ -85,8 +85,11 @@ class Sizes(NamedTuple):
 # Decks
 
 def cell_netlist(cell):
-    """The netlist a mixer run takes for a cell: a drawn cell's schematic with its estimated wire loads."""
+    """The netlist a mixer run takes for a cell: a drawn cell's schematic with its estimated wire
+    loads, and km_trim at code zero as the rows take it."""
     netlist = BUILD / "wired" / f"{cell}.spice" if cell in WIRED else BUILD / f"{cell}.spice"
+    if cell == "km_trim":
+        netlist = BUILD / "wired" / "km_trim_zero.spice"
     if not netlist.is_file():
         raise RunError(f"no {netlist}, run make netlists")
     return netlist

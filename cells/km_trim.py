@@ -1,7 +1,7 @@
 """Write cells/km_trim.sch and cells/km_trim.sym, the IIP2 trim DAC (python3 cells/km_trim.py).
 
-The schematic is regular enough to type out. Knob 1 (the load code) is twelve legs of series
-rppd units from vdd, a PMOS switch on each and a NAND2 that decodes its bit with the sign.
+The schematic is regular enough to type out. Knob 1 (the load code) is twelve rppd legs from
+vdd, a PMOS switch on each and a NAND2 that decodes its bit with the sign.
 Knob 2 (the phase code) is twelve legs of cap_cmim units to vss, an NMOS switch on each and
 a transmission gate that steers its bit by the sign. Each full scale is set here alone, and
 the unit sizes follow from it.
@@ -15,7 +15,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 
 # Full scale of the load code (63) as a share of one load's conductance
-FULL_SCALE = 0.05
+FULL_SCALE = 0.11
 MAGNITUDE_BITS = 6
 
 # rppd at typical, from the kit's model card: sheet ohms, the contact resistance of one
@@ -32,7 +32,7 @@ FINGER_W_UM = 0.5
 FINGER_OHM_TT = 3670.0
 
 # Full scale of the phase code (63) in pF added to one IF node
-FULL_SCALE_PF = 4.0
+FULL_SCALE_PF = 3.0
 
 # cap_cmim from the kit's model card (area and fringe terms of cmim_core), the kit's least
 # MIM width, and the IM2 frequency at which knob 2 must look like a capacitor
@@ -78,9 +78,11 @@ def load_size(text):
 def sizing(load_w_um, load_l_um, full_scale=FULL_SCALE):
     """The unit length and the figures that the schematic's notes give.
 
-    Leg k holds 2^(5-k) units in series behind a switch of 2^k fingers, so every leg has
+    Leg k is one resistor of 2^(5-k) units behind a switch of 2^k fingers, so every leg has
     the same switch share and carries 2^k / 63 of full scale. The MSB leg (one unit and 32
-    fingers) is therefore 63 / 32 load resistances over the full scale.
+    fingers) is therefore 63 / 32 load resistances over the full scale. A leg's body is its
+    units' bodies and the contacts that a chain of units would have had, so that the leg
+    keeps the unit's ratio to the end.
     """
     if not 0 < full_scale < 1:
         raise SizingError(f"full scale {full_scale} is not a share of the load")
@@ -93,8 +95,11 @@ def sizing(load_w_um, load_l_um, full_scale=FULL_SCALE):
     if body <= 0:
         raise SizingError(f"a unit of {unit_ohm:.0f} ohm leaves no body at {UNIT_W_UM} um")
     length = round(body * (UNIT_W_UM + WIDTH_GROWTH_UM) / RSH / LENGTH_GRID_UM) * LENGTH_GRID_UM
+    contact_um = 2 * CONTACT_OHM_UM / UNIT_W_UM * (UNIT_W_UM + WIDTH_GROWTH_UM) / RSH
+    legs = [round(((count := 2 ** (MAGNITUDE_BITS - 1 - bit)) * length + (count - 1) * contact_um)
+                  / LENGTH_GRID_UM) * LENGTH_GRID_UM for bit in range(MAGNITUDE_BITS)]
     return {"load_ohm": load_ohm, "msb_leg_ohm": msb_leg, "unit_ohm": rppd_ohm(UNIT_W_UM, length),
-            "unit_l_um": length, "switch_share": FINGER_OHM_TT / top / msb_leg}
+            "unit_l_um": length, "leg_l_um": legs, "switch_share": FINGER_OHM_TT / top / msb_leg}
 
 
 def cmim_ff(side_um):
@@ -177,17 +182,12 @@ def nand(sheet, x, y, tag, bit, select):
 
 
 def leg(sheet, x, y, tag, side, bit_index, drive, length_um):
-    """Switch at vdd, then 2^(5-k) units in series down to the IF node."""
+    """Switch at vdd, then the leg's resistor down to the IF node."""
     fingers = 2 ** bit_index
     top = f"leg_{tag}"
     sheet.mos("pmos", x, y, f"MS{tag.upper()}", top, drive, "vdd", "vdd",
               f"{number(FINGER_W_UM * fingers)}u", LOGIC_L, fingers)
-    count = 2 ** (MAGNITUDE_BITS - 1 - bit_index)
-    upper = top
-    for unit in range(1, count + 1):
-        lower = side if unit == count else f"{top}_{unit}"
-        sheet.rppd(x + 20, y + 110 + 80 * (unit - 1), f"R{tag.upper()}_{unit}", upper, lower, length_um)
-        upper = lower
+    sheet.rppd(x + 20, y + 110, f"R{tag.upper()}", top, side, length_um)
 
 
 def inverter(sheet, x, y, name, output, source):
@@ -227,7 +227,7 @@ def schematic(sizes, caps):
                f"{sizes['msb_leg_ohm'] / 1e3:.2f} kohm,\n"
                f"and each unit is that leg less its switch's "
                f"{FINGER_OHM_TT / 32:.0f} ohm at tt ({sizes['unit_ohm'] / 1e3:.2f} kohm).\n"
-               f"Leg k is 2^(5-k) units in series, so it carries 2^k/63 of full scale.")
+               f"Leg k is one rppd as long as 2^(5-k) units, so it carries 2^k/63 of full scale.")
 
     for index, port in enumerate(PORTS):
         symbol = "iopin" if index < 4 else "ipin"
@@ -245,15 +245,17 @@ def schematic(sizes, caps):
     sheet.text(-100, -600,
                f"switch at vdd, 2^k fingers of {number(FINGER_W_UM)} um: the same share of every leg,\n"
                f"about 1 % at ss_cold; an open leg leaves only its units' capacitance on the IF node")
-    sheet.text(-100, -500, f"units of {number(UNIT_W_UM)} um by {number(sizes['unit_l_um'])} um, "
+    sheet.text(-100, -500, f"unit of {number(UNIT_W_UM)} um by {number(sizes['unit_l_um'])} um, "
                            "the loads' rppd, so the ratio tracks over corners;\n"
+                           "one resistor a leg, not a chain of units, since each kit resistor\n"
+                           "costs the mixer's transients a thermal node;\n"
                            "about 0.6 % sigma a unit, 0.2 LSB on the MSB leg")
     for side_index, (side, select) in enumerate((("ifp", "sign_n"), ("ifn", "trim_load6"))):
         for bit in range(MAGNITUDE_BITS):
             x = side_index * 1400 + bit * 220
             tag = f"{side[-1]}{bit}"
             drive = nand(sheet, x, -900, tag, f"trim_load{bit}", select)
-            leg(sheet, x, -400, tag, side, bit, drive, sizes["unit_l_um"])
+            leg(sheet, x, -400, tag, side, bit, drive, sizes["leg_l_um"][bit])
 
     # knob 2
     left = 2900

@@ -64,7 +64,7 @@ def test_phase_leg_ratio(side, bit):
     units = [name for name in PARTS if re.fullmatch(rf"C{tag}_\d+", name)]
     assert len(units) == 2**bit
     for name in units:
-        assert PARTS[name]["w"] == PARTS[name]["l"] == "6.45u"
+        assert PARTS[name]["w"] == PARTS[name]["l"] == f"{km_trim.cap_sizing()['unit_side_um']:g}u"
         # PLUS plate on the IF node, the bottom plate on the switch
         assert PARTS[name]["nets"] == [f"if{side}", f"plate_c{side}{bit}"]
     switch = PARTS[f"MS{tag}"]
@@ -78,9 +78,21 @@ def test_phase_leg_ratio(side, bit):
 @pytest.mark.parametrize("bit", range(6))
 def test_load_leg_ratio(side, bit):
     tag = f"{side.upper()}{bit}"
-    units = [name for name in PARTS if re.fullmatch(rf"R{tag}_\d+", name)]
-    assert len(units) == 2 ** (5 - bit)
+    sizes = km_trim.sizing(*km_trim.load_size((ROOT / "cells" / "km_quad.sch").read_text()))
+    # one resistor a leg, as long as 2^(5-k) units with the contacts a chain would have had
+    resistor = PARTS[f"R{tag}"]
+    assert resistor["nets"] == [f"leg_{side}{bit}", f"if{side}"]
+    length = float(resistor["l"].rstrip("u"))
+    assert km_trim.rppd_ohm(0.5, length) == pytest.approx(2 ** (5 - bit) * sizes["unit_ohm"], rel=2e-3)
     assert int(PARTS[f"MS{tag}"]["ng"]) == 2**bit
+
+
+def test_load_full_scale_is_eleven_percent():
+    sizes = km_trim.sizing(2.0, 3.0)
+    load = km_trim.rppd_ohm(2.0, 3.0)
+    legs = sum(1 / (km_trim.rppd_ohm(0.5, length) + km_trim.FINGER_OHM_TT / 2**bit)
+               for bit, length in enumerate(sizes["leg_l_um"]))
+    assert legs * load == pytest.approx(0.11, rel=5e-3)
 
 
 @pytest.mark.parametrize("side, select, deselect", [("p", "phase_sign_n", "trim_phase6"),

@@ -22,7 +22,6 @@ def log_of(values):
 
 
 def folder_with(tmp_path, tag, compression=("comp1.txt", "comp2.txt", "comp3.txt", "comp4.txt")):
-    shutil.copy(CASES / "gain.txt", tmp_path / f"conv_gain_{tag}.txt")
     for number, name in enumerate(compression, 1):
         shutil.copy(CASES / name, tmp_path / f"compression_{number}_{tag}.txt")
     return tmp_path
@@ -31,7 +30,8 @@ def folder_with(tmp_path, tag, compression=("comp1.txt", "comp2.txt", "comp3.txt
 def test_figures_of_a_known_pair(tmp_path):
     folder = folder_with(tmp_path, "pos")
     found = trim_fullscale.figures_of(folder, "pos", log_of(ROOMS), rf=25e6, lo=20e6)
-    assert found["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    # the gain is the first compression level's
+    assert found["gain_db"] == pytest.approx(10.0, abs=0.01)
     assert found["ip1db_mv"] == pytest.approx(math.sqrt(100 * 150), rel=5e-3)
     # least of the four switches and of the two Gm devices, in mV
     assert found["switch_room_mv"] == pytest.approx(360, rel=1e-9)
@@ -71,7 +71,7 @@ def test_missing_waveform_fails(tmp_path):
 
 def test_truncated_waveform_fails(tmp_path):
     folder = folder_with(tmp_path, "pos")
-    shutil.copy(CASES / "gain_short.txt", folder / "conv_gain_pos.txt")
+    shutil.copy(CASES / "gain_short.txt", folder / "compression_1_pos.txt")
     with pytest.raises(ValueError):
         trim_fullscale.figures_of(folder, "pos", log_of(ROOMS), rf=25e6, lo=20e6)
 
