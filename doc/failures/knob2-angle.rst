@@ -34,8 +34,10 @@ would rest on knob 1 alone, which is the knob that fails on seed 36. km_cal also
 leverage vectors on every part at power-up, so a part whose knobs lie close together ends with
 status no-leverage and keeps the better one-knob result, never a worse one than code zero.
 The record's 5th percentile with knob 1 alone (+61.1 dBm at ss_cold, +59.5 dBm at ss_hot) is
-kept beside the two-knob figures, and the transistor check of the calibration (doc/iip2_trim.rst)
-runs the record's own seeds, seed 36 among them.
+kept beside the two-knob figures.
 
 The full scales follow the record's mismatch-free leverage: 10.6 % of the load conductance
-(ss_cold) for knob 1 and 1.77 pF (ss_hot) for the capacitor, rounded up to 11 % and 2 pF.
+(ss_cold) for knob 1 and 1.77 pF (ss_hot) for the capacitor. Knob 1 is set to 11 %. The
+capacitor is set to 3 pF, because the seeds' own leverage asked for up to 2.81 pF at ss_hot,
+and because the first-estimate model record at ss_cold, with knob 1's transistor scale of
+about one half, left 63 of 2,000 samples at knob 2's range at 2 pF and 13 at 3 pF.
