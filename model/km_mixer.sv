@@ -265,10 +265,13 @@ module km_mixer (
   endfunction
 
   // Knob 1 adds a leg of conductance g (over the load's) beside one load, so that side's
-  // dR/R is -g / (1 + g). Knob 2 adds its legs to the LO pair's offset. Each knob's change of
-  // the IM2 is scaled by the transistors' large-code leverage over the model's.
+  // dR/R is -g / (1 + g). Knob 2 hangs a capacitance C beside one load, which at the IM2
+  // frequency is an imaginary load mismatch of -j w R C on that side. Its legs hold w R C, so we
+  // take the load sum's change for a real step of w R C and turn it by -90 degrees. Each knob's
+  // change of the IM2 is scaled by the transistors' large-code leverage over the model's.
   task automatic derive_trim();
-    real g, dr_trim, lo_trim, base_re, base_im, load_re, load_im, phase_re, phase_im, c_re, c_im;
+    real g, dr_trim, cap_trim, base_re, base_im, load_re, load_im, cap_re, cap_im, phase_re, phase_im;
+    real c_re, c_im;
     bit side_n;
 
     if ($isunknown(trim_load) || $isunknown(trim_phase))
@@ -277,15 +280,15 @@ module km_mixer (
     g = load_legs_on(trim_load);
     side_n = trim_load[6];
     dr_trim = side_n ? g / (1.0 + g) : -g / (1.0 + g);
-    lo_trim = trim_phase[6] ? -phase_legs_on(trim_phase) : phase_legs_on(trim_phase);
+    cap_trim = trim_phase[6] ? -phase_legs_on(trim_phase) : phase_legs_on(trim_phase);
 
     im2_sum(dr_rel, vos_lo_v, base_re, base_im);
     im2_sum(dr_rel + dr_trim, vos_lo_v, load_re, load_im);
-    im2_sum(dr_rel, vos_lo_v + lo_trim, phase_re, phase_im);
+    im2_sum(dr_rel + cap_trim, vos_lo_v, cap_re, cap_im);
     load_re -= base_re;
     load_im -= base_im;
-    phase_re -= base_re;
-    phase_im -= base_im;
+    phase_re = cap_im - base_im;
+    phase_im = base_re - cap_re;
     c_re = base_re + load_scale_re * load_re - load_scale_im * load_im
          + phase_scale_re * phase_re - phase_scale_im * phase_im;
     c_im = base_im + load_scale_re * load_im + load_scale_im * load_re

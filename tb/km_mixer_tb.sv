@@ -33,11 +33,14 @@ module km_mixer_tb;
   real zero = 0.0;
   wire real small_ifp, small_ifn, large_ifp, large_ifn, tones_ifp, tones_ifn, dc_ifp, dc_ifn;
   wire real trim_small_ifp, trim_small_ifn, trim_tones_ifp, trim_tones_ifn, trim_dc_ifp, trim_dc_ifn;
+  wire real cap_tones_ifp, cap_tones_ifn;
 
-  // Trimmed copies: 45 codes of load leg on ifn, and 27 codes of LO offset with sign 0
+  // Trimmed copies: 45 codes of load leg on ifn with 27 codes of capacitance on ifp, and the
+  // capacitance alone on ifn, so that each sign of knob 2 is checked
   localparam logic [6:0] NONE = 7'd0;
   localparam logic [6:0] LOAD_CODE = {1'b1, 6'd45};
   localparam logic [6:0] PHASE_CODE = {1'b0, 6'd27};
+  localparam logic [6:0] CAP_CODE = {1'b1, 6'd38};
 
   km_mixer small_mixer (.rfp(small_p), .rfn(small_n), .lop(lop), .lon(lon), .trim_load(NONE), .trim_phase(NONE),
                         .ifp(small_ifp), .ifn(small_ifn));
@@ -53,6 +56,8 @@ module km_mixer_tb;
                              .trim_phase(PHASE_CODE), .ifp(trim_tones_ifp), .ifn(trim_tones_ifn));
   km_mixer trim_dc_mixer (.rfp(zero), .rfn(zero), .lop(lop), .lon(lon), .trim_load(LOAD_CODE),
                           .trim_phase(PHASE_CODE), .ifp(trim_dc_ifp), .ifn(trim_dc_ifn));
+  km_mixer cap_tones_mixer (.rfp(tones_p), .rfn(tones_n), .lop(lop), .lon(lon), .trim_load(NONE),
+                            .trim_phase(CAP_CODE), .ifp(cap_tones_ifp), .ifn(cap_tones_ifn));
 
   int failures = 0;
 
@@ -121,6 +126,12 @@ module km_mixer_tb;
          + c_l_im * dl_rel;
   endtask
 
+  // a phasor turned by -90 degrees
+  task automatic rotate(input real re, input real im, output real turned_re, output real turned_im);
+    turned_re = im;
+    turned_im = -re;
+  endtask
+
   function automatic real db(real ratio);
     return 20.0 * $log10(ratio);
   endfunction
@@ -139,6 +150,7 @@ module km_mixer_tb;
   real small_re = 0.0, small_im = 0.0, large_re = 0.0, large_im = 0.0;
   real tones_re = 0.0, tones_im = 0.0, dc_sum = 0.0;
   real trim_small_re = 0.0, trim_small_im = 0.0, trim_tones_re = 0.0, trim_tones_im = 0.0, trim_dc_sum = 0.0;
+  real cap_tones_re = 0.0, cap_tones_im = 0.0;
 
   task automatic drive(longint now_ps);
     real time_s = now_ps * 1e-12;
@@ -173,14 +185,17 @@ module km_mixer_tb;
     trim_tones_re += (trim_tones_ifp - trim_tones_ifn) * c;
     trim_tones_im -= (trim_tones_ifp - trim_tones_ifn) * s;
     trim_dc_sum += trim_dc_ifp - trim_dc_ifn;
+    cap_tones_re += (cap_tones_ifp - cap_tones_ifn) * c;
+    cap_tones_im -= (cap_tones_ifp - cap_tones_ifn) * s;
   endtask
 
   initial begin
     real b1, g_loss, i_ft, c_re, c_im, c_mag, scale;
     real small_gain, large_gain, small_expected, large_expected, drop, drop_expected;
     real dc, dc_expected, im2, im2_expected;
-    real g, dr_trim, lo_trim, load_re, load_im, phase_re, phase_im, trim_re, trim_im, r_ratio;
+    real g, dr_trim, x, load_re, load_im, phase_re, phase_im, trim_re, trim_im, r_ratio;
     real trim_gain, trim_gain_expected, trim_dc, trim_dc_expected, trim_im2, trim_im2_expected;
+    real cap_im2, cap_im2_expected;
 
     // Inputs for each picosecond are set half a step early, so every model's step at
     // n ps sees them without a race, and the outputs of that step are read half a step after.
@@ -209,23 +224,33 @@ module km_mixer_tb;
     c_mag = $sqrt(c_re * c_re + c_im * c_im);
     im2_expected = c_mag * TONE_V * TONE_V * pole(IF_F);
 
-    // trimmed: the load leg on ifn and the LO offset, each change scaled by its own phasor
+    // trimmed: the load leg on ifn and a capacitance of w R C = x on ifp, which is a load
+    // mismatch of -j x, each change scaled by its own phasor
     g = 0.0;
-    lo_trim = 0.0;
+    x = 0.0;
     for (int leg = 0; leg < 6; leg++) begin
       if (LOAD_CODE[leg]) g += 2.0 ** leg * load_leg0_rel;
-      if (PHASE_CODE[leg]) lo_trim += 2.0 ** leg * phase_leg0;
+      if (PHASE_CODE[leg]) x += 2.0 ** leg * phase_leg0;
     end
     dr_trim = g / (1.0 + g);
     im2_phasor(dr_rel + dr_trim, vos_lo_v, load_re, load_im);
-    im2_phasor(dr_rel, vos_lo_v + lo_trim, phase_re, phase_im);
+    im2_phasor(dr_rel + x, vos_lo_v, phase_re, phase_im);
     load_re -= c_re;
     load_im -= c_im;
-    phase_re -= c_re;
-    phase_im -= c_im;
+    rotate(phase_re - c_re, phase_im - c_im, phase_re, phase_im);
     trim_re = c_re + load_scale_re * load_re - load_scale_im * load_im + phase_scale_re * phase_re - phase_scale_im * phase_im;
     trim_im = c_im + load_scale_re * load_im + load_scale_im * load_re + phase_scale_re * phase_im + phase_scale_im * phase_re;
     trim_im2_expected = $sqrt(trim_re * trim_re + trim_im * trim_im) * TONE_V * TONE_V * pole(IF_F);
+
+    // the capacitance alone, on ifn, so the step is -x
+    x = 0.0;
+    for (int leg = 0; leg < 6; leg++)
+      if (CAP_CODE[leg]) x -= 2.0 ** leg * phase_leg0;
+    im2_phasor(dr_rel + x, vos_lo_v, phase_re, phase_im);
+    rotate(phase_re - c_re, phase_im - c_im, phase_re, phase_im);
+    trim_re = c_re + phase_scale_re * phase_re - phase_scale_im * phase_im;
+    trim_im = c_im + phase_scale_re * phase_im + phase_scale_im * phase_re;
+    cap_im2_expected = $sqrt(trim_re * trim_re + trim_im * trim_im) * TONE_V * TONE_V * pole(IF_F);
     r_ratio = (1.0 + 1.0 / (1.0 + g)) / 2.0;
     trim_gain_expected = small_expected + db(r_ratio);
     trim_dc_expected = dc_expected * r_ratio - i_sw_a * r_eff_ohm * g / (1.0 + g);
@@ -234,6 +259,7 @@ module km_mixer_tb;
     trim_gain = db(2.0 * $sqrt(trim_small_re ** 2 + trim_small_im ** 2) / SAMPLES / SMALL_V);
     trim_im2 = 2.0 * $sqrt(trim_tones_re ** 2 + trim_tones_im ** 2) / SAMPLES;
     trim_dc = trim_dc_sum / SAMPLES;
+    cap_im2 = 2.0 * $sqrt(cap_tones_re ** 2 + cap_tones_im ** 2) / SAMPLES;
     small_gain = db(2.0 * $sqrt(small_re ** 2 + small_im ** 2) / SAMPLES / SMALL_V);
     large_gain = db(2.0 * $sqrt(large_re ** 2 + large_im ** 2) / SAMPLES / LARGE_V);
     drop = small_gain - large_gain;
@@ -264,10 +290,13 @@ module km_mixer_tb;
             $sformatf("IM2 at load code %b and phase code %b: %.4f uV, expected %.4f uV (untrimmed %.4f uV) within %.2f dB",
                       LOAD_CODE, PHASE_CODE, trim_im2 * 1e6, trim_im2_expected * 1e6, im2_expected * 1e6,
                       IM2_TOLERANCE_DB));
+    verdict(near(db(cap_im2), db(cap_im2_expected), IM2_TOLERANCE_DB),
+            $sformatf("IM2 at phase code %b alone: %.4f uV, expected %.4f uV (untrimmed %.4f uV) within %.2f dB",
+                      CAP_CODE, cap_im2 * 1e6, cap_im2_expected * 1e6, im2_expected * 1e6, IM2_TOLERANCE_DB));
 
     if (failures > 0)
-      $fatal(1, "km_mixer_tb: %0d of 7 checks failed", failures);
-    $display("km_mixer_tb: all 7 checks passed");
+      $fatal(1, "km_mixer_tb: %0d of 8 checks failed", failures);
+    $display("km_mixer_tb: all 8 checks passed");
     $finish;
   end
 endmodule

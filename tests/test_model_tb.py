@@ -10,7 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "model" / "km_mixer.sv"
 CHECKS = ("conversion gain at 10", "IF DC offset from", "IM2 at 5 MHz", "compression",
-          "conversion gain at load code", "IF DC offset at load code", "IM2 at load code")
+          "conversion gain at load code", "IF DC offset at load code", "IM2 at load code",
+          "IM2 at phase code")
+TRIM_IM2 = {"IM2 at load code", "IM2 at phase code"}
 SHORT_RUN = dict(rf_amp=0.01, rf_f1=2.445e9, lo_amp=0.8, lo_f=2.44e9, stop_ns=1, write_ps=10)
 
 
@@ -63,17 +65,38 @@ def test_testbench_passes_on_its_sample(testbench):
     ("km_mixer_wrong_gm.params", {"conversion gain at 10", "compression", "conversion gain at load code"}),
     ("km_mixer_wrong_a3.params", {"compression"}),
     ("km_mixer_wrong_voff.params", {"IF DC offset from", "IF DC offset at load code"}),
-    ("km_mixer_wrong_c_vt.params", {"IM2 at 5 MHz", "IM2 at load code"}),
-    ("km_mixer_wrong_c_lo_gm.params", {"IM2 at 5 MHz", "IM2 at load code"}),
-    ("km_mixer_wrong_c_ib_vt.params", {"IM2 at 5 MHz", "IM2 at load code"}),
+    ("km_mixer_wrong_c_vt.params", {"IM2 at 5 MHz"} | TRIM_IM2),
+    ("km_mixer_wrong_c_lo_gm.params", {"IM2 at 5 MHz"} | TRIM_IM2),
+    ("km_mixer_wrong_c_ib_vt.params", {"IM2 at 5 MHz"} | TRIM_IM2),
     ("km_mixer_wrong_load_leg.params", {"IM2 at load code", "conversion gain at load code", "IF DC offset at load code"}),
-    ("km_mixer_wrong_phase_scale.params", {"IM2 at load code"}),
+    ("km_mixer_wrong_phase_scale.params", TRIM_IM2),
+    ("km_mixer_wrong_phase_leg.params", TRIM_IM2),
 ])
 def test_testbench_rejects_a_wrong_sample(testbench, params, failing):
     result = simulate(testbench, params)
     assert result.returncode != 0, result.stdout
     assert failed_checks(result.stdout) == failing
-    assert f"{len(failing)} of 7 checks failed" in result.stdout + result.stderr
+    assert f"{len(failing)} of {len(CHECKS)} checks failed" in result.stdout + result.stderr
+
+
+# Knob 2 is a capacitance, so its term is the load sum's change turned by -90 degrees and it
+# changes side with the sign bit. A model turned the other way, or deaf to the sign, must fail.
+KNOB2_TERM = ("    phase_re = cap_im - base_im;\n    phase_im = base_re - cap_re;\n",
+              "    phase_re = base_im - cap_im;\n    phase_im = cap_re - base_re;\n")
+KNOB2_SIGN = ("cap_trim = trim_phase[6] ? -phase_legs_on(trim_phase) : phase_legs_on(trim_phase);",
+              "cap_trim = phase_legs_on(trim_phase);")
+
+
+@pytest.mark.parametrize("mutation", [KNOB2_TERM, KNOB2_SIGN], ids=["turned_the_other_way", "sign_ignored"])
+def test_testbench_rejects_a_wrong_knob2(folder, tmp_path, mutation):
+    text = MODEL.read_text()
+    assert text.count(mutation[0]) == 1
+    model = tmp_path / "km_mixer.sv"
+    model.write_text(text.replace(*mutation))
+    result = simulate(build(tmp_path, "km_mixer_tb", model), "km_mixer_sample.params")
+    assert result.returncode != 0, result.stdout
+    assert failed_checks(result.stdout) & TRIM_IM2
+    assert failed_checks(result.stdout) <= TRIM_IM2
 
 
 # start-up testbench

@@ -67,8 +67,9 @@ SAMPLE = {
     "dl_rel": 0.02,
 }
 
-# Trim legs as drawn (full scale 5 % of the load's conductance, and 31.5 mV on the LO pair), and
-# scales away from 1 so that a model which drops either scale or its phase cannot pass.
+# Trim legs as drawn (full scale 5 % of the load's conductance, and a capacitance of w R C = 0.0315
+# at full scale), and scales away from 1 so that a model which drops either scale or its phase
+# cannot pass.
 TRIM = {
     **{f"load_leg{leg}_rel": 2**leg * 0.05 / 63 for leg in range(6)},
     **{f"phase_leg{leg}": 2**leg * 0.5e-3 for leg in range(6)},
@@ -150,6 +151,7 @@ def main():
     write("km_mixer_wrong_c_ib_vt.params", params_text(changed(c_ib_vt_im=-CORNER["c_ib_vt_im"])))
     write("km_mixer_wrong_load_leg.params", params_text(changed(load_leg5_rel=2 * TRIM["load_leg5_rel"])))
     write("km_mixer_wrong_phase_scale.params", params_text(changed(phase_scale_im=-TRIM["phase_scale_im"])))
+    write("km_mixer_wrong_phase_leg.params", params_text(changed(phase_leg1=2 * TRIM["phase_leg1"])))
 
     # files that the model must refuse
     write("km_mixer_bad_missing_key.params", params_text(without("k_src", "dr_lo_rel")))
