@@ -14,11 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 HARNESS_SOURCES = (ROOT / "rtl" / "km_cal.sv", ROOT / "tb" / "km_cal_tb.sv")
 HARNESS_IMAGE = "km_cal_tb.vvp"
 
-PHASE_KEYS = ("dr_rel", "dvt_v", "vos_gm_v", "vos_lo_v", "voff_a_v")
-TRIM_NUMBERS = ("tone_v", "load_g_lsb", "load_leg_sigma", "phase_lsb", "phase_leg_sigma")
+# Knob 2 is a capacitance beside one load: an imaginary load mismatch, -j w R C on its side.
+PHASE_KEYS = ("load_im",)
+TRIM_NUMBERS = ("tone_v", "load_g_lsb", "phase_lsb")
+TRIM_LEGS = ("load_leg_sigmas", "phase_leg_sigmas")
 TRIM_PHASORS = ("load_scale", "phase_scale")
+TRIM_KEYS = TRIM_NUMBERS + TRIM_LEGS + TRIM_PHASORS + ("phase_key",)
 # iip2_yield writes these beside the sigmas; they are read and not used here
 MODEL_EXTRAS = ("vov_lo", "vov_hi", "lo_load_ohm", "side_a", "switch_a")
+# The trim check's record gives these beside the trim figures, for the reader.
+CHECK_EXTRAS = {"corner": "word", "load_ohm": 1, "load_leverage": 2, "frequency_hz": 1, "phase_unit_pf": 1}
 
 BITS = 6
 FULL_SCALE = 2**BITS - 1
@@ -50,10 +55,10 @@ class Record:
     sigmas: dict
     tone_v: float
     load_g_lsb: float
-    load_leg_sigma: float
+    load_leg_sigmas: tuple
     phase_key: str
     phase_lsb: float
-    phase_leg_sigma: float
+    phase_leg_sigmas: tuple
     load_scale: complex
     phase_scale: complex
 
@@ -96,15 +101,12 @@ def _finite(text, where):
     return value
 
 
-def read_record(path):
-    """A trim record of 'key value' or 'key re im' lines with '#' comments."""
+def _read_keys(path, shapes):
+    """'key value...' lines with '#' comments, each key once, each with the number of values
+    its shape gives ('word' for one word)."""
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"no trim record: {path} is missing")
-    shapes = {"gain": 1, "phase_key": "word"}
-    shapes.update({key: 2 for key in yield_fit.COEFFICIENT_KEYS + TRIM_PHASORS})
-    shapes.update({key: 1 for key in yield_fit.SIGMA_KEYS + TRIM_NUMBERS + MODEL_EXTRAS})
-
     found = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split("#", 1)[0].split()
@@ -118,33 +120,83 @@ def read_record(path):
             raise TrimError(f"{where}: {key} is repeated")
         shape = shapes[key]
         if shape == "word":
-            if len(values) != 1 or values[0] not in PHASE_KEYS:
-                raise TrimError(f"{where}: phase_key must be one of {', '.join(PHASE_KEYS)}, got {values}")
+            if len(values) != 1:
+                raise TrimError(f"{where}: {key} takes one word, got {values}")
             found[key] = values[0]
         elif len(values) != shape:
             raise TrimError(f"{where}: {key} takes {shape} value{'s' if shape > 1 else ''}, got {len(values)}")
+        elif shape == 1:
+            found[key] = _finite(values[0], where)
         elif shape == 2:
             found[key] = complex(_finite(values[0], where), _finite(values[1], where))
         else:
-            found[key] = _finite(values[0], where)
+            found[key] = tuple(_finite(value, where) for value in values)
+    return found
 
-    missing = [key for key in shapes if key not in MODEL_EXTRAS and key not in found]
+
+TRIM_SHAPES = {"phase_key": "word", **{key: 1 for key in TRIM_NUMBERS}, **{key: BITS for key in TRIM_LEGS},
+               **{key: 2 for key in TRIM_PHASORS}}
+
+
+def _check_trim(found, name):
+    missing = [key for key in TRIM_KEYS if key not in found]
     if missing:
-        raise TrimError(f"{path.name}: missing {', '.join(missing)}")
-    for key in ("gain", "tone_v", "load_g_lsb", "phase_lsb"):
+        raise TrimError(f"{name}: missing {', '.join(missing)}")
+    if found["phase_key"] not in PHASE_KEYS:
+        raise TrimError(f"{name}: phase_key must be one of {', '.join(PHASE_KEYS)}, got {found['phase_key']!r}")
+    for key in TRIM_NUMBERS:
         if not found[key] > 0:
-            raise TrimError(f"{path.name}: {key} must be positive, got {found[key]}")
-    negative = [key for key in yield_fit.SIGMA_KEYS + ("load_leg_sigma", "phase_leg_sigma") if found[key] < 0]
-    if negative:
-        raise TrimError(f"{path.name}: negative sigma {', '.join(negative)}")
+            raise TrimError(f"{name}: {key} must be positive, got {found[key]}")
+    for key in TRIM_LEGS:
+        if min(found[key]) < 0:
+            raise TrimError(f"{name}: {key} holds a negative sigma")
     for key in TRIM_PHASORS:
         if found[key] == 0:
-            raise TrimError(f"{path.name}: {key} is zero")
+            raise TrimError(f"{name}: {key} is zero")
+    return {key: found[key] for key in TRIM_KEYS}
 
-    return Record(gain=found["gain"],
-                  coefficients={key: found[key] for key in yield_fit.COEFFICIENT_KEYS},
-                  sigmas={key: found[key] for key in yield_fit.SIGMA_KEYS},
-                  **{key: found[key] for key in TRIM_NUMBERS + TRIM_PHASORS + ("phase_key",)})
+
+def read_record(path):
+    """A whole trim record: the model's gain, coefficients and sigmas with the trim figures."""
+    shapes = {"gain": 1, **TRIM_SHAPES}
+    shapes.update({key: 2 for key in yield_fit.COEFFICIENT_KEYS})
+    shapes.update({key: 1 for key in yield_fit.SIGMA_KEYS + MODEL_EXTRAS})
+    found = _read_keys(path, shapes)
+    name = Path(path).name
+
+    missing = [key for key in shapes if key not in MODEL_EXTRAS + TRIM_KEYS and key not in found]
+    if missing:
+        raise TrimError(f"{name}: missing {', '.join(missing)}")
+    trim_figures = _check_trim(found, name)
+    negative = [key for key in yield_fit.SIGMA_KEYS if found[key] < 0]
+    if negative:
+        raise TrimError(f"{name}: negative sigma {', '.join(negative)}")
+    return with_figures(found["gain"], {key: found[key] for key in yield_fit.COEFFICIENT_KEYS},
+                        {key: found[key] for key in yield_fit.SIGMA_KEYS}, trim_figures)
+
+
+def read_trim_figures(path, corner):
+    """The trim figures that the trim check recorded at one corner; a record of another corner fails."""
+    shapes = {**TRIM_SHAPES, **CHECK_EXTRAS}
+    found = _read_keys(path, shapes)
+    name = Path(path).name
+    if found.get("corner") != corner:
+        raise TrimError(f"{name} is the record of {found.get('corner')!r}, not of {corner}")
+    return _check_trim(found, name)
+
+
+def with_figures(gain, coefficients, sigmas, figures):
+    """A whole record from the model's own gain, coefficients and sigmas and a corner's trim figures."""
+    if not (math.isfinite(gain) and gain > 0):
+        raise TrimError(f"gain must be positive, got {gain}")
+    missing = [key for key in yield_fit.COEFFICIENT_KEYS if key not in coefficients]
+    missing += [key for key in yield_fit.SIGMA_KEYS if key not in sigmas]
+    missing += [key for key in TRIM_KEYS if key not in figures]
+    if missing:
+        raise TrimError(f"the record lacks {', '.join(missing)}")
+    return Record(gain=float(gain), coefficients={key: complex(coefficients[key]) for key in yield_fit.COEFFICIENT_KEYS},
+                  sigmas={key: float(sigmas[key]) for key in yield_fit.SIGMA_KEYS},
+                  **{key: tuple(figures[key]) if key in TRIM_LEGS else figures[key] for key in TRIM_KEYS})
 
 
 # Codes
@@ -178,10 +230,13 @@ def _set_bits(code):
 
 # Knob transfers
 
-def leg_weights(unit, leg_sigma, count, rng):
-    """Each sample's six leg weights: 2^k units with a relative error of sigma / sqrt(2^k)."""
+def leg_weights(unit, leg_sigmas, count, rng):
+    """Each sample's six leg weights: 2^k units, leg k with its own relative sigma."""
+    leg_sigmas = np.asarray(leg_sigmas, dtype=float)
+    if leg_sigmas.shape != (BITS,):
+        raise TrimError(f"need {BITS} leg sigmas, got shape {leg_sigmas.shape}")
     sizes = 2.0 ** np.arange(BITS)
-    errors = rng.normal(0.0, 1.0, (count, BITS)) * leg_sigma / np.sqrt(sizes)
+    errors = rng.normal(0.0, 1.0, (count, BITS)) * leg_sigmas
     return unit * sizes * (1 + errors)
 
 
@@ -194,6 +249,8 @@ def load_shift(code, weights):
 
 
 def phase_shift(code, weights):
+    """w R C that knob 2 adds: legs of capacitance on ifp (sign 0) or ifn (sign 1), each
+    weight being its leg's w R C. The load mismatch it makes is -j times this."""
     bits, negative = _set_bits(code)
     total = np.sum(bits * weights, axis=-1)
     return np.where(negative, -total, total)
@@ -217,17 +274,25 @@ def leverage(coefficients, draws, key):
     return yield_fit.im2_per_a2(coefficients, moved) - yield_fit.im2_per_a2(coefficients, draws)
 
 
+def knob_leverage(coefficients, draws, key):
+    """dIM2 per unit of phase_shift for knob 2's key (V/V^2). A capacitance's w R C is a load
+    mismatch of -j w R C, so its leverage is the load's turned by -90 degrees."""
+    if key != "load_im":
+        raise TrimError(f"knob 2 has no key {key!r}")
+    return -1j * leverage(coefficients, draws, "dr_rel")
+
+
 def draw_samples(record, count, seed):
     """Samples drawn as iip2_yield draws them, with each knob's leg errors from their own stream."""
     draws = yield_fit.draw(record.sigmas, count, seed=seed)
     im2 = yield_fit.im2_per_a2(record.coefficients, draws)
     tone2 = record.tone_v**2
     rng = np.random.default_rng([seed, LEG_STREAM])
-    load_weights = leg_weights(record.load_g_lsb, record.load_leg_sigma, count, rng)
-    phase_weights = leg_weights(record.phase_lsb, record.phase_leg_sigma, count, rng)
+    load_weights = leg_weights(record.load_g_lsb, record.load_leg_sigmas, count, rng)
+    phase_weights = leg_weights(record.phase_lsb, record.phase_leg_sigmas, count, rng)
     return Samples(m0=tone2 * im2,
                    l1=tone2 * record.load_scale * leverage(record.coefficients, draws, "dr_rel"),
-                   l2=tone2 * record.phase_scale * leverage(record.coefficients, draws, record.phase_key),
+                   l2=tone2 * record.phase_scale * knob_leverage(record.coefficients, draws, record.phase_key),
                    load_weights=load_weights, phase_weights=phase_weights, draws=draws, im2=im2)
 
 

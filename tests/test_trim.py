@@ -52,6 +52,58 @@ def test_phase_leg_adds_its_sum_with_the_code_sign():
     assert trim.phase_shift(trim.code_of(-3), weights) == pytest.approx(-1.5e-3, rel=1e-12)
 
 
+def knob_record(c_r, phase_scale=1 + 0j, load_scale=1 + 0j, tone=0.0376):
+    """A record whose only IM2 term is c_r, with no mismatch and exact legs."""
+    coefficients = {key: 0j for key in yield_fit.COEFFICIENT_KEYS} | {"c_r": c_r}
+    sigmas = {key: 0.0 for key in yield_fit.SIGMA_KEYS}
+    figures = {"tone_v": tone, "load_g_lsb": 1e-3, "phase_lsb": 2e-3, "load_leg_sigmas": (0.0,) * 6,
+               "phase_leg_sigmas": (0.0,) * 6, "phase_key": "load_im", "load_scale": load_scale,
+               "phase_scale": phase_scale}
+    return trim.with_figures(3.0, coefficients, sigmas, figures)
+
+
+def test_knob2_is_the_load_leverage_turned_by_minus_90_degrees():
+    c_r, tone = 0.5 + 0.3j, 0.0376
+    samples = trim.draw_samples(knob_record(c_r, tone=tone), 2, seed=1)
+    # knob 1's small-step leverage per unit dR/R, from one LSB of the load code
+    dr = trim.load_shift(trim.code_of(1), samples.load_weights[0])
+    per_dr = (trim.residual(samples, trim.code_of(1), 0)[0] - samples.m0[0]) / dr
+    assert per_dr == pytest.approx(tone**2 * c_r, rel=1e-9)
+    # knob 2 at +10: w R C of 10 LSB on ifp, a load mismatch of -j 0.02
+    step = trim.residual(samples, 0, trim.code_of(10))[0] - samples.m0[0]
+    assert step == pytest.approx(-1j * per_dr * 10 * 2e-3, rel=1e-9)
+    assert np.angle(step / per_dr, deg=True) == pytest.approx(-90, abs=1e-9)
+    # the sign bit puts the capacitance on ifn
+    assert trim.residual(samples, 0, trim.code_of(-10))[0] - samples.m0[0] == pytest.approx(-step, rel=1e-9)
+
+
+def test_knob2_carries_its_own_scale():
+    plain = trim.draw_samples(knob_record(0.5 + 0.3j), 1, seed=1)
+    scaled = trim.draw_samples(knob_record(0.5 + 0.3j, phase_scale=0.8 - 0.6j, load_scale=2.0), 1, seed=1)
+    assert scaled.l2[0] == pytest.approx((0.8 - 0.6j) * plain.l2[0], rel=1e-12)
+    assert scaled.l1[0] == pytest.approx(2 * plain.l1[0], rel=1e-12)
+
+
+def test_knob2_leverage_follows_the_sample():
+    # the bias current's product with the load moves knob 2 as it moves knob 1
+    coefficients = {key: 0j for key in yield_fit.COEFFICIENT_KEYS} | {"c_r": 1.0, "c_ib_r": 10.0 + 0j}
+    draws = {key: np.zeros(2) for key in ("dr_rel", "dvt_v", "dbeta_rel", "vos_gm_v", "voff_a_v", "voff_b_v",
+                                          "vos_lo_v", "dr_lo_rel", "dib_rel", "dl_rel")}
+    draws["dib_rel"] = np.array([0.0, -0.05])
+    assert np.allclose(trim.knob_leverage(coefficients, draws, "load_im"), [-1j, -0.5j])
+    with pytest.raises(TrimError):
+        trim.knob_leverage(coefficients, draws, "vos_lo_v")
+
+
+def test_leg_weights_take_each_legs_sigma():
+    sigmas = (0.0, 0.0, 0.0, 0.0, 0.0, 0.04)
+    weights = trim.leg_weights(1e-3, sigmas, 4000, np.random.default_rng(3))
+    assert np.array_equal(weights[:, :5], np.tile(1e-3 * 2.0 ** np.arange(5), (4000, 1)))
+    assert np.std(weights[:, 5] / 32e-3 - 1) == pytest.approx(0.04, rel=0.05)
+    with pytest.raises(TrimError):
+        trim.leg_weights(1e-3, sigmas[:5], 10, np.random.default_rng(3))
+
+
 def test_gain_follows_the_mean_load():
     weights = unit_weights(0.01)[0]
     assert trim.gain_ratio(trim.code_of(-5), weights) == pytest.approx((1 + 1 / 1.05) / 2, rel=1e-12)
@@ -75,12 +127,13 @@ def test_leverage_is_the_coefficient_of_its_key():
 
 def test_record_reads_the_first_estimate():
     record = trim.read_record(RECORD)
-    assert record.phase_key == "vos_lo_v"
+    assert record.phase_key == "load_im"
+    assert record.load_leg_sigmas[5] == pytest.approx(0.005182)
     assert record.tone_v == pytest.approx(0.0376)
     assert record.coefficients["c_r"] == pytest.approx(0.528362 + 0.343123j)
 
 
-@pytest.mark.parametrize("name", ["garbled", "missing", "repeated", "phase_key", "nan"])
+@pytest.mark.parametrize("name", ["garbled", "missing", "repeated", "phase_key", "nan", "short_legs"])
 def test_faulty_record_fails(name):
     with pytest.raises(TrimError):
         trim.read_record(CASES / f"trim_record_{name}.txt")
@@ -89,6 +142,39 @@ def test_faulty_record_fails(name):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(TrimError):
         trim.read_record(tmp_path / "none.txt")
+
+
+def test_trim_figures_are_read_at_their_corner():
+    figures = trim.read_trim_figures(CASES / "trim_check_good.txt", "ss_cold")
+    assert figures["phase_key"] == "load_im"
+    assert figures["load_scale"] == pytest.approx(0.93 + 0.05j)
+    assert figures["phase_scale"] == pytest.approx(1.08 - 0.12j)
+    assert figures["phase_leg_sigmas"][0] == pytest.approx(1.5e-3)
+    with pytest.raises(TrimError, match="not of ss_hot"):
+        trim.read_trim_figures(CASES / "trim_check_good.txt", "ss_hot")
+
+
+@pytest.mark.parametrize("name", ["no_corner", "no_scale", "garbled", "zero_scale"])
+def test_faulty_trim_figures_fail(name):
+    with pytest.raises(TrimError):
+        trim.read_trim_figures(CASES / f"trim_check_{name}.txt", "ss_cold")
+
+
+def test_missing_trim_figures_fail(tmp_path):
+    with pytest.raises(TrimError, match="missing"):
+        trim.read_trim_figures(tmp_path / "trim_check_ss_cold.txt", "ss_cold")
+
+
+def test_record_from_figures_needs_every_part():
+    record = trim.read_record(RECORD)
+    figures = trim.read_trim_figures(CASES / "trim_check_good.txt", "ss_cold")
+    built = trim.with_figures(record.gain, record.coefficients, record.sigmas, figures)
+    assert built.phase_scale == figures["phase_scale"] and built.coefficients == record.coefficients
+    without_overdrive = {key: value for key, value in record.sigmas.items() if key != "vov_v"}
+    with pytest.raises(TrimError, match="vov_v"):
+        trim.with_figures(record.gain, record.coefficients, without_overdrive, figures)
+    with pytest.raises(TrimError):
+        trim.with_figures(-1.0, record.coefficients, record.sigmas, figures)
 
 
 def test_samples_follow_the_model_draws():

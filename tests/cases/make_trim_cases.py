@@ -11,7 +11,9 @@ FAULTS = {
     "garbled": ("c_vt 1.69288 0.55005", "c_vt 1.69288 0.55O05"),
     "missing": ("load_g_lsb 7.936508e-4", None),
     "repeated": (None, "c_r 0.5 0.3"),
-    "phase_key": ("phase_key vos_lo_v", "phase_key vos_lo"),
+    "phase_key": ("phase_key load_im", "phase_key vos_lo_v"),
+    "short_legs": ("load_leg_sigmas 0.0009161 0.001296 0.001832 0.002591 0.003664 0.005182",
+                   "load_leg_sigmas 0.0009161 0.001296 0.001832 0.002591 0.003664"),
     "nan": ("tone_v 0.0376", "tone_v nan"),
 }
 
