@@ -1,18 +1,18 @@
 * kokanee-quad two-tone IM2 of the whole mixer with mismatch off, one device stepped at a time
 .include ../spice/km_mixer.spice
 .include trim_codes.inc
-.param polarity=1
+.param polarity=1 tone=10m
 
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 20u
 rref vdd iref 1Meg
 
-* Two tones of 20 mV differential peak each at the sources, from 100 ohm
-vrfp1 srp mp 0 sin(0 {polarity*10m} 2.460G)
-vrfp2 mp 0 0 sin(0 {polarity*10m} 2.465G)
-vrfn1 srn mn 0 sin(0 {-polarity*10m} 2.460G)
-vrfn2 mn 0 0 sin(0 {-polarity*10m} 2.465G)
+* Two tones of 2 x tone differential peak each at the sources, from 100 ohm
+vrfp1 srp mp 0 sin(0 {polarity*tone} 2.460G)
+vrfp2 mp 0 0 sin(0 {polarity*tone} 2.465G)
+vrfn1 srn mn 0 sin(0 {-polarity*tone} 2.460G)
+vrfn2 mn 0 0 sin(0 {-polarity*tone} 2.465G)
 rsp srp rfp 50
 rsn srn rfn 50
 
