@@ -15,7 +15,7 @@ PICTURES := $(DRAWN:%=doc/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check trim-leverage test model-tb cal-bench cal-reset cal-trimmed check clean
+.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check trim-leverage trim-check test model-tb cal-bench cal-reset cal-trimmed check clean
 
 all: netlists
 
@@ -103,6 +103,11 @@ model-check: netlists
 # Finished runs are kept in build/trim_leverage, so a second call resumes.
 trim-leverage: netlists extract
 	$(PYTHON) benches/trim_leverage.py --jobs $(JOBS)
+
+# The model's trim terms against large-code pairs of the extracted core at both slow corners,
+# written to the trim records under model/ and to doc/trim_check.rst (about 10 CPU minutes a corner)
+trim-check: netlists extract
+	$(PYTHON) benches/trim_check_record.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -178,6 +178,18 @@ def cmim(density, w_um, l_um):
     return area * w_um * l_um + edge * 2 * (w_um + l_um)
 
 
+def cmim_mismatch(folder):
+    """Relative sigma of a cap_cmim of 1 um^2; the kit scales it by one over the root of the area."""
+    source = "capacitors_mod_mismatch.lib"
+    text = block(read_model(folder, source), r"\.subckt\s+cap_cmim\s+PLUS\s+MINUS", r"\.ends", source)
+    draw = re.search(rf"cap_carea_mm='agauss\(1,\s*({NUMBER}),\s*\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\)\)'", text)
+    if not draw:
+        raise KitError(f"{source}: cap_cmim has no agauss draw of cap_carea_mm")
+    if text.count("scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'") != 2:
+        raise KitError(f"{source}: cap_cmim no longer scales its draw by the root of the area")
+    return float(draw[1])
+
+
 # Single-device decks
 
 NMOS_VARS = ("vth", "vdss", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cgb", "css", "cdd")

@@ -572,6 +572,20 @@ def test_resistor_mismatch_none_when_switched_off(tmp_path):
     assert kit.resistor_mismatch(tmp_path, "rppd") is None
 
 
+def test_cmim_mismatch_reads_the_kit():
+    assert kit.cmim_mismatch(kit_models()) == 0.01
+
+
+def test_cmim_mismatch_rejects_a_changed_model(tmp_path):
+    text = (kit_models() / "capacitors_mod_mismatch.lib").read_text()
+    (tmp_path / "capacitors_mod_mismatch.lib").write_text(text.replace("/sqrt(l*w*1e12)", ""))
+    with pytest.raises(kit.KitError, match="root of the area"):
+        kit.cmim_mismatch(tmp_path)
+    (tmp_path / "capacitors_mod_mismatch.lib").write_text(text.replace("agauss(1, 0.01,", "agauss(1, 1%,"))
+    with pytest.raises(kit.KitError, match="agauss"):
+        kit.cmim_mismatch(tmp_path)
+
+
 def test_read_table_rejects_ragged_rows():
     with pytest.raises(kit.KitError):
         kit.read_table(CASES / "budget_devices_ragged.txt", ["i(vd_a)", "@n.xa.nsg13_lv_nmos[vth]"])
