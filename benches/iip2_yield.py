@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import command  # noqa: E402
 import im2_variant  # noqa: E402
 from command import ROOT, RunError  # noqa: E402
-from measure import im2, waves, yield_fit  # noqa: E402
+from measure import im2, trim, waves, yield_fit  # noqa: E402
 from model_gain import gm_block  # noqa: E402
 from post_gain import guarded, report  # noqa: E402
 from post_offset_step import offset_step  # noqa: E402
@@ -27,6 +27,8 @@ MODEL_SAMPLES = 2000
 # Step pairs run in this many ngspice sessions at once, one thread each.
 SESSIONS = 4
 OFFSET_RECORD = ROOT / "doc" / "offset_step.rst"
+# The trim check's record of each corner: the knobs' scales, LSBs and leg sigmas
+TRIM_RECORD = "model/trim_check_{corner}.txt"
 IF_OHM = 10e3
 # The ratio is recorded on the schematic with its estimated wire loads, and the drawn quad's
 # sources carry more capacitance, so the extracted netlist reads up to about a tenth higher.
@@ -282,6 +284,24 @@ def quad_current(wave):
     return current
 
 
+def trim_record(corner):
+    """The trim check's record of this corner; a corner without one fails."""
+    path = TRIM_RECORD.format(corner=corner)
+    return path, trim.read_trim_figures(ROOT / path, corner)
+
+
+def trimmed_yield(folder, record, seed, untrimmed):
+    """5th percentile of the model's own draws trimmed by km_cal in one Icarus run, and the
+    harness's table of codes, status and measurement counts. untrimmed is each draw's IIP2
+    (dBm) before the trim, which the draws at this seed must repeat."""
+    draws = trim.draw_samples(record, len(untrimmed), seed)
+    if not np.allclose(yield_fit.iip2_dbm(record.gain, draws.im2), untrimmed, rtol=0, atol=1e-9):
+        raise RunError("the trim's samples are not the draws behind iip2_p5_dbm")
+    codes, residuals = trim.trimmed(record, draws, folder, seed)
+    table = trim.read_record_output(Path(folder) / trim.TRIMMED_FILE, len(draws))
+    return yield_fit.percentile_5(trim.trimmed_iip2(record, draws, codes[:, 0], residuals)), table
+
+
 def write_model(path, coefficients, figures, gain):
     """The model's IM2 coefficients, sigmas, currents and gain at this corner, for make model-check."""
     lines = ["# IM2 part of the model, written by benches/iip2_yield.py", f"gain {gain:.9g}"]
@@ -299,6 +319,7 @@ def main():
     ratios = yield_fit.recorded_ratios(OFFSET_RECORD.read_text())
     if corner not in ratios:
         raise RunError(f"{OFFSET_RECORD.name} has no offset-step ratio at {corner}")
+    trim_path, trim_figures = trim_record(corner)
 
     # every kit device matched, with the bench-only steps
     netlist = "cells_im2.spice"
@@ -351,12 +372,22 @@ def main():
     gain = 10 ** (pairs["base"].gain_db / 20)
     p5, samples = yield_fit.yield_p5(coefficients, deviations, gain, seed=int(seed), count=MODEL_SAMPLES)
     yield_fit.write_samples(folder / "iip2_samples.txt", samples)
+    record = trim.with_figures(gain, coefficients, deviations, trim_figures)
+    trimmed_p5, table = trimmed_yield(folder / "trim", record, int(seed), samples)
     write_model(folder / "im2_model.txt", coefficients, deviations | overdrives | {
         "side_a": gm["side_a"], "switch_a": gm["side_a"] / 2}, gain)
 
     command.print_sources(kinds, STEPPED)
+    print(f"trim scales from {trim_path}: knob 1 {abs(record.load_scale):.3f} at "
+          f"{math.degrees(np.angle(record.load_scale)):+.1f} deg, knob 2 {abs(record.phase_scale):.3f} at "
+          f"{math.degrees(np.angle(record.phase_scale)):+.1f} deg")
     report([
         ("iip2_p5_dbm", p5),
+        ("iip2_trimmed_p5_dbm", trimmed_p5),
+        *[(f"trim_status_{name.replace('-', '_')}", np.count_nonzero(table["status"] == index))
+          for index, name in enumerate(trim.STATUS_NAMES)],
+        ("trim_measurements_mean", float(np.mean(table["count"]))),
+        ("trim_measurements_max", int(np.max(table["count"]))),
         ("iip2_matched_dbm", yield_fit.iip2_dbm(gain, np.array([coefficients["c0"]]))[0]),
         ("gain_db", pairs["base"].gain_db),
         ("offset_step_ratio", ratio),
