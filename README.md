@@ -193,7 +193,9 @@ Other targets: `make netlists`, `make budget` (the error budget and its size cho
 `make offset-step` (the known answer of the offset model at every corner, written to
 doc/offset_step.rst), `make iip2-mc`, `make model-check` (the model's IIP2 against each
 transistor seed, written to doc/model_check.rst), `make model-tb` (the model's testbenches, also
-run by `make check`), `make datasheet-plots` (the datasheet's curves from the sign-off runs),
+run by `make check`), `make trim-check` (the model's two trim knobs against large-code pairs of
+the extracted core at both slow corners, written to the trim records under model/ and to
+doc/trim_check.rst), `make datasheet-plots` (the datasheet's curves from the sign-off runs),
 `make crossings`, and for the drawn core `make layout`, `make extract` (which prints the wiring
 balance of every differential pair), `make pictures` and `make crossings-extracted`.
 
