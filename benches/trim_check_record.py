@@ -37,6 +37,7 @@ def simulate(corner):
     command = ["signoff", "sim", CONFIG, "trim_check", "--corner", corner, "-j", "1",
                "--out", str(RUNS / corner)]
     words = " ".join(command[:6])
+    at = commit()
     print(f"$ {' '.join(command)}", flush=True)
     (RESULTS / f"{corner}.json").unlink(missing_ok=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
@@ -48,7 +49,7 @@ def simulate(corner):
     if not path.is_file():
         raise RecordError(f"{words} wrote no {path.name}")
     result = json.loads(path.read_text())
-    result["run"] = {"command": words, "commit": commit()}
+    result["run"] = {"command": words, "commit": at}
     path.write_text(json.dumps(result, indent=1))
     return result
 
