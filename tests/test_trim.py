@@ -128,7 +128,7 @@ def test_leverage_is_the_coefficient_of_its_key():
 def test_record_reads_the_first_estimate():
     record = trim.read_record(RECORD)
     assert record.phase_key == "load_im"
-    assert record.load_leg_sigmas[5] == pytest.approx(0.005182)
+    assert record.load_leg_sigmas[5] == pytest.approx(0.00513651)
     assert record.tone_v == pytest.approx(0.0376)
     assert record.coefficients["c_r"] == pytest.approx(0.528362 + 0.343123j)
 
@@ -182,11 +182,12 @@ def test_samples_follow_the_model_draws():
     samples = trim.draw_samples(record, 50, seed=7)
     draws = yield_fit.draw(record.sigmas, 50, seed=7)
     assert np.allclose(samples.m0, record.tone_v**2 * yield_fit.im2_per_a2(record.coefficients, draws))
-    # moving dR/R by the load code's shift moves the IM2 by l1 times that shift
+    # the load code moves the IM2 by its scale times the model's change for its dR/R
     shift = trim.load_shift(trim.code_of(-40), samples.load_weights)
     moved = dict(draws)
     moved["dr_rel"] = draws["dr_rel"] + shift
-    expected = record.tone_v**2 * yield_fit.im2_per_a2(record.coefficients, moved)
+    change = yield_fit.im2_per_a2(record.coefficients, moved) - yield_fit.im2_per_a2(record.coefficients, draws)
+    expected = samples.m0 + record.tone_v**2 * record.load_scale * change
     assert np.allclose(trim.residual(samples, trim.code_of(-40), 0), expected, rtol=1e-9, atol=1e-15)
 
 

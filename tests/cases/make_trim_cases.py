@@ -12,8 +12,8 @@ FAULTS = {
     "missing": ("load_g_lsb 7.936508e-4", None),
     "repeated": (None, "c_r 0.5 0.3"),
     "phase_key": ("phase_key load_im", "phase_key vos_lo_v"),
-    "short_legs": ("load_leg_sigmas 0.0009161 0.001296 0.001832 0.002591 0.003664 0.005182",
-                   "load_leg_sigmas 0.0009161 0.001296 0.001832 0.002591 0.003664"),
+    "short_legs": ("load_leg_sigmas 0.000908016 0.00128413 0.00181603 0.00256826 0.00363206 0.00513651",
+                   "load_leg_sigmas 0.000908016 0.00128413 0.00181603 0.00256826 0.00363206"),
     "nan": ("tone_v 0.0376", "tone_v nan"),
 }
 
