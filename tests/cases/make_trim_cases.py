@@ -11,7 +11,9 @@ FAULTS = {
     "garbled": ("c_vt 1.69288 0.55005", "c_vt 1.69288 0.55O05"),
     "missing": ("load_g_lsb 7.936508e-4", None),
     "repeated": (None, "c_r 0.5 0.3"),
-    "phase_key": ("phase_key vos_lo_v", "phase_key vos_lo"),
+    "phase_key": ("phase_key load_im", "phase_key vos_lo_v"),
+    "short_legs": ("load_leg_sigmas 0.000908016 0.00128413 0.00181603 0.00256826 0.00363206 0.00513651",
+                   "load_leg_sigmas 0.000908016 0.00128413 0.00181603 0.00256826 0.00363206"),
     "nan": ("tone_v 0.0376", "tone_v nan"),
 }
 
