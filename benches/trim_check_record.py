@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -212,8 +213,9 @@ def main():
     args = parser.parse_args()
     RESULTS.mkdir(parents=True, exist_ok=True)
 
-    for corner in args.corners:
-        simulate(corner)
+    # one run a corner, side by side, each with its own four sessions
+    with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+        list(pool.map(simulate, args.corners))
     results = {corner: load(corner) for corner in CORNERS}
     for corner, result in results.items():
         text = record_text(result)

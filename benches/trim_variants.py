@@ -4,7 +4,7 @@ Every row of the specification is judged at code zero, where each of km_trim's s
 open and its decode sits at the rails. The code-zero netlist keeps every resistor, capacitor
 and wire load of the wired schematic and drops the transistors, whose off state leaves each
 leg's far end on a leakage path of 1 Gohm to the switch's rail. The mixer's transients then
-carry km_trim's capacitance on the IF nodes without its 130 transistors, which would
+carry km_trim's capacitance on the IF nodes without its 148 transistors, which would
 otherwise take most of their time. The trim benches simulate the full DAC as km_trim_full.
 The trim_zero bench holds the two netlists together at code zero.
 
