@@ -56,6 +56,12 @@ Ports
    * - ifp, ifn
      - output
      - IF, into 10 kohm across and 2 pF from each pin to vss
+   * - trim_load0..6
+     - input, CMOS levels
+     - IIP2 trim knob 1 (load conductance), bit 6 the sign, bits 5 to 0 the magnitude; all low adds nothing
+   * - trim_phase0..6
+     - input, CMOS levels
+     - IIP2 trim knob 2 (IF capacitance), coded as trim_load
 
 Operating conditions
 --------------------
@@ -216,6 +222,43 @@ dB at ss_cold and +2.54 and +2.82 dB at ss_hot against the empirical and half-no
 ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise: the Gm
 side at 2.445 GHz into the quad's input, folded by the LO, and the quad and loads at 5 MHz at 16
 LO phases set on the quad gates.
+
+IIP2 trim
+---------
+
+The receiver trims the mixer's IIP2 at power-up. It applies two tones, and km_cal
+(doc/calibration.rst) reads the IM2 phasor from the baseband detector and sets the two trim
+codes, in at most 24 readings of the detector. Knob 1 (trim_load) adds conductance beside one
+load, up to 11 % of its conductance, and knob 2 (trim_phase) adds capacitance on one IF node,
+up to 3 pF (doc/trim_dac.rst). Knob 2's leverage is proportional to the IM2 frequency, so
+the codes hold for the tone spacing that the calibration uses (5 MHz here). Every row above is
+at code zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_hot
+     - Source
+   * - Gain, both codes at full scale, worst sign (limit 5 dB)
+     - 9.56 dB
+     -
+     - extracted core, whole DAC, trim_fullscale (ff_hot 7.18 dB)
+   * - 1 dB point, both codes at full scale (limit 100 mV)
+     - 126.7 mV
+     -
+     - extracted core, whole DAC, trim_fullscale (ff_hot 185.8 mV)
+   * - IF offset, both codes at full scale
+     - 22.2 mV
+     -
+     - extracted core, whole DAC, trim_fullscale (ff_hot 25.9 mV)
+   * - IIP2 5th percentile, untrimmed and trimmed by km_cal (row +65 dBm)
+     - +51.5, +82.6 dBm
+     - +44.7, +75.0 dBm
+     - model, 2,000 samples, iip2_yield
+
+TRIM_PARAGRAPH
 
 The main curves
 ---------------

@@ -29,6 +29,16 @@ The model steps every 1 ps from its present inputs. With v_rf = rfp - rfn:
   of the quad's DC current that the bias block's mismatch sets, and dL/L the switches' length
   mismatch, (L3 - L4) - (L6 - L5) over L.
 - The IF voltage is r_eff times the current, plus the IM2, through a one-pole network at f_if.
+- The trim codes add their own mismatch to the sample. Knob 1 (trim_load) puts legs of
+  conductance g, in units of the load's, beside one load, so that side's dR/R is -g / (1 + g)
+  (sign 0 on ifp). Its term is the change of the phasor sum above for that dR/R, times the
+  complex scale load_scale, so the product term c_ib_r dI/I follows it. Knob 2 (trim_phase)
+  puts a capacitance C beside one load, which at the IM2 frequency is a load mismatch of
+  -j w R C, so its term is the sum's change for a dR/R of w R C turned by -90 degrees, times
+  phase_scale. The legs' values come from the DAC's drawn ratios, and the scales are the
+  transistors' full-scale steps over the model's (doc/trim_check.rst).
+- Knob 1's legs lower the mean IF resistance to r_eff (1 + 1 / (1 + g)) / 2 and raise that
+  side's DC level by i_sw r_eff g / (1 + g), so the gain and the IF offset follow the code.
 
 For a small RF tone the gain is (1/2) b1 gm_s r_eff, with b1 the fundamental of s over one LO
 period, 4/pi for hard switching. Only the magnitude of c is modelled, since IIP2 depends on it
@@ -53,6 +63,10 @@ Ports and parameters
    * - ifp, ifn
      - output real
      - IF pin voltages (V), vcm_if_v plus and minus half the IF voltage
+   * - trim_load, trim_phase
+     - input logic [6:0]
+     - trim codes, bit 6 the sign and bits 5 to 0 the magnitude; an unknown bit stops the
+       simulation
 
 The file is named by the plusarg ``+km_mixer_params=FILE``, one ``name value`` pair a line.
 A missing, unknown or repeated key, a garbled value, a NaN or a parameter out of range stops
@@ -92,6 +106,12 @@ the simulation with $fatal.
    * - dr_rel, dvt_v, dbeta_rel, vos_gm_v, voff_a_v, voff_b_v, vos_lo_v, dr_lo_rel
      - the mismatch sample
      - zero for the matched model, drawn by iip2_yield
+   * - load_leg0_rel ... load_leg5_rel, phase_leg0 ... phase_leg5
+     - each trim leg as g of the load (knob 1) and as w R C at 5 MHz (knob 2)
+     - the DAC's drawn ratios, with the kit's resistor and capacitor mismatch in iip2_yield
+   * - load_scale_re, load_scale_im, phase_scale_re, phase_scale_im
+     - each knob's transistor step over the model's
+     - the trim records that ``make trim-check`` writes at each slow corner
 
 The quad run is km_quad with its loads and the LO from km_lobuf (both with km_bias), driven
 at cp and cn by bench currents (the Gm's side current and a 50 uA RF tone) through the Gm's

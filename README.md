@@ -172,6 +172,8 @@ Rows that are not met or not built yet are in signoff/pending, which CI prints.
 | rfp, rfn | input | RF, AC-coupled, from a 100 ohm differential source |
 | lop, lon | input | LO, 2.44 GHz sine, 400 mV differential peak through 50 ohm a side |
 | ifp, ifn | output | IF, drives 10 kohm across and 2 pF from each pin to vss |
+| trim_load0..6 | input | IIP2 trim knob 1 (load conductance), bit 6 the sign, bits 5 to 0 the magnitude; code zero adds nothing |
+| trim_phase0..6 | input | IIP2 trim knob 2 (IF capacitance), coded as trim_load |
 
 ## Using it
 
@@ -218,6 +220,50 @@ transistor seed of `make iip2-mc` from that seed's own draws on both netlists
 extracted transistors' 5th percentile at both slow corners: -1.44 dB against the empirical
 estimate and -0.19 dB against the half-normal one at ss_cold, +2.54 and +2.82 dB at ss_hot. On
 the schematic it reads -2.01 and -0.54 dB at ss_cold and -4.20 and -2.41 dB at ss_hot.
+
+## IIP2 trim and calibration
+
+km_trim hangs two 7-bit sign-magnitude DACs on the IF nodes (doc/trim_dac.rst). Knob 1
+(trim_load) adds rppd legs from vdd onto ifp or ifn, each switched by a PMOS at its vdd end,
+up to 11 % of one load's conductance. Knob 2 (trim_phase) adds cap_cmim legs from ifp or ifn
+to vss through NMOS switches, up to 3 pF, which at the 5 MHz IM2 acts as an imaginary load
+mismatch. Bit 6 picks the side (0 for ifp). The IM2 is a phasor whose terms do not share one
+phase, so one real knob would cancel only its projection. The leverage record (doc/trim.rst,
+`make trim-leverage`, extracted core) put the capacitor 73 to 89 degrees from knob 1 with
+mismatch off at tt, ss_cold and ss_hot, and found no leverage in the gate-bias candidates. On
+one of the eight judged seeds knob 1 itself nearly vanished and the angle fell to 12 degrees
+(doc/failures/knob2-angle.rst), so the 60-degree aim stands open in signoff/pending.
+
+Every row of the specification is judged at code zero, and the rows simulate km_trim's
+code-zero netlist, which keeps every resistor and capacitor of the DAC and leaves out its open
+switches and decode (148 transistors, which made a conv_gain transient four times as long).
+The trim_zero rows hold it to the full DAC: at tt the gain agrees within 1e-4 dB and the IF
+levels within 1 uV. The trim_fullscale rows run the whole DAC at codes (+63, +63) and
+(-63, -63): at ss_cold the gain is 9.56 dB, the 1 dB point 126.7 mV and the switches keep
+369 mV over Vdsat, at ff_hot 7.18 dB, 185.8 mV and 496 mV, with an IF offset of 22 and 26 mV
+that the receiver's DC servo takes.
+
+km_cal (rtl/km_cal.sv, doc/calibration.rst) runs the search at power-up from a detector's IM2
+phasor: code zero and each knob at half scale give both leverage vectors on the part itself,
+an interleaved successive approximation on cross products sets both codes, and a lattice
+jump, a neighbour search and an edge walk finish it, in at most 24 readings. A reading that
+does not come within 2^20 clocks (21 ms at 50 MHz) restores the old codes. signoff/kokanee_cal.toml
+runs its self-checking bench and reset test in Icarus. The stock OpenROAD flow has not been run
+on it, so its five flow rows stand in signoff/pending.
+
+The model carries both knobs (doc/model.rst), scaled by `make trim-check`, which measures
+large-code pairs of the extracted core with mismatch off at both slow corners
+(doc/trim_check.rst). The full-scale steps that set the scales read within 0.4 dB, but knob 1
+flattens past half scale on transistors, 22.9 uV of IM2 at +32 against 25.0 uV at +63 at
+ss_cold (38 mV tones), so the model misses its half-scale steps by 5.1 dB there and the
+check's 1 dB aim stands open. iip2_yield trims its own 2,000 model samples with km_cal itself
+in one Icarus run (about 20 s) and prints iip2_trimmed_p5_dbm beside the untrimmed figure,
+judged by the project's row iip2_trimmed (+65 dBm at both slow corners). `signoff sim
+signoff/kokanee.toml iip2_yield --corner ss_cold,ss_hot --samples 2` at commit 9f5f754 read a
+trimmed 5th percentile of +82.6 and +83.1 dBm at ss_cold (untrimmed +51.5 and +51.9) and
++75.0 and +75.6 dBm at ss_hot (untrimmed +44.7 and +44.8), from the model with its
+coefficients from the extracted core. About 5 % of the samples end at a full-scale code
+(status range), and a search took 17.7 readings on average and 24 at most.
 
 ## Layout
 
