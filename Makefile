@@ -15,7 +15,7 @@ PICTURES := $(DRAWN:%=doc/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check trim-leverage test model-tb cal-bench cal-reset cal-trimmed check clean
+.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check trim-leverage iip2-trim test model-tb cal-bench cal-reset cal-trimmed check clean
 
 all: netlists
 
@@ -103,6 +103,16 @@ model-check: netlists
 # Finished runs are kept in build/trim_leverage, so a second call resumes.
 trim-leverage: netlists extract
 	$(PYTHON) benches/trim_leverage.py --jobs $(JOBS)
+
+# km_cal's codes for seeds 1 to 20 of the extracted Monte Carlo, checked with polarity pairs on
+# transistors and recorded in doc/iip2_trim.rst. Finished pairs are kept in build/iip2_trim/store
+# and taken again while the netlists and the deck are unchanged.
+TRIM_SAMPLES ?= 20
+TRIM_JOBS ?= 3
+TRIM_FLAGS ?=
+
+iip2-trim: netlists extract
+	$(PYTHON) benches/iip2_trim.py --samples $(TRIM_SAMPLES) --corners $(CORNERS) --jobs $(TRIM_JOBS) --record $(TRIM_FLAGS)
 
 test:
 	$(PYTHON) -m pytest -q tests
