@@ -52,7 +52,20 @@ class CheckError(ValueError):
 
 
 def trim_record_path(corner):
-    return ROOT / "model" / f"trim_{corner}.txt"
+    return ROOT / "model" / f"trim_check_{corner}.txt"
+
+
+def corner_record(path, corner):
+    """A trim record from the trim check's figures at one corner. The load leverage that the
+    check fitted its scales to stands in for the model's c_r, and nothing else of the model is
+    needed on the mismatch-free sample."""
+    figures = trim.read_trim_figures(path, corner)
+    found = trim._read_keys(path, {**trim.TRIM_SHAPES, **trim.CHECK_EXTRAS})
+    if "load_leverage" not in found or found["load_leverage"] == 0:
+        raise CheckError(f"{Path(path).name} gives no load leverage")
+    coefficients = {key: 0j for key in trim.yield_fit.COEFFICIENT_KEYS} | {"c_r": found["load_leverage"]}
+    sigmas = {key: 0.0 for key in trim.yield_fit.SIGMA_KEYS}
+    return trim.with_figures(1.0, coefficients, sigmas, figures)
 
 
 # the Monte Carlo record's seeds
@@ -574,7 +587,7 @@ def main():
     for corner in args.corners:
         records[corner] = trim_record_path(corner)
         calibrations[corner] = calibrate(corner, record_seeds(text, corner, args.samples),
-                                         trim.read_record(records[corner]), args.knobs, RUNS / f"cal_{corner}")
+                                         corner_record(records[corner], corner), args.knobs, RUNS / f"cal_{corner}")
 
     # the pairs of each seed
     swing = not args.no_swing and SWING_FROM in calibrations and SWING_TO in calibrations

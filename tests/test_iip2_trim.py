@@ -76,6 +76,27 @@ def test_sample_holds_the_seed_and_the_corner_leverage():
     assert np.allclose(samples.phase_weights, PHASE_LSB * 2.0 ** np.arange(6))
 
 
+def test_corner_record_gives_the_transistor_leverage():
+    base = iip2_trim.corner_record(CASES / "trim_check_good.txt", "ss_cold")
+    seeds = iip2_trim.record_seeds(RECORD, "ss_cold", 1)
+    samples = iip2_trim.calibration_samples(base, seeds)
+    leverage = 0.52 + 0.33j
+    assert samples.l1[0] == pytest.approx(0.0376**2 * (0.93 + 0.05j) * leverage)
+    assert samples.l2[0] == pytest.approx(0.0376**2 * (1.08 - 0.12j) * -1j * leverage)
+    assert samples.phase_weights[0][0] == pytest.approx(8.82e-4)
+
+
+@pytest.mark.parametrize("case, corner, message", [
+    ("trim_check_good.txt", "ss_hot", "not of ss_hot"),
+    ("trim_check_garbled.txt", "ss_cold", "is not a number"),
+    ("trim_check_zero_scale.txt", "ss_cold", "is zero"),
+    ("trim_check_missing.txt", "ss_cold", "missing"),
+])
+def test_a_bad_corner_record_fails(case, corner, message):
+    with pytest.raises(ValueError, match=message):
+        iip2_trim.corner_record(CASES / case, corner)
+
+
 def test_one_knob_sample_puts_knob_2_along_knob_1_at_a_tenth():
     seeds = iip2_trim.record_seeds(RECORD, "ss_cold", 2)
     samples = iip2_trim.calibration_samples(record(), seeds, knobs="load")
