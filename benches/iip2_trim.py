@@ -400,13 +400,15 @@ def draws_agree(first, second):
     return all(abs(first[key] - second[key]) <= 1e-9 * max(abs(first[key]), 1e-12) for key in first)
 
 
-def stored_cpu_minutes(store, digest):
-    total = 0.0
+def stored_cpu(store, digest):
+    """CPU minutes of every stored session on these inputs, and the pairs they hold."""
+    minutes, pairs = 0.0, 0
     for path in Path(store).glob("*.json"):
         data = json.loads(path.read_text())
         if data.get("digest") == digest:
-            total += data.get("cpu_s", 0.0)
-    return total / 60
+            minutes += data.get("cpu_s", 0.0) / 60
+            pairs += len(data.get("pairs", {}))
+    return minutes, pairs
 
 
 # tables
@@ -470,7 +472,7 @@ REORDER_HEADINGS = ["Seed", "Extracted (dBm)", "Reordered (dBm)", "IM2 differenc
 
 def reorder_rows(calibration, extracted, reordered):
     rows = []
-    for index, seed in enumerate(calibration.seeds):
+    for index, seed in enumerate(calibration.seeds[:len(reordered.plans)]):
         first = role_result(extracted, index, "trimmed")
         second = role_result(reordered, index, "trimmed")
         difference = None
@@ -547,8 +549,8 @@ def write_doc(context):
     lines += [heading, "-" * len(heading), ""]
     if "reorder" in context:
         lines += paragraph(
-            f"The {SWING_FROM} pairs at the found codes were repeated on the same circuit written another "
-            "way. In every cell the plain capacitors and resistors (the extracted and estimated wiring) "
+            f"The {SWING_FROM} pairs of seeds 1 to {context['reorder_count']} at the found codes were repeated "
+            "on the same circuit written another way. In every cell the plain capacitors and resistors (the extracted and estimated wiring) "
             "follow the device instances in reverse order, and every internal net is renamed, so ngspice "
             "numbers and orders its matrix differently. The instances keep their order, so each seed "
             "draws the same mismatch, which the last column checks on the threshold shifts of M1, M3 "
@@ -573,12 +575,16 @@ def main():
     parser.add_argument("--knobs", default="both", choices=KNOBS)
     parser.add_argument("--zero", action="store_true", help="a pair at code zero on every seed as well")
     parser.add_argument("--no-swing", action="store_true", help=f"leave out the {SWING_FROM} codes at {SWING_TO}")
-    parser.add_argument("--no-reorder", action="store_true", help="leave out the reordered netlist")
-    parser.add_argument("--record", action="store_true", help=f"write {DOC.relative_to(ROOT)}")
+    parser.add_argument("--reorder-samples", type=int, help="seeds 1 to N on the reordered netlist "
+                        "(default: every seed, 0 leaves it out)")
+    parser.add_argument("--record", action="store_true", help="write the record document")
     parser.add_argument("--jobs", type=int, default=3, help="signoff sim -j")
     args = parser.parse_args()
     if args.samples < 2 or args.jobs < 1:
         parser.error("samples must be at least 2 and jobs at least 1")
+    reorder = args.samples if args.reorder_samples is None else args.reorder_samples
+    if reorder == 1 or not 0 <= reorder <= args.samples:
+        parser.error("the reordered netlist takes 0, or 2 to --samples seeds")
 
     log = []
     text = RECORD.read_text()
@@ -604,8 +610,8 @@ def main():
             plans.append((seed.number, pairs))
             names.append(held)
         parts[corner] = Part(corner, corner, "extracted", plans, names)
-    if SWING_FROM in calibrations and not args.no_reorder:
-        plans = [(seed, [dict(pairs[0])]) for seed, pairs in parts[SWING_FROM].plans]
+    if SWING_FROM in calibrations and reorder:
+        plans = [(seed, [dict(pairs[0])]) for seed, pairs in parts[SWING_FROM].plans[:reorder]]
         parts["reordered"] = Part("reordered", SWING_FROM, "reordered", plans,
                                   [{"trimmed": pairs[0]["name"]} for _, pairs in plans])
 
@@ -629,8 +635,15 @@ def main():
             context["swing"] = swing_rows(calibrations[SWING_FROM], calibration, part)
             print_table(f"{SWING_TO} at the {SWING_FROM} codes", SWING_HEADINGS, context["swing"])
         if corner == SWING_FROM and "reordered" in parts:
-            again = summary(corner, "reordered", [role_result(parts["reordered"], index, "trimmed") for index in count])
-            estimates.append(estimate_row("reordered netlist", again, f"found at {corner}", untrimmed))
+            again = summary(corner, "reordered", [role_result(parts["reordered"], index, "trimmed")
+                                                  for index in range(reorder)])
+            same = summary(corner, "extracted", [role_result(part, index, "trimmed") for index in range(reorder)])
+            before = summary(corner, "record", [Result(str(seed.number), seed.figures())
+                                                for seed in calibration.seeds[:reorder]])
+            if reorder < len(calibration.seeds):
+                estimates.append(estimate_row(f"trimmed at {corner}, seeds 1 to {reorder}", same,
+                                              f"found at {corner}", before))
+            estimates.append(estimate_row("reordered netlist", again, f"found at {corner}", before))
             context["reorder"] = reorder_rows(calibration, part, parts["reordered"])
             print_table(f"{corner}, reordered netlist", REORDER_HEADINGS, context["reorder"])
             unequal = [row[0] for row in context["reorder"] if row[-1] != "yes"]
@@ -639,22 +652,27 @@ def main():
     print_table("Estimates", ESTIMATE_HEADINGS, estimates)
 
     this_run = sum(part.cpu_s for part in parts.values()) / 60
-    campaign = stored_cpu_minutes(STORE, digest)
+    campaign, stored_pairs = stored_cpu(STORE, digest)
     print(f"\nCPU time of the pairs' sessions: {this_run:.1f} minutes in this call, "
-          f"{campaign:.1f} minutes for every stored pair on these inputs")
+          f"{campaign:.1f} minutes for the {stored_pairs} stored pairs on these inputs")
     for problem in log:
         print(f"FAIL {problem}")
 
     if args.record:
         missed = [row[0] for row in estimates if row[-1] != "met"]
         pairs = sum(len(pairs) for part in parts.values() for _, pairs in part.plans)
-        context |= {"estimates": estimates, "records": records, "samples": args.samples,
+        full = FULL_SAMPLES * (len(CORNERS) + 2)
+        scope = (f" The full plan, seeds 1 to {FULL_SAMPLES} at both slow corners with the swing and "
+                 f"the second netlist, is {full} pairs, about {full * campaign / stored_pairs:.0f} CPU minutes "
+                 f"at this campaign's {campaign / stored_pairs:.1f} minutes a pair."
+                 if stored_pairs and pairs < full else "")
+        context |= {"reorder_count": reorder, "estimates": estimates, "records": records, "samples": args.samples,
                     "commit": commit(), "record_commit": record_commit(text),
                     "verdict": ("Every run meets the aim by both estimates." if not missed else
                                 "The aim is missed by " + ", ".join(missed) + "."),
                     "runs_words": (f"The record holds {pairs} polarity pairs, simulated {args.jobs} at a time "
                                    f"with one ngspice thread each, in {campaign:.1f} CPU minutes of ngspice "
-                                   "sessions." + (" Every run finished." if not log else " These runs failed:"))}
+                                   "sessions." + scope + (" Every run finished." if not log else " These runs failed:"))}
         write_doc(context)
     if log:
         sys.exit(1)

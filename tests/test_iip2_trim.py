@@ -204,7 +204,8 @@ def test_stored_pairs_are_found_by_codes_and_inputs(tmp_path):
     assert iip2_trim.stored(store, "extracted", "ss_cold", 7, again, "two") is None
     assert iip2_trim.stored(store, "extracted", "ss_hot", 7, again, "one") is None
     assert iip2_trim.stored(store, "extracted", "ss_cold", 7, [{"name": "x", "load": 1, "phase": 0}], "one") is None
-    assert iip2_trim.stored_cpu_minutes(store, "one") == pytest.approx(5.0)
+    assert iip2_trim.stored_cpu(store, "one") == (pytest.approx(5.0), 2)
+    assert iip2_trim.stored_cpu(store, "two") == (0.0, 0)
 
 
 def test_inputs_digest_follows_every_file_and_fails_on_a_missing_one(tmp_path):
