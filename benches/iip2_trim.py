@@ -43,7 +43,8 @@ KNOBS = ("both", "load")
 ONE_KNOB_SHARE = 0.1
 # what a stored pair depends on, besides its seed, corner, netlist and codes
 INPUTS = ["build/km_bias.spice", "build/merged/km_gm.spice", "build/merged/km_quad.spice",
-          "build/merged/km_lobuf.spice", "build/wired/km_trim.spice", "spice/km_mixer.spice",
+          "build/merged/km_lobuf.spice", "build/wired/km_trim_zero.spice", "build/wired/km_trim_full.spice",
+          "spice/km_mixer.spice", "benches/command.py",
           "benches/iip2_pair.sp", "benches/trim_codes.inc", "benches/trimmed_pair.py"]
 
 
@@ -509,7 +510,8 @@ def write_doc(context):
         "One RF polarity pair of the iip2_pair deck at the found codes, on the same seed, then gives "
         "the trimmed IIP2. The pairs simulate the netlist of the sign-off rows (signoff/kokanee.toml): "
         "km_gm, km_quad and km_lobuf extracted from their layouts (capacitance only, fingers merged), "
-        "km_bias and km_trim as schematics with their estimated wire loads.")
+        "km_bias and km_trim as schematics with their estimated wire loads, km_trim being the whole "
+        "DAC (km_trim_full) so that the codes act.")
     lines += paragraph(
         "The sample's IM2 at code zero is the seed's recorded IM2 / A^2 times the square of the "
         "calibration tone (37.6 mV at the RF pins, about four times the record's IM2 at 18.8 mV). "

@@ -138,7 +138,8 @@ def reordered(text, prefix="w_"):
 
 def deck(folder, header, netlist, pairs):
     """One session: the deck's own pair at the first codes, then one pair for each other entry,
-    then the mismatch draws of M1, M3 and M7."""
+    then the mismatch draws of M1, M3 and M7. The mixer takes the whole trim DAC, so that the
+    codes act."""
     first = pairs[0]
     runs = []
     for pair in pairs[1:]:
@@ -150,7 +151,7 @@ def deck(folder, header, netlist, pairs):
         control += [f"let {name} = {vector}", f"print {name}"]
     path = command.deck(folder, "iip2_pair.sp", "trimmed_pair", netlist=netlist, mixer=True,
                         params={"load_code": first["load"], "phase_code": first["phase"]},
-                        control=control, header=header)
+                        control=control, header=header, full_trim=True)
 
     # one ngspice thread and only the pins kept, set before the first analysis
     lines = path.read_text().splitlines()
@@ -196,6 +197,9 @@ def main():
     (folder / "cells_pair.spice").write_text(cells)
 
     path = deck(folder, "header_pair.spice", "cells_pair.spice", pairs)
+    if plan["netlist"] == "reordered":
+        full = folder / "km_trim_full.spice"
+        full.write_text(reordered(full.read_text()))
     text = command.ngspice(folder, path, minutes=SESSION_MINUTES * len(pairs))
     draws = command.values(text, list(DRAWS))
 
