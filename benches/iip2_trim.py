@@ -2,6 +2,7 @@
 
 import argparse
 import hashlib
+import importlib.util
 import json
 import math
 import os
@@ -41,6 +42,8 @@ KNOBS = ("both", "load")
 # Without knob 2, its leverage is put along knob 1's at a tenth of the strength, so that
 # km_cal ends on no-leverage and trims with knob 1 alone.
 ONE_KNOB_SHARE = 0.1
+# a record's full scales against the drawn DAC's; knob 2's unit is rounded to the cap grid
+FULL_SCALE_TOLERANCE = 0.05
 # what a stored pair depends on, besides its seed, corner, netlist and codes
 INPUTS = ["build/km_bias.spice", "build/merged/km_gm.spice", "build/merged/km_quad.spice",
           "build/merged/km_lobuf.spice", "build/wired/km_trim_zero.spice", "build/wired/km_trim_full.spice",
@@ -56,14 +59,30 @@ def trim_record_path(corner):
     return ROOT / "model" / f"trim_check_{corner}.txt"
 
 
-def corner_record(path, corner):
+def drawn_full_scales():
+    """Knob 1's full scale (share of the load's conductance) and knob 2's (pF) as km_trim draws them."""
+    spec = importlib.util.spec_from_file_location("km_trim_cell", ROOT / "cells" / "km_trim.py")
+    cell = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cell)
+    return cell.FULL_SCALE, cell.FULL_SCALE_PF
+
+
+def corner_record(path, corner, full_scales=None):
     """A trim record from the trim check's figures at one corner. The load leverage that the
     check fitted its scales to stands in for the model's c_r, and nothing else of the model is
-    needed on the mismatch-free sample."""
+    needed on the mismatch-free sample. A record taken on a DAC of other full scales than the
+    drawn one fails."""
     figures = trim.read_trim_figures(path, corner)
     found = trim._read_keys(path, {**trim.TRIM_SHAPES, **trim.CHECK_EXTRAS})
     if "load_leverage" not in found or found["load_leverage"] == 0:
         raise CheckError(f"{Path(path).name} gives no load leverage")
+    if "phase_unit_pf" not in found:
+        raise CheckError(f"{Path(path).name} gives no unit of knob 2")
+    load_full, phase_full = full_scales or drawn_full_scales()
+    recorded = (trim.FULL_SCALE * figures["load_g_lsb"], trim.FULL_SCALE * found["phase_unit_pf"])
+    if abs(recorded[0] / load_full - 1) > FULL_SCALE_TOLERANCE or abs(recorded[1] / phase_full - 1) > FULL_SCALE_TOLERANCE:
+        raise CheckError(f"{Path(path).name} was taken on a DAC of {100 * recorded[0]:.1f} % and {recorded[1]:.2f} pF, "
+                         f"but km_trim draws {100 * load_full:.1f} % and {phase_full:.2f} pF")
     coefficients = {key: 0j for key in trim.yield_fit.COEFFICIENT_KEYS} | {"c_r": found["load_leverage"]}
     sigmas = {key: 0.0 for key in trim.yield_fit.SIGMA_KEYS}
     return trim.with_figures(1.0, coefficients, sigmas, figures)

@@ -33,6 +33,10 @@ def record(load_scale=1.0, phase_scale=1.0):
     return trim.with_figures(3.0, coefficients, sigmas, figures)
 
 
+# The good trim check case is 63 legs of 7.9365e-4 (5 %) and of 63.5 fF (4.0 pF).
+GOOD_DAC = (0.05, 4.0)
+
+
 # the record's seeds
 
 def test_seeds_come_back_with_their_phasor_and_tone():
@@ -77,7 +81,7 @@ def test_sample_holds_the_seed_and_the_corner_leverage():
 
 
 def test_corner_record_gives_the_transistor_leverage():
-    base = iip2_trim.corner_record(CASES / "trim_check_good.txt", "ss_cold")
+    base = iip2_trim.corner_record(CASES / "trim_check_good.txt", "ss_cold", GOOD_DAC)
     seeds = iip2_trim.record_seeds(RECORD, "ss_cold", 1)
     samples = iip2_trim.calibration_samples(base, seeds)
     leverage = 0.52 + 0.33j
@@ -94,7 +98,18 @@ def test_corner_record_gives_the_transistor_leverage():
 ])
 def test_a_bad_corner_record_fails(case, corner, message):
     with pytest.raises(ValueError, match=message):
-        iip2_trim.corner_record(CASES / case, corner)
+        iip2_trim.corner_record(CASES / case, corner, GOOD_DAC)
+
+
+@pytest.mark.parametrize("full_scales", [(0.11, 4.0), (0.05, 3.0)])
+def test_a_record_of_another_dac_fails(full_scales):
+    with pytest.raises(iip2_trim.CheckError, match="taken on a DAC of 5.0 % and 4.00 pF"):
+        iip2_trim.corner_record(CASES / "trim_check_good.txt", "ss_cold", full_scales)
+
+
+def test_the_drawn_dac_is_read_from_its_generator():
+    load, phase = iip2_trim.drawn_full_scales()
+    assert 0 < load < 1 and 0 < phase < 20
 
 
 def test_one_knob_sample_puts_knob_2_along_knob_1_at_a_tenth():
