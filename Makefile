@@ -16,7 +16,7 @@ PICTURES := $(DRAWN:%=doc/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check trim-leverage iip2-trim test model-tb cal-bench cal-reset cal-trimmed check clean
+.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check trim-leverage trim-check iip2-trim test model-tb cal-bench cal-reset cal-trimmed check clean
 
 all: netlists
 
@@ -109,6 +109,11 @@ model-check: netlists
 # Finished runs are kept in build/trim_leverage, so a second call resumes.
 trim-leverage: netlists extract
 	$(PYTHON) benches/trim_leverage.py --jobs $(JOBS)
+
+# The model's trim terms against large-code pairs of the extracted core at both slow corners,
+# written to the trim records under model/ and to doc/trim_check.rst (about 10 CPU minutes a corner)
+trim-check: netlists extract
+	$(PYTHON) benches/trim_check_record.py
 
 # km_cal's codes for seeds 1 to 20 of the extracted Monte Carlo, checked with polarity pairs on
 # transistors and recorded in doc/iip2_trim.rst. Finished pairs are kept in build/iip2_trim/store
