@@ -42,8 +42,9 @@ KNOBS = ("both", "load")
 # Without knob 2, its leverage is put along knob 1's at a tenth of the strength, so that
 # km_cal ends on no-leverage and trims with knob 1 alone.
 ONE_KNOB_SHARE = 0.1
-# a record's full scales against the drawn DAC's; knob 2's unit is rounded to the cap grid
-FULL_SCALE_TOLERANCE = 0.05
+# A record's full scales against the drawn DAC's. Knob 2's unit is read at the corner's cap
+# case (about 10 % over nominal at wcs), so this only tells one DAC design from another.
+FULL_SCALE_TOLERANCE = 0.15
 # what a stored pair depends on, besides its seed, corner, netlist and codes
 INPUTS = ["build/km_bias.spice", "build/merged/km_gm.spice", "build/merged/km_quad.spice",
           "build/merged/km_lobuf.spice", "build/wired/km_trim_zero.spice", "build/wired/km_trim_full.spice",
