@@ -212,6 +212,48 @@ def calibrate(corner, seeds, record, knobs, folder):
                        at_pair_tones(record, seeds, residuals))
 
 
+# each seed's own leverage
+
+HALF_SCALE = 32
+LEVERAGE_PAIRS = [{"name": "zero", "load": 0, "phase": 0}, {"name": "load_half", "load": HALF_SCALE, "phase": 0},
+                  {"name": "phase_half", "load": 0, "phase": HALF_SCALE}]
+
+
+def seed_samples(record, seeds, measured):
+    """km_cal samples from each seed's own pairs at code zero and at half scale of each knob,
+    the three readings that km_cal takes first on a chip, scaled to the calibration tones.
+    measured holds, for each seed, its LEVERAGE_PAIRS by name."""
+    count = len(seeds)
+    weights = 2.0 ** np.arange(trim.BITS)
+    load_weights = np.tile(record.load_g_lsb * weights, (count, 1))
+    phase_weights = np.tile(record.phase_lsb * weights, (count, 1))
+    half = trim.code_of(HALF_SCALE)
+    load_unit = float(trim.load_shift(half, load_weights[0]))
+    phase_unit = float(trim.phase_shift(half, phase_weights[0]))
+    m0, l1, l2 = [], [], []
+    for entry in measured:
+        if entry is None:
+            raise CheckError("a seed's leverage pairs failed")
+        missing = [pair["name"] for pair in LEVERAGE_PAIRS if pair["name"] not in entry]
+        if missing:
+            raise CheckError(f"a seed has no {', '.join(missing)} pair")
+        phasors = {name: complex(*entry[name]["im2"]) * (record.tone_v / entry[name]["rf_vpk"]) ** 2
+                   for name in ("zero", "load_half", "phase_half")}
+        m0.append(phasors["zero"])
+        l1.append((phasors["load_half"] - phasors["zero"]) / load_unit)
+        l2.append((phasors["phase_half"] - phasors["zero"]) / phase_unit)
+    zero = {key: np.zeros(count) for key in trim.yield_fit.draw(record.sigmas, 1, seed=0)}
+    m0 = np.array(m0)
+    return trim.Samples(m0=m0, l1=np.array(l1), l2=np.array(l2), load_weights=load_weights,
+                        phase_weights=phase_weights, draws=zero, im2=m0 / record.tone_v**2)
+
+
+def per_lsb_uv(record, seed, leverage, lsb):
+    """A leverage per unit of its knob as uV per LSB at the seed's own tones, and its angle."""
+    value = leverage * lsb * (seed.rf_v / record.tone_v) ** 2
+    return f"{1e6 * abs(value):.3f} at {math.degrees(np.angle(value)):+.0f}"
+
+
 # plans
 
 def planned_pairs(roles):
@@ -367,7 +409,7 @@ def run_part(part, jobs, log, digest, store=STORE):
                                        for index in missing]}}
         plan_path.parent.mkdir(parents=True, exist_ok=True)
         plan_path.write_text(json.dumps(plan, indent=1))
-        out = RUNS / part.name
+        out = RUNS / "sim" / part.name
         started = simulate(part.corner, len(missing), jobs, out, plan_path, log)
         for sample, index in enumerate(missing, 1):
             seed, pairs = part.plans[index]
@@ -488,6 +530,12 @@ def swing_rows(cold, hot, part):
     return rows
 
 
+OWN_HEADINGS = ["Seed", "Untrimmed (dBm)", "Code zero (dBm)", "Knob 1, corner (uV/LSB, deg)",
+                "Knob 2, corner (uV/LSB, deg)", "Knob 1, own (uV/LSB, deg)", "Knob 2, own (uV/LSB, deg)",
+                "Load code", "Phase code", "Status", "Predicted residual (uV)", "Measured residual (uV)",
+                "Trimmed IIP2 (dBm)"]
+
+
 REORDER_HEADINGS = ["Seed", "Extracted (dBm)", "Reordered (dBm)", "IM2 difference (uV)", "Same draws"]
 
 
@@ -582,6 +630,18 @@ def write_doc(context):
         lines += paragraph(f"Not run: the {SWING_FROM} pairs were not repeated on a second netlist, "
                            "because the campaign's CPU budget did not allow it.")
 
+    if "own" in context:
+        heading = "Each seed's own leverage"
+        lines += [heading, "-" * len(heading), ""]
+        lines += paragraph(
+            f"On a chip km_cal measures the IM2 at code zero and at half scale of each knob (+{HALF_SCALE}) "
+            "before it searches. Those three pairs were run on the first seeds at "
+            f"{SWING_FROM}, and km_cal searched again on a sample made from them alone, scaled to the "
+            "calibration tones, and one pair at its codes gives the IIP2. The leverage columns give "
+            "each knob's IM2 change per LSB at the seed's own tones, from the corner's trim record and "
+            "from the seed's own pairs.")
+        lines += list_table(OWN_HEADINGS, context["own"]) + [""]
+
     lines += ["Runs", "----", ""]
     lines += paragraph(context["runs_words"])
     for problem in context["log"]:
@@ -599,6 +659,8 @@ def main():
     parser.add_argument("--no-swing", action="store_true", help=f"leave out the {SWING_FROM} codes at {SWING_TO}")
     parser.add_argument("--reorder-samples", type=int, help="seeds 1 to N on the reordered netlist "
                         "(default: every seed, 0 leaves it out)")
+    parser.add_argument("--seed-leverage", type=int, default=0, help=f"seeds 1 to N at {SWING_FROM} trimmed "
+                        "again on their own leverage, measured at half scale of each knob (0 or 2 to --samples)")
     parser.add_argument("--record", action="store_true", help="write the record document")
     parser.add_argument("--jobs", type=int, default=3, help="signoff sim -j")
     args = parser.parse_args()
@@ -607,6 +669,8 @@ def main():
     reorder = args.samples if args.reorder_samples is None else args.reorder_samples
     if reorder == 1 or not 0 <= reorder <= args.samples:
         parser.error("the reordered netlist takes 0, or 2 to --samples seeds")
+    if args.seed_leverage == 1 or not 0 <= args.seed_leverage <= args.samples:
+        parser.error("--seed-leverage takes 0, or 2 to --samples seeds")
 
     log = []
     text = RECORD.read_text()
@@ -640,6 +704,31 @@ def main():
     for part in parts.values():
         run_part(part, args.jobs, log, digest)
 
+    # each seed's own leverage, then km_cal on it and a pair at its codes
+    if args.seed_leverage and SWING_FROM in calibrations:
+        cold = calibrations[SWING_FROM]
+        count = args.seed_leverage
+        steps = Part("leverage", SWING_FROM, "extracted", [(seed.number, [dict(pair) for pair in LEVERAGE_PAIRS])
+                                                             for seed in cold.seeds[:count]],
+                     [{pair["name"]: pair["name"] for pair in LEVERAGE_PAIRS}] * count)
+        run_part(steps, args.jobs, log, digest)
+        parts["leverage"] = steps
+        if all(entry is not None for entry in steps.measured):
+            own = seed_samples(cold.record, cold.seeds[:count], steps.measured)
+            codes, residuals = trim.trimmed(cold.record, own, RUNS / "cal_own", HARNESS_SEED)
+            table = trim.read_record_output(RUNS / "cal_own" / trim.TRIMMED_FILE, count)
+            loads, phases = (np.asarray(trim.value_of(codes[:, column])) for column in (0, 1))
+            again = Part("own", SWING_FROM, "extracted",
+                         [(seed.number, [{"name": "own", "load": int(load), "phase": int(phase)}])
+                          for seed, load, phase in zip(cold.seeds, loads, phases)],
+                         [{"own": "own"}] * count)
+            run_part(again, args.jobs, log, digest)
+            parts["own"] = again
+            context_own = {"samples": own, "loads": loads, "phases": phases, "table": table,
+                           "residual": at_pair_tones(cold.record, cold.seeds[:count], residuals)}
+        else:
+            context_own = None
+
     # estimates and tables
     estimates, context = [], {"log": log, "zero": args.zero, "seed_tables": {}}
     for corner, calibration in calibrations.items():
@@ -671,6 +760,34 @@ def main():
             unequal = [row[0] for row in context["reorder"] if row[-1] != "yes"]
             if unequal:
                 log.append(f"the reordered netlist drew other mismatch on seeds {', '.join(unequal)}")
+    if "leverage" in parts:
+        cold = calibrations[SWING_FROM]
+        rows = []
+        for index, seed in enumerate(cold.seeds[:args.seed_leverage]):
+            zero = role_result(parts["leverage"], index, "zero")
+            row = [str(seed.number), f"{seed.iip2_dbm:.2f}", figure(zero, "iip2_dbm"),
+                   per_lsb_uv(cold.record, seed, cold.samples.l1[index], cold.record.load_g_lsb),
+                   per_lsb_uv(cold.record, seed, cold.samples.l2[index], cold.record.phase_lsb)]
+            if context_own is None:
+                row += ["failed"] * 8
+            else:
+                own, result = context_own["samples"], role_result(parts["own"], index, "own")
+                row += [per_lsb_uv(cold.record, seed, own.l1[index], cold.record.load_g_lsb),
+                        per_lsb_uv(cold.record, seed, own.l2[index], cold.record.phase_lsb),
+                        str(context_own["loads"][index]), str(context_own["phases"][index]),
+                        trim.STATUS_NAMES[context_own["table"]["status"][index]],
+                        f"{1e6 * abs(context_own['residual'][index]):.3f}", figure(result, "im2_uv", 3),
+                        figure(result, "iip2_dbm")]
+            rows.append(row)
+        context["own"] = rows
+        print_table(f"{SWING_FROM}, each seed's own leverage", OWN_HEADINGS, rows)
+        if context_own is not None:
+            own_corner = summary(SWING_FROM, "extracted", [role_result(parts["own"], index, "own")
+                                                           for index in range(args.seed_leverage)])
+            before = summary(SWING_FROM, "record", [Result(str(seed.number), seed.figures())
+                                                    for seed in cold.seeds[:args.seed_leverage]])
+            estimates.append(estimate_row(f"own leverage, seeds 1 to {args.seed_leverage}", own_corner,
+                                          "found on each seed's own leverage", before))
     print_table("Estimates", ESTIMATE_HEADINGS, estimates)
 
     this_run = sum(part.cpu_s for part in parts.values()) / 60

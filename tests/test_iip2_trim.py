@@ -325,3 +325,40 @@ def test_reordered_netlist_keeps_instances_and_ports():
 def test_reordering_refuses_what_it_does_not_know(case, message):
     with pytest.raises(trimmed_pair.RunError, match=message):
         trimmed_pair.reordered((CASES / case).read_text())
+
+
+# each seed's own leverage
+
+def leverage_pairs(zero, load_step, phase_step, rf=0.019):
+    def entry(phasor):
+        return {"im2": [phasor.real, phasor.imag], "rf_vpk": rf}
+    return {"zero": entry(zero), "load_half": entry(zero + load_step), "phase_half": entry(zero + phase_step)}
+
+
+def test_own_leverage_comes_from_the_half_scale_pairs():
+    seeds = iip2_trim.record_seeds(RECORD, "ss_cold", 2)
+    base = record()
+    measured = [leverage_pairs(2e-6 + 1e-6j, -1e-6, 1e-6j), leverage_pairs(1e-6, 0.5e-6j, -2e-6)]
+    samples = iip2_trim.calibration_samples(base, seeds)
+    own = iip2_trim.seed_samples(base, seeds, measured)
+    scale = (TONE / 0.019) ** 2
+    half = trim.code_of(32)
+    load_unit = trim.load_shift(half, LOAD_LSB * 2.0 ** np.arange(6))
+    phase_unit = trim.phase_shift(half, PHASE_LSB * 2.0 ** np.arange(6))
+    assert own.m0[0] == pytest.approx((2e-6 + 1e-6j) * scale)
+    assert own.l1[0] == pytest.approx(-1e-6 * scale / load_unit)
+    # a positive load code lowers dR/R, so an IM2 that falls with it has a positive leverage
+    assert own.l1[0].real > 0
+    assert own.l2[1] == pytest.approx(-2e-6 * scale / phase_unit)
+    assert own.l2[0] == pytest.approx(1e-6j * scale / phase_unit)
+    assert np.allclose(own.load_weights, samples.load_weights)
+    # the model's residual at half scale gives back the measured pair
+    assert iip2_trim.predicted(own, [32], [0])[0] == pytest.approx((1e-6 + 1e-6j) * scale)
+
+
+def test_own_leverage_needs_every_pair():
+    seeds = iip2_trim.record_seeds(RECORD, "ss_cold", 2)
+    with pytest.raises(iip2_trim.CheckError, match="leverage pairs failed"):
+        iip2_trim.seed_samples(record(), seeds, [leverage_pairs(1e-6, 1e-6, 1e-6), None])
+    with pytest.raises(iip2_trim.CheckError, match="no load_half, phase_half pair"):
+        iip2_trim.seed_samples(record(), seeds[:1], [{"zero": leverage_pairs(1e-6, 1e-6, 1e-6)["zero"]}])
