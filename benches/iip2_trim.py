@@ -581,8 +581,9 @@ def write_doc(context):
         "km_bias and km_trim as schematics with their estimated wire loads, km_trim being the whole "
         "DAC (km_trim_full) so that the codes act.")
     lines += paragraph(
-        "The sample's IM2 at code zero is the seed's recorded IM2 / A^2 times the square of the "
-        "calibration tone (37.6 mV at the RF pins, about four times the record's IM2 at 18.8 mV). "
+        "The sample's IM2 at code zero is the seed's recorded IM2 / A^2 times the square of the trim "
+        f"record's calibration tone at the RF pins ({context['tones']}), about four times the IM2 "
+        "that the Monte Carlo record read with its 18.8 mV tones. "
         "Each knob's leverage is the model's on the mismatch-free sample times the trim record's "
         f"scale for that knob ({records}), and its legs have their drawn weights, so the low bits "
         "follow the model. A seed that needs no trim keeps code zero and still gets its pair. "
@@ -805,7 +806,10 @@ def main():
                  f"the second netlist, is {full} pairs, about {full * campaign / stored_pairs:.0f} CPU minutes "
                  f"at this campaign's {campaign / stored_pairs:.1f} minutes a pair."
                  if stored_pairs and pairs < full else "")
-        context |= {"reorder_count": reorder, "estimates": estimates, "records": records, "samples": args.samples,
+        context |= {"reorder_count": reorder,
+                    "tones": ", ".join(f"{1e3 * calibration.record.tone_v:.1f} mV at {corner}"
+                                       for corner, calibration in calibrations.items()),
+                    "estimates": estimates, "records": records, "samples": args.samples,
                     "commit": commit(), "record_commit": record_commit(text),
                     "verdict": ("Every run meets the aim by both estimates." if not missed else
                                 "The aim is missed by " + ", ".join(missed) + "."),
