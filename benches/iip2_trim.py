@@ -812,7 +812,9 @@ def main():
                     "estimates": estimates, "records": records, "samples": args.samples,
                     "commit": commit(), "record_commit": record_commit(text),
                     "verdict": ("Every run meets the aim by both estimates." if not missed else
-                                "The aim is missed by " + ", ".join(missed) + "."),
+                                "No run meets the aim by both estimates." if len(missed) == len(estimates) else
+                                f"{len(estimates) - len(missed)} of the {len(estimates)} runs meet the aim by "
+                                "both estimates, as the last column shows."),
                     "runs_words": (f"The record holds {pairs} polarity pairs, simulated {args.jobs} at a time "
                                    f"with one ngspice thread each, in {campaign:.1f} CPU minutes of ngspice "
                                    "sessions." + scope + (" Every run finished." if not log else " These runs failed:"))}
