@@ -536,6 +536,34 @@ OWN_HEADINGS = ["Seed", "Untrimmed (dBm)", "Code zero (dBm)", "Knob 1, corner (u
                 "Trimmed IIP2 (dBm)"]
 
 
+def movement(calibration, part):
+    """Median over the trimmed seeds of the IM2 change that the pair measured over the change
+    that the sample predicted, as (magnitude ratio, angle in degrees, seeds), or None."""
+    ratios = []
+    for index, seed in enumerate(calibration.seeds):
+        if part.measured[index] is None or (calibration.loads[index], calibration.phases[index]) == (0, 0):
+            continue
+        entry = part.measured[index][part.names[index]["trimmed"]]
+        start = seed.phasor * seed.rf_v**2
+        measured = complex(*entry["im2"]) * (seed.rf_v / entry["rf_vpk"]) ** 2 - start
+        predicted_change = calibration.residual[index] - start
+        if predicted_change != 0:
+            ratios.append(measured / predicted_change)
+    if not ratios:
+        return None
+    ratios = np.array(ratios)
+    return float(np.median(np.abs(ratios))), float(np.median(np.degrees(np.abs(np.angle(ratios))))), len(ratios)
+
+
+def movement_words(corner, found):
+    if found is None:
+        return ""
+    ratio, angle, count = found
+    return (f"At {corner} the pairs moved the IM2 by a median of {ratio:.2f} times the change that the "
+            f"sample predicted, {angle:.0f} degrees away from it in the median, over the {count} seeds "
+            "that left code zero.")
+
+
 REORDER_HEADINGS = ["Seed", "Extracted (dBm)", "Reordered (dBm)", "IM2 difference (uV)", "Same draws"]
 
 
@@ -599,7 +627,7 @@ def write_doc(context):
         "record's on the same seeds, so they differ from its 40-seed figures. The aim is "
         f"+{AIM_DBM:.0f} dBm by both estimates at both slow corners.")
     lines += list_table(ESTIMATE_HEADINGS, context["estimates"]) + [""]
-    lines += paragraph(context["verdict"])
+    lines += paragraph(" ".join([context["verdict"]] + [words for words in context["movement"] if words]))
 
     for corner, rows in context["seed_tables"].items():
         heading = f"Seeds at {corner}"
@@ -731,7 +759,7 @@ def main():
             context_own = None
 
     # estimates and tables
-    estimates, context = [], {"log": log, "zero": args.zero, "seed_tables": {}}
+    estimates, context = [], {"log": log, "zero": args.zero, "seed_tables": {}, "movement": []}
     for corner, calibration in calibrations.items():
         part = parts[corner]
         untrimmed = summary(corner, "record", [Result(str(seed.number), seed.figures()) for seed in calibration.seeds])
@@ -739,6 +767,8 @@ def main():
         trimmed = summary(corner, "extracted", [role_result(part, index, "trimmed") for index in count])
         estimates.append(estimate_row(f"trimmed at {corner}", trimmed, f"found at {corner}", untrimmed))
         context["seed_tables"][corner] = seed_rows(calibration, part, args.zero)
+        context["movement"].append(movement_words(corner, movement(calibration, part)))
+        print(context["movement"][-1])
         print_table(f"{corner}, extracted, codes found at {corner}", seed_headings(args.zero),
                     context["seed_tables"][corner])
         if corner == SWING_TO and swing:
@@ -802,6 +832,12 @@ def main():
         missed = [row[0] for row in estimates if row[-1] != "met"]
         pairs = sum(len(pairs) for part in parts.values() for _, pairs in part.plans)
         full = FULL_SAMPLES * (len(CORNERS) + 2)
+        held = [f"seeds 1 to {args.samples} at {' and '.join(calibrations)}"]
+        if reorder:
+            held.append(f"seeds 1 to {reorder} on the reordered netlist")
+        if args.seed_leverage:
+            held.append(f"seeds 1 to {args.seed_leverage} on their own leverage")
+        scope_held = " This record holds " + ", ".join(held[:-1]) + (" and " if len(held) > 1 else "") + held[-1] + "."
         scope = (f" The full plan, seeds 1 to {FULL_SAMPLES} at both slow corners with the swing and "
                  f"the second netlist, is {full} pairs, about {full * campaign / stored_pairs:.0f} CPU minutes "
                  f"at this campaign's {campaign / stored_pairs:.1f} minutes a pair."
@@ -817,7 +853,7 @@ def main():
                                 "both estimates, as the last column shows."),
                     "runs_words": (f"The record holds {pairs} polarity pairs, simulated {args.jobs} at a time "
                                    f"with one ngspice thread each, in {campaign:.1f} CPU minutes of ngspice "
-                                   "sessions." + scope + (" Every run finished." if not log else " These runs failed:"))}
+                                   "sessions." + scope_held + scope + (" Every run finished." if not log else " These runs failed:"))}
         write_doc(context)
     if log:
         sys.exit(1)

@@ -362,3 +362,25 @@ def test_own_leverage_needs_every_pair():
         iip2_trim.seed_samples(record(), seeds, [leverage_pairs(1e-6, 1e-6, 1e-6), None])
     with pytest.raises(iip2_trim.CheckError, match="no load_half, phase_half pair"):
         iip2_trim.seed_samples(record(), seeds[:1], [{"zero": leverage_pairs(1e-6, 1e-6, 1e-6)["zero"]}])
+
+
+# how far the pairs moved against the prediction
+
+def test_movement_compares_measured_and_predicted_changes():
+    seeds = iip2_trim.record_seeds(RECORD, "ss_cold", 3)
+    start = [seed.phasor * seed.rf_v**2 for seed in seeds]
+    turned = cmath.exp(1j * math.radians(-30))
+    # seed 1 moves twice as far as predicted and 30 degrees off, seed 2 as predicted, seed 3 stays at code zero
+    measured = [start[0] - 2 * turned * start[0], start[1] - start[1], start[2]]
+    calibration = iip2_trim.Calibration("ss_cold", None, None, seeds, np.array([5, -7, 0]), np.array([1, 0, 0]),
+                                        ["ok"] * 3, np.array([17] * 3), np.zeros(3, complex))
+    part = iip2_trim.Part("ss_cold", "ss_cold", "extracted", [(1, []), (2, []), (3, [])], [{"trimmed": "trimmed"}] * 3)
+    part.measured = [{"trimmed": {"im2": [value.real, value.imag], "rf_vpk": seed.rf_v}}
+                     for value, seed in zip(measured, seeds)]
+    ratio, angle, count = iip2_trim.movement(calibration, part)
+    assert count == 2
+    assert ratio == pytest.approx(1.5)
+    assert angle == pytest.approx(15.0)
+    part.measured[0] = None
+    part.measured[1] = None
+    assert iip2_trim.movement(calibration, part) is None
