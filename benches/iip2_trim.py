@@ -837,7 +837,7 @@ def main():
             held.append(f"seeds 1 to {reorder} on the reordered netlist")
         if args.seed_leverage:
             held.append(f"seeds 1 to {args.seed_leverage} on their own leverage")
-        scope_held = " This record holds " + ", ".join(held[:-1]) + (" and " if len(held) > 1 else "") + held[-1] + "."
+        scope_held = " It covers " + ", ".join(held[:-1]) + (" and " if len(held) > 1 else "") + held[-1] + "."
         scope = (f" The full plan, seeds 1 to {FULL_SAMPLES} at both slow corners with the swing and "
                  f"the second netlist, is {full} pairs, about {full * campaign / stored_pairs:.0f} CPU minutes "
                  f"at this campaign's {campaign / stored_pairs:.1f} minutes a pair."
@@ -849,8 +849,9 @@ def main():
                     "commit": commit(), "record_commit": record_commit(text),
                     "verdict": ("Every run meets the aim by both estimates." if not missed else
                                 "No run meets the aim by both estimates." if len(missed) == len(estimates) else
-                                f"{len(estimates) - len(missed)} of the {len(estimates)} runs meet the aim by "
-                                "both estimates, as the last column shows."),
+                                f"{len(estimates) - len(missed)} of the {len(estimates)} runs "
+                                f"{'meets' if len(estimates) - len(missed) == 1 else 'meet'} the aim by both "
+                                "estimates, as the last column shows."),
                     "runs_words": (f"The record holds {pairs} polarity pairs, simulated {args.jobs} at a time "
                                    f"with one ngspice thread each, in {campaign:.1f} CPU minutes of ngspice "
                                    "sessions." + scope_held + scope + (" Every run finished." if not log else " These runs failed:"))}
