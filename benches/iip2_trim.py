@@ -598,7 +598,9 @@ def write_doc(context):
              title, "=" * len(title), ""]
     records = ", ".join(f"{path.relative_to(ROOT)} at {corner}" for corner, path in context["records"].items())
     lines += paragraph(
-        f"This record checks the IIP2 trim on transistors at commit {context['commit']}. Each of "
+        f"This record checks the IIP2 trim on transistors. It was written at commit {context['commit']} "
+        "from pairs that are kept while the netlists, the trim DAC and the pair deck stay as they are "
+        "(build/iip2_trim/store). Each of "
         f"seeds 1 to {context['samples']} of the extracted Monte Carlo record (doc/iip2_mc.rst, "
         f"made at commit {context['record_commit']}) is trimmed by km_cal itself, running in Icarus "
         "against the detector model with its quantisation and seeded noise. km_cal works on a "

@@ -239,6 +239,15 @@ LO buffer's differential LO at the quad gates), with limits from the budget.
 netlist (40 seeds at ss_cold and ss_hot each, 112 CPU minutes) into doc/iip2_mc.rst, and
 `make iip2-mc SAMPLES=2 CORNERS=ss_cold MC_NETLISTS=extracted` only prints.
 
+`make iip2-trim` checks the trim on transistors (doc/iip2_trim.rst). For each extracted seed of
+that record, km_cal runs in Icarus on the seed's recorded IM2 with the knobs' leverage from the
+trim records under model/, and one polarity pair with the whole trim DAC at the found codes gives
+the trimmed IIP2. The ss_cold codes are also tried at ss_hot, and `--reorder-samples N` and
+`--seed-leverage N` (through TRIM_FLAGS) repeat the first seeds on a reordered netlist and on
+each seed's own leverage from its half-scale pairs. A pair costs about 3 CPU minutes, so the
+record holds seeds 1 to 8 (`make iip2-trim TRIM_SAMPLES=8 TRIM_FLAGS="--reorder-samples 2
+--seed-leverage 2"`, 107 CPU minutes). Finished pairs are kept in build/iip2_trim/store.
+
 The specification's ranges allow corners that CI never runs, such as slow devices with
 best-case passives at 85 C and 1.08 V. `make crossings` runs conv_gain, compression, a nominal
 dc_offset and the op_point bench at four of them, from benches/crossings.toml, and writes the
