@@ -16,7 +16,7 @@ PICTURES := $(DRAWN:%=doc/%_layout.png)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check trim-leverage trim-check test model-tb cal-bench cal-reset cal-trimmed check clean
+.PHONY: all netlists layout extract pictures budget typical offset-step iip2-mc crossings crossings-extracted model-check trim-leverage trim-check iip2-trim test model-tb cal-bench cal-reset cal-trimmed check clean
 
 all: netlists
 
@@ -114,6 +114,16 @@ trim-leverage: netlists extract
 # written to the trim records under model/ and to doc/trim_check.rst (about 10 CPU minutes a corner)
 trim-check: netlists extract
 	$(PYTHON) benches/trim_check_record.py
+
+# km_cal's codes for seeds 1 to 20 of the extracted Monte Carlo, checked with polarity pairs on
+# transistors and recorded in doc/iip2_trim.rst. Finished pairs are kept in build/iip2_trim/store
+# and taken again while the netlists and the deck are unchanged.
+TRIM_SAMPLES ?= 20
+TRIM_JOBS ?= 3
+TRIM_FLAGS ?=
+
+iip2-trim: netlists extract
+	$(PYTHON) benches/iip2_trim.py --samples $(TRIM_SAMPLES) --corners $(CORNERS) --jobs $(TRIM_JOBS) --record $(TRIM_FLAGS)
 
 test:
 	$(PYTHON) -m pytest -q tests
