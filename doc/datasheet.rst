@@ -258,7 +258,13 @@ at code zero.
      - +44.7, +75.0 dBm
      - model, 2,000 samples, iip2_yield
 
-TRIM_PARAGRAPH
+The trimmed figures are the model's, with km_cal searching on the model's own knobs. On
+transistors (``make iip2-trim``, doc/iip2_trim.rst, seeds 1 to 8 of the extracted Monte Carlo)
+a search on the mismatch-free leverage left the trimmed 5th percentile at +41.8 dBm at ss_cold
+and +43.3 dBm at ss_hot, under the untrimmed figures of the same seeds, because a part's own
+knob-1 leverage differs from the mismatch-free one. A search on each seed's own leverage, as
+the calibration measures it on a chip, reached +83.8 and +69.5 dBm on the two seeds run. The
+transistor figure is not yet a datasheet figure.
 
 The main curves
 ---------------

@@ -269,6 +269,19 @@ trimmed 5th percentile of +82.6 and +83.1 dBm at ss_cold (untrimmed +51.5 and +5
 coefficients from the extracted core. About 5 % of the samples end at a full-scale code
 (status range), and a search took 17.7 readings on average and 24 at most.
 
+On transistors the trim does not yet hold its aim. `make iip2-trim` (doc/iip2_trim.rst, at
+commit 862cd7c, extracted core with the whole DAC, seeds 1 to 8) ran km_cal on each seed's
+recorded IM2 with the knobs' leverage taken from the mismatch-free trim records, and the pairs
+at the found codes read a 5th percentile of +41.8 dBm at ss_cold and +43.3 dBm at ss_hot,
+under the same seeds' untrimmed +52.1 and +44.8 dBm. The codes moved the IM2 by a median 2.9
+times (ss_cold) and 1.8 times (ss_hot) what the leverage predicted, about 20 degrees off. A
+seed's own knob-1 leverage differs from the mismatch-free one (seeds 1 and 2 at ss_cold read
+0.24 and 0.23 uV per LSB at +61 and +100 degrees against 0.11 uV at +16), which the leverage
+record had already shown on seed 36. Searching on each seed's own leverage from its code-zero
+and half-scale pairs, as km_cal does on a chip, gave +83.8 and +69.5 dBm on seeds 1 and 2.
+The codes found at ss_cold and applied at ss_hot read +37.9 dBm. The trimmed aim on transistors
+stays open in signoff/pending.
+
 ## Layout
 
 km_gm, km_quad and km_lobuf are drawn by the Magic Tcl scripts under layout/ with the kit's
