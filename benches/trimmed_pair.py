@@ -14,6 +14,7 @@ from command import RunError  # noqa: E402
 from measure import im2  # noqa: E402
 from post_gain import guarded, report  # noqa: E402
 from trim_pairs import seeded_header  # noqa: E402
+from trim_variants import joined  # noqa: E402
 
 TONES = (2.460e9, 2.465e9)
 LO_HZ = 2.44e9
@@ -70,16 +71,6 @@ def plan_entry(plan, corner, sample):
 
 # the reordered netlist
 
-def _joined(lines):
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
 def _nodes(fields):
     """Indices of the node fields of an element line."""
     letter = fields[0][0].lower()
@@ -96,7 +87,7 @@ def reordered(text, prefix="w_"):
     resistors move behind the instances in reverse order, and every internal net gets a
     prefix. The instances keep their order, because the kit's mismatch is drawn in that order."""
     out, body, ports = [], None, None
-    for line in _joined(text.splitlines()):
+    for line in joined(text.splitlines()):
         fields = line.split()
         if fields[:1] and fields[0].lower() == ".subckt":
             if body is not None:
