@@ -35,32 +35,35 @@ corners are those of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.
 passives). The IIP2 row of the specification is judged on the real-number model's Monte Carlo
 (doc/model.rst), and the transistor Monte Carlo of IIP2 (`make iip2-mc`) stands beside it as a
 recorded figure of both netlists. The figures below come from `bash .ci/run` on a clean clone
-of commit 493979f (the circuit as it stands; later commits change documents and scripts only),
-except the model's IIP2 row, which comes from the iip2_yield runs of `make model-check` at commit
-eacb93b on the extracted core, after the model's sigmas were taken from 200 copies. The
-datasheet is doc/datasheet.rst.
+of commit 581f14f, every row at trim code zero with km_trim's code-zero netlist, except the
+transistor Monte Carlo rows of `make iip2-mc`, which were recorded before km_trim joined the
+netlist. The datasheet is doc/datasheet.rst, whose table still holds the figures of commit
+493979f and eacb93b, before the trim.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
 | Conversion gain at typical | at least 8 dB | 8.96 dB | tt | schematic (kokanee_schematic) |
-| | | 8.79 dB | tt | drawn cells extracted (kokanee) |
+| | | 8.78 dB | tt | drawn cells extracted (kokanee) |
 | Conversion gain at every corner | at least 5 dB | 7.57 dB worst (7.57 to 9.95) | ff_hot | extracted |
 | Input 1 dB compression | at least 100 mV | 125.1 mV worst (125.1 to 186.0) | ss_cold | extracted |
-| IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 7.60 mV (mean -0.14, sigma 2.48 mV) | ss_cold | schematic (kokanee_schematic) |
+| IF DC offset, mean +/- 3 sigma, 50 samples | within 25 mV | 7.59 mV worst of mean +/- 3 sigma | ss_cold | schematic (kokanee_schematic) |
 | | | 8.05 mV (mean -0.71, sigma 2.45 mV) | ss_cold | extracted |
-| IIP2, 5th percentile of the model Monte Carlo (2,000 samples a run, two seeded runs a corner) | at least +35 dBm (stretch +45 dBm) | +51.2 dBm at ss_cold, +47.5 dBm at ss_hot, the lower run of each | ss_cold, ss_hot | model, coefficients from the extracted netlist |
+| IIP2, 5th percentile of the model Monte Carlo (2,000 samples a run, two seeded runs a corner) | at least +35 dBm (stretch +45 dBm) | +51.5 dBm at ss_cold, +44.7 dBm at ss_hot (stretch missed), the lower run of each | ss_cold, ss_hot | model, coefficients from the extracted netlist |
+| IIP2 after the trim search, same samples (project row) | at least +65 dBm | +82.6 dBm at ss_cold, +75.0 dBm at ss_hot | ss_cold, ss_hot | model, trimmed by km_cal in Icarus |
 | IIP2, transistor Monte Carlo of 40 seeds a corner, recorded by `make iip2-mc` | (judged on the model) | +52.6 dBm (half-normal +51.4) at ss_cold, +44.9 dBm (half-normal +44.6) at ss_hot | ss_cold, ss_hot | extracted |
 | | | +56.2 dBm (half-normal +54.7) at ss_cold, +50.4 dBm (half-normal +48.6) at ss_hot | ss_cold, ss_hot | schematic |
 | Supply current | at most 10 mA | 7.87 mA | tt | extracted |
 | DSB noise figure (stretch), an estimate from .noise | at most 12 dB | 5.60 dB | tt | extracted |
-| Model gain against the transistors | within 0.5 dB | 0.202 dB worst (0.041 to 0.202) | ss_cold | model against extracted |
+| Model gain against the transistors | within 0.5 dB | 0.203 dB worst (0.042 to 0.203) | ss_cold | model against extracted |
 
-With the drawn cells extracted, the conversion gain is 8.79 dB at tt, 9.95 at ss_cold, 7.90 at
-ss_hot, 9.31 at ff_cold and 7.57 at ff_hot, and the 1 dB point is 151.2 mV at tt, 125.1 at
+With the drawn cells extracted, the conversion gain is 8.78 dB at tt, 9.95 at ss_cold, 7.90 at
+ss_hot, 9.30 at ff_cold and 7.57 at ff_hot, and the 1 dB point is 151.2 mV at tt, 125.1 at
 ss_cold, 150.6 at ss_hot, 142.8 at ff_cold and 186.0 at ff_hot. The transistor Monte Carlo on
 the extracted netlist meets the project's untrimmed aim of +48 dBm at ss_cold and misses it at
-ss_hot, where its 5th percentile lies under the stretch row's +45 dBm while the model that
-judges the row reads +47.5 dBm. No extracted seed lies under +44.2 dBm. The crossings records
+ss_hot, where its 5th percentile lies under the stretch row's +45 dBm. The model that judges
+the row read +47.5 dBm there before km_trim joined the netlist and reads +44.7 dBm with it,
+because the mismatch-free mixer's IM2 at ss_hot moved by about 1 uV, within the method's floor
+(signoff/pending, iip2_stretch_ss_hot). No extracted seed lies under +44.2 dBm. The crossings records
 (doc/crossings.rst, doc/crossings_extracted.rst) are of the circuit before the LO buffer and
 the bias block were redrawn and were not run again.
 
