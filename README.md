@@ -57,7 +57,7 @@ netlist. The datasheet is doc/datasheet.rst, whose table still holds the figures
 | Model gain against the transistors | within 0.5 dB | 0.203 dB worst (0.042 to 0.203) | ss_cold | model against extracted |
 
 With the drawn cells extracted, the conversion gain is 8.78 dB at tt, 9.95 at ss_cold, 7.90 at
-ss_hot, 9.30 at ff_cold and 7.57 at ff_hot, and the 1 dB point is 151.2 mV at tt, 125.1 at
+ss_hot, 9.31 at ff_cold and 7.57 at ff_hot, and the 1 dB point is 151.2 mV at tt, 125.1 at
 ss_cold, 150.6 at ss_hot, 142.8 at ff_cold and 186.0 at ff_hot. The transistor Monte Carlo on
 the extracted netlist meets the project's untrimmed aim of +48 dBm at ss_cold and misses it at
 ss_hot, where its 5th percentile lies under the stretch row's +45 dBm. The model that judges
