@@ -105,8 +105,7 @@ def deck(folder, source, name, params=None, netlist="cells.spice", mixer=False, 
     if full_trim:
         if not mixer:
             raise RunError(f"{name}: the full trim DAC goes into the mixer's top level, so it needs mixer")
-        full_trim_mixer(folder)
-        head.insert(-1, ".include km_trim_full.spice")
+        head[-1:] = [".include km_trim_full.spice", f".include {full_trim_mixer(folder)}"]
 
     # Parameters go after the deck's own defaults, because the last .param wins.
     tail = [f".param {key}={value:.12g}" for key, value in (params or {}).items()]
@@ -125,7 +124,9 @@ def deck(folder, source, name, params=None, netlist="cells.spice", mixer=False, 
 
 
 def full_trim_mixer(folder):
-    """Point the run folder's copy of the mixer at km_trim_full, with that netlist beside it."""
+    """Write km_mixer_full.spice beside the run folder's copy of the mixer, the same top level
+    with km_trim_full in place of km_trim, and copy that netlist in too. The plain copy stays as
+    it is, so that decks of either kind can share the folder. Returns the new file's name."""
     source = ROOT / "build" / "wired" / "km_trim_full.spice"
     if not source.is_file():
         raise RunError(f"no {source}, run make netlists")
@@ -141,7 +142,9 @@ def full_trim_mixer(folder):
     if lines[end].split()[-1] != "km_trim":
         raise RunError(f"{path}: xtrim does not end in km_trim")
     lines[end] = lines[end].rsplit(" ", 1)[0] + " km_trim_full"
-    path.write_text("\n".join(lines) + "\n")
+    full = folder / "km_mixer_full.spice"
+    full.write_text("\n".join(lines) + "\n")
+    return full.name
 
 
 def ngspice(folder, path, minutes=20):

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import command  # noqa: E402
 from post_gain import guarded, measure_gain, report  # noqa: E402
+from trim_fullscale import tagged  # noqa: E402
 
 RF_HZ = 2.445e9
 LO_HZ = 2.44e9
@@ -34,19 +35,9 @@ def main():
     command.corner()
 
     # Both decks are written before either runs: each write copies the mixer's top level.
-    paths = {}
-    for tag in NETLISTS:
-        path = command.deck(folder, "conv_gain.sp", f"conv_gain_{tag}", mixer=True, full_trim=tag == "full",
-                            control=DC_LINES)
-        text = path.read_text().replace("wrdata conv_gain.txt", f"wrdata conv_gain_{tag}.txt")
-        if f"conv_gain_{tag}.txt" not in text:
-            raise command.RunError(f"{path.name} writes no conv_gain.txt")
-        path.write_text(text)
-        paths[tag] = path
-        if tag == "zero":
-            # the full deck's copy of the mixer points at km_trim_full, so the zero deck keeps its own
-            (folder / "km_mixer.spice").rename(folder / "km_mixer_zero.spice")
-            path.write_text(path.read_text().replace(".include km_mixer.spice", ".include km_mixer_zero.spice"))
+    paths = {tag: tagged(command.deck(folder, "conv_gain.sp", f"conv_gain_{tag}", mixer=True,
+                                      full_trim=tag == "full", control=DC_LINES), tag)
+             for tag in NETLISTS}
     with ThreadPoolExecutor(max_workers=len(NETLISTS)) as pool:
         logs = dict(zip(paths, pool.map(lambda path: command.ngspice(folder, path, minutes=20), paths.values())))
     found = {tag: figures_of(folder, tag, logs[tag]) for tag in NETLISTS}
