@@ -107,13 +107,13 @@ untrimmed. The supply current is 7.47 mA at tt.
 Performance
 -----------
 
-Every figure below comes from ``signoff run`` as CI runs it, on a clean clone of commit
-493979f. "Extracted" means km_gm, km_quad and km_lobuf simulated from their layouts (capacitance only) with km_bias as a schematic
-(signoff/kokanee.toml). "Schematic" means every block as a schematic with estimated
-wire loads (signoff/kokanee_schematic.toml). "Model" means the real-number model's Monte Carlo,
-whose sigmas come from transistor copies and whose coefficients come from the extracted core;
-its IIP2 rows come from the iip2_yield runs of ``make model-check`` at commit eacb93b, after
-the sigmas were taken from 200 copies.
+Every figure below comes from ``signoff run`` as CI runs it on a clean clone: the two IIP2
+rows at commit 581f14f, with km_trim at code zero in the netlist, and the other rows at commit
+493979f, before km_trim joined it. "Extracted" means km_gm, km_quad and km_lobuf simulated from
+their layouts (capacitance only) with km_bias as a schematic (signoff/kokanee.toml).
+"Schematic" means every block as a schematic with estimated wire loads
+(signoff/kokanee_schematic.toml). "Model" means the real-number model's Monte Carlo, whose
+sigmas come from transistor copies and whose coefficients come from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -163,23 +163,23 @@ the sigmas were taken from 200 copies.
      -
      - 17.4 mV
      - schematic
-   * - IIP2, 5th percentile of 2,000 model samples, two seeds
+   * - IIP2, 5th percentile of 2,000 model samples, lower of two seeds
      - at least +35 dBm
      -
-     - +51.2 dBm
-     - +47.5 dBm
+     - +51.5 dBm
+     - +44.7 dBm
      -
      -
-     - 12.5 dB
+     - 9.7 dB
      - model
    * - IIP2 stretch goal
      - at least +45 dBm
      -
-     - +51.2 dBm
-     - +47.5 dBm
+     - +51.5 dBm
+     - +44.7 dBm, missed
      -
      -
-     - 2.5 dB
+     - -0.3 dB, missed
      - model
    * - Supply current
      - at most 10 mA
@@ -213,11 +213,12 @@ With the drawn cells extracted the IF offset reads 8.05 mV at 3 sigma (mean -0.7
 2.45 mV). The transistor Monte Carlo of IIP2 (``make iip2-mc``, 40 seeds a corner,
 doc/iip2_mc.rst) reads +52.6 dBm at ss_cold (half-normal +51.4 dBm) and +44.9 dBm at ss_hot
 (half-normal +44.6 dBm) with the drawn cells extracted, and +56.2 and +50.4 dBm on the
-schematic. At ss_hot the extracted transistors lie under the stretch goal that the model meets,
-because of the switches' length mismatch (doc/failures/extracted-iip2-tail.rst). The model's
-Monte Carlo lies within 3 dB of the extracted transistors at both slow corners: -1.44 and -0.19
+schematic. At ss_hot both the extracted transistors and the model miss the stretch goal
+(signoff/pending, iip2_stretch_ss_hot); on transistors the tail comes from the switches' length
+mismatch (doc/failures/extracted-iip2-tail.rst). Before km_trim joined the netlist the model's
+Monte Carlo lay within 3 dB of the extracted transistors at both slow corners: -1.44 and -0.19
 dB at ss_cold and +2.54 and +2.82 dB at ss_hot against the empirical and half-normal estimates
-(``make model-check``, doc/model_check.rst).
+(``make model-check`` at commit eacb93b, doc/model_check.rst).
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise: the Gm
 side at 2.445 GHz into the quad's input, folded by the LO, and the quad and loads at 5 MHz at 16
@@ -249,7 +250,8 @@ at code zero.
      - 126.7 mV
      -
      - extracted core, whole DAC, trim_fullscale (ff_hot 185.8 mV)
-   * - IF offset, both codes at full scale
+   * - IF offset, both codes at full scale, at the balanced operating point with the LO
+       stopped (larger with the LO running)
      - 22.2 mV
      -
      - extracted core, whole DAC, trim_fullscale (ff_hot 25.9 mV)

@@ -187,7 +187,7 @@ Vdsat at the balanced operating point, as the budget's stack and the op_point be
      - 21.1 mV
      - -4.3 mV
      - -4.3 mV
-   * - IF DC offset (not a row)
+   * - IF DC offset, LO stopped (not a row)
      -
      - +22.2 mV
      - -22.2 mV
@@ -196,8 +196,10 @@ Vdsat at the balanced operating point, as the budget's stack and the op_point be
 
 Against code zero (9.95 dB and 125.1 mV at ss_cold, 7.57 dB and 186.0 mV at ff_hot, from
 the extracted runs that the README records), the full-scale codes cost about 0.4 dB of gain
-and leave the 1 dB point where it was. The IF offset comes from knob 1 alone. The receiver's
-DC servo takes it, and row 4 of the specification is judged at code zero.
+and leave the 1 dB point where it was. The IF offset comes from knob 1 alone. It is read at
+the balanced operating point with the LO stopped; with the LO running it is larger, and no
+bench here reads it. The receiver's DC servo takes it, and row 4 of the specification is judged
+at code zero.
 
 The Gm pair's room is printed and not held. At ff_hot its Vds sits 4.3 mV under its Vdsat
 with the codes at full scale and 5.1 mV under at code zero (the op_point bench at ff_hot reads

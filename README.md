@@ -37,8 +37,8 @@ passives). The IIP2 row of the specification is judged on the real-number model'
 recorded figure of both netlists. The figures below come from `bash .ci/run` on a clean clone
 of commit 581f14f, every row at trim code zero with km_trim's code-zero netlist, except the
 transistor Monte Carlo rows of `make iip2-mc`, which were recorded before km_trim joined the
-netlist. The datasheet is doc/datasheet.rst, whose table still holds the figures of commit
-493979f and eacb93b, before the trim.
+netlist. The datasheet is doc/datasheet.rst, whose performance table takes its IIP2 rows from
+the same CI run and its other rows from commit 493979f, before the trim.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -243,8 +243,9 @@ switches and decode (148 transistors, which made a conv_gain transient four time
 The trim_zero rows hold it to the full DAC: at tt the gain agrees within 1e-4 dB and the IF
 levels within 1 uV. The trim_fullscale rows run the whole DAC at codes (+63, +63) and
 (-63, -63): at ss_cold the gain is 9.56 dB, the 1 dB point 126.7 mV and the switches keep
-369 mV over Vdsat, at ff_hot 7.18 dB, 185.8 mV and 496 mV, with an IF offset of 22 and 26 mV
-that the receiver's DC servo takes.
+369 mV over Vdsat, at ff_hot 7.18 dB, 185.8 mV and 496 mV. The IF offset is 22 and 26 mV at
+the balanced operating point with the LO stopped, the only condition that trim_fullscale reads;
+with the LO running it is larger, so the receiver's DC servo needs room above these figures.
 
 km_cal (rtl/km_cal.sv, doc/calibration.rst) runs the search at power-up from a detector's IM2
 phasor: code zero and each knob at half scale give both leverage vectors on the part itself,
