@@ -211,7 +211,7 @@ sigmas come from transistor copies and whose coefficients come from the extracte
 
 With the drawn cells extracted the IF offset reads 8.05 mV at 3 sigma (mean -0.71 mV, sigma
 2.45 mV). The transistor Monte Carlo of IIP2 (``make iip2-mc``, 40 seeds a corner,
-doc/iip2_mc.rst) reads +52.6 dBm at ss_cold (half-normal +51.4 dBm) and +44.9 dBm at ss_hot
+doc/iip2_mc.rst, recorded before km_trim joined the netlist) reads +52.6 dBm at ss_cold (half-normal +51.4 dBm) and +44.9 dBm at ss_hot
 (half-normal +44.6 dBm) with the drawn cells extracted, and +56.2 and +50.4 dBm on the
 schematic. At ss_hot both the extracted transistors and the model miss the stretch goal
 (signoff/pending, iip2_stretch_ss_hot); on transistors the tail comes from the switches' length
